@@ -1,0 +1,61 @@
+# gadtiles build
+
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it names the folder that holds sky130A)
+endif
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CONFIG := signoff/local_array.toml
+LAYOUT_SOURCES := $(wildcard lib/*.tcl)
+CELL_SOURCES := $(wildcard cells/*.spice)
+
+.PHONY: all layout netlists test tests signoff clean studies study-pullup study-access
+
+all: layout netlists
+
+# Draw every cell with the Magic procedures
+layout: build/gds/bitcell_tile.gds
+
+build/gds/bitcell_tile.gds: $(LAYOUT_SOURCES)
+	@echo "== drawing the layouts in Magic (log in build/layout.log)"
+	@mkdir -p build
+	@$(MAGIC) lib/build.tcl > build/layout.log 2>&1 </dev/null; \
+	    grep -E "^(drawing|wrote|Error)" build/layout.log; \
+	    grep -q "^LAYOUT DONE" build/layout.log || { echo "layout build failed; see build/layout.log"; exit 1; }
+
+# Extract the netlist that the benches and own tests simulate
+netlists: build/extracted/bitcell_tile.spice
+
+build/extracted/bitcell_tile.spice: build/gds/bitcell_tile.gds $(CELL_SOURCES) $(CONFIG)
+	@echo "== extracting the bitcell tile with signoff extract"
+	@signoff extract $(CONFIG) bitcell_tile
+
+# Run the own tests, then the sign-off
+test: all
+	@status=0; \
+	echo "== own tests"; \
+	tclsh tests/run.tcl || status=1; \
+	echo "== signoff run $(CONFIG)"; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
+
+tests: all
+	@tclsh tests/run.tcl
+
+signoff: all
+	@signoff run $(CONFIG)
+
+# Studies run outside CI and write their reports under doc/
+studies: study-pullup study-access
+
+study-pullup: all
+	@echo "== pull-up length sweep"
+	@tclsh tools/sweep.tcl pullup
+
+study-access: all
+	@echo "== write access width sweep"
+	@tclsh tools/sweep.tcl access
+
+clean:
+	@echo "== removing build/"
+	@rm -rf build

@@ -1,0 +1,140 @@
+# Test helpers
+
+namespace eval test {
+    variable passed 0
+    variable failed 0
+    variable missed 0
+    variable listed {}
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# Read the cases that are known to fail
+proc test::load_misses {} {
+    variable listed
+    variable root
+    set path [file join $root tests misses]
+    if {![file exists $path]} { return }
+    set stream [open $path]
+    foreach line [split [read $stream] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        lappend listed [lindex $line 0]
+    }
+    close $stream
+}
+test::load_misses
+
+# Record one case; a listed miss is printed but does not fail the run
+proc test::check {name ok {why ""}} {
+    variable passed
+    variable failed
+    variable missed
+    variable listed
+    if {$ok} {
+        incr passed
+        puts "ok    $name"
+    } elseif {$name in $listed} {
+        incr missed
+        puts "MISS  $name: $why (listed in tests/misses)"
+    } else {
+        incr failed
+        puts "FAIL  $name: $why"
+    }
+    flush stdout
+}
+
+proc test::near {name got want tolerance {unit ""}} {
+    set ok [expr {[string is double -strict $got] && abs($got - $want) <= $tolerance}]
+    test::check $name $ok "got $got$unit, want $want$unit within $tolerance$unit"
+}
+
+# Run a command line; return {exit-code output}
+proc test::run {args} {
+    set code [catch {exec {*}$args 2>@1} output options]
+    if {$code} {
+        set status [lindex [dict get $options -errorcode] 0]
+        if {$status eq "CHILDSTATUS"} {
+            return [list [lindex [dict get $options -errorcode] 2] $output]
+        }
+        return [list 1 $output]
+    }
+    return [list 0 $output]
+}
+
+# Find "name = number" in text
+proc test::figure {text name} {
+    if {[regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $text -> value]} {
+        return $value
+    }
+    return ""
+}
+
+# Print the count, leave it for tests/run.tcl, and exit non-zero on a failure
+proc test::finish {} {
+    variable passed
+    variable failed
+    variable missed
+    variable root
+    puts "$passed passed, $failed failed, $missed listed misses"
+    set folder [file join $root build test]
+    file mkdir $folder
+    set name [file rootname [file tail $::argv0]]
+    set stream [open [file join $folder $name.count] w]
+    puts $stream "$passed $failed $missed"
+    close $stream
+    exit [expr {$failed > 0}]
+}
+
+# Write an ngspice deck into FOLDER that loads the kit's models at a corner and includes FILES
+proc test::deck {folder process temp vdd files} {
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set models [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file exists $models]} {
+        error "no model library at $models"
+    }
+    file delete -force $folder
+    file mkdir $folder
+    set stream [open [file join $folder .spiceinit] w]
+    puts $stream "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+    close $stream
+    set stream [open [file join $folder deck.sp] w]
+    puts $stream "* [file tail $folder] at $process, $temp C, $vdd V"
+    puts $stream ".lib $models $process"
+    puts $stream ".temp $temp"
+    foreach path $files {
+        puts $stream ".include [file normalize $path]"
+    }
+    puts $stream ".param vdd=$vdd"
+    puts $stream ".end"
+    close $stream
+}
+
+# Start ngspice on the deck in FOLDER; return a channel that test::finish_run reads to the end
+proc test::start_run {folder} {
+    global env
+    set env(SPICE_USERINIT_DIR) [file normalize $folder]
+    set start [pwd]
+    cd $folder
+    set channel [open "|ngspice -b deck.sp 2>@1" r]
+    cd $start
+    return $channel
+}
+
+# Wait for a run; return {ok log} where ok is 0 on an error or a non-zero exit
+proc test::finish_run {channel folder} {
+    set log [read $channel]
+    set ok [expr {![catch {close $channel}]}]
+    set stream [open [file join $folder run.log] w]
+    puts -nonewline $stream $log
+    close $stream
+    # A failed measure is no run error; the test reads the missing figure itself
+    foreach line [split $log \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal)\y} $line] && ![regexp {^\s*Error: measure\s} $line]} {
+            set ok 0
+        }
+    }
+    return [list $ok $log]
+}

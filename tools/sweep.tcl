@@ -1,0 +1,170 @@
+# Bitcell size sweeps on the extracted tile
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+
+# Each study: the size swept, its values, the plain corners and the mismatch corner
+set studies {
+    pullup {
+        size pu_l
+        values {0.15 0.20 0.25 0.30}
+        corners {fs_m40 tt_27 sf_m40}
+        mismatch fs_m40
+        title "Pull-up length sweep"
+        report doc/generated/pullup_sweep.rst
+    }
+    access {
+        size ax_w
+        values {0.84 0.74 0.64 0.54 0.44 0.34}
+        corners {fs_m40 tt_27}
+        mismatch ""
+        title "Write access width sweep"
+        report doc/generated/access_sweep.rst
+    }
+}
+
+# Device lines of each size in cells/*.spice
+set devices {pd {XPD1 XPD2} pu {XPU1 XPU2} ax {XA1 XA2} rd {XRD} ra {XRA}}
+
+proc fail {message} {
+    puts stderr "sweep: $message"
+    exit 1
+}
+
+# Copy the netlists into FOLDER with one size changed
+proc write_netlists {folder size value} {
+    global devices
+    lassign [split $size _] device key
+    set names [dict get $devices $device]
+    file mkdir $folder
+    set changed 0
+    foreach path [glob cells/*.spice] {
+        set stream [open $path]
+        set lines [split [read $stream] \n]
+        close $stream
+        set out {}
+        foreach line $lines {
+            if {[lindex $line 0] in $names} {
+                if {![regsub "\\m$key=\\S+" $line "$key=$value" line]} {
+                    fail "$path: no $key= on '$line'"
+                }
+                incr changed
+            }
+            lappend out $line
+        }
+        set stream [open [file join $folder [file tail $path]] w]
+        puts -nonewline $stream [join $out \n]
+        close $stream
+    }
+    if {$changed != [llength $names]} {
+        fail "changed $changed device lines for $size, expected [llength $names]"
+    }
+}
+
+# Draw the tile into FOLDER with one size changed
+proc draw_layout {folder size value} {
+    global env
+    set env(BUILD) $folder
+    set env(SIZES) "$size $value"
+    set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    catch {exec magic -dnull -noconsole -rcfile $rc lib/build.tcl < /dev/null 2>@1} log
+    unset env(BUILD) env(SIZES)
+    if {![regexp -line {^LAYOUT DONE} $log]} {
+        fail "layout of $size = $value failed: [lindex [regexp -inline -line {^Error.*$} $log] 0]"
+    }
+}
+
+# Run the bitcell bench through signoff sim; return its output
+proc simulate {variant arguments} {
+    set command [list signoff sim signoff/study.toml bitcell -D variant=$variant {*}$arguments]
+    puts "  [join $command]"
+    flush stdout
+    catch {exec {*}$command 2>@1} output
+    return $output
+}
+
+# Read "bitcell CORNER: name=value, ..." lines
+proc read_corners {output corners} {
+    set found {}
+    foreach corner $corners {
+        if {![regexp -line "^bitcell $corner: (.*)$" $output -> values]} {
+            fail "no figures at $corner in:\n$output"
+        }
+        foreach name {hold_snm_mv write_margin_mv} {
+            if {![regexp "(^|, )$name=(\[-0-9.e+\]+)(,|$)" $values -> - value]} {
+                fail "no $name at $corner: $values"
+            }
+            dict set found $corner $name $value
+        }
+    }
+    return $found
+}
+
+# Read the mean minus three sigma of a mismatch row
+proc read_mismatch {output row} {
+    if {![regexp -line "^row $row, \[a-z \]+: (\[-0-9.e+\]+) mV" $output -> value]} {
+        fail "no figure of row $row in:\n$output"
+    }
+    return $value
+}
+
+if {[llength $argv] != 1 || ![dict exists $studies [lindex $argv 0]]} {
+    fail "usage: tclsh tools/sweep.tcl [join [dict keys $studies] |]"
+}
+set study [lindex $argv 0]
+dict with studies $study {}
+
+# Record the run that makes the table
+set revision [string trim [exec git rev-parse --short HEAD]]
+if {[string trim [exec git status --porcelain -- lib cells benches tools signoff]] ne ""} {
+    append revision " with uncommitted changes"
+}
+set version [lindex [split [exec signoff help] \n] 0]
+set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
+
+set rows {}
+foreach value $values {
+    set variant "${size}_$value"
+    set folder build/study/$variant
+    puts "== $size = $value um"
+    file delete -force $folder
+    draw_layout $folder $size $value
+    write_netlists $folder/cells $size $value
+    set figures [read_corners [simulate $variant [list --corner [join $corners ,] --samples 0]] $corners]
+    if {$mismatch ne ""} {
+        set output [simulate $variant [list --corner $mismatch]]
+        dict set figures mismatch hold_snm_mv [read_mismatch $output hold_snm_mismatch]
+        dict set figures mismatch write_margin_mv [read_mismatch $output write_margin_mismatch]
+    }
+    dict set rows $value $figures
+}
+
+# Write the table as reStructuredText
+set header [list "$size (um)"]
+foreach corner $corners {
+    lappend header "hold SNM $corner" "write margin $corner"
+}
+if {$mismatch ne ""} {
+    lappend header "hold SNM $mismatch, mean - 3 sigma" "write margin $mismatch, mean - 3 sigma"
+}
+set lines [list ".. Generated by tools/sweep.tcl $study; do not edit." "" \
+    "$title, made on $date by \`\`make study-$study\`\` at revision $revision with $version." \
+    "Figures are in mV, from the bitcell bench on the RC extraction of each drawn variant." \
+    "Mismatch columns take 40 samples with the seeds of the specification's mismatch rows." "" \
+    ".. list-table::" "   :header-rows: 1" ""]
+set cells [lmap name $header {string cat "     - " $name}]
+lappend lines "   * [string range [lindex $cells 0] 5 end]" {*}[lrange $cells 1 end]
+dict for {value figures} $rows {
+    set entries [list $value]
+    foreach corner [concat $corners [expr {$mismatch ne "" ? "mismatch" : ""}]] {
+        lappend entries [format %.1f [dict get $figures $corner hold_snm_mv]] \
+            [format %.1f [dict get $figures $corner write_margin_mv]]
+    }
+    set cells [lmap entry $entries {string cat "     - " $entry}]
+    lappend lines "   * [string range [lindex $cells 0] 5 end]" {*}[lrange $cells 1 end]
+}
+file mkdir [file dirname $report]
+set stream [open $report w]
+puts $stream [join $lines \n]
+close $stream
+puts "wrote $report"
