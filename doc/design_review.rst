@@ -1,0 +1,64 @@
+Design review table
+===================
+
+Each finding of the design review of the architecture (Design review of the architecture, R1 to R10) is listed below with the case that fails, its severity, the fix in the design, and the test or run that covers it. A finding whose part is not built yet names that part, and its test is marked open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - The LSBD drives RD onto WBL, so a half-selected column storing 1 gets WBL low and flips.
+     - high
+     - The LSBD takes RDB for WBL and RD for WBLN. Not built yet: the LSBD and column logic come with the 16x2 array.
+     - Open: the half_select bench, which reads both data values back through GRBL.
+   * - R2
+     - EQB, WE and WEB have no source, so the equalizer's pMOS never turns on and the write driver has no enable.
+     - high
+     - Column logic holds inverters for RDB, CLEB, WDB, EQB and WEB and the gates LE and WE. Not built yet.
+     - Open: LVS of local_array_16x2 and the write cycle of the half_select bench.
+   * - R3
+     - A half-select bench that probes Q and QB errs under a planted layout fault, and an error is no catch.
+     - high
+     - The half_select bench probes ports only, and the storage-node margin moves to the disturb bench. Not built yet.
+     - Open: the lsbd_pullup_shrunk fault run.
+   * - R4
+     - A narrowed write access that never flips the cell leaves the WWL sweep without a crossing, and the run is void.
+     - medium
+     - ``tools/butterfly.tcl`` takes VDD as the flip voltage where Q - QB never changes sign and prints a margin of 0. The narrowed width is taken from a recorded sweep.
+     - ``tests/test_bitcell_bench.tcl`` (a tile that no WWL level writes gives 0, after a 5 us ramp shows that it never flips), the write_never cases of ``tests/test_butterfly.tcl``, and the write_access_narrowed fault, which fails spec:write_margin. The width comes from ``make study-access``.
+   * - R5
+     - With a 0.15 um pull-up the write margin at fs_m40 is too close to 150 mV before parasitics and mismatch.
+     - high
+     - The pull-up is 0.25 um long, chosen from a sweep on the extracted tile (see the sizing report).
+     - ``make study-pullup`` and the write_margin and write_margin_mismatch rows. The half-select side is open until the 16x2 array runs its disturb bench.
+   * - R6
+     - The half-select rows would exceed the CI budget with dummy columns and several cycles.
+     - high
+     - One write-back cycle and one read-back per run, and no dummy columns in the 16x2 array. Not built yet.
+     - Open: a timed half_select run on the RC extraction at ss_m40.
+   * - R7
+     - A fault that names spec:half_select repeats 600 runs.
+     - medium
+     - The binding row half_select_corners holds the same figure without mismatch, and the lsbd_pullup_shrunk fault names it. Not built yet.
+     - Open: the lsbd_pullup_shrunk fault run.
+   * - R8
+     - A pattern writing every row of the 16x8 extraction takes about 28 minutes a run.
+     - high
+     - The pattern writes each column once in eight rows and reads them back, 16 cycles. Not built yet.
+     - Open: the pattern and peer_pattern rows.
+   * - R9
+     - The first CI plan added up to about 400 core-minutes.
+     - high
+     - One bitcell bench serves both bitcell figures, and the mismatch rows run at three corners. Each bench is measured against the budget table when it is built.
+     - The bitcell line is measured in the CI budget report. The other lines are open until their benches exist.
+   * - R10
+     - The energy hand calculation takes the full weak high level and is off by a factor of 2.
+     - medium
+     - The calculation uses the rise from the equalized level over the third cycle. Not built yet.
+     - Open: the energy bench and its agreement test.
