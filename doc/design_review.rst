@@ -62,3 +62,29 @@ Each finding of the design review of the architecture (Design review of the arch
      - medium
      - The calculation uses the rise from the equalized level over the third cycle. Not built yet.
      - Open: the energy bench and its agreement test.
+
+Cases from a second review
+--------------------------
+
+A second reading of the architecture and the specification raised three cases for benches that are not built yet. None was simulated here, because their arrays do not exist. Each rule is written into the open row of its bench in ``signoff/pending``, so that the bench is built with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Rule for the bench
+     - Test or run
+   * - 1
+     - Equalizing WBL at 1.0 V with WBLN at 0 V starts both at 0.5 V, above the LSBD's weak high level of 0.37 V to 0.48 V. The pull-up then hardly conducts, and a dead pull-up still passes one measured cycle. After a long idle the floating lines sit near VSS, so flips and margin_mv read optimistic.
+     - The half_select and disturb benches start both write bitlines at VSS before the measured write-back cycle. The energy bench keeps its three settling cycles.
+     - Open: the half_select, half_select_corners and half_select_sigma rows, and the lsbd_pullup_shrunk fault.
+   * - 2
+     - Writing column c in row c of a checkerboard writes cells whose row plus column is always even, so every write has the same data value and no write driver ever drives WBL low.
+     - Columns 0 to 3 are written in rows 0 to 3 and columns 4 to 7 in rows 5 to 8, so both data values are written in the same 16 cycles.
+     - Open: the pattern and peer_pattern rows.
+   * - 3
+     - Reading back only the eight written rows leaves 64 cells unchecked, so a second row opened by one WWL, or any disturb of an unaddressed row, goes unseen.
+     - After the last cycle the bench compares the storage nodes of the eight unaddressed rows with their start values and adds each difference to errors.
+     - Open: the pattern and peer_pattern rows.
