@@ -12,7 +12,7 @@ The table below sweeps the length over the drawn tile, with each variant drawn b
 
 .. include:: generated/pullup_sweep.rst
 
-The write margin at fs_m40 rises from 173.6 mV at 0.15 um to 246.5 mV at 0.30 um, and its mean minus three sigma over 40 mismatch samples from 101.3 mV to 187.1 mV. At 0.20 um that mismatch figure is 143.3 mV, under the 150 mV of the write_margin_mismatch row. At 0.25 um it is 174.5 mV. The nominal hold SNM stays above 320 mV at every length. It falls slightly with length at sf_m40 and rises at fs_m40.
+The write margin at fs_m40 rises from 173.6 mV at 0.15 um to 246.5 mV at 0.30 um, and its mean minus three sigma over 40 mismatch samples from 101.3 mV to 187.1 mV. At 0.20 um that mismatch figure is 143.3 mV, under the 150 mV of the write_margin_mismatch row. At 0.25 um it is 174.5 mV. The nominal hold SNM stays above 320 mV at every length. It falls with length at sf_m40, from 366.7 mV to 326.2 mV, and rises at fs_m40.
 
 The half-select side of the trade comes from the architecture's latch-only table until the 16x2 array runs its disturb bench. With the LSBD pull-ups in nfet_01v8_lvt the lowest Q of a half-selected cell storing 1 stayed at 0.87 V at sf_m40 for every length. With nfet_01v8 pull-ups it fell from 0.77 V at 0.20 um to 0.60 V at 0.25 um and 0.55 V at 0.30 um, so a weak high level lower than the one in that table costs more margin the longer the pull-up is.
 
