@@ -33,10 +33,15 @@ proc bitcell::sizes {args} {
 proc bitcell::frame {sizes} {
     dict with sizes {}
     set rail [rules::get via1]
-    set frame [dict create rail $rail vss_y [expr {$rail / 2.0}] wwl_y 0.53 rwl_y 0.93 rwl_gate_y 0.745]
+    set pitch [expr {$rail + [rules::get m2_space]}]
+    set vss_y [expr {$rail / 2.0}]
+    set wwl_y [expr {$vss_y + $pitch}]
+    set rwl_y [expr {$wwl_y + $pitch}]
+    set frame [dict create rail $rail vss_y $vss_y wwl_y $wwl_y rwl_y $rwl_y rwl_gate_y 0.745]
 
     # Keep the WWL poly bus under the widest diffusion, and its contact clear of it
-    set bus_top 0.73
+    set half_cut [expr {[rules::get cut] / 2.0}]
+    set bus_top [expr {$wwl_y + $half_cut + [rules::get polycut_diff] - [rules::get poly_diff_space]}]
     set access_bottom [expr {$bus_top + [rules::get poly_diff_space]}]
     set pd_bottom [expr {$bus_top + [rules::get poly_space] + [rules::get poly_endcap]}]
     set read_bottom [expr {[dict get $frame rwl_gate_y] + [rules::get cut] / 2.0 + [rules::get polycut_diff]}]
@@ -51,7 +56,6 @@ proc bitcell::frame {sizes} {
     }
 
     # Stack the two cross-coupling tracks between the nMOS and pMOS rows
-    set half_cut [expr {[rules::get cut] / 2.0}]
     set track_q [expr {$n_top + [rules::get polycut_diff] + $half_cut}]
     set track_qb [expr {$track_q + 2 * $half_cut + [rules::get li_cut_end] + [rules::get li_space]}]
     set p_bottom [expr {$track_qb + $half_cut + [rules::get polycut_pdiff]}]
@@ -80,7 +84,7 @@ proc bitcell::frame {sizes} {
     return $frame
 }
 
-# Draw the 8T cell NAME with the read port cell PORT; return its width
+# Draw the 8T cell NAME with the read port cell PORT; return its width and port columns
 proc bitcell::draw {name port sizes} {
     dict with sizes {}
     set frame [bitcell::frame $sizes]
@@ -99,7 +103,12 @@ proc bitcell::draw {name port sizes} {
     set a1_right [expr {$a1_left + $ax_l}]
     set q_x [expr {$a1_right + $to_gate + $half_cut}]
     set inner2 [expr {$q_x + $half_cut + $to_gate + $gate_max}]
-    set middle [expr {max(2 * $to_gate + $cut, 0.88 - 2 * $gate_max, 0.545 - $gate_max)}]
+    # Widen the middle until both cross-coupling contacts fit, each beside the other gate
+    set poly_space [rules::get poly_space]
+    set pad_poly [rules::get poly_cut]
+    set pads_apart [expr {3 * $cut + 2 * $li_space + 2 * $pad_poly + $poly_space - 2 * ($half_cut + $to_gate + $gate_max)}]
+    set pad_to_gate [expr {$poly_space + $cut + $li_space + $pad_poly - $to_gate - $gate_max}]
+    set middle [expr {max(2 * $to_gate + $cut, $pads_apart, $pad_to_gate)}]
     set inner3 [expr {$inner2 + $middle}]
     set mid_x [expr {($inner2 + $inner3) / 2.0}]
     set qb_x [expr {$inner3 + $gate_max + $to_gate + $half_cut}]
@@ -161,7 +170,6 @@ proc bitcell::draw {name port sizes} {
     draw::rect pmos $inner3 $p_bottom [expr {$inner3 + $pu_l}] $p_top
 
     # Cross-couple: Q reaches the right gate low, QB the left gate high
-    set pad_poly [rules::get poly_cut]
     set pad_end [rules::get poly_cut_end]
     set gate_q_x [expr {$qb_x - $half_cut - $li_space - $half_cut}]
     set gate_qb_x [expr {$q_x + $half_cut + $li_space + $half_cut}]
