@@ -21,16 +21,16 @@ CI must end within 60 minutes on a 2-core machine, so the architecture counts it
      -
      -
      - 12
-     - 0.3 s to draw every layout with ``make -B layout``; 1.9 s of CPU for ``signoff extract``; DRC, LVS and extraction took 5 s of wall time in the CI run below
+     - 0.3 s to draw every layout with ``make -B layout``; 1.9 s of CPU for ``signoff extract``; DRC, LVS and extraction took 5 s of wall time in the CI run below; the spec check, which runs the bitcell bench, took 126 s there
    * - planted faults (write_access_narrowed and cut_spacing)
      -
      -
      - 10
-     - 28 s of wall time for the faults check in the CI run below
+     - 28 s of wall time for the faults check in the CI run below, on two cores
    * - own tests
      -
      -
      - 3
-     - 0.44 core-minutes (25.0 s user and 1.0 s system) for ``tclsh tests/run.tcl``, 5.3 s of wall time on 8 cores
+     - 0.43 core-minutes (24.4 s user and 1.1 s system) for ``tclsh tests/run.tcl``, 5.3 s of wall time on 8 cores
 
-The whole of ``.ci/run`` on a clean clone of main, held to two cores with ``taskset -c 0,1 .ci/run`` on the 8-core development machine, took 166 s of wall time and 4.97 core-minutes (287.5 s user and 10.5 s system). That is under 3 minutes of the 60, and about 5 of the 120 core-minutes. The benches of the arrays, which hold most of the budget, are not built yet.
+The whole of ``.ci/run`` on a clean clone of main at revision 9389d35, held to two cores with ``taskset -c 0,1 .ci/run`` on the 8-core development machine, took 172 s of wall time and 5.16 core-minutes (298.9 s user and 10.7 s system). That is under 3 minutes of the 60, and about 5 of the 120 core-minutes. The benches of the arrays, which hold most of the budget, are not built yet.
