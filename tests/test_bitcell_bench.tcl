@@ -19,6 +19,8 @@ set decks [dict create \
     ramp_extracted [list $extracted $cases/write_ramp.sp] \
     unwritable [list $cases/unwritable_tile.spice benches/bitcell.sp] \
     unwritable_ramp [list $cases/unwritable_tile.spice $cases/write_ramp.sp] \
+    late_write [list $cases/late_write_tile.spice benches/bitcell.sp] \
+    late_write_ramp [list $cases/late_write_tile.spice $cases/write_ramp.sp] \
     weak_write0 [list $cases/weak_write0_tile.spice benches/bitcell.sp] \
     weak_write1 [list $cases/weak_write1_tile.spice benches/bitcell.sp] \
 ]
@@ -69,6 +71,19 @@ test::check "bitcell bench: unwritable cell has a write margin of 0" \
     [expr {[test::figure $output write_margin_mv] eq "0.000"}] "write_margin_mv = [test::figure $output write_margin_mv]"
 test::check "bitcell bench: unwritable cell still has a hold SNM" \
     [expr {[test::figure $output hold_snm_mv] > 0}] "hold_snm_mv = [test::figure $output hold_snm_mv]"
+
+# Check that a cell writing just under VDD keeps its small margin, as the ramp measures it
+lassign [bench_figures $runs/late_write] code output
+set dc [test::figure $output write_margin_mv]
+set flips [lmap data {0 1} {test::figure $log(late_write_ramp) wwl_flip_$data}]
+if {$code == 0 && [string is double -strict [lindex $flips 0]] && [string is double -strict [lindex $flips 1]]} {
+    set ramp [expr {1000.0 * (1.0 - max([lindex $flips 0], [lindex $flips 1]))}]
+    puts [format "late write: DC sweep %s mV, 5 us ramp %.3f mV" $dc $ramp]
+    test::check "bitcell bench: a late write keeps a margin above 0" [expr {$dc > 0}] "write_margin_mv = $dc"
+    test::near "bitcell bench: a late write within $tolerance_mv mV of the ramp" $dc $ramp $tolerance_mv " mV"
+} else {
+    test::check "bitcell bench: late write measured by both methods" 0 "code $code, DC $dc, ramp flips $flips"
+}
 
 # Check that the worse data value is printed, with either side weak
 foreach {name worse better} {weak_write0 0 1 weak_write1 1 0} {

@@ -28,7 +28,7 @@ make
 make test
 ```
 
-`make` draws every layout into `build/mag/` and `build/gds/` and extracts the netlist that the own tests simulate into `build/extracted/`. `make test` runs the own tests in `tests/` and then `signoff run signoff/local_array.toml`. The own tests end with a line such as `80 passed, 0 failed`.
+`make` draws every layout into `build/mag/` and `build/gds/` and extracts the netlist that the own tests simulate into `build/extracted/`. `make test` runs the own tests in `tests/` and then `signoff run signoff/local_array.toml`. The own tests end with a line such as `84 passed, 0 failed`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which holds a row for each cell, bench, fault or figure of the specification that is not built or not met yet. `make clean` removes `build/`.
 
