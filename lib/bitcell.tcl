@@ -44,7 +44,7 @@ proc bitcell::frame {sizes} {
     set bus_top [expr {$wwl_y + $half_cut + [rules::get polycut_diff] - [rules::get poly_diff_space]}]
     set access_bottom [expr {$bus_top + [rules::get poly_diff_space]}]
     set pd_bottom [expr {$bus_top + [rules::get poly_space] + [rules::get poly_endcap]}]
-    set read_bottom [expr {[dict get $frame rwl_gate_y] + [rules::get cut] / 2.0 + [rules::get polycut_diff]}]
+    set read_bottom [expr {[dict get $frame rwl_gate_y] + $half_cut + [rules::get polycut_diff]}]
     set read_w [expr {max($rd_w, $ra_w)}]
     set n_top [expr {max($access_bottom + $ax_w, $pd_bottom + $pd_w, $read_bottom + $read_w)}]
     set narrow [expr {min($ax_w, $pd_w, $rd_w, $ra_w)}]

@@ -112,6 +112,15 @@ proc read_mismatch {output row} {
     return $value
 }
 
+# Format one row of a reStructuredText list-table
+proc table_row {entries} {
+    set lines [list "   * - [lindex $entries 0]"]
+    foreach entry [lrange $entries 1 end] {
+        lappend lines "     - $entry"
+    }
+    return $lines
+}
+
 # Run one study and write its table
 proc main {arguments} {
     global studies
@@ -164,16 +173,14 @@ proc main {arguments} {
         lappend lines "Mismatch columns take 40 samples with the seeds of the specification's mismatch rows."
     }
     lappend lines "" ".. list-table::" "   :header-rows: 1" ""
-    set cells [lmap name $header {string cat "     - " $name}]
-    lappend lines "   * [string range [lindex $cells 0] 5 end]" {*}[lrange $cells 1 end]
+    lappend lines {*}[table_row $header]
     dict for {value figures} $rows {
         set entries [list $value]
         foreach corner [concat $corners [expr {$mismatch ne "" ? "mismatch" : ""}]] {
             lappend entries [format %.1f [dict get $figures $corner hold_snm_mv]] \
                 [format %.1f [dict get $figures $corner write_margin_mv]]
         }
-        set cells [lmap entry $entries {string cat "     - " $entry}]
-        lappend lines "   * [string range [lindex $cells 0] 5 end]" {*}[lrange $cells 1 end]
+        lappend lines {*}[table_row $entries]
     }
     file mkdir [file dirname $report]
     set stream [open $report w]
