@@ -13,8 +13,10 @@ CELL_SOURCES := $(wildcard cells/*.spice)
 
 all: layout netlists
 
-# Draw every cell with the Magic procedures
-layout: build/gds/bitcell_tile.gds
+# Draw every cell with the Magic procedures; one run writes both GDS files
+layout: build/gds/bitcell_tile.gds build/gds/local_array_16x2.gds
+
+build/gds/local_array_16x2.gds: build/gds/bitcell_tile.gds
 
 build/gds/bitcell_tile.gds: $(LAYOUT_SOURCES)
 	@echo "== drawing the layouts in Magic (log in build/layout.log)"
@@ -23,12 +25,16 @@ build/gds/bitcell_tile.gds: $(LAYOUT_SOURCES)
 	    grep -E "^(drawing|wrote|Error)" build/layout.log; \
 	    grep -q "^LAYOUT DONE" build/layout.log || { echo "layout build failed; see build/layout.log"; exit 1; }
 
-# Extract the netlist that the benches and own tests simulate
-netlists: build/extracted/bitcell_tile.spice
+# Extract the netlists that the benches and own tests simulate
+netlists: build/extracted/bitcell_tile.spice build/extracted/local_array_16x2.spice
 
 build/extracted/bitcell_tile.spice: build/gds/bitcell_tile.gds $(CELL_SOURCES) $(CONFIG)
 	@echo "== extracting the bitcell tile with signoff extract"
 	@signoff extract $(CONFIG) bitcell_tile
+
+build/extracted/local_array_16x2.spice: build/gds/local_array_16x2.gds $(CELL_SOURCES) $(CONFIG)
+	@echo "== extracting the 16x2 local array with signoff extract"
+	@signoff extract $(CONFIG) local_array_16x2
 
 # Run the own tests, then the sign-off
 test: all

@@ -1,7 +1,7 @@
 # Layout build
 
 set here [file dirname [file normalize [info script]]]
-foreach part {rules bitcell read_port tap_strip bitcell_tile} {
+foreach part {rules bitcell read_port tap_strip bitcell_tile strip local_read column_logic dummy_row local_array} {
     source [file join $here $part.tcl]
 }
 
@@ -13,15 +13,21 @@ set chosen {
     rd_w 0.42 rd_l 0.15
     ra_w 0.42 ra_l 0.15
 }
+set periphery {
+    pre_w 0.84 inv_nw 0.84 inv_pw 0.84 grbl_w 0.84
+    logic_nw 0.42 logic_pw 0.84
+}
 
 # Take the output folder and any size changes for a study from the environment
 set folder [expr {[info exists env(BUILD)] ? $env(BUILD) : "build"}]
 set changes [expr {[info exists env(SIZES)] ? $env(SIZES) : ""}]
-if {[catch {bitcell::sizes {*}[dict merge $chosen $changes]} sizes]} {
+if {[catch {bitcell::sizes {*}[dict merge $chosen [dict remove $changes {*}[dict keys $periphery]]]} sizes]} {
     puts "Error: $sizes"
     quit -noprompt
 }
+set periphery [dict merge $periphery [dict filter $changes script {key value} {dict exists $periphery $key}]]
 puts "drawing the bitcell tile with [join [lmap {key value} $sizes {string cat $key=$value}]]"
+puts "drawing the periphery with [join [lmap {key value} $periphery {string cat $key=$value}]]"
 
 # Draw the cells from the bottom up
 if {[catch {
@@ -29,22 +35,45 @@ if {[catch {
     set layout [bitcell::draw bitcell read_port $sizes]
     tap_strip::draw tap_strip $sizes
     bitcell_tile::draw bitcell_tile bitcell tap_strip $sizes $layout
+
+    set all [dict merge $sizes $periphery]
+    local_read::draw local_read $all $layout
+    strip::taps local_read_taps [local_read::frame $all] [tap_strip::width] [local_read::crossing $all]
+    set frames [column_logic::draw column_logic $all [dict get $layout width]]
+    foreach row {r1 r2 r3} crossing {{0} {} {0}} {
+        set frame [dict get $frames $row]
+        set tracks [lmap index $crossing {lindex [dict get $frame low_tracks] $index}]
+        strip::taps column_logic_taps_$row $frame [tap_strip::width] $tracks
+    }
+    dummy_row::draw dummy_row bitcell $sizes $layout
+    set cells {
+        bitcell bitcell taps tap_strip dummy dummy_row
+        local_read local_read read_taps local_read_taps
+        column_logic column_logic logic_taps_r1 column_logic_taps_r1
+        logic_taps_r2 column_logic_taps_r2 logic_taps_r3 column_logic_taps_r3
+    }
+    local_array::draw local_array_16x2 16 2 $all $layout $cells
 } problem]} {
     puts "Error: $problem"
+    puts $errorInfo
     quit -noprompt
 }
 
 # Write every cell as .mag, and the signed-off cells as GDS
+set signed {bitcell_tile local_array_16x2}
 file mkdir [file join $folder mag] [file join $folder gds]
 set start [pwd]
 cd [file join $folder mag]
-foreach cell {read_port bitcell tap_strip bitcell_tile} {
+foreach cell [cellname list allcells] {
+    if {$cell in {(UNNAMED)}} {
+        continue
+    }
     load $cell
     save $cell
     puts "wrote $folder/mag/$cell.mag"
 }
 cd $start
-foreach cell {bitcell_tile} {
+foreach cell $signed {
     load $cell
     gds write [file join $folder gds $cell.gds]
     puts "wrote $folder/gds/$cell.gds"

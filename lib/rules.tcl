@@ -120,3 +120,16 @@ proc draw::place {name x y} {
     box values $left $bottom $left $bottom
     getcell $name child 0 0
 }
+
+# Place a subcell turned over (v), mirrored (h) or both (180) in the box from (x, y), WIDTH by HEIGHT
+proc draw::place_turned {name x y orient width height} {
+    set scale [expr {1.0 / [rules::get grid]}]
+    switch -- $orient {
+        v {set x_to $x; set y_to [expr {$y + $height}]}
+        h {set x_to [expr {$x + $width}]; set y_to $y}
+        180 {set x_to [expr {$x + $width}]; set y_to [expr {$y + $height}]}
+        default {error "unknown orientation $orient"}
+    }
+    box values 0 0 0 0
+    getcell $name $orient child 0 0 parent [expr {round($x_to * $scale)}] [expr {round($y_to * $scale)}]
+}

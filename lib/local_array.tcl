@@ -1,0 +1,192 @@
+# Local array tiler
+
+namespace eval local_array {
+    # Space between mirrored rows, and between the array and its periphery, bridged on the
+    # rails. The bitcell's rail contacts sit 0.13 um from its edge, so abutting copies would
+    # put two mcon cuts 0.09 um apart.
+    variable gap 0.14
+
+    # Widest core that its edge taps can serve without a middle strip
+    variable widest 28.0
+}
+
+# Column origins, the array's width and the x of the middle strip, if there is one
+proc local_array::columns {columns width} {
+    variable widest
+    set tap [tap_strip::width]
+    set middle [expr {$columns * $width > $widest ? $columns / 2 : -1}]
+    set origins {}
+    set x $tap
+    for {set column 0} {$column < $columns} {incr column} {
+        if {$column == $middle} {
+            set middle_x $x
+            set x [expr {$x + $tap}]
+        }
+        lappend origins $x
+        set x [expr {$x + $width}]
+    }
+    return [dict create origins $origins width [expr {$x + $tap}] \
+        middle_x [expr {$middle < 0 ? "" : $middle_x}]]
+}
+
+# x of a point at LOCAL in column COLUMN; odd columns are mirrored
+proc local_array::column_x {origins width column local} {
+    set origin [lindex $origins $column]
+    return [expr {$column % 2 ? $origin + $width - $local : $origin + $local}]
+}
+
+# Place CELL in every column of a row at y, turned over when FLIP is set
+proc local_array::place_row {cell origins width y height flip} {
+    set column 0
+    foreach origin $origins {
+        set mirror [expr {$column % 2}]
+        if {$flip && $mirror} {
+            draw::place_turned $cell $origin $y 180 $width $height
+        } elseif {$flip} {
+            draw::place_turned $cell $origin $y v $width $height
+        } elseif {$mirror} {
+            draw::place_turned $cell $origin $y h $width $height
+        } else {
+            draw::place $cell $origin $y
+        }
+        incr column
+    }
+}
+
+# Place the edge taps TAPS at both ends and in the middle strip
+proc local_array::place_taps {taps plan y height flip} {
+    set tap [tap_strip::width]
+    set right [expr {[dict get $plan width] - $tap}]
+    if {$flip} {
+        draw::place_turned $taps 0 $y v $tap $height
+        draw::place_turned $taps $right $y 180 $tap $height
+    } else {
+        draw::place $taps 0 $y
+        draw::place_turned $taps $right $y h $tap $height
+    }
+    set middle_x [dict get $plan middle_x]
+    if {$middle_x ne ""} {
+        if {$flip} {
+            draw::place_turned $taps $middle_x $y v $tap $height
+        } else {
+            draw::place $taps $middle_x $y
+        }
+    }
+}
+
+# Draw NAME with ROWS rows and COLUMNS columns from the primitive cells in CELLS
+proc local_array::draw {name rows columns sizes layout cells} {
+    variable gap
+    dict with cells {}
+    set width [dict get $layout width]
+    set plan [local_array::columns $columns $width]
+    set origins [dict get $plan origins]
+    set total_width [dict get $plan width]
+    set frame [bitcell::frame $sizes]
+    set row_height [dict get $frame height]
+    set read_frame [local_read::frame $sizes]
+    set read_height [dict get $read_frame height]
+    set logic [column_logic::frames $sizes]
+    set h1 [dict get $logic r1 height]
+    set h2 [dict get $logic r2 height]
+    set h3 [dict get $logic r3 height]
+
+    set array_y [expr {$read_height + $gap}]
+    set pitch [expr {$row_height + $gap}]
+    set array_top [expr {$array_y + ($rows + 2) * $pitch - $gap}]
+    set logic_y [expr {$array_top + $gap}]
+    set top [expr {$logic_y + $h1 + $h2 + $h3}]
+
+    draw::open_cell $name
+
+    # Local read circuits, turned over so that VSS faces the array
+    local_array::place_row $local_read $origins $width 0 $read_height 1
+    local_array::place_taps $read_taps $plan 0 $read_height 1
+
+    # Dummy rows at both ends, bitcell rows between, every other row turned over
+    for {set index 0} {$index < $rows + 2} {incr index} {
+        set y [expr {$array_y + $index * $pitch}]
+        set flip [expr {$index % 2}]
+        set cell [expr {$index == 0 || $index == $rows + 1 ? $dummy : $bitcell}]
+        local_array::place_row $cell $origins $width $y $row_height $flip
+        local_array::place_taps $taps $plan $y $row_height $flip
+    }
+    if {$rows % 2} {
+        error "an odd row count leaves VDD at the top of the array, where the column logic needs VSS"
+    }
+
+    # Column logic and the taps of its three rows
+    local_array::place_row $column_logic $origins $width $logic_y [expr {$h1 + $h2 + $h3}] 0
+    local_array::place_taps $logic_taps_r1 $plan $logic_y $h1 0
+    local_array::place_taps $logic_taps_r2 $plan [expr {$logic_y + $h1}] $h2 1
+    local_array::place_taps $logic_taps_r3 $plan [expr {$logic_y + $h1 + $h2}] $h3 0
+
+    # Bridge the VSS rails across both gaps, and RBL into the local read circuit
+    draw::rect metal2 0 $read_height $total_width $array_y
+    draw::rect metal2 0 $array_top $total_width $logic_y
+    set line [expr {[rules::get cut] / 2.0 + [rules::get m1_mcon]}]
+    for {set column 0} {$column < $columns} {incr column} {
+        set x [local_array::column_x $origins $width $column [dict get $layout rbl_x]]
+        draw::rect metal1 [expr {$x - $line}] $read_height [expr {$x + $line}] $array_y
+        set x [local_array::column_x $origins $width $column [column_logic::line RD]]
+        strip::line3 $x $read_height $logic_y
+    }
+
+    # Supply straps in met3 over the edge taps: VSS on the left, VDD on the right
+    set left [expr {[tap_strip::width] / 2.0}]
+    set right [expr {$total_width - $left}]
+    strip::line3 $left 0 $top
+    strip::line3 $right 0 $top
+    set vss [list [expr {$read_height + $gap / 2.0}] [expr {$array_top + $gap / 2.0}] [expr {$logic_y + $h1 + $h2}]]
+    set vdd [list [expr {[dict get $read_frame rail] / 2.0}] [expr {$logic_y + $h1}] [expr {$top - $strip::rail / 2.0}]]
+    for {set index 1} {$index < $rows + 2} {incr index} {
+        set y [expr {$array_y + $index * $pitch - $gap}]
+        draw::rect metal2 0 $y $total_width [expr {$y + $gap}]
+        if {$index % 2} {
+            draw::rect nwell 0 $y $total_width [expr {$y + $gap}]
+        }
+        lappend [expr {$index % 2 ? "vdd" : "vss"}] [expr {$y + $gap / 2.0}]
+        for {set column 0} {$column < $columns} {incr column} {
+            foreach key {wbl_x wbln_x rbl_x} {
+                set x [local_array::column_x $origins $width $column [dict get $layout $key]]
+                draw::rect metal1 [expr {$x - $line}] $y [expr {$x + $line}] [expr {$y + $gap}]
+            }
+        }
+    }
+    foreach y $vss {
+        strip::via2 $left $y
+    }
+    foreach y $vdd {
+        strip::via2 $right $y
+    }
+
+    # Ports
+    set mark 0.05
+    draw::port VSS metal3 [expr {$left - $mark}] [expr {$top - 1.0}] [expr {$left + $mark}] [expr {$top - 0.9}]
+    draw::port VDD metal3 [expr {$right - $mark}] [expr {$top - 1.0}] [expr {$right + $mark}] [expr {$top - 0.9}]
+    for {set row 0} {$row < $rows} {incr row} {
+        set index [expr {$row + 1}]
+        set y [expr {$array_y + $index * $pitch}]
+        foreach port {WWL RWL} key {wwl_y rwl_y} {
+            set local [dict get $frame $key]
+            set at [expr {$index % 2 ? $y + $row_height - $local : $y + $local}]
+            draw::port "$port\[$row\]" metal2 0.05 [expr {$at - $mark}] 0.15 [expr {$at + $mark}]
+        }
+    }
+    foreach {port y} [list \
+        RDE [expr {$read_height - [lindex [dict get $read_frame low_tracks] 0]}] \
+        PREB [expr {$read_height - [lindex [dict get $read_frame high_tracks] 0]}] \
+        EQ [expr {$logic_y + [lindex [dict get $logic r1 low_tracks] 0]}] \
+        DRN [expr {$logic_y + $h1 + $h2 + [lindex [dict get $logic r3 low_tracks] 0]}]] {
+        draw::port $port metal2 0.05 [expr {$y - $mark}] 0.15 [expr {$y + $mark}]
+    }
+    for {set column 0} {$column < $columns} {incr column} {
+        foreach port {CLE WD} {
+            set x [local_array::column_x $origins $width $column [column_logic::line $port]]
+            draw::port "$port\[$column\]" metal3 [expr {$x - $mark}] [expr {$top - 0.15}] [expr {$x + $mark}] [expr {$top - 0.05}]
+        }
+        set x [local_array::column_x $origins $width $column [local_read::grbl_line $layout]]
+        draw::port "GRBL\[$column\]" metal3 [expr {$x - $mark}] 0.05 [expr {$x + $mark}] 0.15
+    }
+    return [dict create width $total_width height $top]
+}

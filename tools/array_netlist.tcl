@@ -1,0 +1,40 @@
+# Local array netlist
+
+proc bus {name count} {
+    set bits {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend bits "$name\[$index\]"
+    }
+    return $bits
+}
+
+# Write the netlist of a local array of ROWS by COLUMNS to stdout
+proc array_netlist {rows columns} {
+    set name local_array_${rows}x$columns
+    set ports [concat [bus WWL $rows] [bus RWL $rows] [bus CLE $columns] DRN EQ PREB RDE \
+        [bus WD $columns] [bus GRBL $columns] VDD VSS]
+    set lines [list "* Local array, $rows rows by $columns columns" \
+        "* Written by tools/array_netlist.tcl $rows $columns" \
+        ".subckt $name [join $ports]"]
+    for {set column 0} {$column < $columns} {incr column} {
+        set lines [concat $lines [list \
+            "* Column $column" \
+            "XDUMMYB$column wbl$column wbln$column rbl$column VDD VSS dummy_row" \
+            "XDUMMYT$column wbl$column wbln$column rbl$column VDD VSS dummy_row"]]
+        for {set row 0} {$row < $rows} {incr row} {
+            lappend lines "XR${row}C$column wbl$column wbln$column rbl$column WWL\[$row\] RWL\[$row\] q${row}_$column qb${row}_$column VDD VSS bitcell"
+        }
+        lappend lines "XREAD$column rbl$column PREB RDE rd$column GRBL\[$column\] VDD VSS local_read"
+        lappend lines "XLOGIC$column CLE\[$column\] DRN EQ WD\[$column\] rd$column le$column we$column web$column rdb$column wdb$column eqb$column VDD VSS column_logic"
+    }
+    lappend lines ".ends $name"
+    return [join $lines \n]
+}
+
+if {[info script] eq $argv0} {
+    if {[llength $argv] != 2 || ![string is integer -strict [lindex $argv 0]] || ![string is integer -strict [lindex $argv 1]]} {
+        puts stderr "usage: tclsh tools/array_netlist.tcl ROWS COLUMNS"
+        exit 2
+    }
+    puts [array_netlist {*}$argv]
+}
