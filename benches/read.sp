@@ -7,7 +7,7 @@
 
 * Supplies and the controls of a read cycle of row 15
 vvdd vdd 0 {vdd}
-vpreb preb 0 pulse(0 {vdd} {start} 0.1n 0.1n 35n 100n)
+vpreb preb 0 pulse({force * vdd} {vdd} {start} 0.1n 0.1n 35n 100n)
 vrde rde 0 pulse(0 {vdd} {start} 0.1n 0.1n 35n 100n)
 veq eq 0 pulse({vdd} 0 {start} 0.1n 0.1n 36n 100n)
 vrwl rwl15 0 pulse(0 {vdd} {start} 0.1n 0.1n 35n 100n)
@@ -79,7 +79,8 @@ set grbl_one_text = "$&grbl_one_low_mv"
 let supply = v(vdd)[0]
 set supply = "$&supply"
 
-* Trip point of the local inverter of the column that reads 1, with its RBL forced
+* Trip point of the local inverter of the column that reads 1, with its RBL forced and the
+* precharge off, so that no current flows in the RBL wire between the force and the gate
 alterparam force=1
 reset
 dc vtrip 0 $supply 0.005

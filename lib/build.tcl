@@ -14,7 +14,7 @@ set chosen {
     ra_w 0.42 ra_l 0.15
 }
 set periphery {
-    pre_w 0.84 inv_nw 0.84 inv_pw 0.84 grbl_w 0.84
+    pre_w 0.84 inv_nw 0.84 inv_pw 0.84 grbl_w 0.84 p_l 0.35
     logic_nw 0.42 logic_pw 0.84
 }
 

@@ -1,7 +1,7 @@
 # Local read circuit: RBL precharge, read inverter and GRBL pull-down
 
 namespace eval local_read {
-    variable names {pre_w inv_nw inv_pw grbl_w}
+    variable names {pre_w inv_nw inv_pw grbl_w p_l}
 }
 
 # Frame of the local read row; RDE and PREB cross it on the first track of each band
@@ -43,10 +43,12 @@ proc local_read::draw {name sizes layout} {
     draw::open_cell $name
     strip::rails $frame 0 $width [list $rde_y $preb_y]
 
-    # Inverter, GRBL stack and precharge, RBL on the precharge drain
+    # Inverter, GRBL stack and precharge, RBL on the precharge drain. Low-Vt devices keep
+    # the read path fast at 0.9 V and ss_m40, where the standard pMOS barely turns on;
+    # the kit's low-Vt pMOS is at least 0.35 um long.
     set terminals [strip::devices $frame $x0 {
         {RD RD} {RBL RBL high} {VSS VDD} {RD PREB} {~ RBL} {RDE -} {GRBL -}
-    }]
+    } lvt 0.15 $p_l]
 
     # Supplies
     strip::to_rail [expr {$x0 + 2 * $slot}] $n_y $vss_y

@@ -56,8 +56,9 @@ proc strip::rails {frame x1 x2 {crossing {}}} {
 }
 
 # Draw one strip from slot x0. SLOTS alternate contacts {n p} and gates {n p},
-# where - is no device and ~ a node with no contact. Return the terminals.
-proc strip::devices {frame x0 slots {kind nmos}} {
+# where - is no device and ~ a node with no contact. KIND lvt draws low-Vt devices, and
+# the gates are N_LENGTH and P_LENGTH long. Return the terminals.
+proc strip::devices {frame x0 slots {kind standard} {n_length 0.15} {p_length 0.15}} {
     variable slot
     dict with frame {}
     set half_cut [expr {[rules::get cut] / 2.0}]
@@ -100,28 +101,33 @@ proc strip::devices {frame x0 slots {kind nmos}} {
         }
 
         # Gate poly, cut in the gap where the two devices take different nets
-        set length [rules::get poly_width]
-        set gate_left [expr {$x - $length / 2.0}]
-        set gate_right [expr {$x + $length / 2.0}]
+        set n_left [expr {$x - $n_length / 2.0}]
+        set n_right [expr {$x + $n_length / 2.0}]
+        set p_left [expr {$x - $p_length / 2.0}]
+        set p_right [expr {$x + $p_length / 2.0}]
         set shared [expr {$n_net eq $p_net && $n_net ne "-"}]
+        set nmos [expr {$kind eq "lvt" ? "nmoslvt" : "nmos"}]
+        set pmos [expr {$kind eq "lvt" ? "pmoslvt" : "pmos"}]
         if {$shared} {
-            draw::rect poly $gate_left [expr {$n_bottom - $endcap}] $gate_right [expr {$p_top + $endcap}]
-            draw::rect [expr {$kind eq "lvt" ? "nmoslvt" : "nmos"}] $gate_left $n_bottom $gate_right $n_top
-            draw::rect pmos $gate_left $p_bottom $gate_right $p_top
+            draw::rect poly $n_left [expr {$n_bottom - $endcap}] $n_right $low_y
+            draw::rect poly [expr {min($n_left, $p_left)}] $low_y [expr {max($n_right, $p_right)}] $high_y
+            draw::rect poly $p_left $high_y $p_right [expr {$p_top + $endcap}]
+            draw::rect $nmos $n_left $n_bottom $n_right $n_top
+            draw::rect $pmos $p_left $p_bottom $p_right $p_top
             set level [expr {[lindex $slots $k 2] eq "high" ? $high_y : $low_y}]
             strip::gate_contact $x $level
             lappend terminals [list $n_net $x $level [expr {$level == $high_y ? "p" : "n"}]]
             continue
         }
         if {$n_net ne "-"} {
-            draw::rect poly $gate_left [expr {$n_bottom - $endcap}] $gate_right $low_y
-            draw::rect [expr {$kind eq "lvt" ? "nmoslvt" : "nmos"}] $gate_left $n_bottom $gate_right $n_top
+            draw::rect poly $n_left [expr {$n_bottom - $endcap}] $n_right $low_y
+            draw::rect $nmos $n_left $n_bottom $n_right $n_top
             strip::gate_contact $x $low_y
             lappend terminals [list $n_net $x $low_y n]
         }
         if {$p_net ne "-"} {
-            draw::rect poly $gate_left $high_y $gate_right [expr {$p_top + $endcap}]
-            draw::rect pmos $gate_left $p_bottom $gate_right $p_top
+            draw::rect poly $p_left $high_y $p_right [expr {$p_top + $endcap}]
+            draw::rect $pmos $p_left $p_bottom $p_right $p_top
             strip::gate_contact $x $high_y
             lappend terminals [list $p_net $x $high_y p]
         }

@@ -32,9 +32,16 @@ proc array_netlist {rows columns} {
 }
 
 if {[info script] eq $argv0} {
-    if {[llength $argv] != 2 || ![string is integer -strict [lindex $argv 0]] || ![string is integer -strict [lindex $argv 1]]} {
+    lassign $argv rows columns
+    if {[llength $argv] != 2 || ![string is integer -strict $rows] || ![string is integer -strict $columns]} {
         puts stderr "usage: tclsh tools/array_netlist.tcl ROWS COLUMNS"
         exit 2
     }
-    puts [array_netlist {*}$argv]
+
+    # Keep to the arrays that the tiler can draw: rows in mirrored pairs, so that VSS faces the column logic
+    if {$rows < 2 || $rows % 2 || $columns < 1} {
+        puts stderr "error: the tiler draws an even number of rows, at least 2, and at least one column; not $rows by $columns"
+        exit 2
+    }
+    puts [array_netlist $rows $columns]
 }

@@ -1,0 +1,38 @@
+# Local array netlist writer
+
+source [file join [file dirname [file normalize [info script]]] testlib.tcl]
+cd $test::root
+
+proc write_netlist {args} {
+    return [test::run tclsh tools/array_netlist.tcl {*}$args]
+}
+
+# Compare the committed netlist with the writer
+puts "writing the 16x2 netlist again and comparing it with cells/local_array_16x2.spice"
+lassign [write_netlist 16 2] code output
+set committed [string trimright [test::text_of cells/local_array_16x2.spice] \n]
+test::check "netlist: cells/local_array_16x2.spice is the writer's output" \
+    [expr {$code == 0 && $output eq $committed}] "exit $code; run tclsh tools/array_netlist.tcl 16 2 > cells/local_array_16x2.spice"
+
+# Count ports and instances of the 16x2 array by hand: 16 WWL, 16 RWL, 2 CLE, DRN, EQ, PREB, RDE, 2 WD, 2 GRBL, VDD, VSS
+set header [lindex [regexp -inline -line {^\.subckt .*$} $output] 0]
+test::check "netlist: 16x2 has 44 ports" [expr {[llength $header] - 2 == 44}] "[expr {[llength $header] - 2}] ports"
+test::check "netlist: 16x2 has 32 bitcells" [expr {[regexp -all -line {^XR\d+C\d+ .* bitcell$} $output] == 32}] ""
+test::check "netlist: 16x2 has a dummy row at each end of each column" [expr {[regexp -all -line { dummy_row$} $output] == 4}] ""
+test::check "netlist: 16x2 has one local read circuit and one column logic per column" \
+    [expr {[regexp -all -line { local_read$} $output] == 2 && [regexp -all -line { column_logic$} $output] == 2}] ""
+test::check "netlist: row 15 of column 1 stores on q15_1 and qb15_1" \
+    [regexp -line {^XR15C1 wbl1 wbln1 rbl1 WWL\[15\] RWL\[15\] q15_1 qb15_1 VDD VSS bitcell$} $output] ""
+
+# The smallest array the tiler draws, and one just past each limit
+lassign [write_netlist 2 1] code output
+test::check "netlist: 2x1 is written" [expr {$code == 0 && [regexp -all -line {^XR\d+C\d+ } $output] == 2}] $output
+foreach {rows columns why} {15 2 "an odd row count" 0 2 "no rows" 16 0 "no columns"} {
+    lassign [write_netlist $rows $columns] code output
+    test::check "netlist: $why ($rows by $columns) is refused" [expr {$code == 2 && [string match "*even number of rows*" $output]}] "exit $code: $output"
+}
+foreach {name words} {"one argument" {16} "a word for rows" {sixteen 2} "three arguments" {16 2 2}} {
+    lassign [write_netlist {*}$words] code output
+    test::check "netlist: $name is refused" [expr {$code == 2 && [string match "usage:*" $output]}] "exit $code: $output"
+}
+test::finish
