@@ -17,6 +17,11 @@ CI must end within 60 minutes on a 2-core machine, so the architecture counts it
      - 4 s
      - 9
      - 3.99 core-minutes (232.5 s user and 6.9 s system), 1.8 s a run, from ``time signoff sim signoff/local_array.toml bitcell`` on 8 cores
+   * - read bench, nominal at 15 corners
+     - 15
+     - 8 s
+     - 2
+     - 7.48 core-minutes (440.4 s user and 8.6 s system), about 30 s a run with the extraction, for ``taskset -c 4-7 signoff sim signoff/local_array.toml read -j 4`` at revision 2229e3d, 126 s of wall time on four cores. The trip-point sweep after the transient takes most of each run. At ss_m40 the deck alone took 34.0 s and 35.6 s, and 7.1 s of that reached the end of the 45 ns transient.
    * - build, DRC in Magic and KLayout, LVS and RC extraction (one cell so far)
      -
      -
@@ -39,3 +44,141 @@ CI must end within 60 minutes on a 2-core machine, so the architecture counts it
      - 0.09 core-minutes (4.2 s user and 1.5 s system) for ``taskset -c 0,1 signoff sim signoff/local_array.toml area -j 2``
 
 The whole of ``.ci/run`` on a clean clone of main at revision 2d29539, held to two cores with ``taskset -c 0,1 .ci/run`` on the 8-core development machine, took 240 s of wall time and 7.26 core-minutes (418.2 s user and 17.3 s system). That is 4 minutes of the 60, and about 7 of the 120 core-minutes. At revision 9389d35, before the seevinck, ncurve and area benches, it took 172 s and 5.16 core-minutes. The benches of the arrays, which hold most of the budget, are not built yet.
+
+Half-select run time (R6)
+-------------------------
+
+The half-select row budgets 5 s of one core for each of its 615 runs, 52 core-minutes in all. Before that bench is written, an 80 ns transient of local_array_16x2 was timed on its RC extraction at ss_m40, at revision 2229e3d. The subcircuit in ``build/extracted/local_array_16x2.spice`` contains 334 transistors, 2022 resistors and 5455 capacitors (its lines starting X, R and C), and ngspice solves 3218 equations for it.
+
+The deck is the ``run.sp`` and ``cells.spice`` written by ``taskset -c 4 signoff sim signoff/local_array.toml read --corner ss_m40 --out /tmp/r6b``, with the ``.spiceinit`` of that run beside them. Its control section was replaced by ``tran 0.1n 80n`` and ``rusage everything``, and every variant was run with ``OMP_NUM_THREADS=1 /usr/bin/time taskset -c 4 ngspice -b`` on the 8-core development machine (AMD EPYC under KVM, ngspice-45). Two stimuli were timed:
+
+- one cycle, the read bench's own pulses, active from 5 ns to 40 ns and idle up to 80 ns
+- two cycles, the same pulses with their period cut from 100 ns to 40 ns, so that the cycle repeats at 45 ns as a write-back and a read-back will
+
+The second cycle is a timing stand-in and not a valid read, because the testbench's GRBL precharge brings GRBL0 back to only 0.23 V in the 4.8 ns between cycles at ss_m40. The load figure comes from the same deck with no analysis in its control section.
+
+Each figure is the median of five runs (two for the SPARSE transients), with the range in parentheses. Cores 0 to 3 carried other simulations at the time, and the same deck varied by up to 40% from run to run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 20 14 14 12
+
+   * - Deck
+     - Solver
+     - Wall time
+     - User time
+     - Transient analysis
+     - Time points
+   * - load only
+     - KLU
+     - 1.22 s (1.13 s to 1.85 s)
+     - 1.02 s
+     -
+     -
+   * - load only
+     - SPARSE
+     - 1.17 s (1.14 s to 1.48 s)
+     - 0.98 s
+     -
+     -
+   * - one cycle, ``tran 0.1n 80n``
+     - KLU
+     - 12.3 s (11.3 s to 15.5 s)
+     - 12.1 s
+     - 10.9 s
+     - 826
+   * - one cycle, ``tran 0.1n 80n``
+     - SPARSE
+     - 88.0 s (84.9 s to 91.1 s)
+     - 87.8 s
+     - 85.3 s
+     - 826
+   * - two cycles, ``tran 0.1n 80n``
+     - KLU
+     - 11.3 s (8.8 s to 12.5 s)
+     - 11.1 s
+     - 9.85 s
+     - 832
+   * - two cycles, ``tran 0.1n 80n``
+     - SPARSE
+     - 80.2 s (76.9 s to 83.6 s)
+     - 80.0 s
+     - 77.7 s
+     - 832
+
+The one-cycle run with KLU spends 1.2 s loading the models and the netlist, 0.25 s on the operating point with the ``.ic`` values, and 10.9 s in the transient. No time point was rejected. Loading takes less than the 3.3 s that the architecture allows for it. KLU is 7.2 times faster than SPARSE for one cycle and 7.1 times for two.
+
+At 12.3 s a run is 2.5 times its 5 s line. The 615 runs would take 126 core-minutes, more than the whole budget of 120, and 902 core-minutes with SPARSE. The half-select bench must therefore be made shorter before it joins CI.
+
+Making the half-select bench shorter
+------------------------------------
+
+When a transient is given no maximum step, ngspice limits its internal step to the print step, so the 0.1 ns print step sets the number of points and the error control does not. The table gives the two-cycle deck with KLU at other print steps and windows. The runs were interleaved with the 0.1 ns runs above, and each figure is again the median of five.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 22 32
+
+   * - Transient
+     - Time points
+     - Wall time
+     - 615 runs (core-minutes)
+   * - ``tran 0.1n 80n``
+     - 832
+     - 11.3 s
+     - 116
+   * - ``tran 0.2n 80n``
+     - 439
+     - 6.72 s
+     - 68.9
+   * - ``tran 0.5n 80n``
+     - 204
+     - 4.65 s
+     - 47.7
+   * - ``tran 1n 80n``
+     - 131
+     - 3.78 s
+     - 38.7
+   * - ``tran 0.1n 65n``
+     - 682
+     - 9.54 s
+     - 97.8
+   * - ``tran 0.5n 65n``
+     - 174
+     - 4.07 s
+     - 41.7
+   * - ``tran 1n 65n``
+     - 117
+     - 3.41 s
+     - 35.0
+
+A longer step moves the timing figures slightly. The read deck was run with ``tran 0.1n 45n`` replaced by each step, in the ss_m40 run folder above and in the ff_125 run at 1.1 V of the crossings study (Corner crossings). Every read-1 margin stayed within 0.03 mV of its value at 0.1 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Print step
+     - access_ns at ss_m40, 1.0 V
+     - access_ns at ff_125, 1.1 V
+   * - 0.1 ns
+     - 5.915
+     - 2.142
+   * - 0.2 ns
+     - 5.918
+     - 2.151
+   * - 0.5 ns
+     - 5.922
+     - 2.198
+   * - 1 ns
+     - 6.089
+     - 2.193
+
+The half-select bench will be made shorter in these ways:
+
+- It keeps ``.options klu``.
+- It prints at 0.5 ns, which cuts the points of an 80 ns window from 832 to 204.
+- Its transient ends once the read-back has settled on GRBL, near 65 ns instead of 80 ns. Each nanosecond less saves about 40 ms at a 0.5 ns step.
+- It keeps ``.ic`` without ``uic``. The operating point costs only 0.25 s, and on the RC extraction ``.ic`` reaches the NET__* pieces of a net only without ``uic``.
+
+With a 0.5 ns step and a 65 ns window a run took 4.07 s, so the 615 runs make 41.7 core-minutes, inside the 52. Before the 0.5 ns step is adopted, the half_select and disturb figures must be compared with a 0.1 ns run at every corner without mismatch, because readback_ns can move as the access time did (by 56 ps at ff_125). The read-back also needs a precharge long enough to bring GRBL back to VDD at ss_m40, which the two-cycle deck does not have, and that may lengthen the window. Once the half_select deck exists, one of its runs will be timed again at ss_m40, since a write-back cycle also switches the LSBDs and the write drivers.

@@ -17,3 +17,46 @@ Passives against transistors
 ----------------------------
 
 The bitcell holds no resistors or capacitors of the kit, so the crossing of passive corners against transistor corners has nothing to vary in this cell. Its netlists and its extracted tile hold eight transistors and no sky130_fd_pr resistor or capacitor. The resistance and capacitance of the RC extraction belong to the wiring, have no corner models, and are the same at every corner, so the study sets no res or cap corner.
+
+Read bench of the 16x2 array
+----------------------------
+
+The read bench (``benches/read.sp``) reads row 15 of local_array_16x2 on its RC extraction while the 15 other cells on each RBL store the opposite value. Its access time must be at most 20 ns at every corner, and its read-1 margin at least 100 mV at ff_125. The three points below lie outside the specification's corners and were each run once at revision 2229e3d, on cores 4 to 7 of the 8-core development machine, with these commands:
+
+- ss_m40 at 0.9 V: ``taskset -c 4-7 signoff sim signoff/local_array.toml read --corner ss_m40 --at vdd=0.9 --out /tmp/read_cross_ss``
+- ff_125 at 0.9 V and 1.1 V: ``taskset -c 4-7 signoff sim signoff/local_array.toml read --corner ff_125 --at vdd=0.9,1.1 --out /tmp/read_cross_ff``
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 14 10 14 17 17
+
+   * - Point
+     - access_ns
+     - read1_margin_mv
+     - trip_mv
+     - rbl_one_low_mv
+     - grbl_zero_end_mv
+     - grbl_one_low_mv
+   * - ss_m40, 0.9 V
+     - 11.77
+     - 351.9
+     - 535.7
+     - 887.6
+     - 0.0004
+     - 900.2
+   * - ff_125, 0.9 V
+     - 3.527
+     - 344.7
+     - 553.3
+     - 898.0
+     - 0.320
+     - 901.0
+   * - ff_125, 1.1 V
+     - 2.142
+     - 492.2
+     - 605.3
+     - 1097.5
+     - 0.330
+     - 1101.3
+
+Every point meets both limits. The read-1 margin is specified only at ff_125, and the table gives it at all three points. Slow and cold at 0.9 V has the longest access, 11.8 ns, twice the 5.9 ns of ss_m40 at 1.0 V (``taskset -c 4 signoff sim signoff/local_array.toml read --corner ss_m40 --out /tmp/r6b``), and leaves 8.2 ns of the 20 ns. The least read-1 margin is 344.7 mV, at ff_125 and 0.9 V, against 417.8 mV at ff_125 and 1.0 V in the 15-corner run of the CI budget (CI budget). At both supplies the RBL of the column that reads 1 stays within 3 mV of VDD at ff_125, so the margin follows the supply less the trip point, and the trip point falls more slowly than the supply.
