@@ -24,6 +24,10 @@ cgrbl1 grbl1 0 150f
 vtrip trip 0 0
 rtrip0 xdut.rbl0 trip {force * swap > 0.5 ? 1m : 1T}
 rtrip1 xdut.rbl1 trip {force * (1 - swap) > 0.5 ? 1m : 1T}
+
+* Hold the RBL of the other column at VDD in the sweep, where no precharge drives it
+rhold0 xdut.rbl0 vdd {force * (1 - swap) > 0.5 ? 1m : 1T}
+rhold1 xdut.rbl1 vdd {force * swap > 0.5 ? 1m : 1T}
 vswap swapped 0 {swap}
 
 xdut low low low low low low low low low low low low low low low low
@@ -51,7 +55,7 @@ xdut low low low low low low low low low low low low low low low low
 
 .control
 set wr_singlescale
-tran 0.1n 45n
+tran 0.2n 41n
 
 * Name the column that reads 0 and the one that reads 1
 let swap = v(swapped)[0]
@@ -83,12 +87,24 @@ set supply = "$&supply"
 * precharge off, so that no current flows in the RBL wire between the force and the gate
 alterparam force=1
 reset
-dc vtrip 0 $supply 0.005
+dc vtrip 0 $supply 0.1
+meas dc rough when v(xdut.rd$one_column)=v(trip)
+
+* Sweep finely within 50 mV of the rough point, which lay up to 24 mV off; each DC point
+* costs about 25 iterations in the compatibility mode that signoff sets
+let fine_start = rough - 0.05
+let fine_stop = rough + 0.05
+set fine_start = "$&fine_start"
+set fine_stop = "$&fine_stop"
+let rough_mv = rough * 1000
+set rough_text = "$&rough_mv"
+dc vtrip $fine_start $fine_stop 0.005
 meas dc trip when v(xdut.rd$one_column)=v(trip)
 let trip_mv = trip * 1000
 let margin = $rbl_text - trip_mv
 echo "access_ns = $access_text"
 echo "rbl_one_low_mv = $rbl_text"
+echo "rough_trip_mv = $rough_text"
 echo "trip_mv = $&trip_mv"
 echo "read1_margin_mv = $&margin"
 echo "grbl_zero_end_mv = $grbl_zero_text"

@@ -125,7 +125,7 @@ proc test::deck {folder process temp vdd files} {
     file delete -force $folder
     file mkdir $folder
     set stream [open [file join $folder .spiceinit] w]
-    puts $stream "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
+    puts $stream "set num_threads=1\nset ng_nomodcheck"
     close $stream
     set stream [open [file join $folder deck.sp] w]
     puts $stream "* [file tail $folder] at $process, $temp C, $vdd V"
