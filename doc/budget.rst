@@ -21,7 +21,7 @@ CI must end within 60 minutes on a 2-core machine, so the architecture counts it
      - 15
      - 8 s
      - 2
-     - 7.48 core-minutes (440.4 s user and 8.6 s system), about 30 s a run with the extraction, for ``taskset -c 4-7 signoff sim signoff/local_array.toml read -j 4`` at revision 2229e3d, 126 s of wall time on four cores. The trip-point sweep after the transient takes most of each run. At ss_m40 the deck alone took 34.0 s and 35.6 s, and 7.1 s of that reached the end of the 45 ns transient.
+     - 2.17 core-minutes (125.6 s user and 4.7 s system), 8.7 s a run with the signoff bookkeeping, for ``taskset -c 0-3 signoff sim signoff/local_array.toml read -j 4`` at revision 74f2928, 38 s of wall time on four cores. At revision 2229e3d the same command took 7.48 core-minutes, about 30 s a run, because the trip-point sweep stepped 1 mV at a time and each DC point takes about 25 iterations in the compatibility mode that signoff sets. The sweep now steps 100 mV and then 5 mV within 50 mV of the rough point, and the transient prints at 0.2 ns and ends at 41 ns. The deck alone takes 9.1 s at ss_m40 (``taskset -c 0 ngspice -b`` with the run's ``.spiceinit``). The line is still 0.17 core-minutes over.
    * - build, DRC in Magic and KLayout, LVS and RC extraction (one cell so far)
      -
      -

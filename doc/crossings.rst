@@ -21,10 +21,7 @@ The bitcell holds no resistors or capacitors of the kit, so the crossing of pass
 Read bench of the 16x2 array
 ----------------------------
 
-The read bench (``benches/read.sp``) reads row 15 of local_array_16x2 on its RC extraction while the 15 other cells on each RBL store the opposite value. Its access time must be at most 20 ns at every corner, and its read-1 margin at least 100 mV at ff_125. The three points below lie outside the specification's corners and were each run once at revision 2229e3d, on cores 4 to 7 of the 8-core development machine, with these commands:
-
-- ss_m40 at 0.9 V: ``taskset -c 4-7 signoff sim signoff/local_array.toml read --corner ss_m40 --at vdd=0.9 --out /tmp/read_cross_ss``
-- ff_125 at 0.9 V and 1.1 V: ``taskset -c 4-7 signoff sim signoff/local_array.toml read --corner ff_125 --at vdd=0.9,1.1 --out /tmp/read_cross_ff``
+The read bench (``benches/read.sp``) reads row 15 of local_array_16x2 on its RC extraction while the 15 other cells on each RBL store the opposite value. Its access time must be at most 20 ns at every corner, and its read-1 margin at least 100 mV at ff_125. The points below lie outside the specification's corners and were each run once at revision 74f2928, on cores 4 to 7 of the 8-core development machine, with ``taskset -c 4-7 signoff sim signoff/local_array.toml read --corner ss_m40,ff_125 --at vdd=0.9,1.1 -j 4``.
 
 .. list-table::
    :header-rows: 1
@@ -39,24 +36,33 @@ The read bench (``benches/read.sp``) reads row 15 of local_array_16x2 on its RC 
      - grbl_one_low_mv
    * - ss_m40, 0.9 V
      - 11.77
-     - 351.9
-     - 535.7
+     - 352.0
+     - 535.6
      - 887.6
-     - 0.0004
+     - 0.0006
      - 900.2
+   * - ss_m40, 1.1 V
+     - 3.845
+     - 470.6
+     - 619.3
+     - 1090.0
+     - 0.0007
+     - 1100.4
    * - ff_125, 0.9 V
-     - 3.527
+     - 3.531
      - 344.7
      - 553.3
      - 898.0
      - 0.320
      - 901.0
    * - ff_125, 1.1 V
-     - 2.142
+     - 2.151
      - 492.2
      - 605.3
      - 1097.5
      - 0.330
      - 1101.3
 
-Every point meets both limits. The read-1 margin is specified only at ff_125, and the table gives it at all three points. Slow and cold at 0.9 V has the longest access, 11.8 ns, twice the 5.9 ns of ss_m40 at 1.0 V (``taskset -c 4 signoff sim signoff/local_array.toml read --corner ss_m40 --out /tmp/r6b``), and leaves 8.2 ns of the 20 ns. The least read-1 margin is 344.7 mV, at ff_125 and 0.9 V, against 417.8 mV at ff_125 and 1.0 V in the 15-corner run of the CI budget (CI budget). At both supplies the RBL of the column that reads 1 stays within 3 mV of VDD at ff_125, so the margin follows the supply less the trip point, and the trip point falls more slowly than the supply.
+Every point meets both limits. The read-1 margin is specified only at ff_125, and the table gives it at every point. Slow and cold at 0.9 V has the longest access, 11.8 ns, twice the 5.9 ns of ss_m40 at 1.0 V in the 15-corner run of the local array page, and leaves 8.2 ns of the 20 ns. The least read-1 margin is 344.7 mV, at ff_125 and 0.9 V, against 417.9 mV at ff_125 and 1.0 V. At both supplies the RBL of the column that reads 1 stays within 3 mV of VDD at ff_125, so the margin follows the supply less the trip point, and the trip point falls more slowly than the supply.
+
+The local read circuit was first drawn with standard-Vt devices. At revision 19b92d3 the read at ss_m40 and 0.9 V failed: RD took 15 ns to reach half swing after RBL had fallen, and GRBL did not reach half swing within the read window. Its devices are now low-Vt, and the access at ss_m40 and 1.0 V fell from 14.1 ns to 5.9 ns.

@@ -15,13 +15,13 @@ Each finding of the design review of the architecture (Design review of the arch
    * - R1
      - The LSBD drives RD onto WBL, so a half-selected column storing 1 gets WBL low and flips.
      - high
-     - The LSBD takes RDB for WBL and RD for WBLN. Not built yet: the LSBD and column logic come with the 16x2 array.
-     - Open: the half_select bench, which reads both data values back through GRBL.
+     - The LSBD takes RDB for WBL and RD for WBLN. The read path and the column logic that makes RDB are drawn in local_array_16x2. The LSBD is not drawn yet.
+     - Read half: ``tests/test_read_bench.tcl`` reads row 15 of the extracted 16x2 array at tt_27 with each column storing 0 in turn, and checks that a stored 0 pulls GRBL low and a stored 1 leaves it high. Write-back half open: the half_select bench, which reads both data values back through GRBL after a write-back cycle.
    * - R2
      - EQB, WE and WEB have no source, so the equalizer's pMOS never turns on and the write driver has no enable.
      - high
-     - Column logic holds inverters for RDB, CLEB, WDB, EQB and WEB and the gates LE and WE. Not built yet.
-     - Open: LVS of local_array_16x2 and the write cycle of the half_select bench.
+     - Column logic holds inverters for RDB, CLEB, WDB, EQB and WEB and the gates LE and WE, and every output is routed to the side of the column logic where the write periphery will sit.
+     - LVS of local_array_16x2 in ``signoff run``, which matches every device and net of ``cells/column_logic.spice`` in both columns. Open: the write cycle of the half_select bench, which will drive the loads of these outputs.
    * - R3
      - A half-select bench that probes Q and QB errs under a planted layout fault, and an error is no catch.
      - high
@@ -40,8 +40,8 @@ Each finding of the design review of the architecture (Design review of the arch
    * - R6
      - The half-select rows would exceed the CI budget with dummy columns and several cycles.
      - high
-     - One write-back cycle and one read-back per run, and no dummy columns in the 16x2 array. Not built yet.
-     - Open: a timed half_select run on the RC extraction at ss_m40.
+     - One write-back cycle and one read-back per run, and no dummy columns in the 16x2 array. The array benches use the KLU solver. The half_select bench is not built yet.
+     - An 80 ns transient of the extracted local_array_16x2 (334 transistors, 2022 resistors, 5455 capacitors) at ss_m40 on one core took 12.3 s with KLU and 88 s with the default solver, against the 5 s line (CI budget, Half-select run time). With a 0.5 ns print step and a 65 ns window it took 4.07 s, which the half_select bench will adopt once its figures agree with 0.1 ns runs. Open: a timed run of the half_select deck itself.
    * - R7
      - A fault that names spec:half_select repeats 600 runs.
      - medium

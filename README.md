@@ -29,7 +29,7 @@ make
 make test
 ```
 
-`make` draws every layout into `build/mag/` and `build/gds/` and extracts the netlist that the own tests simulate into `build/extracted/`. `make test` runs the own tests in `tests/` and then `signoff run signoff/local_array.toml`. The own tests end with a line such as `84 passed, 0 failed`.
+`make` draws every layout into `build/mag/` and `build/gds/` and extracts the netlists of the bitcell tile and the 16x2 array, which the own tests simulate, into `build/extracted/`. `make test` runs the own tests in `tests/` and then `signoff run signoff/local_array.toml`. The own tests end with a line such as `84 passed, 0 failed`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which holds a row for each cell, bench, fault or figure of the specification that is not built or not met yet. `make clean` removes `build/`.
 
@@ -41,8 +41,12 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | read_port | the read stack: read access and read data, both nfet_01v8_lvt | through the arrays |
 | tap_strip | substrate and well ties for one row | through the arrays |
 | bitcell_tile | one bitcell with its own tap strip, Q and QB labelled as ports | yes |
+| dummy_row | one column of a dummy row: a bitcell whose WWL and RWL are tied to VSS | through the arrays |
+| local_read | RBL precharge, read inverter (RBL to RD) and GRBL pull-down (RDE, RD), low-Vt | through the arrays |
+| column_logic | inverters for RDB, CLEB, WDB, EQB and WEB, and the gates LE = NOR(CLE, DRN) and WE = NOR(CLEB, DRN) | through the arrays |
+| local_array_16x2 | 16 rows by 2 columns with dummy rows, the read path and the column logic | yes; its LSBD, equalizer, write driver and guard ring are not drawn yet |
 
-The sizes of the drawn cells are set once in `lib/build.tcl` and equal those in `cells/*.spice`.
+The sizes of the drawn cells are set once in `lib/build.tcl` and equal those in `cells/*.spice`. `tools/array_netlist.tcl ROWS COLUMNS` writes the netlist of an array, and `cells/local_array_16x2.spice` is its output, which a test compares with the writer. The floorplan, ports and periphery of the array are described in `doc/local_array.rst`.
 
 | device | type | W/L (um) |
 |---|---|---|
@@ -59,6 +63,7 @@ The sizes of the drawn cells are set once in `lib/build.tcl` and equal those in 
 | area | bitcell_tile | bitcell_um2 | `signoff run`, for the bitcell_area stretch row |
 | seevinck | bitcell_tile | snm_mv | `tests/test_agreement.tcl` at tt_27, ss_m40 and ff_125 |
 | ncurve | bitcell_tile | svnm_mv, sinm_ua, wtv_mv, wti_ua | `tests/test_agreement.tcl` at tt_27 and ss_m40 |
+| read | local_array_16x2 | access_ns, read1_margin_mv | `signoff run` at every corner, and `tests/test_read_bench.tcl` at tt_27 with each column reading 0 in turn |
 
 The bitcell bench forces Q and then QB through a DC sweep with both wordlines low, and `tools/butterfly.tcl` finds the largest square in each lobe of the butterfly and prints the smaller. It then sweeps WWL from 0 to VDD for each data value. The write margin is VDD minus the WWL level at which the cell flips, and the worse data value is printed. A cell that never flips has a margin of 0.
 
@@ -66,7 +71,9 @@ The seevinck bench measures the hold SNM a second way. Two tiles are closed into
 
 The ncurve bench sweeps Q from 0.1 V below VSS to 0.1 V above VDD and records the current into Q, once in hold and once with WWL high and both write bitlines at VDD. `tools/ncurve.tcl` finds the crossings A, B and C of each curve (Grossar et al., "Read Stability and Write-Ability Analysis of SRAM Cells for Nanometer Technologies", the N-curve section). SVNM is B minus A and SINM the peak current between them on the hold curve. WTV is C minus B and WTI the largest current out of Q between them on the write curve. A curve with one crossing belongs to a cell with one stable state, and its margins print as 0.
 
-The area bench reads the bounding box of the bitcell from the built GDS with `tools/area.py`, which is the bitcell's pitch in the array because the procedures draw the cell to its frame. It refuses a layout whose top cell is not in the netlist under test.
+The area bench reads the bounding box of the bitcell from the built GDS with `tools/area.py`, which is the bitcell's pitch in the tile because the procedures draw the cell to its frame. In the array, mirrored rows sit 0.14 um apart, so the row pitch there is 3.46 um and not the 3.32 um of the tile. The tool refuses a layout whose top cell is not in the netlist under test.
+
+The read bench reads row 15 of the 16x2 array in one read cycle, with column 0 storing 0 in that row and 1 in the others and column 1 storing the reverse. access_ns runs from RWL rising to GRBL falling through half swing, with GRBL precharged by a pMOS and loaded with 150 fF in the bench. read1_margin_mv is the lowest RBL of the column that reads 1 less the trip point of its local inverter, which a DC sweep of the same deck finds with that RBL forced. The array benches set `.options klu`, because the KLU solver runs the extracted array about seven times faster than the default one.
 
 `tests/test_agreement.tcl` runs the bitcell, seevinck and ncurve benches on the extracted tile and holds each pair of methods together:
 
