@@ -22,28 +22,28 @@ CI must end within 60 minutes on a 2-core machine, so the architecture counts it
      - 8 s
      - 2
      - 2.17 core-minutes (125.6 s user and 4.7 s system), 8.7 s a run with the signoff bookkeeping, for ``taskset -c 0-3 signoff sim signoff/local_array.toml read -j 4`` at revision 74f2928, 38 s of wall time on four cores. At revision 2229e3d the same command took 7.48 core-minutes, about 30 s a run, because the trip-point sweep stepped 1 mV at a time and each DC point takes about 25 iterations in the compatibility mode that signoff sets. The sweep now steps 100 mV and then 5 mV within 50 mV of the rough point, and the transient prints at 0.2 ns and ends at 41 ns. The deck alone takes 9.1 s at ss_m40 (``taskset -c 0 ngspice -b`` with the run's ``.spiceinit``). The line is still 0.17 core-minutes over.
-   * - build, DRC in Magic and KLayout, LVS and RC extraction (one cell so far)
+   * - build, DRC in Magic and KLayout, LVS and RC extraction (bitcell_tile and local_array_16x2 so far)
      -
      -
      - 12
-     - 0.3 s to draw every layout with ``make -B layout``; 1.9 s of CPU for ``signoff extract``; DRC, LVS and extraction took 5 s of wall time in the CI run below; the spec check, which runs the bitcell bench, took 126 s there
-   * - planted faults (write_access_narrowed and cut_spacing)
+     - In the CI run below, DRC took 6 s, LVS 2 s and extraction 5 s of wall time for both cells, and the spec check, which runs the bitcell, area and read benches, took 191 s
+   * - planted faults (write_access_narrowed, cut_spacing and rwl_open)
      -
      -
      - 10
-     - 28 s of wall time for the faults check in the CI run below, on two cores
-   * - own tests, which run the seevinck and ncurve benches on the extraction
+     - 30 s of wall time for the faults check in the CI run below, on two cores
+   * - own tests, which run the seevinck, ncurve and read benches on the extractions
      -
      -
      - 3
-     - 2.59 core-minutes (149.2 s user and 6.1 s system) for ``taskset -c 0,1 tclsh tests/run.tcl`` at revision 2b347c5, 81 s of wall time on two cores. ``tests/test_agreement.tcl`` takes 1.72 core-minutes of it with 16 ngspice runs, so it holds the N-curve to its second methods at tt_27 and ss_m40 and leaves out ff_125. Before this revision the own tests took 0.43 core-minutes.
+     - 2.74 core-minutes (157.3 s user and 6.9 s system) for ``taskset -c 0,1 tclsh tests/run.tcl`` at revision aa07ecd, 88 s of wall time on two cores. The test decks no longer set ngspice's HSPICE compatibility mode, in which a DC point of the extracted array took about 25 iterations. At revision 2b347c5 they took 2.59 core-minutes, of which ``tests/test_agreement.tcl`` took 1.72 with 16 ngspice runs. That test therefore holds the N-curve to its second methods at tt_27 and ss_m40 and leaves out ff_125.
    * - area bench, 15 corners (no corner bears on it)
      - 15
      -
      - (in the spec check)
      - 0.09 core-minutes (4.2 s user and 1.5 s system) for ``taskset -c 0,1 signoff sim signoff/local_array.toml area -j 2``
 
-The whole of ``.ci/run`` on a clean clone of main at revision 2d29539, held to two cores with ``taskset -c 0,1 .ci/run`` on the 8-core development machine, took 240 s of wall time and 7.26 core-minutes (418.2 s user and 17.3 s system). That is 4 minutes of the 60, and about 7 of the 120 core-minutes. At revision 9389d35, before the seevinck, ncurve and area benches, it took 172 s and 5.16 core-minutes. The benches of the arrays, which hold most of the budget, are not built yet.
+The whole of ``.ci/run`` on a clean clone of main at revision aa07ecd, held to two cores with ``taskset -c 0,1 .ci/run`` on the 8-core development machine, took 314 s of wall time and 9.53 core-minutes (549.9 s user and 21.9 s system), with the 16x2 array and its read bench. Before them, the same run at revision 2d29539, held to two cores with ``taskset -c 0,1 .ci/run`` on the 8-core development machine, took 240 s of wall time and 7.26 core-minutes (418.2 s user and 17.3 s system). At revision 9389d35, before the seevinck, ncurve and area benches, it took 172 s and 5.16 core-minutes. The half-select, disturb, energy and pattern benches, which hold most of the budget, are not built yet.
 
 Half-select run time (R6)
 -------------------------
