@@ -82,6 +82,15 @@ proc draw::cut {type x y} {
     draw::rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# Draw a substrate or well tap (psubdiff or nsubdiff) with its cut centred on (x, y)
+proc draw::tap {diff x y} {
+    set half_cut [expr {[rules::get cut] / 2.0}]
+    set half_width [expr {$half_cut + [rules::get diff_cut_end]}]
+    set half_height [expr {$half_cut + 0.125}]
+    draw::rect $diff [expr {$x - $half_width}] [expr {$y - $half_height}] [expr {$x + $half_width}] [expr {$y + $half_height}]
+    draw::cut [expr {$diff eq "psubdiff" ? "psubdiffcont" : "nsubdiffcont"}] $x $y
+}
+
 # Stack mcon, met1 and via1 centred on (x, y), for a li wire to reach a met2 rail
 proc draw::li_to_met2 {x y} {
     set half [expr {[rules::get mcon] / 2.0}]

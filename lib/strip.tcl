@@ -245,21 +245,16 @@ proc strip::taps {name frame width crossing} {
     dict with frame {}
     set x [expr {$width / 2.0}]
     set half_cut [expr {[rules::get cut] / 2.0}]
-    set half_tap [expr {$half_cut + [rules::get diff_cut_end]}]
     set tap_end 0.125
 
     draw::open_cell $name
     set ptap_y [expr {$rail + $half_cut + $tap_end + 0.1}]
-    draw::rect psubdiff [expr {$x - $half_tap}] [expr {$ptap_y - $half_cut - $tap_end}] \
-        [expr {$x + $half_tap}] [expr {$ptap_y + $half_cut + $tap_end}]
-    draw::cut psubdiffcont $x $ptap_y
+    draw::tap psubdiff $x $ptap_y
     strip::gate_contact_li $x $ptap_y
     strip::to_rail $x $ptap_y $vss_y
 
     set ntap_y [expr {$height - $rail - $half_cut - $tap_end - 0.1}]
-    draw::rect nsubdiff [expr {$x - $half_tap}] [expr {$ntap_y - $half_cut - $tap_end}] \
-        [expr {$x + $half_tap}] [expr {$ntap_y + $half_cut + $tap_end}]
-    draw::cut nsubdiffcont $x $ntap_y
+    draw::tap nsubdiff $x $ntap_y
     strip::gate_contact_li $x $ntap_y
     strip::to_rail $x $ntap_y $vdd_y
     strip::rails $frame 0 $width $crossing

@@ -13,7 +13,6 @@ proc tap_strip::draw {name sizes} {
     set width [tap_strip::width]
     set x [expr {$width / 2.0}]
     set half_cut [expr {[rules::get cut] / 2.0}]
-    set half_tap [expr {$half_cut + [rules::get diff_cut_end]}]
     set li_end [rules::get li_cut_end]
     set tap_end 0.125
 
@@ -21,9 +20,7 @@ proc tap_strip::draw {name sizes} {
 
     # Tie the substrate to VSS just above the VSS rail
     set ptap_y [expr {$rail + $half_cut + $tap_end + 0.1}]
-    draw::rect psubdiff [expr {$x - $half_tap}] [expr {$ptap_y - $half_cut - $tap_end}] \
-        [expr {$x + $half_tap}] [expr {$ptap_y + $half_cut + $tap_end}]
-    draw::cut psubdiffcont $x $ptap_y
+    draw::tap psubdiff $x $ptap_y
     draw::rect li [expr {$x - $half_cut}] [expr {$vss_y - $half_cut}] \
         [expr {$x + $half_cut}] [expr {$ptap_y + $half_cut + $li_end}]
     draw::li_to_met2 $x $vss_y
@@ -34,9 +31,7 @@ proc tap_strip::draw {name sizes} {
     if {$ntap_y - $half_cut - $tap_end < $nwell_bottom + [rules::get nwell_pdiff]} {
         error "the nwell is too low for its tap"
     }
-    draw::rect nsubdiff [expr {$x - $half_tap}] [expr {$ntap_y - $half_cut - $tap_end}] \
-        [expr {$x + $half_tap}] $ntap_top
-    draw::cut nsubdiffcont $x $ntap_y
+    draw::tap nsubdiff $x $ntap_y
     draw::rect li [expr {$x - $half_cut}] [expr {$ntap_y - $half_cut - $li_end}] \
         [expr {$x + $half_cut}] [expr {$vdd_y + $half_cut}]
     draw::li_to_met2 $x $vdd_y

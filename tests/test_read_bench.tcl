@@ -42,14 +42,12 @@ foreach {name zero one} {straight 0 1 swapped 1 0} {
 }
 
 # The two columns are mirror images, so they read alike
-set first [test::figure $log(straight) access_ns]
-set second [test::figure $log(swapped) access_ns]
-puts "access time: $first ns in column 0, $second ns in column 1"
-test::near "read: both columns give one access time" $first $second $column_tolerance_ns " ns"
-set first [test::figure $log(straight) read1_margin_mv]
-set second [test::figure $log(swapped) read1_margin_mv]
-puts "read-1 margin: $first mV in column 1, $second mV in column 0"
-test::near "read: both columns give one read-1 margin" $first $second 1.0 " mV"
+foreach {figure label tolerance unit} [list access_ns "access time" $column_tolerance_ns ns read1_margin_mv "read-1 margin" 1.0 mV] {
+    set first [test::figure $log(straight) $figure]
+    set second [test::figure $log(swapped) $figure]
+    puts "$label: $first $unit reading straight, $second $unit swapped"
+    test::near "read: both columns give one $label" $first $second $tolerance " $unit"
+}
 
 # The trip point in the extracted array against the schematic inverter
 set extracted_trip [test::figure $log(straight) trip_mv]
