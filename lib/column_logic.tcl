@@ -40,11 +40,10 @@ proc column_logic::draw_r1 {name frame width} {
     }
 
     # Outputs run down in met1 to the row's edge
-    set line [expr {[rules::get cut] / 2.0 + [rules::get m1_mcon]}]
     foreach x {0.26 1.86 3.18} {
         strip::join $x $n_y $p_y
         draw::cut mcon $x $n_y
-        draw::rect metal1 [expr {$x - $line}] 0 [expr {$x + $line}] [expr {$n_y + [rules::get cut] / 2.0 + [rules::get m1_mcon_end]}]
+        strip::line1 $x 0 [expr {$n_y + [rules::get cut] / 2.0 + [rules::get m1_mcon_end]}]
     }
 
     # Inputs: EQ on its crossing track, RD and WD from their met3 lines

@@ -124,10 +124,9 @@ proc local_array::draw {name rows columns sizes layout cells} {
     # Bridge the VSS rails across both gaps, and RBL into the local read circuit
     draw::rect metal2 0 $read_height $total_width $array_y
     draw::rect metal2 0 $array_top $total_width $logic_y
-    set line [expr {[rules::get cut] / 2.0 + [rules::get m1_mcon]}]
     for {set column 0} {$column < $columns} {incr column} {
         set x [local_array::column_x $origins $width $column [dict get $layout rbl_x]]
-        draw::rect metal1 [expr {$x - $line}] $read_height [expr {$x + $line}] $array_y
+        strip::line1 $x $read_height $array_y
         set x [local_array::column_x $origins $width $column [column_logic::line RD]]
         strip::line3 $x $read_height $logic_y
     }
@@ -149,7 +148,7 @@ proc local_array::draw {name rows columns sizes layout cells} {
         for {set column 0} {$column < $columns} {incr column} {
             foreach key {wbl_x wbln_x rbl_x} {
                 set x [local_array::column_x $origins $width $column [dict get $layout $key]]
-                draw::rect metal1 [expr {$x - $line}] $y [expr {$x + $line}] [expr {$y + $gap}]
+                strip::line1 $x $y [expr {$y + $gap}]
             }
         }
     }

@@ -80,8 +80,7 @@ proc local_read::draw {name sizes layout} {
     strip::line3 $grbl_line $rd_y $height
 
     # RBL enters from the array, lands on the precharge drain and reaches the inverter gate
-    set line [expr {[rules::get cut] / 2.0 + [rules::get m1_mcon]}]
-    draw::rect metal1 [expr {$rbl_x - $line}] 0 [expr {$rbl_x + $line}] [expr {$rbl_y + [rules::get via1] / 2.0 + [rules::get m1_via1_end]}]
+    strip::line1 $rbl_x 0 [expr {$rbl_y + [rules::get via1] / 2.0 + [rules::get m1_via1_end]}]
     draw::cut mcon $rbl_x $p_y
     strip::via_pad $rbl_x $rbl_y
     lassign [strip::terminal $terminals RBL p [expr {$x0 + $slot}]] gate_x gate_y

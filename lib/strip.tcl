@@ -64,7 +64,8 @@ proc strip::devices {frame x0 slots {kind standard} {n_length 0.15} {p_length 0.
     set half_cut [expr {[rules::get cut] / 2.0}]
     set end [expr {$half_cut + [rules::get diff_cut]}]
     set endcap [rules::get poly_endcap]
-    set li_end [rules::get li_cut_end]
+    set nmos [expr {$kind eq "lvt" ? "nmoslvt" : "nmos"}]
+    set pmos [expr {$kind eq "lvt" ? "pmoslvt" : "pmos"}]
     set terminals {}
 
     # Paint each diffusion from its first to its last contact
@@ -93,8 +94,7 @@ proc strip::devices {frame x0 slots {kind standard} {n_length 0.15} {p_length 0.
                     continue
                 }
                 draw::cut $type $x $y
-                draw::rect li [expr {$x - $half_cut}] [expr {$y - $half_cut - $li_end}] \
-                    [expr {$x + $half_cut}] [expr {$y + $half_cut + $li_end}]
+                strip::contact_li $x $y
                 lappend terminals [list $net $x $y $side]
             }
             continue
@@ -106,8 +106,6 @@ proc strip::devices {frame x0 slots {kind standard} {n_length 0.15} {p_length 0.
         set p_left [expr {$x - $p_length / 2.0}]
         set p_right [expr {$x + $p_length / 2.0}]
         set shared [expr {$n_net eq $p_net && $n_net ne "-"}]
-        set nmos [expr {$kind eq "lvt" ? "nmoslvt" : "nmos"}]
-        set pmos [expr {$kind eq "lvt" ? "pmoslvt" : "pmos"}]
         if {$shared} {
             draw::rect poly $n_left [expr {$n_bottom - $endcap}] $n_right $low_y
             draw::rect poly [expr {min($n_left, $p_left)}] $low_y [expr {max($n_right, $p_right)}] $high_y
@@ -142,11 +140,11 @@ proc strip::gate_contact {x y} {
     set end [expr {$half_cut + [rules::get poly_cut_end]}]
     draw::rect poly [expr {$x - $side}] [expr {$y - $end}] [expr {$x + $side}] [expr {$y + $end}]
     draw::cut polycont $x $y
-    strip::gate_contact_li $x $y
+    strip::contact_li $x $y
 }
 
 # li pad over a contact at (x, y), with its ends along y
-proc strip::gate_contact_li {x y} {
+proc strip::contact_li {x y} {
     set half_cut [expr {[rules::get cut] / 2.0}]
     set end [expr {$half_cut + [rules::get li_cut_end]}]
     draw::rect li [expr {$x - $half_cut}] [expr {$y - $end}] [expr {$x + $half_cut}] [expr {$y + $end}]
@@ -172,17 +170,13 @@ proc strip::terminal {terminals net side {x {}}} {
 
 # Run li from a terminal to a track and stack mcon and via1 there
 proc strip::riser {x from to} {
-    set half_cut [expr {[rules::get cut] / 2.0}]
-    draw::rect li [expr {$x - $half_cut}] [expr {min($from, $to) - $half_cut}] \
-        [expr {$x + $half_cut}] [expr {max($from, $to) + $half_cut}]
+    strip::join $x $from $to
     strip::stack $x $to
 }
 
 # Stack mcon, met1 and via1 on li at (x, y); the met1 ends lie along y
 proc strip::stack {x y} {
-    set half_cut [expr {[rules::get cut] / 2.0}]
-    draw::rect li [expr {$x - $half_cut}] [expr {$y - $half_cut}] [expr {$x + $half_cut}] [expr {$y + $half_cut}]
-    draw::rect mcon [expr {$x - $half_cut}] [expr {$y - $half_cut}] [expr {$x + $half_cut}] [expr {$y + $half_cut}]
+    draw::li_to_met1 $x $y
     strip::via_pad $x $y
 }
 
@@ -203,10 +197,8 @@ proc strip::track {y x1 x2 {open 1}} {
 
 # Tie a supply contact at (x, y) to its rail with li and a via stack
 proc strip::to_rail {x y rail_y} {
-    set half_cut [expr {[rules::get cut] / 2.0}]
     variable rail
-    draw::rect li [expr {$x - $half_cut}] [expr {min($y, $rail_y) - $half_cut}] \
-        [expr {$x + $half_cut}] [expr {max($y, $rail_y) + $half_cut}]
+    strip::join $x $y $rail_y
     draw::li_to_met2 $x $rail_y
 
     # Run the met1 pad to both edges of the rail, so that it meets the pad of the row beyond
@@ -235,9 +227,10 @@ proc strip::line3 {x y1 y2} {
     draw::rect metal3 [expr {$x - 0.17}] [expr {min($y1, $y2)}] [expr {$x + 0.17}] [expr {max($y1, $y2)}]
 }
 
-# Draw a met1 line centred on x from y1 to y2
+# Draw a met1 line as wide as a bitline, centred on x from y1 to y2
 proc strip::line1 {x y1 y2} {
-    draw::rect metal1 [expr {$x - 0.07}] [expr {min($y1, $y2)}] [expr {$x + 0.07}] [expr {max($y1, $y2)}]
+    set half [expr {[rules::get cut] / 2.0 + [rules::get m1_mcon]}]
+    draw::rect metal1 [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
 }
 
 # Substrate and well ties for a periphery row, WIDTH wide
@@ -250,12 +243,12 @@ proc strip::taps {name frame width crossing} {
     draw::open_cell $name
     set ptap_y [expr {$rail + $half_cut + $tap_end + 0.1}]
     draw::tap psubdiff $x $ptap_y
-    strip::gate_contact_li $x $ptap_y
+    strip::contact_li $x $ptap_y
     strip::to_rail $x $ptap_y $vss_y
 
     set ntap_y [expr {$height - $rail - $half_cut - $tap_end - 0.1}]
     draw::tap nsubdiff $x $ntap_y
-    strip::gate_contact_li $x $ntap_y
+    strip::contact_li $x $ntap_y
     strip::to_rail $x $ntap_y $vdd_y
     strip::rails $frame 0 $width $crossing
 }
