@@ -32,7 +32,7 @@ vswap swapped 0 {swap}
 
 xdut low low low low low low low low low low low low low low low low
 + low low low low low low low low low low low low low low low rwl15
-+ low low drn eq preb rde low low grbl0 grbl1 vdd 0 local_array_16x2
++ low low drn eq preb rde low low grbl0 grbl1 vdd vdd 0 local_array_16x2
 
 * Row 15 stores 0 in column 0 and 1 in column 1, or the reverse with swap=1; every other cell of a
 * column stores the opposite of its row 15

@@ -14,11 +14,11 @@ XWEBP WEB WE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 * LE = NOR(CLE, DRN)
 XLEN1 LE CLE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XLEN2 LE DRN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XLEP1 LEMID CLE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XLEP2 LE DRN LEMID VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XLEP1 LEMID CLE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
+XLEP2 LE DRN LEMID VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
 * WE = NOR(CLEB, DRN)
 XWEN1 WE CLEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XWEN2 WE DRN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XWEP1 WEMID CLEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XWEP2 WE DRN WEMID VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XWEP1 WEMID CLEB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
+XWEP2 WE DRN WEMID VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
 .ends column_logic

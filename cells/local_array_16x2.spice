@@ -1,6 +1,6 @@
 * Local array, 16 rows by 2 columns
 * Written by tools/array_netlist.tcl 16 2
-.subckt local_array_16x2 WWL[0] WWL[1] WWL[2] WWL[3] WWL[4] WWL[5] WWL[6] WWL[7] WWL[8] WWL[9] WWL[10] WWL[11] WWL[12] WWL[13] WWL[14] WWL[15] RWL[0] RWL[1] RWL[2] RWL[3] RWL[4] RWL[5] RWL[6] RWL[7] RWL[8] RWL[9] RWL[10] RWL[11] RWL[12] RWL[13] RWL[14] RWL[15] CLE[0] CLE[1] DRN EQ PREB RDE WD[0] WD[1] GRBL[0] GRBL[1] VDD VSS
+.subckt local_array_16x2 WWL[0] WWL[1] WWL[2] WWL[3] WWL[4] WWL[5] WWL[6] WWL[7] WWL[8] WWL[9] WWL[10] WWL[11] WWL[12] WWL[13] WWL[14] WWL[15] RWL[0] RWL[1] RWL[2] RWL[3] RWL[4] RWL[5] RWL[6] RWL[7] RWL[8] RWL[9] RWL[10] RWL[11] RWL[12] RWL[13] RWL[14] RWL[15] CLE[0] CLE[1] DRN EQ PREB RDE WD[0] WD[1] GRBL[0] GRBL[1] VDDWB VDD VSS
 * Column 0
 XDUMMYB0 wbl0 wbln0 rbl0 VDD VSS dummy_row
 XDUMMYT0 wbl0 wbln0 rbl0 VDD VSS dummy_row
@@ -22,6 +22,9 @@ XR14C0 wbl0 wbln0 rbl0 WWL[14] RWL[14] q14_0 qb14_0 VDD VSS bitcell
 XR15C0 wbl0 wbln0 rbl0 WWL[15] RWL[15] q15_0 qb15_0 VDD VSS bitcell
 XREAD0 rbl0 PREB RDE rd0 GRBL[0] VDD VSS local_read
 XLOGIC0 CLE[0] DRN EQ WD[0] rd0 le0 we0 web0 rdb0 wdb0 eqb0 VDD VSS column_logic
+XLSBD0 wbl0 wbln0 le0 rd0 rdb0 VDDWB VSS lsbd
+XEQ0 wbl0 wbln0 EQ eqb0 VDDWB VSS equalizer
+XWRITE0 wbl0 wbln0 WD[0] wdb0 we0 web0 VDDWB VSS write_driver
 * Column 1
 XDUMMYB1 wbl1 wbln1 rbl1 VDD VSS dummy_row
 XDUMMYT1 wbl1 wbln1 rbl1 VDD VSS dummy_row
@@ -43,4 +46,7 @@ XR14C1 wbl1 wbln1 rbl1 WWL[14] RWL[14] q14_1 qb14_1 VDD VSS bitcell
 XR15C1 wbl1 wbln1 rbl1 WWL[15] RWL[15] q15_1 qb15_1 VDD VSS bitcell
 XREAD1 rbl1 PREB RDE rd1 GRBL[1] VDD VSS local_read
 XLOGIC1 CLE[1] DRN EQ WD[1] rd1 le1 we1 web1 rdb1 wdb1 eqb1 VDD VSS column_logic
+XLSBD1 wbl1 wbln1 le1 rd1 rdb1 VDDWB VSS lsbd
+XEQ1 wbl1 wbln1 EQ eqb1 VDDWB VSS equalizer
+XWRITE1 wbl1 wbln1 WD[1] wdb1 we1 web1 VDDWB VSS write_driver
 .ends local_array_16x2

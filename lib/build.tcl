@@ -1,7 +1,7 @@
 # Layout build
 
 set here [file dirname [file normalize [info script]]]
-foreach part {rules bitcell read_port tap_strip bitcell_tile strip local_read column_logic dummy_row local_array} {
+foreach part {rules bitcell read_port tap_strip bitcell_tile strip local_read column_logic lsbd write_driver equalizer dummy_row local_array} {
     source [file join $here $part.tcl]
 }
 
@@ -15,7 +15,9 @@ set chosen {
 }
 set periphery {
     pre_w 0.84 inv_nw 0.84 inv_pw 0.84 grbl_w 0.84 p_l 0.35
-    logic_nw 0.42 logic_pw 0.84
+    logic_nw 0.42 logic_pw 0.84 nor_l 0.35
+    lsbd_up_w 0.84 lsbd_up_l 0.15 lsbd_down_w 0.84
+    driver_nw 0.84 driver_pw 0.84 eq_nw 0.84 eq_pw 0.84
 }
 
 # Take the output folder and any size changes for a study from the environment
@@ -45,10 +47,20 @@ if {[catch {
         set tracks [lmap index $crossing {lindex [dict get $frame low_tracks] $index}]
         strip::taps column_logic_taps_$row $frame [tap_strip::width] $tracks
     }
+    set width [dict get $layout width]
+    set frames [lsbd::draw lsbd $all $width]
+    foreach row {down up} {
+        strip::taps lsbd_taps_$row [dict get $frames $row] [tap_strip::width] {}
+    }
+    strip::taps write_driver_taps [write_driver::draw write_driver $all $width] [tap_strip::width] {}
+    strip::taps equalizer_taps [equalizer::draw equalizer $all $width] [tap_strip::width] {}
     dummy_row::draw dummy_row bitcell $sizes $layout
     set cells {
         bitcell bitcell taps tap_strip dummy dummy_row
         local_read local_read read_taps local_read_taps
+        lsbd lsbd lsbd_taps_down lsbd_taps_down lsbd_taps_up lsbd_taps_up
+        write_driver write_driver driver_taps write_driver_taps
+        equalizer equalizer eq_taps equalizer_taps
         column_logic column_logic logic_taps_r1 column_logic_taps_r1
         logic_taps_r2 column_logic_taps_r2 logic_taps_r3 column_logic_taps_r3
     }

@@ -1,10 +1,11 @@
 # Column logic: RDB, CLEB, WDB, EQB and WEB inverters, LE and WE gates
 
 namespace eval column_logic {
-    variable names {logic_nw logic_pw}
+    variable names {logic_nw logic_pw nor_l}
 
-    # met3 lines of a column, as multiples of the met3 pitch from its left edge
-    variable lines {WD 0 CLE 1 RD 2 LE 3 WE 4 WEB 5}
+    # met3 lines of a column, as multiples of the met3 pitch from its left edge. RDB takes
+    # the line of CLE below the column logic, where CLE has ended.
+    variable lines {WD 0 CLE 1 RDB 1 RD 2 LE 3 WE 4 WEB 5}
 }
 
 # x of the met3 line of NET in a column
@@ -49,6 +50,11 @@ proc column_logic::draw_r1 {name frame width} {
     # Inputs: EQ on its crossing track, RD and WD from their met3 lines
     lassign [strip::terminal $terminals EQ n] x y
     strip::riser $x $y $eq_y
+
+    # Take EQ down to the equalizer below in a narrow met1 line, which clears the VSS
+    # contact at 1.06 where a bitline-wide one would not
+    set half [expr {[rules::get m1_width] / 2.0}]
+    draw::rect metal1 [expr {$x - $half}] 0 [expr {$x + $half}] $eq_y
     lassign [strip::terminal $terminals RD n] x y
     strip::riser $x $y $rd_y
     strip::track $rd_y [column_logic::line RD] $x
@@ -60,7 +66,7 @@ proc column_logic::draw_r1 {name frame width} {
 }
 
 # Row R2, drawn upright: the WEB inverter and the WE gate
-proc column_logic::draw_r2 {name frame width} {
+proc column_logic::draw_r2 {name frame width nor_l} {
     dict with frame {}
     set we_y [lindex $low_tracks 0]
     set web_y [lindex $high_tracks 0]
@@ -69,7 +75,7 @@ proc column_logic::draw_r2 {name frame width} {
     strip::rails $frame 0 $width
     set terminals [concat \
         [strip::devices $frame 0.26 {{VSS VDD} {WE WE} {WEB WEB}}] \
-        [strip::devices $frame 1.58 {{WE VDD} {CLEB CLEB} {VSS ~} {DRN DRN} {WE WE}}]]
+        [strip::devices $frame 1.58 {{WE VDD} {CLEB CLEB} {VSS ~} {DRN DRN} {WE WE}} plvt 0.15 $nor_l]]
     foreach {x y rail_y} [list 0.26 $n_y $vss_y 2.38 $n_y $vss_y 0.26 $p_y $vdd_y 1.58 $p_y $vdd_y] {
         strip::to_rail $x $y $rail_y
     }
@@ -93,7 +99,7 @@ proc column_logic::draw_r2 {name frame width} {
 }
 
 # Row R3: the CLEB inverter and the LE gate
-proc column_logic::draw_r3 {name frame width} {
+proc column_logic::draw_r3 {name frame width nor_l} {
     dict with frame {}
     lassign $low_tracks drn_y le_y
     set cle_y [lindex $high_tracks 0]
@@ -102,7 +108,7 @@ proc column_logic::draw_r3 {name frame width} {
     strip::rails $frame 0 $width [list $drn_y]
     set terminals [concat \
         [strip::devices $frame 0.26 {{VSS VDD} {CLE CLE high} {CLEB CLEB}}] \
-        [strip::devices $frame 1.58 {{LE VDD} {CLE CLE high} {VSS ~} {DRN DRN} {LE LE}}]]
+        [strip::devices $frame 1.58 {{LE VDD} {CLE CLE high} {VSS ~} {DRN DRN} {LE LE}} plvt 0.15 $nor_l]]
     foreach {x y rail_y} [list 0.26 $n_y $vss_y 2.38 $n_y $vss_y 0.26 $p_y $vdd_y 1.58 $p_y $vdd_y] {
         strip::to_rail $x $y $rail_y
     }
@@ -137,8 +143,9 @@ proc column_logic::draw_r3 {name frame width} {
 # Draw NAME one column wide from the three rows
 proc column_logic::draw {name sizes width} {
     set frames [column_logic::frames $sizes]
-    foreach row {r1 r2 r3} {
-        column_logic::draw_$row ${name}_$row [dict get $frames $row] $width
+    column_logic::draw_r1 ${name}_r1 [dict get $frames r1] $width
+    foreach row {r2 r3} {
+        column_logic::draw_$row ${name}_$row [dict get $frames $row] $width [dict get $sizes nor_l]
     }
     set h1 [dict get $frames r1 height]
     set h2 [dict get $frames r2 height]

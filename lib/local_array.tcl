@@ -90,11 +90,19 @@ proc local_array::draw {name rows columns sizes layout cells} {
     set h1 [dict get $logic r1 height]
     set h2 [dict get $logic r2 height]
     set h3 [dict get $logic r3 height]
+    set lsbd_frames [lsbd::frames $sizes]
+    set down_height [dict get $lsbd_frames down height]
+    set up_height [dict get $lsbd_frames up height]
+    set driver_height [dict get [write_driver::frame $sizes] height]
+    set eq_height [dict get [equalizer::frame $sizes] height]
 
     set array_y [expr {$read_height + $gap}]
     set pitch [expr {$row_height + $gap}]
     set array_top [expr {$array_y + ($rows + 2) * $pitch - $gap}]
-    set logic_y [expr {$array_top + $gap}]
+    set write_y [expr {$array_top + $gap}]
+    set driver_y [expr {$write_y + $down_height + $up_height}]
+    set eq_y [expr {$driver_y + $driver_height}]
+    set logic_y [expr {$eq_y + $eq_height}]
     set top [expr {$logic_y + $h1 + $h2 + $h3}]
 
     draw::open_cell $name
@@ -115,18 +123,33 @@ proc local_array::draw {name rows columns sizes layout cells} {
         error "an odd row count leaves VDD at the top of the array, where the column logic needs VSS"
     }
 
+    # Write periphery: LSBD, write driver and equalizer, the last turned over so that VSS
+    # faces the column logic
+    local_array::place_row $lsbd $origins $width $write_y [expr {$down_height + $up_height}] 0
+    local_array::place_taps $lsbd_taps_down $plan $write_y $down_height 0
+    local_array::place_taps $lsbd_taps_up $plan [expr {$write_y + $down_height}] $up_height 1
+    local_array::place_row $write_driver $origins $width $driver_y $driver_height 0
+    local_array::place_taps $driver_taps $plan $driver_y $driver_height 0
+    local_array::place_row $equalizer $origins $width $eq_y $eq_height 1
+    local_array::place_taps $eq_taps $plan $eq_y $eq_height 1
+
     # Column logic and the taps of its three rows
     local_array::place_row $column_logic $origins $width $logic_y [expr {$h1 + $h2 + $h3}] 0
     local_array::place_taps $logic_taps_r1 $plan $logic_y $h1 0
     local_array::place_taps $logic_taps_r2 $plan [expr {$logic_y + $h1}] $h2 1
     local_array::place_taps $logic_taps_r3 $plan [expr {$logic_y + $h1 + $h2}] $h3 0
 
-    # Bridge the VSS rails across both gaps, and RBL into the local read circuit
+    # Bridge the VSS rails across both gaps, RBL into the local read circuit and the write
+    # bitlines into the LSBD
     draw::rect metal2 0 $read_height $total_width $array_y
-    draw::rect metal2 0 $array_top $total_width $logic_y
+    draw::rect metal2 0 $array_top $total_width $write_y
     for {set column 0} {$column < $columns} {incr column} {
         set x [local_array::column_x $origins $width $column [dict get $layout rbl_x]]
         strip::line1 $x $read_height $array_y
+        foreach key {wbl_x wbln_x} {
+            set x [local_array::column_x $origins $width $column [dict get $layout $key]]
+            strip::line1 $x $array_top $write_y
+        }
         set x [local_array::column_x $origins $width $column [column_logic::line RD]]
         strip::line3 $x $read_height $logic_y
     }
@@ -136,7 +159,8 @@ proc local_array::draw {name rows columns sizes layout cells} {
     set right [expr {$total_width - $left}]
     strip::line3 $left 0 $top
     strip::line3 $right 0 $top
-    set vss [list [expr {$read_height + $gap / 2.0}] [expr {$array_top + $gap / 2.0}] [expr {$logic_y + $h1 + $h2}]]
+    set vss [list [expr {$read_height + $gap / 2.0}] [expr {$array_top + $gap / 2.0}] \
+        $driver_y $logic_y [expr {$logic_y + $h1 + $h2}]]
     set vdd [list [expr {[dict get $read_frame rail] / 2.0}] [expr {$logic_y + $h1}] [expr {$top - $strip::rail / 2.0}]]
     for {set index 1} {$index < $rows + 2} {incr index} {
         set y [expr {$array_y + $index * $pitch - $gap}]
@@ -163,6 +187,8 @@ proc local_array::draw {name rows columns sizes layout cells} {
     set mark 0.05
     draw::port VSS metal3 [expr {$left - $mark}] [expr {$top - 1.0}] [expr {$left + $mark}] [expr {$top - 0.9}]
     draw::port VDD metal3 [expr {$right - $mark}] [expr {$top - 1.0}] [expr {$right + $mark}] [expr {$top - 0.9}]
+    set vddwb_y [expr {$write_y + $down_height}]
+    draw::port VDDWB metal2 0.05 [expr {$vddwb_y - $mark}] 0.15 [expr {$vddwb_y + $mark}]
     for {set row 0} {$row < $rows} {incr row} {
         set index [expr {$row + 1}]
         set y [expr {$array_y + $index * $pitch}]

@@ -57,15 +57,19 @@ proc strip::rails {frame x1 x2 {crossing {}}} {
 
 # Draw one strip from slot x0. SLOTS alternate contacts {n p} and gates {n p},
 # where - is no device and ~ a node with no contact. KIND lvt draws low-Vt devices, and
-# the gates are N_LENGTH and P_LENGTH long. Return the terminals.
+# plvt low-Vt pMOS beside standard nMOS. The gates are N_LENGTH and P_LENGTH long.
+# Return the terminals.
 proc strip::devices {frame x0 slots {kind standard} {n_length 0.15} {p_length 0.15}} {
     variable slot
     dict with frame {}
     set half_cut [expr {[rules::get cut] / 2.0}]
     set end [expr {$half_cut + [rules::get diff_cut]}]
     set endcap [rules::get poly_endcap]
+    if {$kind ni {standard lvt plvt}} {
+        error "unknown device kind $kind"
+    }
     set nmos [expr {$kind eq "lvt" ? "nmoslvt" : "nmos"}]
-    set pmos [expr {$kind eq "lvt" ? "pmoslvt" : "pmos"}]
+    set pmos [expr {$kind in {lvt plvt} ? "pmoslvt" : "pmos"}]
     set terminals {}
 
     # Paint each diffusion from its first to its last contact

@@ -14,13 +14,17 @@ set committed [string trimright [test::text_of cells/local_array_16x2.spice] \n]
 test::check "netlist: cells/local_array_16x2.spice is the writer's output" \
     [expr {$code == 0 && $output eq $committed}] "exit $code; run tclsh tools/array_netlist.tcl 16 2 > cells/local_array_16x2.spice"
 
-# Count ports and instances of the 16x2 array by hand: 16 WWL, 16 RWL, 2 CLE, DRN, EQ, PREB, RDE, 2 WD, 2 GRBL, VDD, VSS
+# Count ports and instances of the 16x2 array by hand: 16 WWL, 16 RWL, 2 CLE, DRN, EQ, PREB, RDE, 2 WD, 2 GRBL, VDDWB, VDD, VSS
 set header [lindex [regexp -inline -line {^\.subckt .*$} $output] 0]
-test::check "netlist: 16x2 has 44 ports" [expr {[llength $header] - 2 == 44}] "[expr {[llength $header] - 2}] ports"
+test::check "netlist: 16x2 has 45 ports" [expr {[llength $header] - 2 == 45}] "[expr {[llength $header] - 2}] ports"
 test::check "netlist: 16x2 has 32 bitcells" [expr {[regexp -all -line {^XR\d+C\d+ .* bitcell$} $output] == 32}] ""
 test::check "netlist: 16x2 has a dummy row at each end of each column" [expr {[regexp -all -line { dummy_row$} $output] == 4}] ""
 test::check "netlist: 16x2 has one local read circuit and one column logic per column" \
     [expr {[regexp -all -line { local_read$} $output] == 2 && [regexp -all -line { column_logic$} $output] == 2}] ""
+test::check "netlist: 16x2 has one LSBD, equalizer and write driver per column" \
+    [expr {[regexp -all -line { lsbd$} $output] == 2 && [regexp -all -line { equalizer$} $output] == 2 && [regexp -all -line { write_driver$} $output] == 2}] ""
+test::check "netlist: the LSBD of column 0 takes LE, RD and RDB of its column and runs from VDDWB" \
+    [regexp -line {^XLSBD0 wbl0 wbln0 le0 rd0 rdb0 VDDWB VSS lsbd$} $output] ""
 test::check "netlist: row 15 of column 1 stores on q15_1 and qb15_1" \
     [regexp -line {^XR15C1 wbl1 wbln1 rbl1 WWL\[15\] RWL\[15\] q15_1 qb15_1 VDD VSS bitcell$} $output] ""
 

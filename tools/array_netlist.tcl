@@ -12,7 +12,7 @@ proc bus {name count} {
 proc array_netlist {rows columns} {
     set name local_array_${rows}x$columns
     set ports [concat [bus WWL $rows] [bus RWL $rows] [bus CLE $columns] DRN EQ PREB RDE \
-        [bus WD $columns] [bus GRBL $columns] VDD VSS]
+        [bus WD $columns] [bus GRBL $columns] VDDWB VDD VSS]
     set lines [list "* Local array, $rows rows by $columns columns" \
         "* Written by tools/array_netlist.tcl $rows $columns" \
         ".subckt $name [join $ports]"]
@@ -26,6 +26,9 @@ proc array_netlist {rows columns} {
         }
         lappend lines "XREAD$column rbl$column PREB RDE rd$column GRBL\[$column\] VDD VSS local_read"
         lappend lines "XLOGIC$column CLE\[$column\] DRN EQ WD\[$column\] rd$column le$column we$column web$column rdb$column wdb$column eqb$column VDD VSS column_logic"
+        lappend lines "XLSBD$column wbl$column wbln$column le$column rd$column rdb$column VDDWB VSS lsbd"
+        lappend lines "XEQ$column wbl$column wbln$column EQ eqb$column VDDWB VSS equalizer"
+        lappend lines "XWRITE$column wbl$column wbln$column WD\[$column\] wdb$column we$column web$column VDDWB VSS write_driver"
     }
     lappend lines ".ends $name"
     return [join $lines \n]
