@@ -9,7 +9,7 @@ CONFIG := signoff/local_array.toml
 LAYOUT_SOURCES := $(wildcard lib/*.tcl)
 CELL_SOURCES := $(wildcard cells/*.spice)
 
-.PHONY: all layout netlists test tests signoff clean studies study-pullup study-access study-supply study-crossings mc
+.PHONY: all layout netlists test tests signoff clean studies study-pullup study-pullup_array study-access study-supply study-crossings mc
 
 all: layout netlists
 
@@ -52,7 +52,7 @@ signoff: all
 	@signoff run $(CONFIG)
 
 # Studies run outside CI and write their reports under doc/
-studies: study-pullup study-access study-supply study-crossings
+studies: study-pullup study-pullup_array study-access study-supply study-crossings
 
 # Cores for mc, study-supply and study-crossings
 CORES ?= 4
@@ -60,6 +60,10 @@ CORES ?= 4
 study-pullup: all
 	@echo "== pull-up length sweep"
 	@tclsh tools/sweep.tcl pullup
+
+study-pullup_array: all
+	@echo "== pull-up length sweep on the 16x2 array"
+	@tclsh tools/sweep.tcl pullup_array
 
 study-access: all
 	@echo "== write access width sweep"

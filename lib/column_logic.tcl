@@ -1,7 +1,7 @@
 # Column logic: RDB, CLEB, WDB, EQB and WEB inverters, LE and WE gates
 
 namespace eval column_logic {
-    variable names {logic_nw logic_pw nor_l}
+    variable names {logic_nw logic_pw nor_w nor_l}
 
     # met3 lines of a column, as multiples of the met3 pitch from its left edge. RDB takes
     # the line of CLE below the column logic, where CLE has ended.
@@ -14,13 +14,14 @@ proc column_logic::line {net} {
     return [expr {0.32 + 0.64 * [dict get $lines $net]}]
 }
 
-# Frames of the three rows: R1 beside the array, R2 turned over, R3 at the top
+# Frames of the three rows: R1 beside the array, R2 turned over, R3 at the top. The pMOS
+# of R2 and R3 are NOR_W wide, so that LE and WE rise within the 2 ns before WWL.
 proc column_logic::frames {sizes} {
     dict with sizes {}
     return [dict create \
         r1 [strip::frame $logic_nw $logic_pw 2 1] \
-        r2 [strip::frame $logic_nw $logic_pw 1 1] \
-        r3 [strip::frame $logic_nw $logic_pw 2 1]]
+        r2 [strip::frame $logic_nw $nor_w 1 1] \
+        r3 [strip::frame $logic_nw $nor_w 2 1]]
 }
 
 # Row R1: WDB and EQB inverters sharing VSS, and the RDB inverter

@@ -12,6 +12,13 @@ test::check "sweep: tt_27 hold SNM read" [expr {[dict get $figures tt_27 hold_sn
 test::refused "sweep" SWEEP "a missing corner" {read_corners [test::text_of $cases/corner_missing.txt] {fs_m40 tt_27}} "no figures at tt_27"
 test::refused "sweep" SWEEP "a garbled figure" {read_corners [test::text_of $cases/corner_garbled.txt] {fs_m40 tt_27}} "no write_margin_mv at tt_27"
 
+# Read the disturb figures of the array study
+set figures [read_corners [test::text_of $cases/disturb.txt] {sf_m40 ss_m40} disturb {margin_mv wbl_high_mv}]
+test::check "sweep: ss_m40 disturb margin read" [expr {[dict get $figures ss_m40 margin_mv] == 960.8}] $figures
+test::check "sweep: sf_m40 weak WBL level read" [expr {[dict get $figures sf_m40 wbl_high_mv] == 402.5}] $figures
+test::refused "sweep" SWEEP "a garbled disturb margin" {read_corners [test::text_of $cases/disturb_garbled.txt] {sf_m40 ss_m40} disturb {margin_mv wbl_high_mv}} "no margin_mv at ss_m40"
+test::refused "sweep" SWEEP "bitcell figures read as disturb" {read_corners [test::text_of $cases/corners.txt] {fs_m40} disturb {margin_mv}} "no figures at fs_m40"
+
 # Read the mismatch rows, met or missed
 test::check "sweep: met mismatch row read" [expr {[read_mismatch [test::text_of $cases/mismatch.txt] hold_snm_mismatch] == 307.7129}] ""
 test::check "sweep: missed mismatch row read" [expr {[read_mismatch [test::text_of $cases/mismatch.txt] write_margin_mismatch] == 143.2871}] ""

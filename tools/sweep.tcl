@@ -5,27 +5,22 @@ source [file join [file dirname [file normalize [info script]]] rst.tcl]
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 
-# Each study: the size swept, its values, the plain corners and the mismatch corner.
-# The combined model library has no nfet_01v8 under W = 0.42 um at L = 0.15 um,
-# so the access sweep stops there.
-set studies {
-    pullup {
-        size pu_l
-        values {0.15 0.20 0.25 0.30}
-        corners {fs_m40 tt_27 sf_m40}
-        mismatch fs_m40
-        title "Pull-up length sweep"
-        report doc/generated/pullup_sweep.rst
-    }
-    access {
-        size ax_w
-        values {0.84 0.74 0.64 0.54 0.46 0.42}
-        corners {fs_m40 tt_27}
-        mismatch ""
-        title "Write access width sweep"
-        report doc/generated/access_sweep.rst
-    }
-}
+# Each study: the size swept, its values, the plain corners, the mismatch corner, and the
+# bench and figures read. The combined model library has no nfet_01v8 under W = 0.42 um at
+# L = 0.15 um, so the access sweep stops there.
+set bitcell_labels {hold_snm_mv "hold SNM" write_margin_mv "write margin"}
+set studies [dict create \
+    pullup [dict create size pu_l values {0.15 0.20 0.25 0.30} corners {fs_m40 tt_27 sf_m40} \
+        mismatch fs_m40 config signoff/study.toml bench bitcell labels $bitcell_labels \
+        cell "the bitcell tile" title "Pull-up length sweep" report doc/generated/pullup_sweep.rst] \
+    access [dict create size ax_w values {0.84 0.74 0.64 0.54 0.46 0.42} corners {fs_m40 tt_27} \
+        mismatch "" config signoff/study.toml bench bitcell labels $bitcell_labels \
+        cell "the bitcell tile" title "Write access width sweep" report doc/generated/access_sweep.rst] \
+    pullup_array [dict create size pu_l values {0.15 0.20 0.25 0.30} corners {sf_m40 ss_m40} \
+        mismatch "" config signoff/study_array.toml bench disturb \
+        labels {margin_mv "disturb margin" wbl_high_mv "weak WBL high"} \
+        cell "local_array_16x2" title "Pull-up length sweep on the 16x2 array" \
+        report doc/generated/pullup_array_sweep.rst]]
 
 # Device lines of each size in cells/*.spice
 set devices {pd {XPD1 XPD2} pu {XPU1 XPU2} ax {XA1 XA2} rd {XRD} ra {XRA}}
@@ -80,23 +75,23 @@ proc draw_layout {folder size value} {
     }
 }
 
-# Run the bitcell bench through signoff sim; return its output
-proc simulate {variant arguments} {
-    set command [list signoff sim signoff/study.toml bitcell -D variant=$variant {*}$arguments]
+# Run BENCH of CONFIG through signoff sim; return its output
+proc simulate {config bench variant arguments} {
+    set command [list signoff sim $config $bench -D variant=$variant {*}$arguments]
     puts "  [join $command]"
     flush stdout
     catch {exec {*}$command 2>@1} output
     return $output
 }
 
-# Read "bitcell CORNER: name=value, ..." lines
-proc read_corners {output corners} {
+# Read "BENCH CORNER: name=value, ..." lines
+proc read_corners {output corners {bench bitcell} {names {hold_snm_mv write_margin_mv}}} {
     set found {}
     foreach corner $corners {
-        if {![regexp -line "^bitcell $corner: (.*)$" $output -> values]} {
+        if {![regexp -line "^$bench $corner: (.*)$" $output -> values]} {
             fail "no figures at $corner in:\n$output"
         }
-        foreach name {hold_snm_mv write_margin_mv} {
+        foreach name $names {
             if {![regexp "(^|, )$name=(\[-0-9.e+\]+)(,|$)" $values -> - value]} {
                 fail "no $name at $corner: $values"
             }
@@ -139,9 +134,10 @@ proc main {arguments} {
         file delete -force $folder
         draw_layout $folder $size $value
         write_netlists cells $folder/cells $size $value
-        set figures [read_corners [simulate $variant [list --corner [join $corners ,] --samples 0]] $corners]
+        set output [simulate $config $bench $variant [list --corner [join $corners ,] --samples 0]]
+        set figures [read_corners $output $corners $bench [dict keys $labels]]
         if {$mismatch ne ""} {
-            set output [simulate $variant [list --corner $mismatch]]
+            set output [simulate $config $bench $variant [list --corner $mismatch]]
             dict set figures mismatch hold_snm_mv [read_mismatch $output hold_snm_mismatch]
             dict set figures mismatch write_margin_mv [read_mismatch $output write_margin_mismatch]
         }
@@ -154,14 +150,18 @@ proc main {arguments} {
     # Write the table as reStructuredText
     set header [list "$size (um)"]
     foreach corner $corners {
-        lappend header "hold SNM $corner" "write margin $corner"
+        dict for {name label} $labels {
+            lappend header "$label $corner"
+        }
     }
     if {$mismatch ne ""} {
-        lappend header "hold SNM $mismatch, mean - 3 sigma" "write margin $mismatch, mean - 3 sigma"
+        dict for {name label} $labels {
+            lappend header "$label $mismatch, mean - 3 sigma"
+        }
     }
     set lines [list ".. Generated by tools/sweep.tcl $study; do not edit." "" \
         "$title, made on $date by \`\`make study-$study\`\` at revision $revision with $version." \
-        "Figures are in mV, from the bitcell bench on the RC extraction of each drawn variant."]
+        "Figures are in mV, from the $bench bench on the RC extraction of $cell in each drawn variant."]
     if {$mismatch ne ""} {
         lappend lines "Mismatch columns take 40 samples with the seeds of the specification's mismatch rows."
     }
@@ -170,8 +170,9 @@ proc main {arguments} {
     dict for {value figures} $rows {
         set entries [list $value]
         foreach corner [concat $corners [expr {$mismatch ne "" ? "mismatch" : ""}]] {
-            lappend entries [format %.1f [dict get $figures $corner hold_snm_mv]] \
-                [format %.1f [dict get $figures $corner write_margin_mv]]
+            foreach name [dict keys $labels] {
+                lappend entries [format %.1f [dict get $figures $corner $name]]
+            }
         }
         lappend lines {*}[rst::table_row $entries]
     }
