@@ -15,18 +15,18 @@ Each finding of the design review of the architecture (Design review of the arch
    * - R1
      - The LSBD drives RD onto WBL, so a half-selected column storing 1 gets WBL low and flips.
      - high
-     - The LSBD takes RDB for WBL and RD for WBLN. The read path and the column logic that makes RDB are drawn in local_array_16x2. The LSBD is not drawn yet.
-     - Read half: ``tests/test_read_bench.tcl`` reads row 15 of the extracted 16x2 array at tt_27 with each column storing 0 in turn, and checks that a stored 0 pulls GRBL low and a stored 1 leaves it high. Write-back half open: the half_select bench, which reads both data values back through GRBL after a write-back cycle.
+     - The LSBD takes RDB for WBL and RD for WBLN, in ``cells/lsbd.spice`` and ``lib/lsbd.tcl``, and LVS of local_array_16x2 holds the layout to it.
+     - The half_select bench (``benches/half_select.sp``), which half-selects both columns with column 0 storing 0 and column 1 storing 1 in row 0 and reads both back through GRBL, in the half_select and half_select_corners rows of ``signoff run``. ``tests/test_half_select.tcl`` runs it with the data straight and swapped at tt_27. ``tests/test_read_bench.tcl`` checks the read half alone.
    * - R2
      - EQB, WE and WEB have no source, so the equalizer's pMOS never turns on and the write driver has no enable.
      - high
-     - Column logic holds inverters for RDB, CLEB, WDB, EQB and WEB and the gates LE and WE, and every output is routed to the side of the column logic where the write periphery will sit.
-     - LVS of local_array_16x2 in ``signoff run``, which matches every device and net of ``cells/column_logic.spice`` in both columns. Open: the write cycle of the half_select bench, which will drive the loads of these outputs.
+     - Column logic holds inverters for RDB, CLEB, WDB, EQB and WEB and the gates LE and WE, and every output reaches the LSBD, equalizer and write driver below it.
+     - LVS of local_array_16x2 in ``signoff run``, which matches every device and net of ``cells/column_logic.spice`` in both columns, and the write cycle of the half_select bench, which drives the loads of these outputs at every corner. The selected-column write of ``tests/test_half_select.tcl`` uses WE, WEB and WDB.
    * - R3
      - A half-select bench that probes Q and QB errs under a planted layout fault, and an error is no catch.
      - high
-     - The half_select bench probes ports only, and the storage-node margin moves to the disturb bench. Not built yet.
-     - Open: the lsbd_pullup_shrunk fault run.
+     - The half_select bench probes ports only and sets no inner net, and the storage-node margin is in the disturb bench (``benches/disturb.sp``), which no fault uses.
+     - The lsbd_pullup_shrunk fault run in ``signoff run``, which simulates the half_select bench on the patched extraction at 15 corners without an error. The fault is not caught (see R7).
    * - R4
      - A narrowed write access that never flips the cell leaves the WWL sweep without a crossing, and the run is void.
      - medium
@@ -36,7 +36,7 @@ Each finding of the design review of the architecture (Design review of the arch
      - With a 0.15 um pull-up the write margin at fs_m40 is too close to 150 mV before parasitics and mismatch.
      - high
      - The pull-up is 0.25 um long, chosen from a sweep on the extracted tile (see the sizing report).
-     - ``make study-pullup``, the write_margin and write_margin_mismatch rows, ``make mc`` (300 samples at the mismatch corners), and ``make study-supply`` and ``make study-crossings``, which run the bitcell bench at 0.9 V and 1.1 V and at fs and sf with 0.9 V. The half-select side is open until the 16x2 array runs its disturb bench.
+     - ``make study-pullup``, the write_margin and write_margin_mismatch rows, ``make mc`` (300 samples at the mismatch corners), and ``make study-supply`` and ``make study-crossings``, which run the bitcell bench at 0.9 V and 1.1 V and at fs and sf with 0.9 V. The half-select side is ``make study-pullup_array``, which runs the disturb bench on the extracted 16x2 array at sf_m40 and ss_m40 for every length of the sweep, and the half_select and half_select_sigma rows.
    * - R6
      - The half-select rows would exceed the CI budget with dummy columns and several cycles.
      - high
@@ -45,8 +45,8 @@ Each finding of the design review of the architecture (Design review of the arch
    * - R7
      - A fault that names spec:half_select repeats 600 runs.
      - medium
-     - The binding row half_select_corners holds the same figure without mismatch, and the lsbd_pullup_shrunk fault names it. Not built yet.
-     - Open: the lsbd_pullup_shrunk fault run.
+     - The binding row half_select_corners holds the same figure without mismatch, and the lsbd_pullup_shrunk fault names it.
+     - The lsbd_pullup_shrunk fault in ``signoff run``, 15 runs. The fault runs but is not caught, because no half-selected cell flips even with the pull-ups at 0.42/0.5 um, the narrowest and longest that fit the column. It is listed in ``signoff/pending`` with its best figure.
    * - R8
      - A pattern writing every row of the 16x8 extraction takes about 28 minutes a run.
      - high

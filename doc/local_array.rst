@@ -1,12 +1,12 @@
 Local array 16x2
 ================
 
-local_array_16x2 is the trimmed local array: 16 rows of bitcells in two columns, a dummy row at each end of each column, the local read circuit of each column below the array and the column logic of each column above it. It carries the read bench now, and it will carry the half-select, disturb and energy benches once its write-back path is drawn. One tiling procedure, ``local_array::draw`` in ``lib/local_array.tcl``, builds it from the primitive cells, and the same procedure is meant to build 16x8 and 16x16 with another column count.
+local_array_16x2 is the trimmed local array: 16 rows of bitcells in two columns, a dummy row at each end of each column, the local read circuit of each column below the array, and the write periphery and column logic of each column above it. It carries the read, half-select and disturb benches. One tiling procedure, ``local_array::draw`` in ``lib/local_array.tcl``, builds it from the primitive cells, and the same procedure is meant to build 16x8 and 16x16 with another column count.
 
 Floorplan
 ---------
 
-The array is 9.10 um wide and 81.70 um tall (743.47 um2, from ``signoff run --only drawn`` on the GDS that ``make`` writes). From the bottom up it holds:
+The array is 9.10 um wide and 102.49 um tall (932.66 um2, from ``signoff run --only drawn`` on the GDS that ``make`` writes at revision 42a091b). From the bottom up it holds:
 
 .. list-table::
    :header-rows: 1
@@ -21,6 +21,15 @@ The array is 9.10 um wide and 81.70 um tall (743.47 um2, from ``signoff run --on
    * - bitcell rows
      - 62.14
      - 18 rows at a pitch of 3.46 um: the bottom dummy row, rows 0 to 15, and the top dummy row
+   * - LSBD
+     - 9.26
+     - one ``lsbd`` per column, in two rows of nMOS: the pull-downs, and the low-Vt pull-ups turned over above them
+   * - write driver
+     - 5.555
+     - one ``write_driver`` per column
+   * - equalizer
+     - 5.975
+     - one ``equalizer`` per column, turned over so that its VSS rail meets that of the column logic
    * - column logic
      - 13.725
      - one ``column_logic`` per column, in three rows of gates
@@ -34,7 +43,7 @@ The same 0.14 um separates the array from its periphery, with VSS bridged across
 Ports
 -----
 
-Every port is labelled on metal in the top cell. VDDWB is not a port yet, because the LSBD and the write driver that it feeds are not drawn.
+Every port is labelled on metal in the top cell.
 
 .. list-table::
    :header-rows: 1
@@ -64,6 +73,10 @@ Every port is labelled on metal in the top cell. VDDWB is not a port yet, becaus
      - output
      - met3
      - the column's line at the bottom edge
+   * - VDDWB
+     - supply
+     - met2
+     - the rail between the two LSBD rows, labelled at the left edge
    * - VDD, VSS
      - supply
      - met3
@@ -88,7 +101,7 @@ Signals that leave a row run in met3, on six lines per column at a pitch of 0.64
      - from the top edge through the column logic to its lower edge, where the write driver will take it
    * - CLE
      - 0.96
-     - from the top edge to the top row of the column logic
+     - from the top edge to the top row of the column logic. Below the column logic the same line carries RDB from the equalizer row down to the LSBD.
    * - RD
      - 1.60
      - from the local read circuit up through the array to the column logic
@@ -102,12 +115,12 @@ Signals that leave a row run in met3, on six lines per column at a pitch of 0.64
      - 3.52
      - from the middle row of the column logic to its lower edge
 
-Odd columns are mirrored, so their lines lie at 3.89 um less these values. WDB, EQB and RDB leave the lower row of the column logic in met1. The LSBD, equalizer and write driver will sit between the array and the column logic and take every one of these signals there.
+Odd columns are mirrored, so their lines lie at 3.89 um less these values. WD, LE, WE and WEB continue below the column logic to the rows that take them. WDB, EQB and RDB leave the lower row of the column logic in met1 at 0.26 um, 1.86 um and 3.18 um, and EQ leaves it in a narrow met1 line at 1.46 um from the EQ gate of the EQB inverter.
 
 Column logic
 ------------
 
-Each column has its own column logic, with five inverters and two NOR gates. Its nMOS are 0.42/0.15 um and its pMOS 0.84/0.15 um, all of the standard threshold.
+Each column has its own column logic, with five inverters and two NOR gates. Its nMOS are 0.42/0.15 um nfet_01v8. The inverter pMOS are 0.84/0.15 um pfet_01v8, and the series pMOS of the two NOR gates are 0.84/0.35 um pfet_01v8_lvt. With standard pMOS in the NOR stack, LE had reached only 0.23 V 2 ns after DRN fell at sf_m40 in a schematic run, so the LSBD had not started when WWL rose, and the half-selected cell storing 1 fell to 0.15 V before it recovered.
 
 .. list-table::
    :header-rows: 1
@@ -127,6 +140,42 @@ Each column has its own column logic, with five inverters and two NOR gates. Its
      - CLE from met3, DRN from its track
 
 LE and WE follow the column logic table of the architecture. With DRN high both are low, and with DRN low LE is high in a column whose CLE is low (half-selected, so its LSBD writes back) and WE is high in the selected column.
+
+Write periphery
+---------------
+
+The write periphery sits between the top dummy row and the column logic. Every chain of devices is one diffusion nine slots long, with WBL on its left end at 0.26 um, on the line that comes up from the array, and WBLN on its right end at 3.46 um. WBLN steps over from the array's line at 2.28 um on the VSS rail at the bottom of the LSBD. The upper rails of the LSBD rows and of the write driver and equalizer rows carry VDDWB, and a met1 line at 2.66 um joins them in every column. The n-wells of these rows are therefore tied to VDDWB, which is the body of every pMOS in the write driver and the equalizer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 14 38
+
+   * - Device
+     - Type
+     - W/L (um)
+     - Connection
+   * - LSBD pull-up, four
+     - nfet_01v8_lvt
+     - 0.84/0.15
+     - VDDWB through LE and RDB to WBL, and through LE and RD to WBLN
+   * - LSBD pull-down, four
+     - nfet_01v8
+     - 0.84/0.15
+     - WBL through RD and LE to VSS, and WBLN through RDB and LE to VSS
+   * - write driver nMOS, four
+     - nfet_01v8
+     - 0.84/0.15
+     - WBL through WDB and WE to VSS, and WBLN through WD and WE to VSS
+   * - write driver pMOS, four
+     - pfet_01v8
+     - 0.84/0.15
+     - WBL through WDB and WEB to VDDWB, and WBLN through WD and WEB to VDDWB
+   * - equalizer
+     - nfet_01v8 and pfet_01v8
+     - 0.84/0.15
+     - WBL to WBLN, gates EQ and EQB
+
+In a half-selected column (CLE low) LE rises when DRN falls, and the LSBD drives RDB onto WBL and RD onto WBLN. The pull-ups stop near VDDWB less the threshold of the low-Vt nMOS with its body effect. In the selected column WE and WEB enable the write driver, which drives WD onto WBL and its complement onto WBLN. The pull-up row holds gates up to 0.5 um long at its 0.4 um contact-to-gate slot, which is the limit of the lsbd_pullup_shrunk fault.
 
 Local read circuit
 ------------------

@@ -14,9 +14,13 @@ The table below sweeps the length over the drawn tile, with each variant drawn b
 
 The write margin at fs_m40 rises from 173.6 mV at 0.15 um to 246.5 mV at 0.30 um, and its mean minus three sigma over 40 mismatch samples from 101.3 mV to 187.1 mV. At 0.20 um that mismatch figure is 143.3 mV, under the 150 mV of the write_margin_mismatch row. At 0.25 um it is 174.5 mV. The nominal hold SNM stays above 320 mV at every length. It falls with length at sf_m40, from 366.7 mV to 326.2 mV, and rises at fs_m40.
 
-The half-select side of the trade comes from the architecture's latch-only table until the 16x2 array runs its disturb bench. With the LSBD pull-ups in nfet_01v8_lvt the lowest Q of a half-selected cell storing 1 stayed at 0.87 V at sf_m40 for every length. With nfet_01v8 pull-ups it fell from 0.77 V at 0.20 um to 0.60 V at 0.25 um and 0.55 V at 0.30 um, so a weak high level lower than the one in that table costs more margin the longer the pull-up is.
+The half-select side of the trade is measured on the extracted 16x2 array. ``make study-pullup_array`` draws the array with each pull-up length, extracts it and runs the disturb bench at sf_m40 and ss_m40 without mismatch.
 
-The final length is 0.25 um. It is the shortest length in the sweep whose write margin holds 150 mV at mean minus three sigma at fs_m40. The step to 0.30 um would add 13 mV of nominal write margin, and it would cost half-select margin wherever the weak WBL level falls short of the lvt column of that table. The disturb margin of the 16x2 array at sf_m40 and ss_m40 for these lengths is added to this report with the array.
+.. include:: generated/pullup_array_sweep.rst
+
+At sf_m40 the disturb margin falls from 923.2 mV at 0.15 um to 890.7 mV at 0.25 um and 792.1 mV at 0.30 um, while at ss_m40 it stays between 957.7 mV and 965.6 mV. The weak WBL level does not depend on the bitcell and stays at 445 mV at sf_m40 and 338 mV at ss_m40. The longer pull-up lets the half-selected cell's Q sag further toward that level, as the latch-only table of the architecture predicted, but every length keeps more than 790 mV of margin, because the LSBD has raised WBL before WWL rises.
+
+The final length is 0.25 um. It is the shortest length in the sweep whose write margin holds 150 mV at mean minus three sigma at fs_m40. The step to 0.30 um would add 13 mV of nominal write margin and cost about 100 mV of disturb margin at sf_m40.
 
 Write access width
 ------------------

@@ -112,6 +112,30 @@ proc test::refused {label errorcode name script words} {
     test::check "$label: $name is refused" [expr {$trapped && [string first $words $message] >= 0}] "code $code: $message"
 }
 
+# Copy the corner's section of the kit's library with absolute include paths. ngspice takes
+# about 4 s longer to read the same models through .lib, in every run.
+proc test::corner_section {models process} {
+    set folder [file dirname $models]
+    set lines {}
+    set inside 0
+    foreach line [split [test::text_of $models] \n] {
+        set line [string trim $line]
+        if {[regexp -nocase {^\.lib\s+(\S+)$} $line -> name]} {
+            set inside [expr {$name eq $process}]
+        } elseif {$inside && [regexp -nocase {^\.endl} $line]} {
+            break
+        } elseif {$inside && [regexp -nocase {^\.include\s+["']?([^"'\s]+)} $line -> path]} {
+            lappend lines ".include [file join $folder $path]"
+        } elseif {$inside} {
+            lappend lines $line
+        }
+    }
+    if {![llength $lines]} {
+        error "no section $process in $models"
+    }
+    return $lines
+}
+
 # Write an ngspice deck into FOLDER that loads the kit's models at a corner and includes FILES
 proc test::deck {folder process temp vdd files} {
     global env
@@ -129,7 +153,7 @@ proc test::deck {folder process temp vdd files} {
     close $stream
     set stream [open [file join $folder deck.sp] w]
     puts $stream "* [file tail $folder] at $process, $temp C, $vdd V"
-    puts $stream ".lib $models $process"
+    puts $stream [join [test::corner_section $models $process] \n]
     puts $stream ".temp $temp"
     foreach path $files {
         puts $stream ".include [file normalize $path]"

@@ -1,0 +1,130 @@
+# Half-select and disturb benches
+
+source [file join [file dirname [file normalize [info script]]] testlib.tcl]
+cd $test::root
+
+set cases tests/cases/half_select
+set extracted build/extracted/local_array_16x2.spice
+set runs build/test/half_select
+set vdd 1.0
+set least_tolerance 0.001
+
+if {![file exists $extracted]} {
+    test::check "half select: extracted array present" 0 "$extracted is missing; run make first"
+    test::finish
+}
+
+# Take the schematic files of the array from the configuration, so that they follow the netlist
+set config [test::text_of signoff/local_array.toml]
+if {![regexp {name = "local_array_16x2"\s*\nschematic = \[([^\]]*)\]} $config -> listed]} {
+    test::check "half select: schematic of the array listed" 0 "no schematic list for local_array_16x2 in signoff/local_array.toml"
+    test::finish
+}
+set schematic [regexp -all -inline {[^", ]+\.spice} $listed]
+
+# Write one deck for each run: name, process, temperature, files
+set decks [list \
+    straight tt 27 [list $extracted benches/half_select.sp] \
+    swapped tt 27 [list $extracted benches/half_select.sp $cases/swap.sp] \
+    selected tt 27 [list $extracted benches/half_select.sp $cases/select.sp] \
+    dead_one tt 27 [concat $schematic [list benches/half_select.sp $cases/dead_pullups.sp]] \
+    dead_two tt 125 [concat $schematic [list benches/half_select.sp $cases/dead_pullups.sp]] \
+    disturb_straight ss -40 [concat $schematic [list benches/disturb.sp]] \
+    disturb_swapped ss -40 [concat $schematic [list benches/disturb.sp $cases/swap.sp]] \
+    no_array tt 27 [list benches/half_select.sp] \
+    old_ports tt 27 [list $cases/ports_before_vddwb.spice benches/half_select.sp] \
+]
+foreach {name process temp files} $decks {
+    test::deck [file join $runs $name] $process $temp $vdd $files
+}
+
+# Run them side by side, one thread each
+puts "running [expr {[llength $decks] / 4}] decks: three on the extracted array at tt_27, the rest on the schematic"
+flush stdout
+set channels {}
+foreach {name process temp files} $decks {
+    dict set channels $name [test::start_run [file join $runs $name]]
+}
+foreach {name process temp files} $decks {
+    set folder [file join $runs $name]
+    lassign [test::finish_run [dict get $channels $name] $folder] ok($name) log($name)
+    puts "  $name finished at $process, $temp C"
+    flush stdout
+}
+
+# Count the columns that read back wrong from the printed GRBL levels, given what each must read
+proc recount {log expected} {
+    set count 0
+    foreach column {0 1} want $expected {
+        set level [test::figure $log grbl${column}_mv]
+        if {![string is double -strict $level]} {
+            return ""
+        }
+        set reads [expr {$level > 500.0 * $::vdd}]
+        incr count [expr {$reads != $want}]
+    }
+    return $count
+}
+
+# Half-selected columns keep both data values, and the selected column takes its new value
+foreach {name expected what} {
+    straight {0 1} "column 0 reads 0 and column 1 reads 1"
+    swapped {1 0} "column 0 reads 1 and column 1 reads 0"
+    selected {1 1} "column 0 reads its new 1 and column 1 still reads 1"
+} {
+    test::check "half select: $name runs" $ok($name) "ngspice failed; see $runs/$name/run.log"
+    set flips [test::figure $log($name) flips]
+    set levels [lmap column {0 1} {test::figure $log($name) grbl${column}_mv}]
+    puts "$name: flips = $flips, GRBL ends at [join $levels { and }] mV"
+    test::check "half select: $name, $what" [expr {$flips eq "0" && [recount $log($name) $expected] eq "0"}] \
+        "flips '$flips', GRBL levels $levels mV"
+}
+set readback [test::figure $log(straight) readback_ns]
+puts "straight: readback_ns = $readback"
+test::check "half select: straight prints its read-back time" \
+    [expr {[string is double -strict $readback] && $readback > 0}] "readback_ns '$readback'"
+
+# Dead LSBD pull-ups flip one cell at tt_27 and both at tt_125, and every flip is counted
+foreach {name count expected} {dead_one 1 {0 1} dead_two 2 {0 1}} {
+    test::check "half select: $name runs" $ok($name) "ngspice failed; see $runs/$name/run.log"
+    set flips [test::figure $log($name) flips]
+    set recounted [recount $log($name) $expected]
+    puts "$name: flips = $flips, $recounted from the GRBL levels"
+    test::check "half select: $name counts $count flipped cell[expr {$count > 1 ? {s} : {}}]" \
+        [expr {$flips eq $count && $recounted eq $count}] "flips '$flips', $recounted from the GRBL levels"
+}
+
+# The disturb bench prints the least of two unequal column figures, whichever column holds it
+foreach figure {margin wbl_high} {
+    set holders {}
+    foreach name {disturb_straight disturb_swapped} {
+        if {!$ok($name)} {
+            test::check "half select: $name runs" 0 "ngspice failed; see $runs/$name/run.log"
+            continue
+        }
+        set least [test::figure $log($name) ${figure}_mv]
+        set first [test::figure $log($name) ${figure}0_mv]
+        set second [test::figure $log($name) ${figure}1_mv]
+        puts "$name: ${figure}_mv = $least, column 0 $first, column 1 $second"
+        if {![string is double -strict $least] || ![string is double -strict $first] || ![string is double -strict $second]} {
+            test::check "half select: $name prints $figure" 0 "'$least', '$first', '$second'"
+            continue
+        }
+        test::check "half select: $name, the two columns differ in $figure" [expr {$first != $second}] "both $first"
+        test::near "half select: $name prints the least $figure" $least [expr {min($first, $second)}] $least_tolerance " mV"
+        lappend holders [expr {$first < $second ? 0 : 1}]
+    }
+    if {[llength $holders] == 2} {
+        test::check "half select: swapping the data moves the least $figure to the other column" \
+            [expr {[lindex $holders 0] != [lindex $holders 1]}] "column [lindex $holders 0] holds it both ways"
+    }
+}
+
+# An array that is missing or has the wrong ports voids the run and prints no count
+foreach {name what} {no_array "without the array" old_ports "with the array's ports from before VDDWB"} {
+    set flips [test::figure $log($name) flips]
+    test::check "half select: a deck $what fails" [expr {!$ok($name)}] "ngspice ran; see $runs/$name/run.log"
+    test::check "half select: a deck $what prints no flips" [expr {$flips eq ""}] "flips = $flips"
+}
+
+test::finish

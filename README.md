@@ -44,7 +44,10 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | dummy_row | one column of a dummy row: a bitcell whose WWL and RWL are tied to VSS | through the arrays |
 | local_read | RBL precharge, read inverter (RBL to RD) and GRBL pull-down (RDE, RD), low-Vt | through the arrays |
 | column_logic | inverters for RDB, CLEB, WDB, EQB and WEB, and the gates LE = NOR(CLE, DRN) and WE = NOR(CLEB, DRN) | through the arrays |
-| local_array_16x2 | 16 rows by 2 columns with dummy rows, the read path and the column logic | yes; its LSBD, equalizer, write driver and guard ring are not drawn yet |
+| lsbd | low-swing bitline driver: four two-high nMOS stacks, the pull-ups low-Vt from VDDWB | through the arrays |
+| equalizer | CMOS transmission gate between WBL and WBLN, gated by EQ and EQB | through the arrays |
+| write_driver | two tristate inverters, WDB onto WBL and WD onto WBLN, enabled by WE and WEB | through the arrays |
+| local_array_16x2 | 16 rows by 2 columns with dummy rows, the read path, the write periphery and the column logic | yes; its guard ring is not drawn yet |
 
 The sizes of the drawn cells are set once in `lib/build.tcl` and equal those in `cells/*.spice`. `tools/array_netlist.tcl ROWS COLUMNS` writes the netlist of an array, and `cells/local_array_16x2.spice` is its output, which a test compares with the writer. The floorplan, ports and periphery of the array are described in `doc/local_array.rst`.
 
@@ -64,6 +67,8 @@ The sizes of the drawn cells are set once in `lib/build.tcl` and equal those in 
 | seevinck | bitcell_tile | snm_mv | `tests/test_agreement.tcl` at tt_27, ss_m40 and ff_125 |
 | ncurve | bitcell_tile | svnm_mv, sinm_ua, wtv_mv, wti_ua | `tests/test_agreement.tcl` at tt_27 and ss_m40 |
 | read | local_array_16x2 | access_ns, read1_margin_mv | `signoff run` at every corner, and `tests/test_read_bench.tcl` at tt_27 with each column reading 0 in turn |
+| half_select | local_array_16x2 | flips, readback_ns | `signoff run`, at every corner and over mismatch, and `tests/test_half_select.tcl` |
+| disturb | local_array_16x2 | margin_mv, wbl_high_mv | `signoff run`, over mismatch at ss_m40 and sf_m40 for the half_select_sigma row, and `make study-pullup_array` |
 
 The bitcell bench forces Q and then QB through a DC sweep with both wordlines low, and `tools/butterfly.tcl` finds the largest square in each lobe of the butterfly and prints the smaller. It then sweeps WWL from 0 to VDD for each data value. The write margin is VDD minus the WWL level at which the cell flips, and the worse data value is printed. A cell that never flips has a margin of 0.
 
@@ -87,4 +92,4 @@ The read bench reads row 15 of the 16x2 array in one read cycle, with column 0 s
 
 ## Studies
 
-`make study-pullup` sweeps the pull-up length and `make study-access` the write access width, on the extracted tile. `make study-supply` runs the bitcell bench at 0.9 V and 1.1 V at every corner, `make study-crossings` at the crossings of process, temperature and supply, and `make mc` with 300 mismatch samples at the corners of the mismatch rows. Each writes its table into `doc/generated/`, and the last three take `CORES=N` (4 by default). `doc/` also holds the sizing report, the static characterisation of the bitcell by every method, the Monte Carlo, supply and crossings reports, the CI budget and the design review table.
+`make study-pullup` sweeps the pull-up length and `make study-access` the write access width, on the extracted tile. `make study-pullup_array` sweeps the same pull-up lengths on the extracted 16x2 array with the disturb bench at sf_m40 and ss_m40. `make study-supply` runs the bitcell bench at 0.9 V and 1.1 V at every corner, `make study-crossings` at the crossings of process, temperature and supply, and `make mc` with 300 mismatch samples at the corners of the mismatch rows. Each writes its table into `doc/generated/`, and the last three take `CORES=N` (4 by default). `doc/` also holds the sizing report, the static characterisation of the bitcell by every method, the Monte Carlo, supply and crossings reports, the CI budget and the design review table.
