@@ -5,7 +5,7 @@
 .param data0=0 data1=1 select0=0 select1=0 write0=1 write1=0
 
 * Preset through the ports: every row at the operating point, then row 0 alone
-.param edge=0.1n preset_vdd=0.7 write_vddwb=1.3 rows_close=0.2n row_open=3n row_close=10n
+.param edge=0.1n preset_scale=0.7 write_scale=1.3 rows_close=0.2n row_open=3n row_close=10n
 
 * Join the bitlines, then pull both to VSS through the LSBD with VDDWB at VSS
 .param join=10.2n discharge_end=13.2n supply_back=15.2n vddwb_on=1
@@ -14,16 +14,17 @@
 .param t0=15.7n drn_fall=20n wwl_rise=22n wwl_fall=32n drn_rise=34n rwl_fall=35n eq_rise=36n
 .param read_start=40n read_end=55n
 
-* Hold VDD at 0.7 V at the operating point. At 1.0 V the write driver cannot overpower
-* 16 open cells at the hot corners, and the operating point can leave cells in the other state.
-* VDDWB stays at 1.0 V, no more than 0.3 V above EQB, so that the equalizer pMOS stays off.
-vvdd vdd 0 pwl(0 {preset_vdd} {rows_close} {preset_vdd} {rows_close + 2 * edge} {vdd})
+* Hold VDD at 70 % (0.7 V) at the operating point. At full VDD the write driver cannot
+* overpower 16 open cells at the hot corners, and the operating point can leave cells in
+* the other state. VDDWB stays at VDD, 0.3 V above EQB, so that the equalizer pMOS stays off.
+vvdd vdd 0 pwl(0 {preset_scale * vdd} {rows_close} {preset_scale * vdd} {rows_close + 2 * edge} {vdd})
 
-* Raise VDDWB to 1.3 V for the write of row 0, because the pfet_01v8 pull-ups of the write
-* driver give about 1 uA at sf_m40 at 1.0 V. Raise it only once WDB has settled (about 3 ns
-* at ss_m40 on the extraction), or the pull-up whose gate is at VDD conducts.
-vvddwb vddwb 0 pwl(0 {vdd} {row_open} {vdd} {row_open + edge} {write_vddwb}
-+ {join} {write_vddwb} {join + edge} 0 {supply_back} 0 {supply_back + edge} {vddwb_on * vdd})
+* Raise VDDWB to 130 % (1.3 V) for the write of row 0, because the pfet_01v8 pull-ups of the
+* write driver give about 1 uA at sf_m40 at 1.0 V. Raise it only once WDB has settled (about
+* 3 ns at ss_m40 on the extraction), or the pull-up whose gate is at VDD conducts. The write
+* lasts 7 ns, which the slowest mismatch samples at ss_m40 need to pull WBL down through WDB.
+vvddwb vddwb 0 pwl(0 {vdd} {row_open} {vdd} {row_open + edge} {write_scale * vdd}
++ {join} {write_scale * vdd} {join + edge} 0 {supply_back} 0 {supply_back + edge} {vddwb_on * vdd})
 
 * Unused read wordlines
 vlow low 0 0

@@ -27,6 +27,16 @@ CI must end within 60 minutes on a 2-core machine, so the architecture counts it
      -
      - 12
      - In the CI run below, DRC took 6 s, LVS 2 s and extraction 5 s of wall time for both cells, and the spec check, which runs the bitcell, area and read benches, took 191 s
+   * - half_select bench, nominal and 40 samples at 15 corners
+     - 615
+     - 5 s
+     - 52
+     - about 72 core-minutes, 7.0 s a run, in the CI run at revision 4cf19ed (see below). Over its line.
+   * - disturb bench, 40 samples at ss_m40 and sf_m40
+     - 80
+     - 5 s
+     - 7
+     - about 8.3 core-minutes, 6.2 s a run, in the same CI run. Over its line.
    * - planted faults (write_access_narrowed, cut_spacing and rwl_open)
      -
      -
@@ -43,7 +53,7 @@ CI must end within 60 minutes on a 2-core machine, so the architecture counts it
      - (in the spec check)
      - 0.09 core-minutes (4.2 s user and 1.5 s system) for ``taskset -c 0,1 signoff sim signoff/local_array.toml area -j 2``
 
-The whole of ``.ci/run`` on a clean clone of main at revision aa07ecd, held to two cores with ``taskset -c 0,1 .ci/run`` on the 8-core development machine, took 314 s of wall time and 9.53 core-minutes (549.9 s user and 21.9 s system), with the 16x2 array and its read bench. Before them, the same run at revision 2d29539, held to two cores with ``taskset -c 0,1 .ci/run`` on the 8-core development machine, took 240 s of wall time and 7.26 core-minutes (418.2 s user and 17.3 s system). At revision 9389d35, before the seevinck, ncurve and area benches, it took 172 s and 5.16 core-minutes. The half-select, disturb, energy and pattern benches, which hold most of the budget, are not built yet.
+The whole of ``.ci/run`` on a clean clone of main at revision aa07ecd, held to two cores with ``taskset -c 0,1 .ci/run`` on the 8-core development machine, took 314 s of wall time and 9.53 core-minutes (549.9 s user and 21.9 s system), with the 16x2 array and its read bench. Before them, the same run at revision 2d29539, held to two cores with ``taskset -c 0,1 .ci/run`` on the 8-core development machine, took 240 s of wall time and 7.26 core-minutes (418.2 s user and 17.3 s system). At revision 9389d35, before the seevinck, ncurve and area benches, it took 172 s and 5.16 core-minutes. The energy and pattern benches are not built yet.
 
 Half-select run time (R6)
 -------------------------
@@ -181,4 +191,13 @@ The half-select bench will be made shorter in these ways:
 - Its transient ends once the read-back has settled on GRBL, near 65 ns instead of 80 ns. Each nanosecond less saves about 40 ms at a 0.5 ns step.
 - It keeps ``.ic`` without ``uic``. The operating point costs only 0.25 s, and on the RC extraction ``.ic`` reaches the NET__* pieces of a net only without ``uic``.
 
-With a 0.5 ns step and a 65 ns window a run took 4.07 s, so the 615 runs make 41.7 core-minutes, inside the 52. Before the 0.5 ns step is adopted, the half_select and disturb figures must be compared with a 0.1 ns run at every corner without mismatch, because readback_ns can move as the access time did (by 56 ps at ff_125). The read-back also needs a precharge long enough to bring GRBL back to VDD at ss_m40, which the two-cycle deck does not have, and that may lengthen the window. Once the half_select deck exists, one of its runs will be timed again at ss_m40, since a write-back cycle also switches the LSBDs and the write drivers.
+With a 0.5 ns step and a 65 ns window that stand-in took 4.07 s. The half_select bench as built has a longer preset and does not reach that figure (next section). Against 0.1 ns runs at the 15 corners without mismatch, its 0.5 ns step moves readback_ns by at most 0.035 ns, margin_mv by 1.0 mV and wbl_high_mv by 1.3 mV on the extraction.
+
+The half-select bench as built
+------------------------------
+
+The half_select bench could not keep ``.ic`` on the storage nodes, because it must reach the array through its ports only (finding R3), so it sets up row 0 with a transient write and starts the bitlines at VSS before the measured cycle (see the local array page). That preset holds most of the transient. In one run at ss_m40, taken from the run folder of ``signoff sim`` at revision cc15d96 and timed with ``rusage``, the transient took 4.5 s, of which the first 0.5 ns after the operating point took 1.2 s and the first 15 ns of preset 3.5 s, while the measured cycle and the read-back took about 1 s. Loading the models and the netlist took about 3 s more. A print step of 1 ns or 2 ns instead of 0.5 ns saved 0.3 s to 0.4 s and moved readback_ns by up to 0.26 ns, so the step stays at 0.5 ns. A preset that wrote every row with row 0's data at the operating point, with no separate write of row 0, took as long and failed at ff_125.
+
+In the CI run at revision 4cf19ed (below), the 615 half_select runs took 2160 s of wall time on two cores, about 72 core-minutes or 7.0 s a run, against the 52 core-minutes of their line, and the 80 disturb runs took 248 s, about 8.3 core-minutes or 6.2 s a run, against 7. These spans are read from the times of the runs' logs in ``build/signoff/local_array/spec``. Both lines are over, and no shorter preset that keeps the bench to its ports has been found yet. One run timed alone at ss_m40 took 6.96 s for half_select and 5.05 s for disturb (median of five on one core).
+
+The whole of ``.ci/run`` on a clean clone of main at revision 4cf19ed, held to two cores with ``taskset -c 0,1`` and an empty HOME on the 8-core development machine, took 2855 s of wall time and 92.4 core-minutes (5366.8 s user and 178.8 s system). The spec check took 2668 s of it and the faults check 123 s, with the lsbd_pullup_shrunk fault's 15 half_select runs. The total stays under the 120 core-minutes of the budget and the run under 60 minutes on two cores, but the energy and pattern benches are still to come, so the half_select preset must be made shorter before they join.

@@ -66,3 +66,47 @@ The read bench (``benches/read.sp``) reads row 15 of local_array_16x2 on its RC 
 Every point meets both limits. The read-1 margin is specified only at ff_125, and the table gives it at every point. Slow and cold at 0.9 V has the longest access, 11.8 ns, twice the 5.9 ns of ss_m40 at 1.0 V in the 15-corner run of the local array page, and leaves 8.2 ns of the 20 ns. The least read-1 margin is 344.7 mV, at ff_125 and 0.9 V, against 417.9 mV at ff_125 and 1.0 V. At both supplies the RBL of the column that reads 1 stays within 3 mV of VDD at ff_125, so the margin follows the supply less the trip point, and the trip point falls more slowly than the supply.
 
 The local read circuit was first drawn with standard-Vt devices. At revision 19b92d3 the read at ss_m40 and 0.9 V failed: RD took 15 ns to reach half swing after RBL had fallen, and GRBL did not reach half swing within the read window. Its devices are now low-Vt, and the access at ss_m40 and 1.0 V fell from 14.1 ns to 5.9 ns.
+
+Half-select and disturb benches of the 16x2 array
+-------------------------------------------------
+
+The half_select bench writes row 0 of the extracted local_array_16x2 through its ports, starts both write bitlines of both columns at VSS, runs one write-back cycle with both columns half-selected and reads row 0 back through GRBL. The disturb bench runs the same cycle and probes the storage nodes. Both scale the supply levels of their preset with VDD. The points below lie outside the specification's corners and were each run once with the benches of revision REV, on cores 2 to 7 of the 8-core development machine, with ``signoff sim signoff/local_array.toml half_select --corner ss_m40,sf_m40,ff_125 --at vdd=0.9 --samples 0 -j 3`` and the same command for ``disturb``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 12 12 12 14 14 12
+
+   * - Point
+     - flips
+     - readback_ns
+     - GRBL0 at the end (mV)
+     - GRBL1 at the end (mV)
+     - margin, column 0 (mV)
+     - margin, column 1 (mV)
+     - wbl_high1_mv
+   * - ss_m40, 0.9 V
+     - 1
+     - none
+     - 902.7
+     - 902.7
+     - -893.9
+     - 125.2
+     - 246.2
+   * - sf_m40, 0.9 V
+     - 1
+     - none
+     - 902.6
+     - 902.6
+     - -787.3
+     - 295.4
+     - 358.4
+   * - ff_125, 0.9 V
+     - 0
+     - 3.971
+     - 0.34
+     - 902.1
+     - 880.3
+     - 870.0
+     - 503.8
+
+Fast and hot at 0.9 V is met, with 870 mV of disturb margin and a weak WBL level of 500 mV. At ss_m40 and sf_m40 with 0.9 V both benches miss in column 0, and the cause lies before the measured cycle. The write of 0 into row 0 of column 0, which sets up the data, does not complete there within its 7 ns, so that cell still holds the 1 that the operating point wrote into every row of the column. Its negative margin is that of a cell holding the other value from the start, not of a cell that the write-back flipped, and the LSBD writes back the value that the cell holds. Column 1 is written and keeps its 1 through the write-back, with 125.2 mV of margin at ss_m40 and a weak WBL level of only 246.2 mV, the closest approach to a flip seen in this study. The write path at 0.9 V and cold is not mended yet, and the miss is listed in ``signoff/pending``.

@@ -40,8 +40,8 @@ Each finding of the design review of the architecture (Design review of the arch
    * - R6
      - The half-select rows would exceed the CI budget with dummy columns and several cycles.
      - high
-     - One write-back cycle and one read-back per run, and no dummy columns in the 16x2 array. The array benches use the KLU solver. The half_select bench is not built yet.
-     - An 80 ns transient of the extracted local_array_16x2 (334 transistors, 2022 resistors, 5455 capacitors) at ss_m40 on one core took 12.3 s with KLU and 88 s with the default solver, against the 5 s line (CI budget, Half-select run time). With a 0.5 ns print step and a 65 ns window it took 4.07 s, which the half_select bench will adopt once its figures agree with 0.1 ns runs. Open: a timed run of the half_select deck itself.
+     - One write-back cycle and one read-back per run, no dummy columns in the 16x2 array, and the KLU solver. The preset that sets up row 0 through the ports costs more than the measured cycle.
+     - One half_select run on the RC extraction at ss_m40 took 6.96 s (median of five, one core, at revision 4cf19ed), so the 615 runs take about 71 core-minutes against the 52 of their line, and a disturb run took 5.05 s, about 6.7 core-minutes for 80 runs against 7. The CI budget report gives the CI run. The half_select line stays over.
    * - R7
      - A fault that names spec:half_select repeats 600 runs.
      - medium

@@ -300,3 +300,108 @@ The read bench (``benches/read.sp``) reads row 15, the row farthest from the loc
 The slowest access is 5.92 ns at ss_m40, against the 20 ns of the read_access row. The read-1 margin at ff_125, the corner of the read1_margin row, is 417.9 mV against 100 mV, and the least at any corner is 306.3 mV at fs_27. The lowest RBL reading 1 lies above VDD at some corners, because RWL couples into RBL when it rises. ``tests/test_read_bench.tcl`` reads both columns both ways round at tt_27 and checks that a stored 0 pulls GRBL low and a stored 1 leaves it high. It also holds the trip point of the extracted array to a DC sweep of the schematic local read circuit, within 2 mV.
 
 The crossings of process, temperature and supply are in the crossings report, and the run time of the extracted array is in the CI budget report.
+
+Half-select figures
+-------------------
+
+The half_select bench (``benches/half_select.sp``) reaches the array through its ports only, so that it also runs on the extraction of a planted layout fault. Both benches take their stimulus from ``benches/write_back_cycle.inc``:
+
+#. At the operating point every WWL is high, VDD is held at 70% of its value and the write drivers write the opposite of row 0's data into every row. At full VDD the write drivers could not overpower 16 open cells at the hot corners, and at ff_125 some cells of the other rows can still keep their state with mismatch, which only lightens the read-back.
+#. Every row closes and VDD rises to its value. Row 0 is then written alone for 7 ns, column 0 with 0 and column 1 with 1, with VDDWB raised to 130% of VDD for this write only, because the pfet_01v8 pull-ups of the write driver are weak at sf_m40.
+#. The equalizer joins the unequal bitlines, and the LSBDs then pull both lines of both columns to VSS with VDDWB at VSS, as after a long idle. VDDWB returns to VDD 2 ns before the measured cycle. On the extraction the bitlines then start 36 mV to 52 mV above VSS (up to 76 mV with mismatch), because VDDWB rising couples into them through the n-wells of the write driver and equalizer.
+#. The measured write-back cycle follows the architecture's write cycle with both columns half-selected, and a read cycle reads row 0 back through GRBL, which a 2 um pMOS precharges and 150 fF loads in the bench.
+
+Row 0 is used because it lies farthest from the LSBD. flips counts the columns whose GRBL ends on the wrong side of half swing, and readback_ns runs from RWL rising to GRBL of the column that reads 0 falling through half swing. The disturb bench (``benches/disturb.sp``) runs the same stimulus to the end of the write-back cycle. margin_mv is the least difference between the storage nodes of the two half-selected cells of row 0 while WWL is high, taken as the storing-high node less the storing-low node, and wbl_high_mv is the lower weak-high bitline of the two columns as WWL starts to fall.
+
+``tests/test_half_select.tcl`` runs the bench at tt_27 on the extraction with the data straight and swapped, and with column 0 selected and written with its inverse while column 1 is half-selected, which must change column 0 and leave column 1. On the schematic it holds VDDWB at VSS through the cycle to check that a flipped cell is counted (one flip at tt_27 and two at tt_125), runs the disturb bench at ss_m40 with the data both ways round, and checks that a deck without the array, or with the port list from before VDDWB, fails and prints no count.
+
+The table gives both benches on the RC extraction without mismatch at 1.0 V, from ``signoff sim signoff/local_array.toml half_select --samples 0`` and the same for ``disturb``, with the benches of revision 4cf19ed. The CI run at that revision gave the same half_select figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 21 21 30
+
+   * - Corner
+     - flips
+     - readback_ns
+     - margin_mv
+     - wbl_high_mv
+   * - tt_m40
+     - 0
+     - 4.231
+     - 947.6
+     - 386.3
+   * - tt_27
+     - 0
+     - 4.129
+     - 959.5
+     - 447.4
+   * - tt_125
+     - 0
+     - 4.102
+     - 969.9
+     - 528.5
+   * - ss_m40
+     - 0
+     - 6.634
+     - 959.0
+     - 337.8
+   * - ss_27
+     - 0
+     - 6.234
+     - 968.8
+     - 396.1
+   * - ss_125
+     - 0
+     - 5.917
+     - 977.3
+     - 471.9
+   * - ff_m40
+     - 0
+     - 2.933
+     - 941.6
+     - 439.5
+   * - ff_27
+     - 0
+     - 2.945
+     - 954.7
+     - 504.6
+   * - ff_125
+     - 0
+     - 2.991
+     - 966.0
+     - 594.6
+   * - sf_m40
+     - 0
+     - 3.843
+     - 912.7
+     - 445.0
+   * - sf_27
+     - 0
+     - 3.599
+     - 941.5
+     - 507.8
+   * - sf_125
+     - 0
+     - 3.485
+     - 957.5
+     - 587.9
+   * - fs_m40
+     - 0
+     - 6.196
+     - 980.5
+     - 325.0
+   * - fs_27
+     - 0
+     - 5.788
+     - 981.7
+     - 386.0
+   * - fs_125
+     - 0
+     - 5.520
+     - 985.3
+     - 469.4
+
+The least disturb margin is 912.7 mV at sf_m40, where the fast nMOS access pulls hardest against the slow pMOS pull-up of the cell. The weak WBL level runs from 325.0 mV at fs_m40 to 594.6 mV at ff_125. In the CI run at revision 4cf19ed, every one of the 600 mismatch samples of the half_select row read back with 0 flips, and the slowest read-back was 7.99 ns at ss_m40. Over the 40 samples of the half_select_sigma row, the disturb margin at sf_m40 had a mean of 843.7 mV, a standard deviation of 77.5 mV (sigma over mean 0.092) and a least value of 599.6 mV. At ss_m40 the mean was 942.5 mV and the standard deviation 27.0 mV (0.029), with a least value of 818.4 mV.
+
+The weak WBL level as WWL rises, 2 ns after DRN falls, is lower than at WWL falling: about 0.23 V at ss_m40 and 0.32 V at sf_m40 on the extraction, against the 0.39 V that the architecture assumed at sf_m40. LE crosses half swing 0.4 ns to 0.75 ns after DRN falls.
