@@ -70,7 +70,7 @@ The local read circuit was first drawn with standard-Vt devices. At revision 19b
 Half-select and disturb benches of the 16x2 array
 -------------------------------------------------
 
-The half_select bench writes row 0 of the extracted local_array_16x2 through its ports, starts both write bitlines of both columns at VSS, runs one write-back cycle with both columns half-selected and reads row 0 back through GRBL. The disturb bench runs the same cycle and probes the storage nodes. Both scale the supply levels of their preset with VDD. The points below lie outside the specification's corners and were each run once with the benches of revision REV, on cores 2 to 7 of the 8-core development machine, with ``signoff sim signoff/local_array.toml half_select --corner ss_m40,sf_m40,ff_125 --at vdd=0.9 --samples 0 -j 3`` and the same command for ``disturb``.
+The half_select bench writes row 0 of the extracted local_array_16x2 through its ports, starts both write bitlines of both columns at VSS, runs one write-back cycle with both columns half-selected and reads row 0 back through GRBL. The disturb bench runs the same cycle and probes the storage nodes. Both scale the supply levels of their preset with VDD. The points below lie outside the specification's corners and were each run once with the benches of revision e4eff45, on cores 2 to 7 of the 8-core development machine, with ``signoff sim signoff/local_array.toml half_select --corner ss_m40,sf_m40,ff_125 --at vdd=0.9 --samples 0 -j 3`` and the same command for ``disturb``.
 
 .. list-table::
    :header-rows: 1
