@@ -18,9 +18,9 @@ The half-select side of the trade is measured on the extracted 16x2 array. ``mak
 
 .. include:: generated/pullup_array_sweep.rst
 
-At sf_m40 the disturb margin falls from 923.2 mV at 0.15 um to 890.7 mV at 0.25 um and 792.1 mV at 0.30 um, while at ss_m40 it stays between 957.7 mV and 965.6 mV. The weak WBL level does not depend on the bitcell and stays at 445 mV at sf_m40 and 338 mV at ss_m40. The longer pull-up lets the half-selected cell's Q sag further toward that level, as the latch-only table of the architecture predicted, but every length keeps more than 790 mV of margin, because the LSBD has raised WBL before WWL rises.
+At sf_m40 the disturb margin falls from 923.2 mV at 0.15 um to 912.7 mV at 0.25 um and 819.3 mV at 0.30 um, while at ss_m40 it stays between 957.7 mV and 965.6 mV. The weak WBL level does not depend on the bitcell and stays at 445 mV at sf_m40 and 338 mV at ss_m40. The longer pull-up lets the half-selected cell's Q sag further toward that level, as the latch-only table of the architecture predicted, but every length keeps more than 810 mV of margin, because the LSBD has raised WBL before WWL rises.
 
-The final length is 0.25 um. It is the shortest length in the sweep whose write margin holds 150 mV at mean minus three sigma at fs_m40. The step to 0.30 um would add 13 mV of nominal write margin and cost about 100 mV of disturb margin at sf_m40.
+The final length is 0.25 um. It is the shortest length in the sweep whose write margin holds 150 mV at mean minus three sigma at fs_m40. The step to 0.30 um would add 13 mV of nominal write margin and cost about 93 mV of disturb margin at sf_m40.
 
 Write access width
 ------------------
