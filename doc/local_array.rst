@@ -6,7 +6,7 @@ local_array_16x2 is the trimmed local array: 16 rows of bitcells in two columns,
 Floorplan
 ---------
 
-The array is 9.10 um wide and 102.49 um tall (932.66 um2, from ``signoff run --only drawn`` on the GDS that ``make`` writes at revision 42a091b). From the bottom up it holds:
+The array is 9.10 um wide and 105.01 um tall (955.59 um2, from ``signoff run --only drawn`` on the GDS that ``make`` writes at revision cc15d96). From the bottom up it holds:
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +22,7 @@ The array is 9.10 um wide and 102.49 um tall (932.66 um2, from ``signoff run --o
      - 62.14
      - 18 rows at a pitch of 3.46 um: the bottom dummy row, rows 0 to 15, and the top dummy row
    * - LSBD
-     - 9.26
+     - 10.10
      - one ``lsbd`` per column, in two rows of nMOS: the pull-downs, and the low-Vt pull-ups turned over above them
    * - write driver
      - 5.555
@@ -31,7 +31,7 @@ The array is 9.10 um wide and 102.49 um tall (932.66 um2, from ``signoff run --o
      - 5.975
      - one ``equalizer`` per column, turned over so that its VSS rail meets that of the column logic
    * - column logic
-     - 13.725
+     - 15.405
      - one ``column_logic`` per column, in three rows of gates
 
 Rows are mirrored about their shared rails, and odd columns are mirrored about their shared edge, so the read ports of the two columns face each other. Each row has a tap strip at both edges. A middle tap strip is added where the core is wider than 28 um, which will be the case for 16x8. The periphery rows have their own edge taps.
@@ -120,7 +120,7 @@ Odd columns are mirrored, so their lines lie at 3.89 um less these values. WD, L
 Column logic
 ------------
 
-Each column has its own column logic, with five inverters and two NOR gates. Its nMOS are 0.42/0.15 um nfet_01v8. The inverter pMOS are 0.84/0.15 um pfet_01v8, and the series pMOS of the two NOR gates are 0.84/0.35 um pfet_01v8_lvt. With standard pMOS in the NOR stack, LE had reached only 0.23 V 2 ns after DRN fell at sf_m40 in a schematic run, so the LSBD had not started when WWL rose, and the half-selected cell storing 1 fell to 0.15 V before it recovered.
+Each column has its own column logic, with five inverters and two NOR gates. Its nMOS are 0.42/0.15 um nfet_01v8. The pMOS of the lower row are 0.84/0.15 um pfet_01v8. In the middle and top rows the pMOS are 1.68 um wide, with the inverters in pfet_01v8 0.15 um long and the series pMOS of the two NOR gates in pfet_01v8_lvt 0.35 um long. With standard 0.84 um pMOS in the NOR stack, LE had reached only 0.23 V 2 ns after DRN fell at sf_m40 in a schematic run, so the LSBD had not started when WWL rose, and the half-selected cell storing 1 fell to 0.15 V before it recovered. On the extraction, 0.84 um low-Vt NOR pMOS still left half-selected cells of the unpatched array flipping at ss_m40, sf_m40 and fs_m40.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +156,7 @@ The write periphery sits between the top dummy row and the column logic. Every c
      - Connection
    * - LSBD pull-up, four
      - nfet_01v8_lvt
-     - 0.84/0.15
+     - 1.68/0.15
      - VDDWB through LE and RDB to WBL, and through LE and RD to WBLN
    * - LSBD pull-down, four
      - nfet_01v8
