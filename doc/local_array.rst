@@ -120,7 +120,7 @@ Odd columns are mirrored, so their lines lie at 3.89 um less these values. WD, L
 Column logic
 ------------
 
-Each column has its own column logic, with five inverters and two NOR gates. Its nMOS are 0.42/0.15 um nfet_01v8. The pMOS of the lower row are 0.84/0.15 um pfet_01v8. In the middle and top rows the pMOS are 1.68 um wide, with the inverters in pfet_01v8 0.15 um long and the series pMOS of the two NOR gates in pfet_01v8_lvt 0.35 um long. With standard 0.84 um pMOS in the NOR stack, LE had reached only 0.23 V 2 ns after DRN fell at sf_m40 in a schematic run, so the LSBD had not started when WWL rose, and the half-selected cell storing 1 fell to 0.15 V before it recovered. On the extraction, 0.84 um low-Vt NOR pMOS still left half-selected cells of the unpatched array flipping at ss_m40, sf_m40 and fs_m40.
+Each column has its own column logic, with five inverters and two NOR gates. Its nMOS are 0.42/0.15 um nfet_01v8. The pMOS of the lower row are 0.84/0.15 um pfet_01v8. In the middle and top rows the pMOS are 1.68 um wide, with the inverters in pfet_01v8 0.15 um long and the series pMOS of the two NOR gates in pfet_01v8_lvt 0.35 um long. With standard 0.84 um pMOS in the NOR stack, LE had reached only 0.23 V 2 ns after DRN fell at sf_m40 in a schematic run, so the LSBD had not started when WWL rose, and the half-selected cell storing 1 fell to 0.15 V before it recovered. On the extraction, with 0.84 um low-Vt NOR pMOS the half_select bench of the time read back wrong at ss_m40, sf_m40 and fs_m40, and a half-selected cell storing 1 fell to 0.36 V at ss_m40.
 
 .. list-table::
    :header-rows: 1
