@@ -63,7 +63,7 @@ The sizes of the drawn cells are set once in `lib/build.tcl` and equal those in 
 | bench | cell | figures | run by |
 |---|---|---|---|
 | bitcell | bitcell_tile | hold_snm_mv, write_margin_mv | `signoff run`, at every corner and over mismatch |
-| area | bitcell_tile | bitcell_um2 | `signoff run`, for the bitcell_area stretch row |
+| area | local_array_16x2 | bitcell_um2 | `signoff run`, for the bitcell_area stretch row |
 | seevinck | bitcell_tile | snm_mv | `tests/test_agreement.tcl` at tt_27, ss_m40 and ff_125 |
 | ncurve | bitcell_tile | svnm_mv, sinm_ua, wtv_mv, wti_ua | `tests/test_agreement.tcl` at tt_27 and ss_m40 |
 | read | local_array_16x2 | access_ns, read1_margin_mv | `signoff run` at every corner, and `tests/test_read_bench.tcl` at tt_27 with each column reading 0 in turn |
@@ -76,7 +76,7 @@ The seevinck bench measures the hold SNM a second way. Two tiles are closed into
 
 The ncurve bench sweeps Q from 0.1 V below VSS to 0.1 V above VDD and records the current into Q, once in hold and once with WWL high and both write bitlines at VDD. `tools/ncurve.tcl` finds the crossings A, B and C of each curve (Grossar et al., "Read Stability and Write-Ability Analysis of SRAM Cells for Nanometer Technologies", the N-curve section). SVNM is B minus A and SINM the peak current between them on the hold curve. WTV is C minus B and WTI the largest current out of Q between them on the write curve. A curve with one crossing belongs to a cell with one stable state, and its margins print as 0.
 
-The area bench reads the bounding box of the bitcell from the built GDS with `tools/area.py`, which is the bitcell's pitch in the tile because the procedures draw the cell to its frame. In the array, mirrored rows sit 0.14 um apart, so the row pitch there is 3.46 um and not the 3.32 um of the tile. The tool refuses a layout whose top cell is not in the netlist under test.
+The area bench reads the bitcell's pitch from the built GDS of local_array_16x2 with `tools/area.py`. It takes the placed bounding box of every bitcell instance, the dummy rows' included, because a turned or mirrored instance has its origin on the far edge. The row pitch is the least step between neighbours in a column and the column pitch the least step between neighbours in a row, because a middle tap strip or a missing instance widens one step without changing the bitcell's share of the array. bitcell_um2 is their product. In local_array_16x2 the rows are 3.46 um apart (the 3.32 um frame height and the 0.14 um gap between mirrored rows) and the columns 3.89 um. The tool refuses a layout whose top cell is not in the netlist under test, a layout with fewer than two rows or two columns of the cell, and instances that overlap.
 
 The read bench reads row 15 of the 16x2 array in one read cycle, with column 0 storing 0 in that row and 1 in the others and column 1 storing the reverse. access_ns runs from RWL rising to GRBL falling through half swing, with GRBL precharged by a pMOS and loaded with 150 fF in the bench. read1_margin_mv is the lowest RBL of the column that reads 1 less the trip point of its local inverter, which a DC sweep of the same deck finds with that RBL forced. The array benches set `.options klu`, because the KLU solver runs the extracted array about seven times faster than the default one.
 
