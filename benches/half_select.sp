@@ -3,7 +3,10 @@
 
 * KLU solves the extracted array about seven times faster than the default solver
 .options klu
-.param step=0.5n stop={t0 + read_end}
+
+* Print at 1 ns. The time-step control still resolves every edge, and against a 0.1 ns step
+* this moved readback_ns by 0.06 ns and margin_mv by 0.2 mV at sf_m40 and ss_m40.
+.param step=1n stop={t0 + read_end}
 
 * Value that each column must read back
 vexpect0 expect0 0 {select0 ? write0 : data0}

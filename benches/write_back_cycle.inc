@@ -4,59 +4,56 @@
 * Data of row 0 in each column, and the measured cycle's column select and write data
 .param data0=0 data1=1 select0=0 select1=0 write0=1 write1=0
 
-* Preset through the ports: every row at the operating point, then row 0 alone
-.param edge=0.1n preset_scale=0.7 write_scale=1.3 rows_close=0.2n row_open=3n row_close=10n
-
-* Join the bitlines, then pull both to VSS through the LSBD with VDDWB at VSS
-.param join=10.2n discharge_end=13.2n supply_back=15.2n vddwb_on=1
-
-* Measured cycle from t0, and the read-back
-.param t0=15.7n drn_fall=20n wwl_rise=22n wwl_fall=32n drn_rise=34n rwl_fall=35n eq_rise=36n
+* Cycle times from t0, as in a write cycle of the array, then the read-back of row 0
+.param edge=0.1n t0=1n drn_fall=20n wwl_rise=22n wwl_fall=32n drn_rise=34n rwl_fall=35n eq_rise=36n
 .param read_start=40n read_end=55n
 
-* Hold VDD at 70 % (0.7 V) at the operating point. At full VDD the write driver cannot
-* overpower 16 open cells at the hot corners, and the operating point can leave cells in
-* the other state. VDDWB stays at VDD, 0.3 V above EQB, so that the equalizer pMOS stays off.
-vvdd vdd 0 pwl(0 {preset_scale * vdd} {rows_close} {preset_scale * vdd} {rows_close + 2 * edge} {vdd})
+* Supplies at the corner's VDD for the whole run
+vvdd vdd 0 {vdd}
+vvddwb vddwb 0 {vdd}
 
-* Raise VDDWB to 130 % (1.3 V) for the write of row 0, because the pfet_01v8 pull-ups of the
-* write driver give about 1 uA at sf_m40 at 1.0 V. Raise it only once WDB has settled (about
-* 3 ns at ss_m40 on the extraction), or the pull-up whose gate is at VDD conducts. The write
-* lasts 7 ns, which the slowest mismatch samples at ss_m40 need to pull WBL down through WDB.
-vvddwb vddwb 0 pwl(0 {vdd} {row_open} {vdd} {row_open + edge} {write_scale * vdd}
-+ {join} {write_scale * vdd} {join + edge} 0 {supply_back} 0 {supply_back + edge} {vddwb_on * vdd})
-
-* Unused read wordlines
+* Unused wordlines
 vlow low 0 0
+
+* Start state. Row 0 holds the data of its column and the 15 other rows hold the inverse, so the
+* RBL read during the write-back sees the most leakage. Both write bitlines start at VSS, where
+* floating lines settle after a long idle. Without uic the operating point holds these nodes and
+* settles the rest of the array, and on the RC extraction it reaches every piece of each net.
+* ngspice stops the run on an .ic of a node that the netlist lacks.
+.param set0={data0 * vdd} clear0={vdd - data0 * vdd} set1={data1 * vdd} clear1={vdd - data1 * vdd}
+.ic v(xdut.q0_0)={set0} v(xdut.qb0_0)={clear0} v(xdut.q0_1)={set1} v(xdut.qb0_1)={clear1}
+.ic v(xdut.q1_0)={clear0} v(xdut.qb1_0)={set0} v(xdut.q1_1)={clear1} v(xdut.qb1_1)={set1}
+.ic v(xdut.q2_0)={clear0} v(xdut.qb2_0)={set0} v(xdut.q2_1)={clear1} v(xdut.qb2_1)={set1}
+.ic v(xdut.q3_0)={clear0} v(xdut.qb3_0)={set0} v(xdut.q3_1)={clear1} v(xdut.qb3_1)={set1}
+.ic v(xdut.q4_0)={clear0} v(xdut.qb4_0)={set0} v(xdut.q4_1)={clear1} v(xdut.qb4_1)={set1}
+.ic v(xdut.q5_0)={clear0} v(xdut.qb5_0)={set0} v(xdut.q5_1)={clear1} v(xdut.qb5_1)={set1}
+.ic v(xdut.q6_0)={clear0} v(xdut.qb6_0)={set0} v(xdut.q6_1)={clear1} v(xdut.qb6_1)={set1}
+.ic v(xdut.q7_0)={clear0} v(xdut.qb7_0)={set0} v(xdut.q7_1)={clear1} v(xdut.qb7_1)={set1}
+.ic v(xdut.q8_0)={clear0} v(xdut.qb8_0)={set0} v(xdut.q8_1)={clear1} v(xdut.qb8_1)={set1}
+.ic v(xdut.q9_0)={clear0} v(xdut.qb9_0)={set0} v(xdut.q9_1)={clear1} v(xdut.qb9_1)={set1}
+.ic v(xdut.q10_0)={clear0} v(xdut.qb10_0)={set0} v(xdut.q10_1)={clear1} v(xdut.qb10_1)={set1}
+.ic v(xdut.q11_0)={clear0} v(xdut.qb11_0)={set0} v(xdut.q11_1)={clear1} v(xdut.qb11_1)={set1}
+.ic v(xdut.q12_0)={clear0} v(xdut.qb12_0)={set0} v(xdut.q12_1)={clear1} v(xdut.qb12_1)={set1}
+.ic v(xdut.q13_0)={clear0} v(xdut.qb13_0)={set0} v(xdut.q13_1)={clear1} v(xdut.qb13_1)={set1}
+.ic v(xdut.q14_0)={clear0} v(xdut.qb14_0)={set0} v(xdut.q14_1)={clear1} v(xdut.qb14_1)={set1}
+.ic v(xdut.q15_0)={clear0} v(xdut.qb15_0)={set0} v(xdut.q15_1)={clear1} v(xdut.qb15_1)={set1}
+.ic v(xdut.wbl0)=0 v(xdut.wbln0)=0 v(xdut.wbl1)=0 v(xdut.wbln1)=0
 
 * Row 0 is the row farthest from the LSBD, which sits above row 15, so its cells see the
 * longest stretch of write bitline between them and the pull-ups
-vwwl0 wwl0 0 pwl(0 {vdd} {rows_close} {vdd} {rows_close + edge} 0
-+ {row_open} 0 {row_open + edge} {vdd} {row_close} {vdd} {row_close + edge} 0
-+ {t0 + wwl_rise} 0 {t0 + wwl_rise + edge} {vdd} {t0 + wwl_fall} {vdd} {t0 + wwl_fall + edge} 0)
-vwwl_rest wwl_rest 0 pwl(0 {vdd} {rows_close} {vdd} {rows_close + edge} 0)
+vwwl0 wwl0 0 pwl(0 0 {t0 + wwl_rise} 0 {t0 + wwl_rise + edge} {vdd} {t0 + wwl_fall} {vdd} {t0 + wwl_fall + edge} 0)
 
-* Write data: the opposite of row 0 into every row, then row 0's own, then the cycle's
-vwd0 wd0 0 pwl(0 {(1 - data0) * vdd} {rows_close + edge} {(1 - data0) * vdd} {rows_close + 2 * edge} {data0 * vdd}
-+ {supply_back} {data0 * vdd} {supply_back + edge} {(select0 ? write0 : data0) * vdd})
-vwd1 wd1 0 pwl(0 {(1 - data1) * vdd} {rows_close + edge} {(1 - data1) * vdd} {rows_close + 2 * edge} {data1 * vdd}
-+ {supply_back} {data1 * vdd} {supply_back + edge} {(select1 ? write1 : data1) * vdd})
+* Column select and write data of the measured cycle
+vcle0 cle0 0 {select0 * vdd}
+vcle1 cle1 0 {select1 * vdd}
+vwd0 wd0 0 {(select0 ? write0 : data0) * vdd}
+vwd1 wd1 0 {(select1 ? write1 : data1) * vdd}
 
-* Column select: high for the preset, low while the bitlines discharge, then the cycle's choice.
-* CLE rises with DRN at the end of the discharge, so that both NOR inputs pull LE down
-* before VDDWB returns.
-vcle0 cle0 0 pwl(0 {vdd} {join} {vdd} {join + edge} 0 {discharge_end} 0 {discharge_end + edge} {vdd}
-+ {supply_back} {vdd} {supply_back + edge} {select0 * vdd})
-vcle1 cle1 0 pwl(0 {vdd} {join} {vdd} {join + edge} 0 {discharge_end} 0 {discharge_end + edge} {vdd}
-+ {supply_back} {vdd} {supply_back + edge} {select1 * vdd})
+* Driver enable, low from DRN falling to DRN rising
+vdrn drn 0 pwl(0 {vdd} {t0 + drn_fall} {vdd} {t0 + drn_fall + edge} 0 {t0 + drn_rise} 0 {t0 + drn_rise + edge} {vdd})
 
-* Driver enable: low for the preset write and while VDDWB is at VSS, then the measured cycle
-vdrn drn 0 pwl(0 0 {discharge_end} 0 {discharge_end + edge} {vdd}
-+ {t0 + drn_fall} {vdd} {t0 + drn_fall + edge} 0 {t0 + drn_rise} 0 {t0 + drn_rise + edge} {vdd})
-
-* Equalizer: joins the unequal bitlines after the preset, and opens for the cycle and the read
-veq eq 0 pwl(0 0 {join} 0 {join + edge} {vdd}
-+ {t0} {vdd} {t0 + edge} 0 {t0 + eq_rise} 0 {t0 + eq_rise + edge} {vdd}
+* Equalizer: on while idle, off for the cycle and for the read-back
+veq eq 0 pwl(0 {vdd} {t0} {vdd} {t0 + edge} 0 {t0 + eq_rise} 0 {t0 + eq_rise + edge} {vdd}
 + {t0 + read_start} {vdd} {t0 + read_start + edge} 0)
 
 * Read wordline, RBL precharge and GRBL enable for the cycle and the read-back
@@ -73,7 +70,7 @@ cgrbl0 grbl0 0 150f
 xgpre1 grbl1 preb global global sky130_fd_pr__pfet_01v8 w=2 l=0.15
 cgrbl1 grbl1 0 150f
 
-xdut wwl0 wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest
-+ wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest wwl_rest
+xdut wwl0 low low low low low low low low low low low low low low low
 + rwl0 low low low low low low low low low low low low low low low
 + cle0 cle1 drn eq preb rde wd0 wd1 grbl0 grbl1 vddwb vdd 0 local_array_16x2
+

@@ -213,5 +213,20 @@ proc local_array::draw {name rows columns sizes layout cells} {
         set x [local_array::column_x $origins $width $column [local_read::grbl_line $layout]]
         draw::port "GRBL\[$column\]" metal3 [expr {$x - $mark}] 0.05 [expr {$x + $mark}] 0.15
     }
+
+    # Label the storage nodes of every core cell on their li strips. The benches set them
+    # with .ic, and a label keeps the name in an extraction that does not match the schematic.
+    set label_y [expr {([dict get $frame n_contact_y] + [dict get $frame track_q]) / 2.0}]
+    for {set row 0} {$row < $rows} {incr row} {
+        set index [expr {$row + 1}]
+        set y [expr {$array_y + $index * $pitch}]
+        set at [expr {$index % 2 ? $y + $row_height - $label_y : $y + $label_y}]
+        for {set column 0} {$column < $columns} {incr column} {
+            foreach {node key} {q q_x qb qb_x} {
+                set x [local_array::column_x $origins $width $column [dict get $layout $key]]
+                draw::port "$node${row}_$column" li [expr {$x - $mark}] [expr {$at - $mark}] [expr {$x + $mark}] [expr {$at + $mark}]
+            }
+        }
+    }
     return [dict create width $total_width height $top]
 }

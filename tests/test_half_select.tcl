@@ -22,21 +22,45 @@ if {![regexp {name = "local_array_16x2"\s*\nschematic = \[([^\]]*)\]} $config ->
 }
 set schematic [regexp -all -inline {[^", ]+\.spice} $listed]
 
+# Apply the dead pull-ups bug to a copy of the benches
+set copy [file join $runs dead_pullups_benches]
+file delete -force $copy
+file mkdir [file join $copy benches]
+foreach name {half_select.sp write_back_cycle.inc} {
+    file copy [file join benches $name] [file join $copy benches $name]
+}
+lassign [test::run patch -s -d $copy -p1 -i [file normalize tests/faults/dead_pullups.patch]] code output
+test::check "half select: the dead pull-ups patch applies to a copy of the benches" [expr {$code == 0}] $output
+
+# Take the netlist whose q5_1 is named n5_1, and check that it is the array's netlist otherwise
+set renamed $cases/renamed_node.spice
+set wanted [lrange [split [string map {" q5_1 " " n5_1 "} [test::text_of cells/local_array_16x2.spice]] \n] 2 end]
+test::check "half select: the renamed-node netlist differs from the array's only in q5_1" \
+    [expr {[lrange [split [test::text_of $renamed] \n] 2 end] eq $wanted}] "$renamed is out of date with cells/local_array_16x2.spice"
+set without [lmap path $schematic {expr {$path eq "cells/local_array_16x2.spice" ? $renamed : $path}}]
+
 # Write one deck for each run: name, process, temperature, files
 set decks [list \
     straight tt 27 [list $extracted benches/half_select.sp] \
     swapped tt 27 [list $extracted benches/half_select.sp $cases/swap.sp] \
     selected tt 27 [list $extracted benches/half_select.sp $cases/select.sp] \
-    dead_one tt 27 [concat $schematic [list benches/half_select.sp $cases/dead_pullups.sp]] \
-    dead_two tt 125 [concat $schematic [list benches/half_select.sp $cases/dead_pullups.sp]] \
+    dead_one tt 27 [concat $schematic [list $copy/benches/half_select.sp]] \
+    dead_two tt 125 [concat $schematic [list $copy/benches/half_select.sp]] \
     disturb_straight ss -40 [concat $schematic [list benches/disturb.sp]] \
     disturb_swapped ss -40 [concat $schematic [list benches/disturb.sp $cases/swap.sp]] \
     no_array tt 27 [list benches/half_select.sp] \
     old_ports tt 27 [list $cases/ports_before_vddwb.spice benches/half_select.sp] \
+    renamed_node tt 27 [concat $without [list benches/half_select.sp]] \
+    renamed_node_hsa tt 27 [concat $without [list benches/half_select.sp]] \
 ]
 foreach {name process temp files} $decks {
     test::deck [file join $runs $name] $process $temp $vdd $files
 }
+
+# Run one renamed-node deck in the HSPICE compatibility mode that signoff sets
+set stream [open [file join $runs renamed_node_hsa .spiceinit] a]
+puts $stream "set ngbehavior=hsa"
+close $stream
 
 # Run them side by side, one thread each
 puts "running [expr {[llength $decks] / 4}] decks: three on the extracted array at tt_27, the rest on the schematic"
@@ -120,11 +144,20 @@ foreach figure {margin wbl_high} {
     }
 }
 
-# An array that is missing or has the wrong ports voids the run and prints no count
-foreach {name what} {no_array "without the array" old_ports "with the array's ports from before VDDWB"} {
+# An array that is missing, has the wrong ports or lacks a node of the .ic list voids the run
+foreach {name what} {
+    no_array "without the array"
+    old_ports "with the array's ports from before VDDWB"
+    renamed_node "whose array has no node q5_1"
+    renamed_node_hsa "whose array has no node q5_1, in compatibility mode"
+} {
     set flips [test::figure $log($name) flips]
     test::check "half select: a deck $what fails" [expr {!$ok($name)}] "ngspice ran; see $runs/$name/run.log"
     test::check "half select: a deck $what prints no flips" [expr {$flips eq ""}] "flips = $flips"
+}
+foreach name {renamed_node renamed_node_hsa} {
+    test::check "half select: $name stops on the .ic of the missing node" \
+        [regexp {IC on non-existent node - xdut\.q5_1} $log($name)] "see $runs/$name/run.log"
 }
 
 test::finish
