@@ -70,7 +70,7 @@ The local read circuit was first drawn with standard-Vt devices. At revision 19b
 Half-select and disturb benches of the 16x2 array
 -------------------------------------------------
 
-The half_select bench writes row 0 of the extracted local_array_16x2 through its ports, starts both write bitlines of both columns at VSS, runs one write-back cycle with both columns half-selected and reads row 0 back through GRBL. The disturb bench runs the same cycle and probes the storage nodes. Both scale the supply levels of their preset with VDD. The points below lie outside the specification's corners and were each run once with the benches of revision e4eff45, on cores 2 to 7 of the 8-core development machine, with ``signoff sim signoff/local_array.toml half_select --corner ss_m40,sf_m40,ff_125 --at vdd=0.9 --samples 0 -j 3`` and the same command for ``disturb``.
+The half_select bench starts the extracted local_array_16x2 from ``.ic`` on its labelled storage nodes, with both write bitlines of both columns at VSS, runs one write-back cycle with both columns half-selected at the corner's supply and reads row 0 back through GRBL. The disturb bench runs the same cycle and probes the storage nodes. Column 0 stores 0 in row 0 and column 1 stores 1. The points below lie outside the specification's corners and were each run once with the benches of revision 2819a1f, with ``signoff sim signoff/local_array.toml half_select disturb --corner ss_m40,sf_m40,ff_125 --at vdd=0.9 --samples 0 -j 6`` on six cores of the 8-core development machine.
 
 .. list-table::
    :header-rows: 1
@@ -83,30 +83,39 @@ The half_select bench writes row 0 of the extracted local_array_16x2 through its
      - GRBL1 at the end (mV)
      - margin, column 0 (mV)
      - margin, column 1 (mV)
-     - wbl_high1_mv
+     - wbl_high_mv
    * - ss_m40, 0.9 V
      - 1
      - none
-     - 902.7
-     - 902.7
-     - -893.9
-     - 125.2
-     - 246.2
+     - 517.7
+     - 901.6
+     - 710.0
+     - 708.7
+     - 245.4
    * - sf_m40, 0.9 V
      - 1
      - none
-     - 902.6
-     - 902.6
-     - -787.3
-     - 295.4
-     - 358.4
+     - 900.6
+     - 902.3
+     - 569.1
+     - 520.1
+     - 350.0
    * - ff_125, 0.9 V
      - 0
-     - 3.971
-     - 0.34
+     - 4.065
+     - 0.3
      - 902.1
-     - 880.3
-     - 870.0
-     - 503.8
+     - 892.1
+     - 882.5
+     - 501.1
 
-Fast and hot at 0.9 V is met, with 870 mV of disturb margin and a weak WBL level of 500 mV. At ss_m40 and sf_m40 with 0.9 V both benches miss in column 0, and the cause lies before the measured cycle. The write of 0 into row 0 of column 0, which sets up the data, does not complete there within its 7 ns, so that cell still holds the 1 that the operating point wrote into every row of the column. Its negative margin is that of a cell holding the other value from the start, not of a cell that the write-back flipped, and the LSBD writes back the value that the cell holds. Column 1 is written and keeps its 1 through the write-back, with 125.2 mV of margin at ss_m40 and a weak WBL level of only 246.2 mV, the closest approach to a flip seen in this study. The write path at 0.9 V and cold is not mended yet, and the miss is listed in ``signoff/pending``.
+Fast and hot at 0.9 V is met, with 882.5 mV of disturb margin and a weak WBL level of 501 mV.
+
+At ss_m40 and sf_m40 with 0.9 V no storage node crosses its partner, and the half_select bench still reads back one flip at each, in column 0. Both are near misses of the write-back. While WWL is high the strong access of each half-selected cell pulls its high storage node toward the weak-high bitline, which the LSBD raises to only 245 mV at ss_m40 and 350 mV at sf_m40. The weak pull-up then restores that node slowly.
+
+- At sf_m40 the high nodes fell to 0.52 V in column 0 (QB) and 0.49 V in column 1 (Q) in the half_select run while WWL was high, about half the supply, and QB of column 0 was still at 0.56 V when the read-back ended. With its read stack barely on, RBL of column 0 fell only to 0.60 V in the 15 ns read window, RD never rose, and GRBL0 stayed high, so the stored 0 read back as 1.
+- At ss_m40 QB of column 0 fell to 0.69 V and was back at only 0.79 V when the read-back began. RBL took about 8 ns to fall, and GRBL0 was at 518 mV, above half swing, when the read window ended. The read bench reads the same row from an undisturbed cell in 11.8 ns at this point (table above).
+
+The storage-node waveforms come from the same run folders, run again with the nodes written out. Near this point the disturb figures depend on the time step. At sf_m40 with 0.9 V the disturb margin is 520.1 mV at the bench's 1 ns print step, 518.6 mV at 0.5 ns and 545.3 mV at 0.1 ns, and the half_select bench reads back 1 flip at 0.1 ns too. At sf_m40 with 1.0 V the same steps moved it by 0.3 mV at most. The write-back at 0.9 V and cold is not mended yet, and the miss is listed in ``signoff/pending``.
+
+With the preset through the ports of the benches before revision 2819a1f, both points had missed for another reason: the write of 0 into row 0 of column 0 that set up the data did not complete at 0.9 V, so that cell held the wrong value from the start.

@@ -304,104 +304,167 @@ The crossings of process, temperature and supply are in the crossings report, an
 Half-select figures
 -------------------
 
-The half_select bench (``benches/half_select.sp``) reaches the array through its ports only, so that it also runs on the extraction of a planted layout fault. Both benches take their stimulus from ``benches/write_back_cycle.inc``:
+The half_select bench (``benches/half_select.sp``) and the disturb bench (``benches/disturb.sp``) take their stimulus from ``benches/write_back_cycle.inc``. The start state is set by ``.ic`` without ``uic`` on the storage nodes of every core cell, Q and QB of each, and on WBL and WBLN of both columns:
 
-#. At the operating point every WWL is high, VDD is held at 70% of its value and the write drivers write the opposite of row 0's data into every row. At full VDD the write drivers could not overpower 16 open cells at the hot corners, and at ff_125 some cells of the other rows can still keep their state with mismatch, which only lightens the read-back.
-#. Every row closes and VDD rises to its value. Row 0 is then written alone for 7 ns, column 0 with 0 and column 1 with 1, with VDDWB raised to 130% of VDD for this write only, because the pfet_01v8 pull-ups of the write driver are weak at sf_m40.
-#. The equalizer joins the unequal bitlines, and the LSBDs then pull both lines of both columns to VSS with VDDWB at VSS, as after a long idle. VDDWB returns to VDD 2 ns before the measured cycle. On the extraction the bitlines then start 36 mV to 52 mV above VSS (up to 76 mV with mismatch), because VDDWB rising couples into them through the n-wells of the write driver and equalizer.
-#. The measured write-back cycle follows the architecture's write cycle with both columns half-selected, and a read cycle reads row 0 back through GRBL, which a 2 um pMOS precharges and 150 fF loads in the bench.
+- Row 0 holds 0 in column 0 and 1 in column 1, and the 15 other rows of each column hold the inverse, so the RBL read during the write-back sees the most leakage.
+- Both write bitlines of both columns start at VSS, where floating lines settle after a long idle (case 1 of the second review in the design review table).
+- The operating point holds these nodes and settles the rest of the array around them, with the equalizer on, the drivers off and RBL precharged. On the RC extraction ``.ic`` reaches every piece of a net only without ``uic``.
 
-Row 0 is used because it lies farthest from the LSBD. flips counts the columns whose GRBL ends on the wrong side of half swing, and readback_ns runs from RWL rising to GRBL of the column that reads 0 falling through half swing. The disturb bench (``benches/disturb.sp``) runs the same stimulus to the end of the write-back cycle. margin_mv is the least difference between the storage nodes of the two half-selected cells of row 0 while WWL is high, taken as the storing-high node less the storing-low node, and wbl_high_mv is the lower weak-high bitline of the two columns as WWL starts to fall.
+The tiler labels every storage node in the top cell of the array (``q<row>_<column>`` and ``qb<row>_<column>`` on li), so the names of the ``.ic`` list are in every extraction, also in one of a planted layout fault whose netlist no longer matches the schematic. ngspice stops a run whose ``.ic`` names a node that the netlist lacks. VDD and VDDWB stay at the corner's VDD for the whole run.
 
-``tests/test_half_select.tcl`` runs the bench at tt_27 on the extraction with the data straight and swapped, and with column 0 selected and written with its inverse while column 1 is half-selected, which must change column 0 and leave column 1. On the schematic it holds VDDWB at VSS through the cycle to check that a flipped cell is counted (one flip at tt_27 and two at tt_125), runs the disturb bench at ss_m40 with the data both ways round, and checks that a deck without the array, or with the port list from before VDDWB, fails and prints no count.
+The measured cycle starts 1 ns after the operating point and follows the architecture's write cycle with both columns half-selected. A read cycle from 40 ns reads row 0 back through GRBL, which a 2 um pMOS precharges and 150 fF loads in the bench, and the run ends 15 ns later. Row 0 is used because it lies farthest from the LSBD. flips counts the columns whose GRBL ends on the wrong side of half swing, and readback_ns runs from RWL rising to GRBL of the column that reads 0 falling through half swing. The half_select bench sets only the storage nodes and reads only ports, so it also runs on the extraction of a planted layout fault. The disturb bench runs the same stimulus to the end of the write-back cycle. margin_mv is the least difference between the storage nodes of the two half-selected cells of row 0 while WWL is high, taken as the storing-high node less the storing-low node, and wbl_high_mv is the lower weak-high bitline of the two columns as WWL starts to fall. Both benches print at 1 ns. Against a 0.1 ns step this moved readback_ns by 0.06 ns at ss_m40 and 0.04 ns at sf_m40, and margin_mv by 0.1 mV at sf_m40, where a 0.5 ns step moved it by 0.2 mV.
 
-The table gives both benches on the RC extraction without mismatch at 1.0 V, from ``signoff sim signoff/local_array.toml half_select --samples 0`` and the same for ``disturb``, with the benches of revision 4cf19ed. The CI run at that revision gave the same half_select figures.
+``tests/test_half_select.tcl`` runs the bench at tt_27 on the extraction with the data straight and swapped, and with column 0 selected and written with its inverse while column 1 is half-selected, which must change column 0 and leave column 1. On the schematic it applies ``tests/faults/dead_pullups.patch`` to a copy of the benches, which holds VDDWB at VSS, and checks that every flipped cell is counted (one flip at tt_27 and two at tt_125). It runs the disturb bench at ss_m40 with the data both ways round, and checks that a deck without the array, with the port list from before VDDWB, or with an array whose q5_1 is named otherwise, fails and prints no count.
+
+Figures before and after the start by ``.ic``
+---------------------------------------------
+
+Until revision 2819a1f the start state was set through the ports. At the operating point every WWL was high with VDD held at 70% and the write drivers wrote the inverse of row 0 into every row. Row 0 was then written alone with VDDWB raised to 130%, and the LSBDs pulled both bitlines to VSS with VDDWB at VSS before the measured cycle. That preset took most of each run, and it held the supplies at levels that no array in use sees.
+
+The table sets the two stimuli side by side on the RC extraction without mismatch at 1.0 V. The first figure of each pair comes from the benches of revision 55a0fb4, run from a checkout of revision 506521e whose benches are the same, and the second from revision 2819a1f. Each set was made by ``signoff sim signoff/local_array.toml half_select --corner <the 15 corners> --samples 0`` and the same for ``disturb``. The figures before equal those of the CI run at revision 4cf19ed.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 12 21 21 30
+   :widths: 12 12 20 20 12 20
 
    * - Corner
-     - flips
-     - readback_ns
-     - margin_mv
-     - wbl_high_mv
+     - flips, before / after
+     - readback_ns, before / after
+     - margin_mv, before / after
+     - margin change (mV)
+     - wbl_high_mv, before / after
    * - tt_m40
-     - 0
-     - 4.231
-     - 947.6
-     - 386.3
+     - 0 / 0
+     - 4.231 / 4.416
+     - 947.6 / 969.1
+     - +21.5
+     - 386.3 / 390.1
    * - tt_27
-     - 0
-     - 4.129
-     - 959.5
-     - 447.4
+     - 0 / 0
+     - 4.129 / 4.298
+     - 959.5 / 976.1
+     - +16.6
+     - 447.4 / 448.7
    * - tt_125
-     - 0
-     - 4.102
-     - 969.9
-     - 528.5
+     - 0 / 0
+     - 4.102 / 4.192
+     - 969.9 / 982.4
+     - +12.5
+     - 528.5 / 529.8
    * - ss_m40
-     - 0
-     - 6.634
-     - 959.0
-     - 337.8
+     - 0 / 0
+     - 6.634 / 6.681
+     - 959.0 / 973.3
+     - +14.3
+     - 337.8 / 337.9
    * - ss_27
-     - 0
-     - 6.234
-     - 968.8
-     - 396.1
+     - 0 / 0
+     - 6.234 / 6.381
+     - 968.8 / 983.4
+     - +14.6
+     - 396.1 / 396.8
    * - ss_125
-     - 0
-     - 5.917
-     - 977.3
-     - 471.9
+     - 0 / 0
+     - 5.917 / 6.042
+     - 977.3 / 982.4
+     - +5.1
+     - 471.9 / 472.1
    * - ff_m40
-     - 0
-     - 2.933
-     - 941.6
-     - 439.5
+     - 0 / 0
+     - 2.933 / 2.947
+     - 941.6 / 963.6
+     - +22.0
+     - 439.5 / 440.2
    * - ff_27
-     - 0
-     - 2.945
-     - 954.7
-     - 504.6
+     - 0 / 0
+     - 2.945 / 2.979
+     - 954.7 / 971.4
+     - +16.7
+     - 504.6 / 504.4
    * - ff_125
-     - 0
-     - 2.991
-     - 966.0
-     - 594.6
+     - 0 / 0
+     - 2.991 / 3.026
+     - 966.0 / 978.6
+     - +12.5
+     - 594.6 / 595.1
    * - sf_m40
-     - 0
-     - 3.843
-     - 912.7
-     - 445.0
+     - 0 / 0
+     - 3.843 / 3.863
+     - 912.7 / 945.0
+     - +32.3
+     - 445.0 / 445.3
    * - sf_27
-     - 0
-     - 3.599
-     - 941.5
-     - 507.8
+     - 0 / 0
+     - 3.599 / 3.610
+     - 941.5 / 963.6
+     - +22.1
+     - 507.8 / 508.8
    * - sf_125
-     - 0
-     - 3.485
-     - 957.5
-     - 587.9
+     - 0 / 0
+     - 3.485 / 3.545
+     - 957.4 / 973.3
+     - +15.8
+     - 587.9 / 588.4
    * - fs_m40
-     - 0
-     - 6.196
-     - 980.5
-     - 325.0
+     - 0 / 0
+     - 6.196 / 6.262
+     - 980.5 / 990.1
+     - +9.7
+     - 325.0 / 325.4
    * - fs_27
-     - 0
-     - 5.788
-     - 981.7
-     - 386.0
+     - 0 / 0
+     - 5.788 / 5.929
+     - 981.7 / 991.2
+     - +9.4
+     - 386.0 / 386.2
    * - fs_125
-     - 0
-     - 5.520
-     - 985.3
-     - 469.4
+     - 0 / 0
+     - 5.520 / 5.573
+     - 985.3 / 991.7
+     - +6.4
+     - 469.4 / 470.1
 
-The least disturb margin is 912.7 mV at sf_m40, where the fast nMOS access pulls hardest against the slow pMOS pull-up of the cell. The weak WBL level runs from 325.0 mV at fs_m40 to 594.6 mV at ff_125. In the CI run at revision 4cf19ed, every one of the 600 mismatch samples of the half_select row read back with 0 flips, and the slowest read-back was 7.99 ns at ss_m40. Over the 40 samples of the half_select_sigma row, the disturb margin at sf_m40 had a mean of 843.7 mV, a standard deviation of 77.5 mV (sigma over mean 0.092) and a least value of 599.6 mV. At ss_m40 the mean was 942.5 mV and the standard deviation 27.0 mV (0.029), with a least value of 818.4 mV.
+flips stays 0 at every corner. The weak WBL level moves by less than 4 mV, from 325.4 mV at fs_m40 to 595.1 mV at ff_125, so the bitlines now starting at VSS rather than 36 mV to 52 mV above it changes little by the time WWL falls. readback_ns grows by 0.01 ns to 0.19 ns, of which up to 0.06 ns comes from the coarser print step.
 
-The weak WBL level as WWL rises, 2 ns after DRN falls, is lower than at WWL falling: about 0.23 V at ss_m40 and 0.32 V at sf_m40 on the extraction, against the 0.39 V that the architecture assumed at sf_m40. LE crosses half swing 0.4 ns to 0.75 ns after DRN falls.
+margin_mv rises at every corner, by more than 10 mV at 11 of the 15, and most at sf_m40 (912.7 mV to 945.0 mV). The change comes from the old preset and not from the write-back. With the old stimulus at sf_m40 the high storage node of each half-selected cell of row 0 was still recovering from the preset when the measured cycle began, at 0.62 V in column 0 and 0.66 V in column 1, and had reached only 0.91 V and 0.99 V when WWL rose. The least difference then fell at the instant WWL rose. With the start by ``.ic`` both cells sit at the rails when WWL rises, and the least difference of column 0 falls at the end of WWL instead. The change is largest at sf and cold and under 10 mV at the three fs corners and at ss_125. The pMOS pull-up that restores the high node is fast at fs.
+
+Over the 40 mismatch samples of the half_select_sigma row, from ``signoff sim signoff/local_array.toml disturb --corner ss_m40,sf_m40 --samples 40`` with each set of benches:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 18 18 16 16
+
+   * - Corner
+     - Stimulus
+     - mean margin_mv
+     - standard deviation (mV)
+     - sigma over mean
+     - least margin_mv
+   * - sf_m40
+     - before (55a0fb4)
+     - 843.7
+     - 77.5
+     - 0.092
+     - 599.6
+   * - sf_m40
+     - after (2819a1f)
+     - 917.9
+     - 44.4
+     - 0.048
+     - 734.6
+   * - ss_m40
+     - before (55a0fb4)
+     - 942.5
+     - 27.0
+     - 0.029
+     - 818.4
+   * - ss_m40
+     - after (2819a1f)
+     - 950.4
+     - 31.5
+     - 0.033
+     - 818.5
+
+The spread at sf_m40 falls by almost half. The old preset left the high node partly recovered in the nominal run, and that recovery probably varied with mismatch too, but the samples were not probed for it. The least sample at ss_m40 is the same in both. The least weak WBL level over the samples is 319.8 mV at ss_m40 and 428.0 mV at sf_m40, against 320.0 mV and 426.4 mV before.
+
+The least disturb margin without mismatch is 945.0 mV at sf_m40, where the fast nMOS access pulls hardest against the slow pMOS pull-up of the cell. The weak WBL level as WWL rises, 2 ns after DRN falls, is lower than at WWL falling: 0.32 V to 0.33 V at sf_m40 on the extraction, against the 0.39 V that the architecture assumed there.

@@ -80,7 +80,7 @@ The area bench reads the bitcell's pitch from the built GDS of local_array_16x2 
 
 The read bench reads row 15 of the 16x2 array in one read cycle, with column 0 storing 0 in that row and 1 in the others and column 1 storing the reverse. access_ns runs from RWL rising to GRBL falling through half swing, with GRBL precharged by a pMOS and loaded with 150 fF in the bench. read1_margin_mv is the lowest RBL of the column that reads 1 less the trip point of its local inverter, which a DC sweep of the same deck finds with that RBL forced. The array benches set `.options klu`, because the KLU solver runs the extracted array about seven times faster than the default one.
 
-The half_select bench writes row 0 through the array's ports, starts both write bitlines of both columns at VSS, runs one write-back cycle with both columns half-selected and reads row 0 back through GRBL. flips counts the bits that read back wrong and readback_ns times the read-back. The disturb bench runs the same cycle with the storage nodes probed and prints margin_mv, the least difference between the storage nodes of a half-selected cell while WWL is high, and wbl_high_mv, the weak WBL high level. `doc/local_array.rst` describes both.
+The half_select bench starts the extracted array from `.ic` on the storage nodes that the tiler labels in every core cell, with row 0 holding the data and the 15 other rows its inverse, and on both write bitlines of both columns at VSS. It runs one write-back cycle with both columns half-selected, with every supply at the corner's VDD, and reads row 0 back through GRBL. flips counts the bits that read back wrong and readback_ns times the read-back. The disturb bench runs the same cycle with the storage nodes probed and prints margin_mv, the least difference between the storage nodes of a half-selected cell while WWL is high, and wbl_high_mv, the weak WBL high level. `doc/local_array.rst` describes both.
 
 `tests/test_agreement.tcl` runs the bitcell, seevinck and ncurve benches on the extracted tile and holds each pair of methods together:
 
