@@ -3,9 +3,11 @@ CI budget
 
 CI must end within 60 minutes on a 2-core machine, so the architecture counts its budget in core-minutes, with 120 at most and 117 planned. This page sets what is built so far against that table. Every figure names the command and machine that measured it.
 
-.. list-table::
+The development machine of revision 2819a1f (8 cores, AMD EPYC under KVM) is slower than the one that measured the earlier revisions, and its run times vary by up to half from run to run. The same half_select deck of revision 55a0fb4 at ss_m40 took 10.4 s to 14.5 s alone on one core there (median of five), against 6.96 s on the earlier machine, and the read deck at ss_m40 took 29 s to 34 s against 9.1 s. Compare figures from the same machine only.
+
+.. list-table:: Lines of the CI run at revision 2819a1f, held to two cores
    :header-rows: 1
-   :widths: 34 10 12 12 32
+   :widths: 30 8 10 10 42
 
    * - Item
      - Runs
@@ -16,44 +18,44 @@ CI must end within 60 minutes on a 2-core machine, so the architecture counts it
      - 135
      - 4 s
      - 9
-     - 3.99 core-minutes (232.5 s user and 6.9 s system), 1.8 s a run, from ``time signoff sim signoff/local_array.toml bitcell`` on 8 cores
+     - 8.4 core-minutes, 3.5 s a run (median). On the earlier machine ``time signoff sim signoff/local_array.toml bitcell`` took 3.99 core-minutes, 1.8 s a run.
    * - read bench, nominal at 15 corners
      - 15
      - 8 s
      - 2
-     - 2.17 core-minutes (125.6 s user and 4.7 s system), 8.7 s a run with the signoff bookkeeping, for ``taskset -c 0-3 signoff sim signoff/local_array.toml read -j 4`` at revision 74f2928, 38 s of wall time on four cores. At revision 2229e3d the same command took 7.48 core-minutes, about 30 s a run, because the trip-point sweep stepped 1 mV at a time and each DC point takes about 25 iterations in the compatibility mode that signoff sets. The sweep now steps 100 mV and then 5 mV within 50 mV of the rough point, and the transient prints at 0.2 ns and ends at 41 ns. The deck alone takes 9.1 s at ss_m40 (``taskset -c 0 ngspice -b`` with the run's ``.spiceinit``). The line is still 0.17 core-minutes over.
+     - 9.6 core-minutes, 35.7 s a run (median). Over its line. On the earlier machine ``taskset -c 0-3 signoff sim signoff/local_array.toml read -j 4`` at revision 74f2928 took 2.17 core-minutes, 8.7 s a run. Its trip-point sweep is a DC sweep, and in the compatibility mode that signoff sets each DC point of the extracted array takes about 25 iterations.
    * - build, DRC in Magic and KLayout, LVS and RC extraction (bitcell_tile and local_array_16x2 so far)
      -
      -
      - 12
-     - In the CI run below, DRC took 6 s, LVS 2 s and extraction 5 s of wall time for both cells, and the spec check, which runs the bitcell, area and read benches, took 191 s
+     - DRC took 7 s, LVS 2 s and extraction 5 s of wall time for both cells
    * - half_select bench, nominal and 40 samples at 15 corners
      - 615
      - 5 s
      - 52
-     - about 72 core-minutes, 7.0 s a run, in the CI run at revision 4cf19ed (see below). Over its line.
+     - 88.5 core-minutes, 7.7 s a run (median). Over its line by 36.5 core-minutes (see below).
    * - disturb bench, 40 samples at ss_m40 and sf_m40
      - 80
      - 5 s
      - 7
-     - about 8.3 core-minutes, 6.2 s a run, in the same CI run. Over its line.
-   * - planted faults (write_access_narrowed, cut_spacing and rwl_open)
+     - 9.2 core-minutes, 6.5 s a run (median). Over its line by 2.2 core-minutes.
+   * - planted faults (write_access_narrowed, cut_spacing, rwl_open, wbl_wbln_short and lsbd_pullup_shrunk)
      -
      -
      - 10
-     - 30 s of wall time for the faults check in the CI run below, on two cores
-   * - own tests, which run the seevinck, ncurve and read benches on the extractions
+     - 183 s of wall time for the faults check on two cores, with the lsbd_pullup_shrunk fault's 15 half_select runs
+   * - own tests, which run the seevinck, ncurve, read, half_select and disturb benches on the extractions
      -
      -
      - 3
-     - 2.74 core-minutes (157.3 s user and 6.9 s system) for ``taskset -c 0,1 tclsh tests/run.tcl`` at revision aa07ecd, 88 s of wall time on two cores. The test decks no longer set ngspice's HSPICE compatibility mode, in which a DC point of the extracted array took about 25 iterations. At revision 2b347c5 they took 2.59 core-minutes, of which ``tests/test_agreement.tcl`` took 1.72 with 16 ngspice runs. That test therefore holds the N-curve to its second methods at tt_27 and ss_m40 and leaves out ff_125.
-   * - area bench, 15 corners (no corner bears on it)
+     - not timed alone in this run. On the earlier machine ``taskset -c 0,1 tclsh tests/run.tcl`` at revision aa07ecd took 2.74 core-minutes, before the half-select test joined.
+   * - area bench, 15 runs (no corner bears on it)
      - 15
      -
      - (in the spec check)
-     - 0.09 core-minutes (4.2 s user and 1.5 s system) for ``taskset -c 0,1 signoff sim signoff/local_array.toml area -j 2``
+     - 7 s of wall time for the 15 runs
 
-The whole of ``.ci/run`` on a clean clone of main at revision aa07ecd, held to two cores with ``taskset -c 0,1 .ci/run`` on the 8-core development machine, took 314 s of wall time and 9.53 core-minutes (549.9 s user and 21.9 s system), with the 16x2 array and its read bench. Before them, the same run at revision 2d29539, held to two cores with ``taskset -c 0,1 .ci/run`` on the 8-core development machine, took 240 s of wall time and 7.26 core-minutes (418.2 s user and 17.3 s system). At revision 9389d35, before the seevinck, ncurve and area benches, it took 172 s and 5.16 core-minutes. The energy and pattern benches are not built yet.
+Each line is the sum over its runs of the time from a run's command file to the end of its log, in ``build/signoff/local_array/spec`` of the CI run. The whole of ``.ci/run`` on a clean clone of main at revision 2819a1f, held to two cores with ``taskset -c 0,1`` and an empty HOME, took 3789 s of wall time and 122.7 core-minutes (7222.3 s user and 139.9 s system). It printed ``316 passed, 0 failed`` and ended ``SIGNOFF OPEN``. The spec check took 3522 s of it. The run is 3 minutes over the 60 minutes of the architecture on two cores and 2.7 core-minutes over the 120 of the budget, on a machine on which the benches run 1.5 to 3.7 times slower than on the earlier one. On the earlier machine the same run at revision 4cf19ed, with the preset through the ports, took 2855 s and 92.4 core-minutes.
 
 Half-select run time (R6)
 -------------------------
@@ -191,13 +193,84 @@ The half-select bench will be made shorter in these ways:
 - Its transient ends once the read-back has settled on GRBL, near 65 ns instead of 80 ns. Each nanosecond less saves about 40 ms at a 0.5 ns step.
 - It keeps ``.ic`` without ``uic``. The operating point costs only 0.25 s, and on the RC extraction ``.ic`` reaches the NET__* pieces of a net only without ``uic``.
 
-With a 0.5 ns step and a 65 ns window that stand-in took 4.07 s. The half_select bench as built has a longer preset and does not reach that figure (next section). Against 0.1 ns runs at the 15 corners without mismatch, its 0.5 ns step moves readback_ns by at most 0.035 ns, margin_mv by 1.0 mV and wbl_high_mv by 1.3 mV on the extraction.
+With a 0.5 ns step and a 65 ns window that stand-in took 4.07 s. The half_select bench of revision 4cf19ed had a longer preset and did not reach that figure. The bench with the start by ``.ic`` is timed in the next section. Against 0.1 ns runs at the 15 corners without mismatch, its 0.5 ns step moves readback_ns by at most 0.035 ns, margin_mv by 1.0 mV and wbl_high_mv by 1.3 mV on the extraction.
 
-The half-select bench as built
-------------------------------
+The half-select bench with the start by .ic
+-------------------------------------------
 
-The half_select bench could not keep ``.ic`` on the storage nodes, because it must reach the array through its ports only (finding R3), so it sets up row 0 with a transient write and starts the bitlines at VSS before the measured cycle (see the local array page). That preset holds most of the transient. In one run at ss_m40, taken from the run folder of ``signoff sim`` at revision cc15d96 and timed with ``rusage``, the transient took 4.5 s, of which the first 0.5 ns after the operating point took 1.2 s and the first 15 ns of preset 3.5 s, while the measured cycle and the read-back took about 1 s. Loading the models and the netlist took about 3 s more. A print step of 1 ns or 2 ns instead of 0.5 ns saved 0.3 s to 0.4 s and moved readback_ns by up to 0.26 ns, so the step stays at 0.5 ns. A preset that wrote every row with row 0's data at the operating point, with no separate write of row 0, took as long and failed at ff_125.
+Until revision 2819a1f the half_select bench set up row 0 through the ports before its measured cycle, and that preset took most of each run. It now sets the storage nodes and write bitlines by ``.ic`` and starts the measured cycle 1 ns after the operating point (see the local array page), so each run is 56 ns long instead of 71 ns. Both benches also print at 1 ns instead of 0.5 ns.
 
-In the CI run at revision 4cf19ed (below), the 615 half_select runs took 2160 s of wall time on two cores, about 72 core-minutes or 7.0 s a run, against the 52 core-minutes of their line, and the 80 disturb runs took 248 s, about 8.3 core-minutes or 6.2 s a run, against 7. These spans are read from the times of the runs' logs in ``build/signoff/local_array/spec``. Both lines are over, and no shorter preset that keeps the bench to its ports has been found yet. One run timed alone at ss_m40 took 6.96 s for half_select and 5.05 s for disturb (median of five on one core).
+The table gives one run of each bench at ss_m40 on the RC extraction, alone on one core of the development machine of revision 2819a1f, with ``taskset -c 1 ngspice -b run.sp`` in the run folders that ``signoff sim`` left and the ``.spiceinit`` of those runs. Each time is the median of five runs. The old benches were timed in the same loop as the first set of new ones, and the time points and iterations come from ``rusage``.
 
-The whole of ``.ci/run`` on a clean clone of main at revision 4cf19ed, held to two cores with ``taskset -c 0,1`` and an empty HOME on the 8-core development machine, took 2855 s of wall time and 92.4 core-minutes (5366.8 s user and 178.8 s system). The spec check took 2668 s of it and the faults check 123 s, with the lsbd_pullup_shrunk fault's 15 half_select runs. The total stays under the 120 core-minutes of the budget and the run under 60 minutes on two cores, but the energy and pattern benches are still to come, so the half_select preset must be made shorter before they join.
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 16 16 16
+
+   * - Bench
+     - Wall time, median of five
+     - Transient time points
+     - Transient iterations
+     - 80 or 615 runs (core-minutes)
+   * - half_select, revision 55a0fb4
+     - 14.48 s
+     - 283
+     - 1017
+     - 148
+   * - half_select, revision 2819a1f
+     - 8.78 s, and 6.79 s in a second set
+     - 148
+     - 508
+     - 70 to 90
+   * - disturb, revision 55a0fb4
+     - 8.19 s
+     -
+     -
+     - 10.9
+   * - disturb, revision 2819a1f
+     - 5.30 s, and 5.15 s in a second set
+     - 84 (at sf_m40)
+     - 277 (at sf_m40)
+     - 6.9 to 7.1
+
+The new half_select run takes about 0.6 of the old one on the same machine, and the disturb run about 0.65. On the earlier machine, where the old half_select run took 6.96 s, that ratio would give about 4.2 s, under the 5 s line. On this machine neither line is met: half_select is 1.8 s to 3.8 s a run over, and disturb within 0.3 s of its line alone and 1.5 s over in CI, where two runs share the machine.
+
+A half_select run now spends about 2.9 s loading the models and the netlist and finding the operating point, and 4.3 s to 5.0 s in the transient (three runs). 104 of the 147 time points fall within 1.5 ns after the nine instants at which the stimulus changes (the start, the eight edges of the write and read cycles), where ngspice restarts its step at a tenth of the 0.1 ns edge. The quiet stretches take about one point a nanosecond. The print step no longer sets the cost. A 2 ns step cut the time points by a further 10% and moved readback_ns by 0.25 ns at ss_m40.
+
+The labels of the storage nodes add 58 resistor nodes to the extraction of local_array_16x2 (2212 resistors before, 2270 after, with 370 transistors and 6375 capacitors). In three interleaved runs of the read deck at ss_m40 alone on one core, the extraction without the labels (revision 506521e) took 33.7 s, 33.0 s and 33.0 s, and the one with them (revision 2819a1f) 35.2 s, 50.0 s and 47.3 s. Its last DC sweep took 3371 iterations against 2457. The labels may therefore cost the read bench up to 40%, about 3.5 core-minutes of the CI run. They stay, because under a planted layout fault signoff reaches only the inner nets that the top cell labels, and the half_select bench now sets the storage nodes.
+
+Projection
+----------
+
+The lines still to come are projected from the transient cost of the half_select run at ss_m40, 4.4 s for 56 ns of local_array_16x2 (370 transistors), which is 0.079 s a nanosecond, scaled by the transistor count of each array, with 2.9 s of loading scaled the same way. The transistor counts are those of the netlists as the architecture and the tiler give them: 185 a column in the 16x2 array, so 1480 for the eight columns of local_array_16x8, and 288 more in its two dummy columns of 18 bitcells, about 1770 in all. The peer has no LSBD and no equalizer but a precharge pair and the selection gates, so the same count is assumed. KLU's cost may grow faster than the transistor count, so these figures are a lower bound. They are for the development machine of revision 2819a1f.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 18 16 20
+
+   * - Item
+     - Runs
+     - Per run, projected
+     - Projected (core-minutes)
+     - Budget (core-minutes)
+   * - pattern on local_array_16x8, 16 cycles of 40 ns, at three corners
+     - 3
+     - 4.3 min
+     - 12.8
+     - 9
+   * - peer_pattern on peer_array_16x8, the same
+     - 3
+     - 4.3 min
+     - 12.8
+     - 9
+   * - energy, three cycles of 120 ns on local_array_16x2 and on peer_array_16x2, at 15 corners
+     - 30
+     - 12.4 s
+     - 6.2
+     - 4
+   * - guard ring check, one KLayout pass over each array's GDS
+     - 1
+     - under 15 s
+     - 0.2
+     - (in the build line)
+
+With these lines the CI run would take about 155 core-minutes on this machine, 35 over the 120 of the budget, and about 77 minutes on two cores. The half_select bench is the one that must shrink, from 88.5 core-minutes to about 52, which is 5.1 s a run as measured in CI, a third less than now. The pattern benches must shrink from about 4.3 to 3 minutes a run and the energy bench from about 12 s to 8 s. Of the half_select run, 2.9 s is loading, which the bench does not control, and most of the transient follows the eight edges of the architecture's cycle, so the next saving has to come from fewer stimulus events per run or from a cheaper solve of the extracted array. No limit, corner or sample count of the specification is to change.

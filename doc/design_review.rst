@@ -25,7 +25,7 @@ Each finding of the design review of the architecture (Design review of the arch
    * - R3
      - A half-select bench that probes Q and QB errs under a planted layout fault, and an error is no catch.
      - high
-     - The half_select bench probes ports only and sets no inner net, and the storage-node margin is in the disturb bench (``benches/disturb.sp``), which no fault uses.
+     - The half_select bench reads ports only. It sets its start state by ``.ic`` on the storage nodes, which the tiler labels in the top cell of the array, so their names are in the extraction of a layout fault too. The storage-node margin is in the disturb bench (``benches/disturb.sp``), which no fault uses.
      - The lsbd_pullup_shrunk fault run in ``signoff run``, which simulates the half_select bench on the patched extraction at 15 corners without an error. The fault is not caught (see R7).
    * - R4
      - A narrowed write access that never flips the cell leaves the WWL sweep without a crossing, and the run is void.
@@ -66,7 +66,7 @@ Each finding of the design review of the architecture (Design review of the arch
 Cases from a second review
 --------------------------
 
-A second reading of the architecture and the specification raised three cases for benches that are not built yet. None was simulated here, because their arrays do not exist. Each rule is written into the open row of its bench in ``signoff/pending``, so that the bench is built with it.
+A second reading of the architecture and the specification raised three cases for benches that were not built yet. Each rule was written into the open row of its bench in ``signoff/pending``, so that the bench is built with it. Case 1 is now built into the half_select and disturb benches, and cases 2 and 3 wait for the pattern benches.
 
 .. list-table::
    :header-rows: 1
@@ -79,7 +79,7 @@ A second reading of the architecture and the specification raised three cases fo
    * - 1
      - Equalizing WBL at 1.0 V with WBLN at 0 V starts both at 0.5 V, above the LSBD's weak high level of 0.37 V to 0.48 V. The pull-up then hardly conducts, and a dead pull-up still passes one measured cycle. After a long idle the floating lines sit near VSS, so flips and margin_mv read optimistic.
      - The half_select and disturb benches start both write bitlines at VSS before the measured write-back cycle. The energy bench keeps its three settling cycles.
-     - Open: the half_select, half_select_corners and half_select_sigma rows, and the lsbd_pullup_shrunk fault.
+     - The half_select, half_select_corners and half_select_sigma rows of ``signoff run``, whose benches set WBL and WBLN of both columns to VSS by ``.ic`` in ``benches/write_back_cycle.inc``. The energy bench is open.
    * - 2
      - Writing column c in row c of a checkerboard writes cells whose row plus column is always even, so every write has the same data value and no write driver ever drives WBL low.
      - Columns 0 to 3 are written in rows 0 to 3 and columns 4 to 7 in rows 5 to 8, so both data values are written in the same 16 cycles.
