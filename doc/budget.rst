@@ -3,7 +3,7 @@ CI budget
 
 CI must end within 60 minutes on a 2-core machine, so the architecture counts its budget in core-minutes, with 120 at most and 117 planned. This page sets what is built so far against that table. Every figure names the command and machine that measured it.
 
-The development machine of revision 2819a1f (8 cores, AMD EPYC under KVM) is slower than the one that measured the earlier revisions, and its run times vary by up to half from run to run. The same half_select deck of revision 55a0fb4 at ss_m40 took 10.4 s to 14.5 s alone on one core there (median of five), against 6.96 s on the earlier machine, and the read deck at ss_m40 took 29 s to 34 s against 9.1 s. Compare figures from the same machine only.
+The development machine of revision 2819a1f (8 cores, AMD EPYC under KVM) is slower than the one that measured the earlier revisions, and its run times vary by up to half from run to run. The same half_select deck of revision 55a0fb4 at ss_m40 took 10.6 s (median of three) and 14.5 s (median of five) alone on one core there, against 6.96 s on the earlier machine, and the read deck at ss_m40 took 29 s to 34 s against 9.1 s. Compare figures from the same machine only.
 
 .. list-table:: Lines of the CI run at revision 2819a1f, held to two cores
    :header-rows: 1

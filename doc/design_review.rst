@@ -41,7 +41,7 @@ Each finding of the design review of the architecture (Design review of the arch
      - The half-select rows would exceed the CI budget with dummy columns and several cycles.
      - high
      - One write-back cycle and one read-back per run, no dummy columns in the 16x2 array, and the KLU solver. Since revision 2819a1f the start state is set by ``.ic`` instead of a preset through the ports, and the benches print at 1 ns.
-     - In the CI run at revision 2819a1f held to two cores, the 615 half_select runs took 88.5 core-minutes (7.7 s a run) against 52, and the 80 disturb runs 9.2 against 7, on a machine on which the old half_select deck took 10.4 s to 14.5 s instead of the 6.96 s measured at revision 4cf19ed. Alone on that machine the new run takes about 0.6 of the old one. Both lines stay over, and the CI budget report gives the projection and what must shrink.
+     - In the CI run at revision 2819a1f held to two cores, the 615 half_select runs took 88.5 core-minutes (7.7 s a run) against 52, and the 80 disturb runs 9.2 against 7, on a machine on which the old half_select deck took 10.6 s and 14.5 s (medians of two sets) instead of the 6.96 s measured at revision 4cf19ed. Alone on that machine the new run takes about 0.6 of the old one. Both lines stay over, and the CI budget report gives the projection and what must shrink.
    * - R7
      - A fault that names spec:half_select repeats 600 runs.
      - medium
