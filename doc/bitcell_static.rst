@@ -88,4 +88,4 @@ Note that WTI is far below SINM at every corner, and only 9.5 nA at ss_m40. With
 Area
 ----
 
-The area bench reads the bitcell's pitch from the built GDS of local_array_16x2, because the tile alone leaves out the 0.14 um gap between mirrored rows. ``taskset -c 6,7 signoff sim signoff/local_array.toml area -j 2`` printed a row pitch of 3.460 um, a column pitch of 3.890 um and the bitcell_area stretch row as 13.4594 um2, at the working tree on top of revision 55a0fb4. This is the bitcell frame width of 3.89 um (the tile's 4.55 um less its 0.66 um tap strip) by the frame height of 3.32 um plus the gap, which ``tests/test_area.tcl`` checks against the hand calculation. The bitcell's own bounding box is 3.89 um by 3.32 um (12.9148 um2).
+The area bench reads the bitcell's pitch from the built GDS of local_array_16x2, because the tile alone leaves out the 0.14 um gap between mirrored rows. ``taskset -c 6,7 signoff sim signoff/local_array.toml area -j 2`` printed a row pitch of 3.460 um, a column pitch of 3.890 um and the bitcell_area stretch row as 13.4594 um2, at revision 506521e, and the CI run at revision 2819a1f printed the same figure. This is the bitcell frame width of 3.89 um (the tile's 4.55 um less its 0.66 um tap strip) by the frame height of 3.32 um plus the gap, which ``tests/test_area.tcl`` checks against the hand calculation. The bitcell's own bounding box is 3.89 um by 3.32 um (12.9148 um2).
