@@ -5,7 +5,7 @@
 .options klu
 
 * Print at 1 ns. The time-step control still resolves every edge, and against a 0.1 ns step
-* this moved readback_ns by 0.06 ns at ss_m40 and margin_mv by 0.1 mV at sf_m40.
+* this moved readback_ns by 0.06 ns at ss_m40.
 .param step=1n stop={t0 + read_end}
 
 * Value that each column must read back

@@ -73,4 +73,3 @@ cgrbl1 grbl1 0 150f
 xdut wwl0 low low low low low low low low low low low low low low low
 + rwl0 low low low low low low low low low low low low low low low
 + cle0 cle1 drn eq preb rde wd0 wd1 grbl0 grbl1 vddwb vdd 0 local_array_16x2
-
