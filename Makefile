@@ -6,10 +6,12 @@ endif
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/local_array.toml
+ARRAYS := local_array_16x2
+PYTHON_EXE ?= python3
 LAYOUT_SOURCES := $(wildcard lib/*.tcl)
 CELL_SOURCES := $(wildcard cells/*.spice)
 
-.PHONY: all layout netlists test tests signoff clean studies study-pullup study-pullup_array study-access study-supply study-crossings mc
+.PHONY: all layout netlists test tests signoff check-guard clean studies study-pullup study-pullup_array study-access study-supply study-crossings mc
 
 all: layout netlists
 
@@ -36,9 +38,15 @@ build/extracted/local_array_16x2.spice: build/gds/local_array_16x2.gds $(CELL_SO
 	@echo "== extracting the 16x2 local array with signoff extract"
 	@signoff extract $(CONFIG) local_array_16x2
 
-# Run the own tests, then the sign-off
+# Look for a closed guard ring, tied to VSS, around every array
+check-guard: layout
+	@echo "== guard ring check"
+	@$(PYTHON_EXE) tools/check_guard.py $(ARRAYS:%=build/gds/%.gds)
+
+# Run the guard ring check and the own tests, then the sign-off
 test: all
 	@status=0; \
+	$(MAKE) --no-print-directory check-guard || status=1; \
 	echo "== own tests"; \
 	tclsh tests/run.tcl || status=1; \
 	echo "== signoff run $(CONFIG)"; \

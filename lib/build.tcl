@@ -1,7 +1,7 @@
 # Layout build
 
 set here [file dirname [file normalize [info script]]]
-foreach part {rules bitcell read_port tap_strip bitcell_tile strip local_read column_logic lsbd write_driver equalizer dummy_row local_array} {
+foreach part {rules bitcell read_port tap_strip bitcell_tile strip local_read column_logic lsbd write_driver equalizer dummy_row guard_ring local_array} {
     source [file join $here $part.tcl]
 }
 
@@ -64,7 +64,8 @@ if {[catch {
         column_logic column_logic logic_taps_r1 column_logic_taps_r1
         logic_taps_r2 column_logic_taps_r2 logic_taps_r3 column_logic_taps_r3
     }
-    local_array::draw local_array_16x2 16 2 $all $layout $cells
+    set outline [local_array::draw local_array_16x2 16 2 $all $layout $cells]
+    puts "drawing local_array_16x2 in a frame [format %.3f [dict get $outline width]] by [format %.3f [dict get $outline height]] um"
 } problem]} {
     puts "Error: $problem"
     puts $errorInfo

@@ -105,7 +105,13 @@ proc local_array::draw {name rows columns sizes layout cells} {
     set logic_y [expr {$eq_y + $eq_height}]
     set top [expr {$logic_y + $h1 + $h2 + $h3}]
 
+    # Guard ring, joined to the VSS strap over the left edge taps
+    set left [expr {[tap_strip::width] / 2.0}]
+    set ring ${name}_guard_ring
+    guard_ring::draw $ring $total_width $top [list $left]
+
     draw::open_cell $name
+    draw::place $ring 0 0
 
     # Local read circuits, turned over so that VSS faces the array
     local_array::place_row $local_read $origins $width 0 $read_height 1
@@ -155,7 +161,6 @@ proc local_array::draw {name rows columns sizes layout cells} {
     }
 
     # Supply straps in met3 over the edge taps: VSS on the left, VDD on the right
-    set left [expr {[tap_strip::width] / 2.0}]
     set right [expr {$total_width - $left}]
     strip::line3 $left 0 $top
     strip::line3 $right 0 $top
