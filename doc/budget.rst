@@ -238,6 +238,38 @@ A half_select run now spends about 2.9 s loading the models and the netlist and 
 
 The labels of the storage nodes add 58 resistor nodes to the extraction of local_array_16x2 (2212 resistors before, 2270 after, with 370 transistors and 6375 capacitors). In three interleaved runs of the read deck at ss_m40 alone on one core, the extraction without the labels (revision 506521e) took 33.7 s, 33.0 s and 33.0 s, and the one with them (revision 2819a1f) 35.2 s, 50.0 s and 47.3 s. Its last DC sweep took 3371 iterations against 2457. The labels may therefore cost the read bench up to 40%, about 3.5 core-minutes of the CI run. They stay, because under a planted layout fault signoff reaches only the inner nets that the top cell labels, and the half_select bench now sets the storage nodes.
 
+Guard ring (revision 364cb25)
+-----------------------------
+
+The guard ring adds 1181 resistors to the VSS net of the extraction of local_array_16x2 through the substrate (see the local array page), and the array benches run slower for it. Wall times on this machine vary too much to show a 20% change, so the half_select deck at ss_m40 was counted in instructions with ``valgrind --tool=callgrind ngspice -b run.sp``, in the run folder of each CI run (revisions 0290740 and 364cb25) with its ``.spiceinit`` and the transient cut short. The instruction count of a run does not depend on the load of the machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run of the half_select deck at ss_m40
+     - Without the ring
+     - With the ring
+     - Change
+   * - ``.tran`` to 1.5 ns: loading, operating point and 153 iterations
+     - 21.05 G
+     - 24.83 G
+     - +18%
+   * - ``.tran`` to 8 ns: 195 iterations
+     - 23.02 G
+     - 27.44 G
+     - +19%
+   * - each of the 42 iterations between them
+     - 46.9 M
+     - 62.1 M
+     - +32%
+   * - whole run of about 505 iterations, from these figures
+     - 37.7 G
+     - 46.7 G
+     - +24%
+
+Five interleaved whole runs alone on one core took 8.9 s to 14.8 s without the ring and 10.8 s to 20.2 s with it, whose least times differ by 22%. The ring therefore costs the array benches about a quarter of their run time. Half as many licon cuts did not help (28.8 G to 8 ns, from a scratch copy with a 1.0 um pitch), because the resistors come from the substrate between the ring and the edge taps.
+
 Projection
 ----------
 
@@ -269,7 +301,7 @@ The lines still to come are projected from the transient cost of the half_select
      - 4
    * - guard ring check, one KLayout pass over each array's GDS
      - 1
-     - under 15 s
+     - 1.0 s for local_array_16x2, and 7 s for its own tests (measured, revision 364cb25)
      - 0.2
      - (in the build line)
 

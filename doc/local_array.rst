@@ -6,7 +6,7 @@ local_array_16x2 is the trimmed local array: 16 rows of bitcells in two columns,
 Floorplan
 ---------
 
-The array is 9.10 um wide and 105.01 um tall (955.59 um2, from ``signoff run --only drawn`` on the GDS that ``make`` writes at revision cc15d96). From the bottom up it holds:
+The array's frame is 9.10 um wide and 105.01 um tall (955.59 um2, from ``signoff run --only drawn`` on the GDS that ``make`` writes at revision cc15d96), and a guard ring encloses it. From the bottom up the frame holds:
 
 .. list-table::
    :header-rows: 1
@@ -39,6 +39,108 @@ Rows are mirrored about their shared rails, and odd columns are mirrored about t
 Mirrored rows sit 0.14 um apart, and the gap is bridged in met2 on the rails and in met1 on WBL, WBLN and RBL. The gap is needed because the bitcell's rail contacts lie 0.13 um inside its edge, so two abutting rows would place mcon cuts 0.09 um apart. The row pitch in the array is therefore 3.46 um, and the area of one bit in the array is 3.89 um by 3.46 um (13.46 um2), against 12.91 um2 for the tile. A bitcell whose rail contacts sit on its edge, shared with the row beyond, would remove the gap.
 
 The same 0.14 um separates the array from its periphery, with VSS bridged across. A met3 strap over the left edge taps ties every VSS rail, and one over the right edge taps ties every VDD rail.
+
+Guard ring
+----------
+
+A closed ring of p+ tap, li1 and met1, tied to VSS, encloses the frame. ``guard_ring::draw`` in ``lib/guard_ring.tcl`` draws it as a cell of its own (``local_array_16x2_guard_ring``) around the frame that the tiler computes, and the tiler places it, so every array that the tiler builds has one. The ring holds no device, and the schematic of the array does not change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Property
+     - Value
+     - Reason
+   * - width on tap, li1 and met1
+     - 0.41 um
+     - leaves the licon in each corner 0.12 um of tap on two opposite sides, as the licon rule of tap asks in one direction
+   * - space from the frame to the ring's tap
+     - 0.2 um
+     - the n-well reaches the frame, and p+ tap must stay 0.13 um from n-well
+   * - licon pitch along the centre line
+     - at most 0.5 um
+     - cuts are spread evenly at no more than 0.49 um, so that snapping to the 0.005 um grid can't pass 0.5 um
+   * - mcon
+     - halfway between licon cuts
+     - skipped next to the corners on the left and right sides, where it would stand about 0.1 um from the first one of the top or bottom side
+   * - join to VSS
+     - via1 and via2 stacks at both ends of the VSS strap
+     - the met3 strap runs on to the ring at the bottom and the top
+
+Around local_array_16x2 the centre line of the ring is 9.91 um by 105.82 um, 231.46 um long, and holds 474 licon cuts at a largest pitch of 0.49 um, as ``make check-guard`` prints and the hand calculation in ``tests/test_guard_ring.tcl`` gives. The cell grows to 10.57 um by 106.48 um with the ring and its p+ implant, and the area that ``signoff run --only drawn`` gives rises from 955.59 um2 to 1125.5 um2 (revision 364cb25), or 17.8%. The ring costs less of a wider array, because its width does not grow with the column count.
+
+The ring adds 1181 resistors to the VSS net of the RC extraction (628 before, 1809 after, in ``build/extracted/local_array_16x2.spice`` of revision 364cb25) and 17 nodes. The extraction joins the ring to each p+ tap of the edge strips through the substrate, with a resistor of 430 ohm to 610 ohm for each (760 ohm to 950 ohm with the ring moved out to 1.0 um), in the ``flat.res.ext`` that ``signoff extract`` leaves. Removing the ring's own nodes from the network then joins every one of those taps, and the nMOS bodies beside them, to every other. Half as many licon cuts still leaves 3391 resistors, so the count comes from the substrate and not from the cuts. The cost in run time is on the CI budget page.
+
+``make check-guard`` runs ``tools/check_guard.py`` with ``$PYTHON_EXE`` on the GDS of every array that ``make`` builds, and ``make test`` runs it before the own tests. On the flattened layout it looks for a ring that:
+
+- is closed on tap, li1 and met1, so that each is one polygon with a hole;
+- encloses every diffusion, tap and n-well of the array in that hole;
+- is p+ tap outside every n-well;
+- is at least 0.41 um wide on each layer and rectangular;
+- has licon cuts no more than 0.5 um apart along its centre line, corners and the closing gap included;
+- reaches the VSS label of the top cell through its cuts and metals, and no other label of the top cell.
+
+It prints the width of each layer, the length of the centre line, the licon count and the largest pitch, then a ``PASS`` or ``FAIL`` line for each array, and exits with 1 on any fail. A missing file, a file that KLayout can't read and a layout with more than one top cell fail. ``tests/test_guard_ring.tcl`` runs it on synthetic rings written by ``tests/cases/guard_ring/make_rings.py`` into ``build/test/guard_ring``: a closed ring, cuts exactly 0.5 um and 0.505 um apart (at the start of the ring and across its closing corner), sides 0.405 um wide on the left and on the right, a gap in each layer, a diffusion and an n-well outside, rings joined to nothing, to VDD and to both supplies, an n+ ring, a ring with a step in one side, a garbled and a missing GDS, and a closed ring and a broken one in both orders.
+
+Without the ring (the guard_ring_removed fault, ``tests/faults/guard_ring_removed.patch``), local_array_16x2 is still clean in Magic and KLayout DRC and matches in LVS, from ``signoff run --only drawn`` on a patched copy of revision 364cb25, and the edge taps still tie the substrate. Only ``make check-guard`` sees the loss.
+
+Figures with the guard ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table compares the spec rows of local_array_16x2 in the CI runs on clean clones at revision 0290740, without the ring, and at revision 364cb25, with it, both on the RC extraction at 1.0 V, from ``build/signoff/local_array/spec`` of each run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - Where
+     - Without the ring
+     - With the ring
+   * - half_select flips, 15 corners and 600 samples
+     - every run
+     - 0
+     - 0
+   * - slowest readback_ns without mismatch
+     - ss_m40
+     - 6.6811 ns
+     - 6.6794 ns
+   * - slowest readback_ns over the samples
+     - ss_m40, sample 38
+     - 8.0561 ns
+     - 8.0545 ns
+   * - slowest access_ns
+     - ss_m40
+     - 6.6837 ns
+     - 6.6822 ns
+   * - read1_margin_mv
+     - ff_125
+     - 417.93 mV
+     - 418.00 mV
+   * - least read-1 margin at any corner
+     - fs_27
+     - 306.34 mV
+     - 306.36 mV
+   * - half_select_sigma
+     - sf_m40
+     - 0.04838
+     - 0.04908
+   * - half_select_sigma
+     - ss_m40
+     - 0.03316
+     - 0.03350
+   * - least margin_mv over 40 samples
+     - sf_m40
+     - 734.6 mV
+     - 734.1 mV
+   * - least margin_mv over 40 samples
+     - ss_m40
+     - 818.5 mV
+     - 818.1 mV
+
+Every access and read-back time is 1 ps to 2 ps shorter with the ring, and every read-1 margin within 0.1 mV. The disturb spread grows slightly. At sf_m40 the mean margin over the 40 samples falls from 917.9 mV to 916.8 mV and the standard deviation rises from 44.4 mV to 45.0 mV, so half_select_sigma rises by 0.0007 against its limit of 0.25. The cause was not traced beyond the change in the VSS and body network of the extraction described above.
+
 
 Ports
 -----

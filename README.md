@@ -15,7 +15,7 @@ You need these on your PATH:
 | ngspice 45 | the benches and own tests |
 | KLayout | the kit's DRC deck |
 | tclsh 8.6 with tcllib | the build scripts, tools and tests |
-| python3 with the `klayout` module | the area bench |
+| python3 with the `klayout` module | the area bench and the guard ring check (`$PYTHON_EXE` if it is set) |
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification table |
 
 `PDK_ROOT` must name the folder that holds `sky130A`. The benches use its combined model library.
@@ -29,7 +29,7 @@ make
 make test
 ```
 
-`make` draws every layout into `build/mag/` and `build/gds/` and extracts the netlists of the bitcell tile and the 16x2 array, which the own tests simulate, into `build/extracted/`. `make test` runs the own tests in `tests/` and then `signoff run signoff/local_array.toml`. The own tests end with a line such as `84 passed, 0 failed`.
+`make` draws every layout into `build/mag/` and `build/gds/` and extracts the netlists of the bitcell tile and the 16x2 array, which the own tests simulate, into `build/extracted/`. `make test` runs `make check-guard`, the own tests in `tests/` and then `signoff run signoff/local_array.toml`. `make check-guard` looks for a closed guard ring tied to VSS around every array (see the local array page). The own tests end with a line such as `84 passed, 0 failed`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which holds a row for each cell, bench, fault or figure of the specification that is not built or not met yet. `make clean` removes `build/`.
 
@@ -47,7 +47,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | lsbd | low-swing bitline driver: four two-high nMOS stacks, the pull-ups low-Vt from VDDWB | through the arrays |
 | equalizer | CMOS transmission gate between WBL and WBLN, gated by EQ and EQB | through the arrays |
 | write_driver | two tristate inverters, WDB onto WBL and WD onto WBLN, enabled by WE and WEB | through the arrays |
-| local_array_16x2 | 16 rows by 2 columns with dummy rows, the read path, the write periphery and the column logic | yes; its guard ring is not drawn yet |
+| guard_ring | closed ring of p+ tap, li1 and met1 tied to VSS, sized to the array it encloses | through the arrays |
+| local_array_16x2 | 16 rows by 2 columns with dummy rows, the read path, the write periphery, the column logic and a guard ring | yes |
 
 The sizes of the drawn cells are set once in `lib/build.tcl` and equal those in `cells/*.spice`. `tools/array_netlist.tcl ROWS COLUMNS` writes the netlist of an array, and `cells/local_array_16x2.spice` is its output, which a test compares with the writer. The floorplan, ports and periphery of the array are described in `doc/local_array.rst`.
 
