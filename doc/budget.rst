@@ -270,6 +270,8 @@ The guard ring adds 1181 resistors to the VSS net of the extraction of local_arr
 
 Five interleaved whole runs alone on one core took 8.9 s to 14.8 s without the ring and 10.8 s to 20.2 s with it, whose least times differ by 22%. The ring therefore costs the array benches about a quarter of their run time. Half as many licon cuts did not help (28.8 G to 8 ns, from a scratch copy with a 1.0 um pitch), because the resistors come from the substrate between the ring and the edge taps.
 
+The whole of ``.ci/run`` on a clean clone of main at revision 7b64b10, held to two cores with ``taskset -c 0,1`` and an empty HOME, took 5481 s of wall time and 178.4 core-minutes (10551.7 s user and 154.0 s system), against 3789 s and 122.7 core-minutes at revision 2819a1f. It printed ``341 passed, 0 failed`` and ended ``SIGNOFF OPEN``. Summed as in the table above, half_select took 139.1 core-minutes (12.5 s a run, median), read 14.3 (50.0 s), disturb 11.1 (7.1 s) and bitcell 6.2 (2.5 s). For about the first 40 minutes of that run other simulations ran on cores 4 to 7 of the same machine, which slows a run through the shared memory, so the 55.7 core-minutes added are more than the ring's share. By the instruction counts the ring's share is about a quarter of the array benches, some 25 core-minutes. The run is 31 minutes over the 60 of the architecture on two cores.
+
 Projection
 ----------
 
