@@ -11,7 +11,7 @@ PYTHON_EXE ?= python3
 LAYOUT_SOURCES := $(wildcard lib/*.tcl)
 CELL_SOURCES := $(wildcard cells/*.spice)
 
-.PHONY: all layout netlists test tests signoff check-guard clean studies study-pullup study-pullup_array study-access study-supply study-crossings mc
+.PHONY: all layout netlists test tests signoff check-guard clean studies study-pullup study-pullup_array study-access study-lsbd study-supply study-crossings mc
 
 all: layout netlists
 
@@ -60,7 +60,7 @@ signoff: all
 	@signoff run $(CONFIG)
 
 # Studies run outside CI and write their reports under doc/
-studies: study-pullup study-pullup_array study-access study-supply study-crossings
+studies: study-pullup study-pullup_array study-access study-lsbd study-supply study-crossings
 
 # Cores for mc, study-supply and study-crossings
 CORES ?= 4
@@ -72,6 +72,10 @@ study-pullup: all
 study-pullup_array: all
 	@echo "== pull-up length sweep on the 16x2 array"
 	@tclsh tools/sweep.tcl pullup_array
+
+study-lsbd: all
+	@echo "== LSBD pull-up strength sweep on the schematic of the 16x2 array"
+	@tclsh tools/lsbd_sweep.tcl
 
 study-access: all
 	@echo "== write access width sweep"

@@ -1,0 +1,160 @@
+# LSBD pull-up strength sweep on the schematic of the 16x2 array
+
+source [file join [file dirname [file normalize [info script]]] rst.tcl]
+
+# Pull-ups as W/L in um, or N*W/L for N devices in series. The kit's low-Vt nMOS has no
+# bin past L = 20.2 um at W = 0.42 um, so weaker pull-ups are chains.
+set values {
+    1.68/0.15 0.84/0.15 0.42/0.15 0.42/0.5 0.42/1 0.42/2 0.42/4 0.42/8
+    0.42/10 0.42/12 0.42/14 0.42/16 0.42/18 0.42/20 2*0.42/20 3*0.42/20
+}
+set corners {ss_m40 sf_m40}
+set devices {XUPL XUPLD XUPR XUPRD}
+set config signoff/study_lsbd.toml
+set report doc/generated/lsbd_sweep.rst
+
+proc fail {message} {
+    return -code error -errorcode {SWEEP} $message
+}
+
+# Split a pull-up into {count width length}
+proc parse {value} {
+    if {![regexp {^(?:([1-9][0-9]*)\*)?([0-9.]+)/([0-9.]+)$} $value -> count width length]} {
+        fail "pull-up '$value' is not W/L or N*W/L"
+    }
+    return [list [expr {$count eq "" ? 1 : $count}] $width $length]
+}
+
+# Rewrite one pull-up line as COUNT devices in series
+proc chain {line count width length} {
+    lassign $line name drain gate source body model
+    set lines {}
+    for {set index 1} {$index <= $count} {incr index} {
+        set from [expr {$index == 1 ? $drain : "${name}_n[expr {$index - 1}]"}]
+        set to [expr {$index == $count ? $source : "${name}_n$index"}]
+        set device [expr {$count == 1 ? $name : "${name}_$index"}]
+        lappend lines "$device $from $gate $to $body $model w=$width l=$length"
+    }
+    return $lines
+}
+
+# Copy the netlists of SOURCE into FOLDER with every LSBD pull-up replaced
+proc write_netlists {source folder value} {
+    global devices
+    lassign [parse $value] count width length
+    file mkdir $folder
+    foreach path [glob -directory $source *.spice] {
+        set stream [open $path]
+        set lines [split [read $stream] \n]
+        close $stream
+        set out {}
+        set changed 0
+        foreach line $lines {
+            if {[lindex $line 0] in $devices} {
+                if {[llength $line] != 8} {
+                    fail "$path: unexpected pull-up line '$line'"
+                }
+                lappend out {*}[chain $line $count $width $length]
+                incr changed
+            } else {
+                lappend out $line
+            }
+        }
+        if {[file tail $path] eq "lsbd.spice" && $changed != [llength $devices]} {
+            fail "changed $changed pull-up lines in $path, expected [llength $devices]"
+        }
+        set stream [open [file join $folder [file tail $path]] w]
+        puts -nonewline $stream [join $out \n]
+        close $stream
+    }
+}
+
+# Read "BENCH CORNER: name=value, ..." figures
+proc figures {output bench corner names} {
+    if {![regexp -line "^$bench $corner: (.*)$" $output -> values]} {
+        fail "no $bench figures at $corner in:\n$output"
+    }
+    set found {}
+    foreach name $names {
+        if {[regexp "(^|, )$name=(\[-0-9.e+\]+)(,|$)" $values -> - value]} {
+            dict set found $name $value
+        } else {
+            dict set found $name -
+        }
+    }
+    return $found
+}
+
+proc main {} {
+    global values corners config report
+
+    # Record the run that makes the table
+    set revision [string trim [exec git rev-parse --short HEAD]]
+    if {[string trim [exec git status --porcelain -- cells benches tools signoff]] ne ""} {
+        append revision " with uncommitted changes"
+    }
+    set version [string trim [exec signoff --version]]
+    set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
+
+    set rows {}
+    foreach value $values {
+        set variant "lsbd_[string map {/ _ * x} $value]"
+        set folder build/study/$variant
+        puts "== pull-up $value um"
+        file delete -force $folder
+        write_netlists cells $folder/cells $value
+        set command [list signoff sim $config half_select disturb -D variant=$variant --schematic \
+            --corner [join $corners ,] --samples 0 -j 2 --out $folder/sim]
+        puts "  [join $command]"
+        flush stdout
+        catch {exec {*}$command 2>@1} output
+        foreach corner $corners {
+            set found [dict merge \
+                [figures $output half_select $corner {flips readback_ns}] \
+                [figures $output disturb $corner {margin_mv wbl_high_mv}]]
+            if {[dict get $found flips] eq "-" || [dict get $found margin_mv] eq "-"} {
+                fail "no flips or margin_mv at $corner for $value:\n$output"
+            }
+            dict set rows $value $corner $found
+            puts "  $corner: [join [lmap {name number} $found {string cat $name = $number}] {, }]"
+        }
+    }
+
+    # Write the table
+    set header [list "Pull-up W/L (um)"]
+    foreach corner $corners {
+        lappend header "flips $corner" "readback_ns $corner" "margin_mv $corner" "wbl_high_mv $corner"
+    }
+    set lines [list ".. Generated by tools/lsbd_sweep.tcl; do not edit." "" \
+        "LSBD pull-up sweep, made on $date by \`\`make study-lsbd\`\` at revision $revision with $version." \
+        "Every pull-up of both columns takes the size in the first column, N*W/L being N devices in series." \
+        "Figures come from the half_select and disturb benches on the schematic of local_array_16x2, without mismatch." \
+        "A dash is a read-back that did not cross half swing." \
+        "" ".. list-table::" "   :header-rows: 1" ""]
+    lappend lines {*}[rst::table_row $header]
+    dict for {value by_corner} $rows {
+        set entries [list $value]
+        foreach corner $corners {
+            dict with by_corner $corner {}
+            lappend entries [format %.0f $flips] \
+                [expr {$readback_ns eq "-" ? "-" : [format %.2f $readback_ns]}] \
+                [format %.1f $margin_mv] [format %.1f $wbl_high_mv]
+        }
+        lappend lines {*}[rst::table_row $entries]
+    }
+    file mkdir [file dirname $report]
+    set stream [open $report w]
+    puts $stream [join $lines \n]
+    close $stream
+    puts "wrote $report"
+}
+
+if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
+    cd [file dirname [file dirname [file normalize [info script]]]]
+    try {
+        main
+    } trap {SWEEP} {message} {
+        puts stderr "lsbd sweep: $message"
+        exit 1
+    }
+}
