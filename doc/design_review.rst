@@ -26,7 +26,7 @@ Each finding of the design review of the architecture (Design review of the arch
      - A half-select bench that probes Q and QB errs under a planted layout fault, and an error is no catch.
      - high
      - The half_select bench reads ports only. It sets its start state by ``.ic`` on the storage nodes, which the tiler labels in the top cell of the array, so their names are in the extraction of a layout fault too. The storage-node margin is in the disturb bench (``benches/disturb.sp``), which no fault uses.
-     - The lsbd_pullup_shrunk fault run in ``signoff run``, which simulates the half_select bench on the patched extraction at 15 corners without an error. The fault is not caught (see R7).
+     - The lsbd_pullup_shrunk fault run in ``signoff run``, which simulates the half_select bench at 15 corners on the extraction of the patched array, whose pull-ups are drawn at 0.42/20 um in a taller row, without an error. The fault is not caught (see R7).
    * - R4
      - A narrowed write access that never flips the cell leaves the WWL sweep without a crossing, and the run is void.
      - medium
@@ -46,7 +46,7 @@ Each finding of the design review of the architecture (Design review of the arch
      - A fault that names spec:half_select repeats 600 runs.
      - medium
      - The binding row half_select_corners holds the same figure without mismatch, and the lsbd_pullup_shrunk fault names it.
-     - The lsbd_pullup_shrunk fault in ``signoff run``, 15 runs. The fault runs but is not caught, because no half-selected cell flips even with the pull-ups at 0.42/0.5 um, the narrowest and longest that fit the column. It is listed in ``signoff/pending`` with its best figure.
+     - The lsbd_pullup_shrunk fault in ``signoff run``, 15 runs of the half_select bench on the patched extraction with every pull-up drawn at 0.42/20 um. The fault runs but is not caught, because a weaker pull-up only lowers the weak-high WBL while the LSBD holds the other bitline at VSS, so no half-selected cell flips at any pull-up strength (``make study-lsbd`` and the runs in the sizing report). It is listed in ``signoff/pending`` as out of reach with its best figure.
    * - R8
      - A pattern writing every row of the 16x8 extraction takes about 28 minutes a run.
      - high
