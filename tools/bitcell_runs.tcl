@@ -410,12 +410,8 @@ proc runs::simulate {arguments out cores target} {
     flush stdout
 
     # Record the revision before the run, so that later edits are not credited to it
-    set revision [string trim [exec git rev-parse --short HEAD]]
-    if {[string trim [exec git status --porcelain]] ne ""} {
-        append revision " with uncommitted changes"
-    }
-    set version [string trim [exec signoff --version]]
-    set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
+    set made [rst::made]
+    dict with made {}
 
     # Run it, timing the wall clock and the children's CPU
     set started [clock milliseconds]

@@ -89,12 +89,8 @@ proc main {} {
     global values corners config report
 
     # Record the run that makes the table
-    set revision [string trim [exec git rev-parse --short HEAD]]
-    if {[string trim [exec git status --porcelain -- cells benches tools signoff]] ne ""} {
-        append revision " with uncommitted changes"
-    }
-    set version [string trim [exec signoff --version]]
-    set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
+    set made [rst::made {cells benches tools signoff}]
+    dict with made {}
 
     set rows {}
     foreach value $values {

@@ -10,3 +10,14 @@ proc rst::table_row {entries} {
     }
     return $lines
 }
+
+# Revision, signoff version and date of a run, the revision marked where any of PATHS (or any
+# file, for none) differs from it. Take it before the run, so that later edits are not credited.
+proc rst::made {{paths {}}} {
+    set revision [string trim [exec git rev-parse --short HEAD]]
+    if {[string trim [exec git status --porcelain -- {*}$paths]] ne ""} {
+        append revision " with uncommitted changes"
+    }
+    return [dict create revision $revision version [string trim [exec signoff --version]] \
+        date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]]
+}

@@ -119,12 +119,8 @@ proc main {arguments} {
     dict with studies $study {}
 
     # Record the run that makes the table
-    set revision [string trim [exec git rev-parse --short HEAD]]
-    if {[string trim [exec git status --porcelain -- lib cells benches tools signoff]] ne ""} {
-        append revision " with uncommitted changes"
-    }
-    set version [string trim [exec signoff --version]]
-    set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
+    set made [rst::made {lib cells benches tools signoff}]
+    dict with made {}
 
     set rows {}
     foreach value $values {
