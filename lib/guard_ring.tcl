@@ -7,9 +7,8 @@ namespace eval guard_ring {
     variable width 0.41
     variable clearance 0.2
 
-    # Largest licon pitch that layout check allows along the ring. The cuts are spread
-    # evenly at no more than 0.49 um, so that grid snapping cannot pass 0.5 um.
-    variable pitch 0.5
+    # licon pitch along the ring. The guard ring check allows 0.5 um, and the cuts are
+    # spread evenly at no more than this, so that grid snapping cannot pass 0.5 um.
     variable drawn_pitch 0.49
 }
 
@@ -84,5 +83,4 @@ proc guard_ring::draw {name frame_width frame_height joins} {
             strip::line3 $x $y $edge
         }
     }
-    return [llength $cuts]
 }

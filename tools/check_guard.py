@@ -111,11 +111,7 @@ def cut_pitches(ring, cuts):
 def joined_names(layout, top, ring):
     # Flood from the ring's tap through the conductors and cuts, then read the top cell's
     # labels that lie on what was reached
-    shapes = {}
-    for lower, cut, upper in STACK:
-        for layer in (lower, cut, upper):
-            if layer not in shapes:
-                shapes[layer] = region(layout, top, layer).merged() if layer[1] == 20 or layer == TAP else region(layout, top, layer)
+    shapes = {layer: region(layout, top, layer).merged() for part in STACK for layer in part}
     reached = {layer: db.Region() for layer in shapes}
     reached[TAP] = db.Region(ring)
     size = -1
@@ -165,8 +161,8 @@ def check(path):
         closed = [shape for shape in taps.merged().each() if shape.holes()]
         if not closed:
             raise Failed(top.name, "no closed ring on tap")
-        hole = db.Region(outline(max(closed, key=lambda shape: shape.area()))[1])
-        left = (contents - db.Region(max(closed, key=lambda shape: shape.area()))) - hole
+        largest = max(closed, key=lambda shape: shape.area())
+        left = (contents - db.Region(largest)) - db.Region(outline(largest)[1])
         first = left.bbox().p1
         shapes = "1 shape" if left.count() == 1 else f"{left.count()} shapes"
         raise Failed(top.name, f"{shapes} of diffusion or n-well outside the tap ring, "
