@@ -84,8 +84,12 @@ proc bitcell::frame {sizes} {
     return $frame
 }
 
-# Draw the 8T cell NAME with the read port cell PORT; return its width and port columns
-proc bitcell::draw {name port sizes} {
+# Draw the 8T cell NAME with the read port cell PORT; return its width and port columns.
+# WORDLINE rail lands the WWL bus on its met2 rail, and vss ties it to VSS for a dummy cell.
+proc bitcell::draw {name port sizes {wordline rail}} {
+    if {$wordline ni {rail vss}} {
+        error "the write access gates go to their rail or to vss, not $wordline"
+    }
     dict with sizes {}
     set frame [bitcell::frame $sizes]
     dict with frame {}
@@ -204,13 +208,18 @@ proc bitcell::draw {name port sizes} {
         draw::li_to_met2 $mid_x $rail_y
     }
 
-    # Take the WWL bus up to its met2 rail under the Q contact
+    # Take the WWL bus up to its met2 rail under the Q contact, or across in li to the VSS tie
     draw::rect poly [expr {$q_x - $half_cut - $pad_poly}] [expr {$wwl_y - $half_cut - $pad_end}] \
         [expr {$q_x + $half_cut + $pad_poly}] $bus_top
     draw::cut polycont $q_x $wwl_y
     draw::rect li [expr {$q_x - $half_cut}] [expr {$wwl_y - $half_cut - $li_end}] \
         [expr {$q_x + $half_cut}] [expr {$wwl_y + $half_cut + $li_end}]
-    draw::li_to_met2 $q_x $wwl_y
+    if {$wordline eq "rail"} {
+        draw::li_to_met2 $q_x $wwl_y
+    } else {
+        draw::rect li [expr {$q_x - $half_cut}] [expr {$wwl_y - $half_cut}] \
+            [expr {$mid_x + $half_cut}] [expr {$wwl_y + $half_cut}]
+    }
 
     # Run the write bitlines in met1
     set width [expr {$port_x + [read_port::width $sizes]}]

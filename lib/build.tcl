@@ -1,7 +1,7 @@
 # Layout build
 
 set here [file dirname [file normalize [info script]]]
-foreach part {rules bitcell read_port tap_strip bitcell_tile strip local_read column_logic lsbd write_driver equalizer dummy_row guard_ring local_array} {
+foreach part {rules bitcell read_port tap_strip bitcell_tile strip local_read column_logic lsbd write_driver equalizer dummy_row dummy_column guard_ring local_array} {
     source [file join $here $part.tcl]
 }
 
@@ -39,21 +39,33 @@ if {[catch {
     bitcell_tile::draw bitcell_tile bitcell tap_strip $sizes $layout
 
     set all [dict merge $sizes $periphery]
+    set width [dict get $layout width]
     local_read::draw local_read $all $layout
     strip::taps local_read_taps [local_read::frame $all] [tap_strip::width] [local_read::crossing $all]
+    strip::fill local_read_fill [local_read::frame $all] $width [local_read::crossing $all]
     set frames [column_logic::draw column_logic $all [dict get $layout width]]
     foreach row {r1 r2 r3} crossing {{0} {} {0}} {
         set frame [dict get $frames $row]
         set tracks [lmap index $crossing {lindex [dict get $frame low_tracks] $index}]
         strip::taps column_logic_taps_$row $frame [tap_strip::width] $tracks
+        strip::fill column_logic_fill_$row $frame $width $tracks
     }
-    set width [dict get $layout width]
     set frames [lsbd::draw lsbd $all $width]
     foreach row {down up} {
         strip::taps lsbd_taps_$row [dict get $frames $row] [tap_strip::width] {}
+        strip::fill lsbd_fill_$row [dict get $frames $row] $width {}
     }
-    strip::taps write_driver_taps [write_driver::draw write_driver $all $width] [tap_strip::width] {}
-    strip::taps equalizer_taps [equalizer::draw equalizer $all $width] [tap_strip::width] {}
+    set frame [write_driver::draw write_driver $all $width]
+    strip::taps write_driver_taps $frame [tap_strip::width] {}
+    strip::fill write_driver_fill $frame $width {}
+    set frame [equalizer::draw equalizer $all $width]
+    strip::taps equalizer_taps $frame [tap_strip::width] {}
+    strip::fill equalizer_fill $frame $width {}
+
+    # Dummy cells: the dummy column's bitcell has its wordline gates on VSS
+    read_port::draw dummy_read_port $sizes vss
+    bitcell::draw dummy_bitcell dummy_read_port $sizes vss
+    dummy_column::draw dummy_column dummy_bitcell $sizes $layout
     dummy_row::draw dummy_row bitcell $sizes $layout
     set cells {
         bitcell bitcell taps tap_strip dummy dummy_row

@@ -34,8 +34,12 @@ proc read_port::gate_x {sizes} {
     return [expr {[dict get $columns data_left] + [dict get $sizes rd_l] / 2.0}]
 }
 
-# Draw the read stack NAME in the row frame of the bitcell
-proc read_port::draw {name sizes} {
+# Draw the read stack NAME in the row frame of the bitcell. WORDLINE rail lands the RWL
+# gate on its met2 rail, and vss ties it to the source for a dummy cell.
+proc read_port::draw {name sizes {wordline rail}} {
+    if {$wordline ni {rail vss}} {
+        error "the read access gate goes to its rail or to vss, not $wordline"
+    }
     dict with sizes {}
     set frame [bitcell::frame $sizes]
     dict with frame {}
@@ -68,7 +72,7 @@ proc read_port::draw {name sizes} {
     draw::rect li [expr {$access_x - $half_cut}] [expr {$rwl_gate_y - $half_cut - $li_end}] \
         [expr {$access_x + $half_cut}] [expr {$rwl_gate_y + $half_cut + $li_end}]
 
-    # Land RWL between the RBL line and the VSS strip
+    # Land RWL between the RBL line and the VSS strip, or run it on into that strip
     set m1_half [expr {[rules::get via1] / 2.0 + [rules::get m1_via1_end] + 0.005}]
     set lowest [expr {$rbl_x + $half_cut + [rules::get m1_mcon] + [rules::get m1_space] + $m1_half}]
     set highest [expr {$vss_x - $half_cut - [rules::get li_space] - $half_cut}]
@@ -76,11 +80,14 @@ proc read_port::draw {name sizes} {
         error "no room for the RWL via between RBL and VSS"
     }
     set via_x [rules::snap [expr {($lowest + $highest) / 2.0}]]
+    set end_x [expr {$wordline eq "rail" ? $via_x : $vss_x}]
     draw::rect li [expr {$access_x - $half_cut}] [expr {$rwl_y - $half_cut}] \
-        [expr {$via_x + $half_cut}] [expr {$rwl_y + $half_cut}]
+        [expr {$end_x + $half_cut}] [expr {$rwl_y + $half_cut}]
     draw::rect li [expr {$access_x - $half_cut}] [expr {$rwl_gate_y - $half_cut}] \
         [expr {$access_x + $half_cut}] [expr {$rwl_y + $half_cut}]
-    draw::li_to_met2 $via_x $rwl_y
+    if {$wordline eq "rail"} {
+        draw::li_to_met2 $via_x $rwl_y
+    }
 
     # Take the data gate up to its QB contact
     draw::rect poly $data_left [expr {$bottom - $endcap}] [expr {$data_left + $rd_l}] [expr {$track_qb + $half_cut + $pad_end}]

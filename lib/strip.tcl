@@ -256,3 +256,10 @@ proc strip::taps {name frame width crossing} {
     strip::to_rail $x $ntap_y $vdd_y
     strip::rails $frame 0 $width $crossing
 }
+
+# Rails, nwell and crossing tracks of a periphery row, WIDTH wide, to carry the row over a
+# dummy column
+proc strip::fill {name frame width crossing} {
+    draw::open_cell $name
+    strip::rails $frame 0 $width $crossing
+}
