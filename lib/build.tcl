@@ -75,9 +75,18 @@ if {[catch {
         equalizer equalizer eq_taps equalizer_taps
         column_logic column_logic logic_taps_r1 column_logic_taps_r1
         logic_taps_r2 column_logic_taps_r2 logic_taps_r3 column_logic_taps_r3
+        dummy_column dummy_column read_fill local_read_fill
+        lsbd_fill_down lsbd_fill_down lsbd_fill_up lsbd_fill_up
+        driver_fill write_driver_fill eq_fill equalizer_fill
+        logic_fill_r1 column_logic_fill_r1 logic_fill_r2 column_logic_fill_r2
+        logic_fill_r3 column_logic_fill_r3
     }
-    set outline [local_array::draw local_array_16x2 16 2 $all $layout $cells]
-    puts "drawing local_array_16x2 in a frame [format %.3f [dict get $outline width]] by [format %.3f [dict get $outline height]] um"
+
+    # The trimmed array has no dummy columns, the central block has one at each edge
+    foreach {name rows columns dummy_columns} {local_array_16x2 16 2 0 local_array_16x8 16 8 1} {
+        set outline [local_array::draw $name $rows $columns $all $layout $cells $dummy_columns]
+        puts "drawing $name in a frame [format %.3f [dict get $outline width]] by [format %.3f [dict get $outline height]] um"
+    }
 } problem]} {
     puts "Error: $problem"
     puts $errorInfo
@@ -85,7 +94,7 @@ if {[catch {
 }
 
 # Write every cell as .mag, and the signed-off cells as GDS
-set signed {bitcell_tile local_array_16x2}
+set signed {bitcell_tile local_array_16x2 local_array_16x8}
 file mkdir [file join $folder mag] [file join $folder gds]
 set start [pwd]
 cd [file join $folder mag]

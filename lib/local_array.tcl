@@ -10,13 +10,21 @@ namespace eval local_array {
     variable widest 28.0
 }
 
-# Column origins, the array's width and the x of the middle strip, if there is one
-proc local_array::columns {columns width} {
+# Column origins, the array's width and the x of the middle strip, if there is one. With
+# DUMMY_COLUMNS set, a dummy column stands at each edge of the core, listed in dummies as
+# the pairs of its column number (-1 or COLUMNS) and origin.
+proc local_array::columns {columns width {dummy_columns 0}} {
     variable widest
     set tap [tap_strip::width]
-    set middle [expr {$columns * $width > $widest ? $columns / 2 : -1}]
+    set core [expr {($columns + 2 * $dummy_columns) * $width}]
+    set middle [expr {$core > $widest ? $columns / 2 : -1}]
     set origins {}
+    set dummies {}
     set x $tap
+    if {$dummy_columns} {
+        lappend dummies -1 $x
+        set x [expr {$x + $width}]
+    }
     for {set column 0} {$column < $columns} {incr column} {
         if {$column == $middle} {
             set middle_x $x
@@ -25,31 +33,50 @@ proc local_array::columns {columns width} {
         lappend origins $x
         set x [expr {$x + $width}]
     }
-    return [dict create origins $origins width [expr {$x + $tap}] \
+    if {$dummy_columns} {
+        lappend dummies $columns $x
+        set x [expr {$x + $width}]
+    }
+    return [dict create origins $origins dummies $dummies width [expr {$x + $tap}] \
         middle_x [expr {$middle < 0 ? "" : $middle_x}]]
 }
 
-# x of a point at LOCAL in column COLUMN; odd columns are mirrored
-proc local_array::column_x {origins width column local} {
-    set origin [lindex $origins $column]
+# x of a point at LOCAL in the column at ORIGIN numbered COLUMN; odd columns are mirrored
+proc local_array::slot_x {origin width column local} {
     return [expr {$column % 2 ? $origin + $width - $local : $origin + $local}]
+}
+
+# x of a point at LOCAL in column COLUMN
+proc local_array::column_x {origins width column local} {
+    return [local_array::slot_x [lindex $origins $column] $width $column $local]
+}
+
+# Place CELL at (x, y), mirrored when MIRROR is set and turned over when FLIP is set
+proc local_array::place_cell {cell x y width height mirror flip} {
+    if {$flip && $mirror} {
+        draw::place_turned $cell $x $y 180 $width $height
+    } elseif {$flip} {
+        draw::place_turned $cell $x $y v $width $height
+    } elseif {$mirror} {
+        draw::place_turned $cell $x $y h $width $height
+    } else {
+        draw::place $cell $x $y
+    }
 }
 
 # Place CELL in every column of a row at y, turned over when FLIP is set
 proc local_array::place_row {cell origins width y height flip} {
     set column 0
     foreach origin $origins {
-        set mirror [expr {$column % 2}]
-        if {$flip && $mirror} {
-            draw::place_turned $cell $origin $y 180 $width $height
-        } elseif {$flip} {
-            draw::place_turned $cell $origin $y v $width $height
-        } elseif {$mirror} {
-            draw::place_turned $cell $origin $y h $width $height
-        } else {
-            draw::place $cell $origin $y
-        }
+        local_array::place_cell $cell $origin $y $width $height [expr {$column % 2}] $flip
         incr column
+    }
+}
+
+# Place CELL in both dummy columns of PLAN, if it has them
+proc local_array::place_dummies {cell plan width y height flip} {
+    foreach {column origin} [dict get $plan dummies] {
+        local_array::place_cell $cell $origin $y $width $height [expr {$column % 2}] $flip
     }
 }
 
@@ -74,12 +101,13 @@ proc local_array::place_taps {taps plan y height flip} {
     }
 }
 
-# Draw NAME with ROWS rows and COLUMNS columns from the primitive cells in CELLS
-proc local_array::draw {name rows columns sizes layout cells} {
+# Draw NAME with ROWS rows and COLUMNS columns from the primitive cells in CELLS, with a
+# dummy column at each edge of the core when DUMMY_COLUMNS is set
+proc local_array::draw {name rows columns sizes layout cells {dummy_columns 0}} {
     variable gap
     dict with cells {}
     set width [dict get $layout width]
-    set plan [local_array::columns $columns $width]
+    set plan [local_array::columns $columns $width $dummy_columns]
     set origins [dict get $plan origins]
     set total_width [dict get $plan width]
     set frame [bitcell::frame $sizes]
@@ -145,6 +173,36 @@ proc local_array::draw {name rows columns sizes layout cells} {
     local_array::place_taps $logic_taps_r2 $plan [expr {$logic_y + $h1}] $h2 1
     local_array::place_taps $logic_taps_r3 $plan [expr {$logic_y + $h1 + $h2}] $h3 0
 
+    # Merge the rails of the middle strip in both dummy rows. The plates of the dummy rows on
+    # either side would otherwise close the gaps between its rails into met2 holes.
+    set middle_x [dict get $plan middle_x]
+    if {$middle_x ne ""} {
+        set plate [expr {[dict get $frame rwl_y] + [dict get $frame rail] / 2.0}]
+        set x2 [expr {$middle_x + [tap_strip::width]}]
+        draw::rect metal2 $middle_x $array_y $x2 [expr {$array_y + $plate}]
+        draw::rect metal2 $middle_x [expr {$array_top - $plate}] $x2 $array_top
+    }
+
+    # Dummy columns: dummy cells beside every bitcell and dummy row, and the rails and
+    # crossing tracks of each periphery row
+    if {$dummy_columns} {
+        for {set index 0} {$index < $rows + 2} {incr index} {
+            set y [expr {$array_y + $index * $pitch}]
+            local_array::place_dummies $dummy_column $plan $width $y $row_height [expr {$index % 2}]
+        }
+        foreach {fill y height flip} [list \
+            $read_fill 0 $read_height 1 \
+            $lsbd_fill_down $write_y $down_height 0 \
+            $lsbd_fill_up [expr {$write_y + $down_height}] $up_height 1 \
+            $driver_fill $driver_y $driver_height 0 \
+            $eq_fill $eq_y $eq_height 1 \
+            $logic_fill_r1 $logic_y $h1 0 \
+            $logic_fill_r2 [expr {$logic_y + $h1}] $h2 1 \
+            $logic_fill_r3 [expr {$logic_y + $h1 + $h2}] $h3 0] {
+            local_array::place_dummies $fill $plan $width $y $height $flip
+        }
+    }
+
     # Bridge the VSS rails across both gaps, RBL into the local read circuit and the write
     # bitlines into the LSBD
     draw::rect metal2 0 $read_height $total_width $array_y
@@ -177,6 +235,12 @@ proc local_array::draw {name rows columns sizes layout cells} {
         for {set column 0} {$column < $columns} {incr column} {
             foreach key {wbl_x wbln_x rbl_x} {
                 set x [local_array::column_x $origins $width $column [dict get $layout $key]]
+                strip::line1 $x $y [expr {$y + $gap}]
+            }
+        }
+        foreach {column origin} [dict get $plan dummies] {
+            foreach key {wbl_x wbln_x rbl_x} {
+                set x [local_array::slot_x $origin $width $column [dict get $layout $key]]
                 strip::line1 $x $y [expr {$y + $gap}]
             }
         }
