@@ -27,6 +27,27 @@ test::check "netlist: the LSBD of column 0 takes LE, RD and RDB of its column an
     [regexp -line {^XLSBD0 wbl0 wbln0 le0 rd0 rdb0 VDDWB VSS lsbd$} $output] ""
 test::check "netlist: row 15 of column 1 stores on q15_1 and qb15_1" \
     [regexp -line {^XR15C1 wbl1 wbln1 rbl1 WWL\[15\] RWL\[15\] q15_1 qb15_1 VDD VSS bitcell$} $output] ""
+test::check "netlist: 16x2 has no dummy column" [expr {[regexp -all -line { dummy_column$} $output] == 0}] ""
+
+# Compare the committed 16x8 netlist, with its dummy columns, with the writer
+puts "writing the 16x8 netlist again and comparing it with cells/local_array_16x8.spice"
+lassign [write_netlist 16 8 -dummy-columns] code output
+set committed [string trimright [test::text_of cells/local_array_16x8.spice] \n]
+test::check "netlist: cells/local_array_16x8.spice is the writer's output" \
+    [expr {$code == 0 && $output eq $committed}] "exit $code; run tclsh tools/array_netlist.tcl 16 8 -dummy-columns > cells/local_array_16x8.spice"
+
+# Count the 16x8 array by hand: 16 WWL, 16 RWL, 8 CLE, DRN, EQ, PREB, RDE, 8 WD, 8 GRBL, VDDWB, VDD, VSS
+set header [lindex [regexp -inline -line {^\.subckt .*$} $output] 0]
+test::check "netlist: 16x8 has 63 ports" [expr {[llength $header] - 2 == 63}] "[expr {[llength $header] - 2}] ports"
+test::check "netlist: 16x8 has 128 bitcells and 16 dummy row cells" \
+    [expr {[regexp -all -line {^XR\d+C\d+ .* bitcell$} $output] == 128 && [regexp -all -line { dummy_row$} $output] == 16}] ""
+test::check "netlist: 16x8 has a dummy column of 18 cells at each edge, on VDD and VSS only" \
+    [expr {[regexp -all -line {^XDUMMYL\d+ VDD VSS dummy_column$} $output] == 18 && [regexp -all -line {^XDUMMYR\d+ VDD VSS dummy_column$} $output] == 18}] ""
+set counts [lmap cell {local_read column_logic lsbd equalizer write_driver} {regexp -all -line " $cell\$" $output}]
+test::check "netlist: 16x8 has a local read circuit, column logic, LSBD, equalizer and write driver per column" \
+    [expr {$counts eq {8 8 8 8 8}}] "counts $counts"
+test::check "netlist: the write driver of column 7 takes WD\[7\]" \
+    [regexp -line {^XWRITE7 wbl7 wbln7 WD\[7\] wdb7 we7 web7 VDDWB VSS write_driver$} $output] ""
 
 # The smallest array the tiler draws, and one just past each limit
 lassign [write_netlist 2 1] code output
@@ -35,7 +56,8 @@ foreach {rows columns why} {15 2 "an odd row count" 0 2 "no rows" 16 0 "no colum
     lassign [write_netlist $rows $columns] code output
     test::check "netlist: $why ($rows by $columns) is refused" [expr {$code == 2 && [string match "*even number of rows*" $output]}] "exit $code: $output"
 }
-foreach {name words} {"one argument" {16} "a word for rows" {sixteen 2} "three arguments" {16 2 2}} {
+foreach {name words} {"one argument" {16} "a word for rows" {sixteen 2} "three arguments" {16 2 2} \
+    "an unknown option" {16 8 -dummies} "the option twice" {16 8 -dummy-columns -dummy-columns}} {
     lassign [write_netlist {*}$words] code output
     test::check "netlist: $name is refused" [expr {$code == 2 && [string match "usage:*" $output]}] "exit $code: $output"
 }

@@ -8,14 +8,29 @@ proc bus {name count} {
     return $bits
 }
 
-# Write the netlist of a local array of ROWS by COLUMNS to stdout
-proc array_netlist {rows columns} {
+# Dummy cells of one dummy column, from the bottom dummy row to the top one
+proc dummy_column {rows side} {
+    set lines [list "* Dummy column, $side"]
+    set letter [string toupper [string index $side 0]]
+    for {set index 0} {$index < $rows + 2} {incr index} {
+        lappend lines "XDUMMY$letter$index VDD VSS dummy_column"
+    }
+    return $lines
+}
+
+# Write the netlist of a local array of ROWS by COLUMNS, with a dummy column at each edge
+# when DUMMY_COLUMNS is set
+proc array_netlist {rows columns {dummy_columns 0}} {
     set name local_array_${rows}x$columns
     set ports [concat [bus WWL $rows] [bus RWL $rows] [bus CLE $columns] DRN EQ PREB RDE \
         [bus WD $columns] [bus GRBL $columns] VDDWB VDD VSS]
+    set command "tools/array_netlist.tcl $rows $columns[expr {$dummy_columns ? " -dummy-columns" : ""}]"
     set lines [list "* Local array, $rows rows by $columns columns" \
-        "* Written by tools/array_netlist.tcl $rows $columns" \
+        "* Written by $command" \
         ".subckt $name [join $ports]"]
+    if {$dummy_columns} {
+        set lines [concat $lines [dummy_column $rows left]]
+    }
     for {set column 0} {$column < $columns} {incr column} {
         set lines [concat $lines [list \
             "* Column $column" \
@@ -30,14 +45,19 @@ proc array_netlist {rows columns} {
         lappend lines "XEQ$column wbl$column wbln$column EQ eqb$column VDDWB VSS equalizer"
         lappend lines "XWRITE$column wbl$column wbln$column WD\[$column\] wdb$column we$column web$column VDDWB VSS write_driver"
     }
+    if {$dummy_columns} {
+        set lines [concat $lines [dummy_column $rows right]]
+    }
     lappend lines ".ends $name"
     return [join $lines \n]
 }
 
 if {[info script] eq $argv0} {
-    lassign $argv rows columns
-    if {[llength $argv] != 2 || ![string is integer -strict $rows] || ![string is integer -strict $columns]} {
-        puts stderr "usage: tclsh tools/array_netlist.tcl ROWS COLUMNS"
+    lassign $argv rows columns option
+    set dummy_columns [expr {$option eq "-dummy-columns"}]
+    if {[llength $argv] ni {2 3} || ([llength $argv] == 3 && !$dummy_columns)
+        || ![string is integer -strict $rows] || ![string is integer -strict $columns]} {
+        puts stderr "usage: tclsh tools/array_netlist.tcl ROWS COLUMNS ?-dummy-columns?"
         exit 2
     }
 
@@ -46,5 +66,5 @@ if {[info script] eq $argv0} {
         puts stderr "error: the tiler draws an even number of rows, at least 2, and at least one column; not $rows by $columns"
         exit 2
     }
-    puts [array_netlist $rows $columns]
+    puts [array_netlist $rows $columns $dummy_columns]
 }
