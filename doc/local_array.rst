@@ -1,7 +1,7 @@
 Local array 16x2
 ================
 
-local_array_16x2 is the trimmed local array: 16 rows of bitcells in two columns, a dummy row at each end of each column, the local read circuit of each column below the array, and the write periphery and column logic of each column above it. It carries the read, half-select and disturb benches. One tiling procedure, ``local_array::draw`` in ``lib/local_array.tcl``, builds it from the primitive cells, and the same procedure is meant to build 16x8 and 16x16 with another column count.
+local_array_16x2 is the trimmed local array: 16 rows of bitcells in two columns, a dummy row at each end of each column, the local read circuit of each column below the array, and the write periphery and column logic of each column above it. It carries the read, half-select and disturb benches. One tiling procedure, ``local_array::draw`` in ``lib/local_array.tcl``, builds it from the primitive cells. The same procedure builds local_array_16x8, the whole block, with eight columns and a dummy column at each edge of the core (see The 16x8 array below).
 
 Floorplan
 ---------
@@ -34,7 +34,7 @@ The array's frame is 9.10 um wide and 105.01 um tall (955.59 um2, from ``signoff
      - 15.405
      - one ``column_logic`` per column, in three rows of gates
 
-Rows are mirrored about their shared rails, and odd columns are mirrored about their shared edge, so the read ports of the two columns face each other. Each row has a tap strip at both edges. A middle tap strip is added where the core is wider than 28 um, which will be the case for 16x8. The periphery rows have their own edge taps.
+Rows are mirrored about their shared rails, and odd columns are mirrored about their shared edge, so the read ports of the two columns face each other. Each row has a tap strip at both edges. A middle tap strip is added where the core is wider than 28 um, as in local_array_16x8. The periphery rows have their own edge taps.
 
 Mirrored rows sit 0.14 um apart, and the gap is bridged in met2 on the rails and in met1 on WBL, WBLN and RBL. The gap is needed because the bitcell's rail contacts lie 0.13 um inside its edge, so two abutting rows would place mcon cuts 0.09 um apart. The row pitch in the array is therefore 3.46 um, and the area of one bit in the array is 3.89 um by 3.46 um (13.46 um2), against 12.91 um2 for the tile. A bitcell whose rail contacts sit on its edge, shared with the row beyond, would remove the gap.
 
@@ -141,6 +141,18 @@ The table compares the spec rows of local_array_16x2 in the CI runs on clean clo
 
 Every access and read-back time is 1 ps to 2 ps shorter with the ring, and every read-1 margin within 0.1 mV. The disturb spread grows slightly. At sf_m40 the mean margin over the 40 samples falls from 917.9 mV to 916.8 mV and the standard deviation rises from 44.4 mV to 45.0 mV, so half_select_sigma rises by 0.0007 against its limit of 0.25. The cause was not traced beyond the change in the VSS and body network of the extraction described above.
 
+
+The 16x8 array
+--------------
+
+local_array_16x8 is the block that you place. ``local_array::draw`` builds it with eight columns and the option for dummy columns, from the same primitives, and its netlist ``cells/local_array_16x8.spice`` comes from ``tools/array_netlist.tcl 16 8 -dummy-columns``. Its frame is 40.88 um wide and 105.01 um tall, the same height as local_array_16x2, and 42.35 um by 106.48 um with the guard ring and its implant (4509.4 um2 in ``signoff run --only drawn`` at revision 1365ba8). It holds 1768 transistors, and its RC extraction 12850 resistors and 30339 capacitors in the same run.
+
+- A dummy column stands at each edge of the core, in every bitcell row and both dummy rows. Its cell (``dummy_column``) is a bitcell drawn with its WWL and RWL gates tied to VSS, and its WBL, WBLN and RBL tied to the VSS rail. With every access device off any fixed level would do, and VSS holds RBL at the source of the read stack, so the stack does not leak. The row's WWL and RWL rails pass over it.
+- Below and above the dummy columns a fill cell carries each periphery row's rails, n-well and crossing tracks, so the dummy columns have no periphery of their own.
+- The middle tap strip sits between columns 3 and 4. In both dummy rows a met2 plate covers it, because the dummy rows' plates on either side would otherwise close the gaps between its rails into met2 holes.
+- Ports are those of the table below with eight columns: CLE[7:0], WD[7:0] and GRBL[7:0].
+
+The write-and-read pattern on its extraction is not built yet.
 
 Ports
 -----

@@ -29,7 +29,7 @@ make
 make test
 ```
 
-`make` draws every layout into `build/mag/` and `build/gds/` and extracts the netlists of the bitcell tile and the 16x2 array, which the own tests simulate, into `build/extracted/`. `make test` runs `make check-guard`, the own tests in `tests/` and then `signoff run signoff/local_array.toml`. `make check-guard` looks for a closed guard ring tied to VSS around every array (see the local array page). The own tests end with a line such as `84 passed, 0 failed`.
+`make` draws every layout into `build/mag/` and `build/gds/` and extracts the netlists of the bitcell tile and both arrays, which the own tests simulate, into `build/extracted/`. `make test` runs `make check-guard`, the own tests in `tests/` and then `signoff run signoff/local_array.toml`. `make check-guard` looks for a closed guard ring tied to VSS around every array (see the local array page). The own tests end with a line such as `84 passed, 0 failed`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which holds a row for each cell, bench, fault or figure of the specification that is not built or not met yet. `make clean` removes `build/`.
 
@@ -42,6 +42,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | tap_strip | substrate and well ties for one row | through the arrays |
 | bitcell_tile | one bitcell with its own tap strip, Q and QB labelled as ports | yes |
 | dummy_row | one column of a dummy row: a bitcell whose WWL and RWL are tied to VSS | through the arrays |
+| dummy_column | one row of a dummy column: a bitcell with its WWL and RWL gates and its bitlines on VSS | through local_array_16x8 |
 | local_read | RBL precharge, read inverter (RBL to RD) and GRBL pull-down (RDE, RD), low-Vt | through the arrays |
 | column_logic | inverters for RDB, CLEB, WDB, EQB and WEB, and the gates LE = NOR(CLE, DRN) and WE = NOR(CLEB, DRN) | through the arrays |
 | lsbd | low-swing bitline driver: four two-high nMOS stacks, the pull-ups low-Vt from VDDWB | through the arrays |
@@ -49,8 +50,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | write_driver | two tristate inverters, WDB onto WBL and WD onto WBLN, enabled by WE and WEB | through the arrays |
 | guard_ring | closed ring of p+ tap, li1 and met1 tied to VSS, sized to the array it encloses | through the arrays |
 | local_array_16x2 | 16 rows by 2 columns with dummy rows, the read path, the write periphery, the column logic and a guard ring | yes |
+| local_array_16x8 | the whole block: 16 rows by 8 columns, tiled by the same procedure with a dummy column at each edge and a middle tap strip | yes; its pattern bench is not built yet |
 
-The sizes of the drawn cells are set once in `lib/build.tcl` and equal those in `cells/*.spice`. `tools/array_netlist.tcl ROWS COLUMNS` writes the netlist of an array, and `cells/local_array_16x2.spice` is its output, which a test compares with the writer. The floorplan, ports and periphery of the array are described in `doc/local_array.rst`.
+The sizes of the drawn cells are set once in `lib/build.tcl` and equal those in `cells/*.spice`. `tools/array_netlist.tcl ROWS COLUMNS` writes the netlist of an array, with `-dummy-columns` for a dummy column at each edge. `cells/local_array_16x2.spice` and `cells/local_array_16x8.spice` (`16 8 -dummy-columns`) are its output, which a test compares with the writer. The floorplan, ports and periphery of the array are described in `doc/local_array.rst`.
 
 | device | type | W/L (um) |
 |---|---|---|
