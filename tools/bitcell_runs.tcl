@@ -522,13 +522,6 @@ proc runs::point_report {study record folder results title} {
     return $lines
 }
 
-proc runs::write_report {path lines} {
-    file mkdir [file dirname $path]
-    set stream [open $path w]
-    puts $stream [join $lines \n]
-    close $stream
-    puts "wrote $path"
-}
 
 proc runs::main {arguments} {
     variable root
@@ -599,7 +592,7 @@ proc runs::main {arguments} {
                 "The bitcell bench at the crossings of process, temperature and supply."]
         }
     }
-    write_report $report $lines
+    rst::write_report $report $lines
 }
 
 if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {

@@ -138,11 +138,7 @@ proc main {} {
         }
         lappend lines {*}[rst::table_row $entries]
     }
-    file mkdir [file dirname $report]
-    set stream [open $report w]
-    puts $stream [join $lines \n]
-    close $stream
-    puts "wrote $report"
+    rst::write_report $report $lines
 }
 
 if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {

@@ -21,3 +21,12 @@ proc rst::made {{paths {}}} {
     return [dict create revision $revision version [string trim [exec signoff --version]] \
         date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]]
 }
+
+# Write LINES into the report at PATH
+proc rst::write_report {path lines} {
+    file mkdir [file dirname $path]
+    set stream [open $path w]
+    puts $stream [join $lines \n]
+    close $stream
+    puts "wrote $path"
+}
