@@ -18,7 +18,7 @@ proc wrdata::is_number {word} {
     return [expr {[scan $word %g] ni {Inf -Inf}}]
 }
 
-# Read one wrdata table; return a dict of path, lines and rows
+# Read one wrdata table; return a dict of path, header, lines and rows
 proc wrdata::read_table {path columns} {
     if {![file isfile $path]} {
         fail "$path: file missing"
@@ -75,5 +75,5 @@ proc wrdata::read_table {path columns} {
     if {[llength $rows] < 3} {
         fail "$path: [llength $rows] points, at least 3 needed"
     }
-    return [dict create path $path lines $lines rows $rows]
+    return [dict create path $path header $header lines $lines rows $rows]
 }
