@@ -1,0 +1,75 @@
+# Pattern post script tests
+
+source [file join [file dirname [file normalize [info script]]] testlib.tcl]
+set script [file join $test::root tools pattern.tcl]
+set cases [file join $test::root tests cases pattern]
+
+# The figures that a good input prints, and those that its expected file gives
+set figure_names {errors wrong_bits changed_cells read_ns}
+set checked_names {errors read_ns}
+
+# Allow for the three decimals of read_ns
+set tolerance 0.0005
+
+# Run one case folder and compare the output with its expected file
+proc run_case {folder} {
+    global script figure_names checked_names tolerance
+    set name "pattern [file tail $folder]"
+    set path [file join $folder expected]
+    if {![file isfile $path]} {
+        test::check $name 0 "no expected file"
+        return
+    }
+    set expected [test::read_expected $path {exit 0}]
+    lassign [test::run [info nameofexecutable] $script $folder] code output
+
+    # Drop the line that exec adds to the output of a failing child
+    regsub {\n?child process exited abnormally$} $output "" output
+    set lines [split $output \n]
+    set problems {}
+
+    # Check a broken input
+    if {[dict get $expected exit] != 0} {
+        if {$code != [dict get $expected exit]} {
+            lappend problems "exit $code, want [dict get $expected exit]"
+        }
+        if {[llength $lines] != 1 || ![string match "pattern: *" $output]} {
+            lappend problems "want a one-line message, got: $output"
+        }
+        if {[string first [dict get $expected message] $output] < 0} {
+            lappend problems "message lacks '[dict get $expected message]': $output"
+        }
+        if {[regexp {=\s*[-+0-9.]} $output]} {
+            lappend problems "printed a figure: $output"
+        }
+        test::check $name [expr {$problems eq ""}] [join $problems "; "]
+        return
+    }
+
+    # Check the figures of a good input
+    if {$code != 0} {
+        lappend problems "exit $code: $output"
+    }
+    if {[llength $lines] != [llength $figure_names]} {
+        lappend problems "want [llength $figure_names] lines, got: $output"
+    }
+    foreach figure $figure_names {
+        if {![string is double -strict [test::figure $output $figure]]} {
+            lappend problems "$figure missing"
+        }
+    }
+    foreach figure $checked_names {
+        set got [test::figure $output $figure]
+        set want [dict get $expected $figure]
+        if {[string is double -strict $got] && abs($got - $want) > $tolerance} {
+            lappend problems "$figure = $got, want $want"
+        }
+    }
+    test::check $name [expr {$problems eq ""}] [join $problems "; "]
+}
+
+foreach folder [lsort [glob -type d [file join $cases *]]] {
+    run_case $folder
+}
+
+test::finish
