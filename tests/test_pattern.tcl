@@ -72,4 +72,33 @@ foreach folder [lsort [glob -type d [file join $cases *]]] {
     run_case $folder
 }
 
+# The bench must write the pattern that the tool judges
+source $script
+set deck [test::text_of [file join $test::root benches pattern.sp]]
+set order [lmap {match row} [regexp -all -inline -line {^vwwl(\d+) } $deck] {set row}]
+test::check "pattern: the deck writes the rows in the tool's order" \
+    [expr {$order eq $pattern::written_rows}] "deck writes rows $order, tool expects $pattern::written_rows"
+
+set wrong {}
+for {set row 0} {$row < $pattern::rows} {incr row} {
+    for {set column 0} {$column < $pattern::columns} {incr column} {
+        set value [pattern::start_value $row $column]
+        set q [expr {$value ? "\{vdd\}" : "0"}]
+        set qb [expr {$value ? "0" : "\{vdd\}"}]
+        if {[string first "v(xdut.q${row}_$column)=$q v(xdut.qb${row}_$column)=$qb" $deck] < 0} {
+            lappend wrong "$row,$column"
+        }
+    }
+}
+test::check "pattern: the deck starts every cell at the tool's start value" [expr {$wrong eq ""}] "cells $wrong"
+
+set wrong {}
+foreach row $pattern::written_rows column {0 1 2 3 4 5 6 7} {
+    set value [pattern::expected $row $column]
+    if {![regexp -line "^vwd$column wd$column 0 (\\S+)$" $deck -> level] || $level ne [expr {$value ? "\{vdd\}" : "0"}]} {
+        lappend wrong $column
+    }
+}
+test::check "pattern: the deck writes the inverse of each start value" [expr {$wrong eq ""}] "columns $wrong"
+
 test::finish
