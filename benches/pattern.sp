@@ -126,23 +126,26 @@ veq eq 0 pulse({vdd} 0 {t0} {edge} {edge} {eq_rise - edge} {period})
 vpreb preb 0 pulse(0 {vdd} {t0} {edge} {edge} {rwl_fall - edge} {period})
 vrde rde 0 pulse(0 {vdd} {cycle8} {edge} {edge} {rwl_fall - edge} {period})
 
-* GRBL precharge and load of the level above
+* GRBL precharge and load of the level above. Here GRBL must recover within the 5 ns from PREB
+* falling to the next read, so the level above precharges it with a low-Vt pMOS, which brings
+* 150 fF from 0 V to within 1 mV of VDD in that time at ss_m40. The 2/0.15 um pMOS of the
+* single-read benches reaches only 0.24 V there.
 vglobal global 0 {vdd}
-xgpre0 grbl0 preb global global sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xgpre0 grbl0 preb global global sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
 cgrbl0 grbl0 0 150f
-xgpre1 grbl1 preb global global sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xgpre1 grbl1 preb global global sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
 cgrbl1 grbl1 0 150f
-xgpre2 grbl2 preb global global sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xgpre2 grbl2 preb global global sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
 cgrbl2 grbl2 0 150f
-xgpre3 grbl3 preb global global sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xgpre3 grbl3 preb global global sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
 cgrbl3 grbl3 0 150f
-xgpre4 grbl4 preb global global sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xgpre4 grbl4 preb global global sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
 cgrbl4 grbl4 0 150f
-xgpre5 grbl5 preb global global sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xgpre5 grbl5 preb global global sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
 cgrbl5 grbl5 0 150f
-xgpre6 grbl6 preb global global sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xgpre6 grbl6 preb global global sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
 cgrbl6 grbl6 0 150f
-xgpre7 grbl7 preb global global sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xgpre7 grbl7 preb global global sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35
 cgrbl7 grbl7 0 150f
 
 xdut wwl0 wwl1 wwl2 wwl3 low wwl5 wwl6 wwl7 wwl8 low low low low low low low

@@ -50,8 +50,8 @@ Each finding of the design review of the architecture (Design review of the arch
    * - R8
      - A pattern writing every row of the 16x8 extraction takes about 28 minutes a run.
      - high
-     - The pattern writes each column once in eight rows and reads them back, 16 cycles. Not built yet.
-     - Open: the pattern and peer_pattern rows.
+     - The pattern writes each column once in eight rows and reads them back, 16 cycles (``benches/pattern.sp``). On the RC extraction of local_array_16x8 one run still takes far over 3 minutes, because factoring the matrix of its coupling capacitors takes almost all of the time, so the whole block is extracted with capacitance only and the RC extraction runs the pattern as a study (CI budget page, Pattern run time).
+     - The pattern row of ``signoff run`` at tt_27, ss_m40 and ff_125 on the capacitance extraction of local_array_16x8, with ``tests/test_pattern.tcl`` for the tool that counts its errors and for the deck's pattern. The peer_pattern row is open.
    * - R9
      - The first CI plan added up to about 400 core-minutes.
      - high
@@ -66,7 +66,7 @@ Each finding of the design review of the architecture (Design review of the arch
 Cases from a second review
 --------------------------
 
-A second reading of the architecture and the specification raised three cases for benches that were not built yet. Each rule was written into the open row of its bench in ``signoff/pending``, so that the bench is built with it. Case 1 is now built into the half_select and disturb benches, and cases 2 and 3 wait for the pattern benches.
+A second reading of the architecture and the specification raised three cases for benches that were not built yet. Each rule was written into the open row of its bench in ``signoff/pending``, so that the bench is built with it. Case 1 is built into the half_select and disturb benches, and cases 2 and 3 into the pattern bench. The peer_pattern bench is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -83,8 +83,8 @@ A second reading of the architecture and the specification raised three cases fo
    * - 2
      - Writing column c in row c of a checkerboard writes cells whose row plus column is always even, so every write has the same data value and no write driver ever drives WBL low.
      - Columns 0 to 3 are written in rows 0 to 3 and columns 4 to 7 in rows 5 to 8, so both data values are written in the same 16 cycles.
-     - Open: the pattern and peer_pattern rows.
+     - The pattern row of ``signoff run``: ``benches/pattern.sp`` writes 1 into columns 0 to 3 and 0 into columns 4 to 7, and ``tests/test_pattern.tcl`` checks that each write is the inverse of the cell's start value and that the deck writes the rows in the order that ``tools/pattern.tcl`` reads them. Open for the peer_pattern row.
    * - 3
      - Reading back only the eight written rows leaves 64 cells unchecked, so a second row opened by one WWL, or any disturb of an unaddressed row, goes unseen.
      - After the last cycle the bench compares the storage nodes of the eight unaddressed rows with their start values and adds each difference to errors.
-     - Open: the pattern and peer_pattern rows.
+     - The pattern row of ``signoff run``: ``tools/pattern.tcl`` adds every unaddressed cell whose storage nodes end away from their start values to errors, and fails when a node is missing from its table. ``tests/test_pattern.tcl`` holds it to a case with one changed cell and one with a renamed node, and checks that the deck probes both storage nodes of all 64 unaddressed cells. Open for the peer_pattern row.
