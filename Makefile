@@ -11,7 +11,7 @@ PYTHON_EXE ?= python3
 LAYOUT_SOURCES := $(wildcard lib/*.tcl)
 CELL_SOURCES := $(wildcard cells/*.spice)
 
-.PHONY: all layout netlists test tests signoff check-guard clean studies study-pullup study-pullup_array study-access study-lsbd study-supply study-crossings mc
+.PHONY: all layout netlists test tests signoff check-guard clean studies study-pullup study-pullup_array study-access study-lsbd study-supply study-crossings study-pattern-rc mc
 
 all: layout netlists
 
@@ -63,8 +63,9 @@ tests: all
 signoff: all
 	@signoff run $(CONFIG)
 
-# Studies run outside CI and write their reports under doc/
-studies: study-pullup study-pullup_array study-access study-lsbd study-supply study-crossings
+# Studies run outside CI. The sweeps write their reports under doc/, and study-pattern-rc leaves
+# the table of signoff sim in build/study/pattern_rc/spec
+studies: study-pullup study-pullup_array study-access study-lsbd study-supply study-crossings study-pattern-rc
 
 # Cores for mc, study-supply and study-crossings
 CORES ?= 4
@@ -92,6 +93,10 @@ study-supply: all
 study-crossings: all
 	@echo "== bitcell bench at the crossings of process, temperature and supply"
 	@tclsh tools/bitcell_runs.tcl crossings -j $(CORES)
+
+study-pattern-rc: all
+	@echo "== pattern bench on the RC extraction of the 16x8 array at its three corners"
+	@signoff sim signoff/study_pattern_rc.toml pattern --corner tt_27,ss_m40,ff_125 -j 3 --out build/study/pattern_rc
 
 # Run the mismatch corners with more samples than CI takes
 mc: all
