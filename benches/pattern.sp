@@ -1,7 +1,7 @@
 * Pattern bench: eight writes with write-back and eight reads on the 16x8 array
 .param vdd=1.0
 
-* KLU solves the extracted array about seven times faster than the default solver
+* KLU solves the capacitance extraction of the array in about half the time of the default solver
 .options klu
 
 * Write cycle times from the start of each 40 ns cycle, as in write_back_cycle.inc
@@ -24,8 +24,9 @@ vvddwb vddwb 0 {vdd}
 vlow low 0 0
 
 * Start state: cell (r, c) stores (r + c) mod 2, and every write bitline sits at VSS. Without uic
-* the operating point holds these nodes and settles the rest of the array; ngspice stops the run
-* on an .ic of a node that the netlist lacks.
+* the operating point holds these nodes and settles the rest of the array. ngspice only warns of an
+* .ic on a node that the netlist lacks and goes on without it, so the control section probes every
+* node set here.
 .ic v(xdut.q0_0)=0 v(xdut.qb0_0)={vdd} v(xdut.q0_1)={vdd} v(xdut.qb0_1)=0 v(xdut.q0_2)=0 v(xdut.qb0_2)={vdd} v(xdut.q0_3)={vdd} v(xdut.qb0_3)=0
 .ic v(xdut.q0_4)=0 v(xdut.qb0_4)={vdd} v(xdut.q0_5)={vdd} v(xdut.qb0_5)=0 v(xdut.q0_6)=0 v(xdut.qb0_6)={vdd} v(xdut.q0_7)={vdd} v(xdut.qb0_7)=0
 .ic v(xdut.q1_0)={vdd} v(xdut.qb1_0)=0 v(xdut.q1_1)=0 v(xdut.qb1_1)={vdd} v(xdut.q1_2)={vdd} v(xdut.qb1_2)=0 v(xdut.q1_3)=0 v(xdut.qb1_3)={vdd}
@@ -165,10 +166,19 @@ run
 wrdata pattern_read.txt v(vdd) v(rde) v(rwl0) v(rwl1) v(rwl2) v(rwl3) v(rwl5) v(rwl6) v(rwl7) v(rwl8)
 + v(grbl0) v(grbl1) v(grbl2) v(grbl3) v(grbl4) v(grbl5) v(grbl6) v(grbl7)
 
-* Storage nodes of the rows that are never addressed. A probe of a missing node leaves the table
-* unwritten, and tools/pattern.tcl then fails.
+* Storage nodes of every cell and the write bitlines, all set by .ic. A probe of a missing node
+* stops the run with an error, and tools/pattern.tcl fails on a missing column or a cell that does
+* not start at its .ic value. It counts the cells of the rows never addressed that changed.
 wrdata pattern_hold.txt v(vdd)
++ v(xdut.q0_0) v(xdut.qb0_0) v(xdut.q0_1) v(xdut.qb0_1) v(xdut.q0_2) v(xdut.qb0_2) v(xdut.q0_3) v(xdut.qb0_3) v(xdut.q0_4) v(xdut.qb0_4) v(xdut.q0_5) v(xdut.qb0_5) v(xdut.q0_6) v(xdut.qb0_6) v(xdut.q0_7) v(xdut.qb0_7)
++ v(xdut.q1_0) v(xdut.qb1_0) v(xdut.q1_1) v(xdut.qb1_1) v(xdut.q1_2) v(xdut.qb1_2) v(xdut.q1_3) v(xdut.qb1_3) v(xdut.q1_4) v(xdut.qb1_4) v(xdut.q1_5) v(xdut.qb1_5) v(xdut.q1_6) v(xdut.qb1_6) v(xdut.q1_7) v(xdut.qb1_7)
++ v(xdut.q2_0) v(xdut.qb2_0) v(xdut.q2_1) v(xdut.qb2_1) v(xdut.q2_2) v(xdut.qb2_2) v(xdut.q2_3) v(xdut.qb2_3) v(xdut.q2_4) v(xdut.qb2_4) v(xdut.q2_5) v(xdut.qb2_5) v(xdut.q2_6) v(xdut.qb2_6) v(xdut.q2_7) v(xdut.qb2_7)
++ v(xdut.q3_0) v(xdut.qb3_0) v(xdut.q3_1) v(xdut.qb3_1) v(xdut.q3_2) v(xdut.qb3_2) v(xdut.q3_3) v(xdut.qb3_3) v(xdut.q3_4) v(xdut.qb3_4) v(xdut.q3_5) v(xdut.qb3_5) v(xdut.q3_6) v(xdut.qb3_6) v(xdut.q3_7) v(xdut.qb3_7)
 + v(xdut.q4_0) v(xdut.qb4_0) v(xdut.q4_1) v(xdut.qb4_1) v(xdut.q4_2) v(xdut.qb4_2) v(xdut.q4_3) v(xdut.qb4_3) v(xdut.q4_4) v(xdut.qb4_4) v(xdut.q4_5) v(xdut.qb4_5) v(xdut.q4_6) v(xdut.qb4_6) v(xdut.q4_7) v(xdut.qb4_7)
++ v(xdut.q5_0) v(xdut.qb5_0) v(xdut.q5_1) v(xdut.qb5_1) v(xdut.q5_2) v(xdut.qb5_2) v(xdut.q5_3) v(xdut.qb5_3) v(xdut.q5_4) v(xdut.qb5_4) v(xdut.q5_5) v(xdut.qb5_5) v(xdut.q5_6) v(xdut.qb5_6) v(xdut.q5_7) v(xdut.qb5_7)
++ v(xdut.q6_0) v(xdut.qb6_0) v(xdut.q6_1) v(xdut.qb6_1) v(xdut.q6_2) v(xdut.qb6_2) v(xdut.q6_3) v(xdut.qb6_3) v(xdut.q6_4) v(xdut.qb6_4) v(xdut.q6_5) v(xdut.qb6_5) v(xdut.q6_6) v(xdut.qb6_6) v(xdut.q6_7) v(xdut.qb6_7)
++ v(xdut.q7_0) v(xdut.qb7_0) v(xdut.q7_1) v(xdut.qb7_1) v(xdut.q7_2) v(xdut.qb7_2) v(xdut.q7_3) v(xdut.qb7_3) v(xdut.q7_4) v(xdut.qb7_4) v(xdut.q7_5) v(xdut.qb7_5) v(xdut.q7_6) v(xdut.qb7_6) v(xdut.q7_7) v(xdut.qb7_7)
++ v(xdut.q8_0) v(xdut.qb8_0) v(xdut.q8_1) v(xdut.qb8_1) v(xdut.q8_2) v(xdut.qb8_2) v(xdut.q8_3) v(xdut.qb8_3) v(xdut.q8_4) v(xdut.qb8_4) v(xdut.q8_5) v(xdut.qb8_5) v(xdut.q8_6) v(xdut.qb8_6) v(xdut.q8_7) v(xdut.qb8_7)
 + v(xdut.q9_0) v(xdut.qb9_0) v(xdut.q9_1) v(xdut.qb9_1) v(xdut.q9_2) v(xdut.qb9_2) v(xdut.q9_3) v(xdut.qb9_3) v(xdut.q9_4) v(xdut.qb9_4) v(xdut.q9_5) v(xdut.qb9_5) v(xdut.q9_6) v(xdut.qb9_6) v(xdut.q9_7) v(xdut.qb9_7)
 + v(xdut.q10_0) v(xdut.qb10_0) v(xdut.q10_1) v(xdut.qb10_1) v(xdut.q10_2) v(xdut.qb10_2) v(xdut.q10_3) v(xdut.qb10_3) v(xdut.q10_4) v(xdut.qb10_4) v(xdut.q10_5) v(xdut.qb10_5) v(xdut.q10_6) v(xdut.qb10_6) v(xdut.q10_7) v(xdut.qb10_7)
 + v(xdut.q11_0) v(xdut.qb11_0) v(xdut.q11_1) v(xdut.qb11_1) v(xdut.q11_2) v(xdut.qb11_2) v(xdut.q11_3) v(xdut.qb11_3) v(xdut.q11_4) v(xdut.qb11_4) v(xdut.q11_5) v(xdut.qb11_5) v(xdut.q11_6) v(xdut.qb11_6) v(xdut.q11_7) v(xdut.qb11_7)
@@ -176,4 +186,5 @@ wrdata pattern_hold.txt v(vdd)
 + v(xdut.q13_0) v(xdut.qb13_0) v(xdut.q13_1) v(xdut.qb13_1) v(xdut.q13_2) v(xdut.qb13_2) v(xdut.q13_3) v(xdut.qb13_3) v(xdut.q13_4) v(xdut.qb13_4) v(xdut.q13_5) v(xdut.qb13_5) v(xdut.q13_6) v(xdut.qb13_6) v(xdut.q13_7) v(xdut.qb13_7)
 + v(xdut.q14_0) v(xdut.qb14_0) v(xdut.q14_1) v(xdut.qb14_1) v(xdut.q14_2) v(xdut.qb14_2) v(xdut.q14_3) v(xdut.qb14_3) v(xdut.q14_4) v(xdut.qb14_4) v(xdut.q14_5) v(xdut.qb14_5) v(xdut.q14_6) v(xdut.qb14_6) v(xdut.q14_7) v(xdut.qb14_7)
 + v(xdut.q15_0) v(xdut.qb15_0) v(xdut.q15_1) v(xdut.qb15_1) v(xdut.q15_2) v(xdut.qb15_2) v(xdut.q15_3) v(xdut.qb15_3) v(xdut.q15_4) v(xdut.qb15_4) v(xdut.q15_5) v(xdut.qb15_5) v(xdut.q15_6) v(xdut.qb15_6) v(xdut.q15_7) v(xdut.qb15_7)
++ v(xdut.wbl0) v(xdut.wbln0) v(xdut.wbl1) v(xdut.wbln1) v(xdut.wbl2) v(xdut.wbln2) v(xdut.wbl3) v(xdut.wbln3) v(xdut.wbl4) v(xdut.wbln4) v(xdut.wbl5) v(xdut.wbln5) v(xdut.wbl6) v(xdut.wbln6) v(xdut.wbl7) v(xdut.wbln7)
 .endc

@@ -145,14 +145,47 @@ Every access and read-back time is 1 ps to 2 ps shorter with the ring, and every
 The 16x8 array
 --------------
 
-local_array_16x8 is the block that you place. ``local_array::draw`` builds it with eight columns and the option for dummy columns, from the same primitives, and its netlist ``cells/local_array_16x8.spice`` comes from ``tools/array_netlist.tcl 16 8 -dummy-columns``. Its frame is 40.88 um wide and 105.01 um tall, the same height as local_array_16x2, and 42.35 um by 106.48 um with the guard ring and its implant (4509.4 um2 in ``signoff run --only drawn`` at revision 1365ba8). It holds 1768 transistors, and its RC extraction 12850 resistors and 30339 capacitors in the same run.
+local_array_16x8 is the block that you place. ``local_array::draw`` builds it with eight columns and the option for dummy columns, from the same primitives, and its netlist ``cells/local_array_16x8.spice`` comes from ``tools/array_netlist.tcl 16 8 -dummy-columns``. Its frame is 40.88 um wide and 105.01 um tall, the same height as local_array_16x2, and 42.35 um by 106.48 um with the guard ring and its implant (4509.4 um2 in ``signoff run --only drawn`` at revision 1365ba8). It holds 1768 transistors, and its RC extraction 12850 resistors and 30339 capacitors in the same run. signoff extracts it with capacitance only (``parasitics = "c"``), 8355 capacitors and no resistors in ``build/extracted/local_array_16x8.spice`` from ``make`` at revision fcc9c6e, because a pattern run on the RC extraction takes far longer than the CI budget allows (CI budget page, Pattern run time).
 
 - A dummy column stands at each edge of the core, in every bitcell row and both dummy rows. Its cell (``dummy_column``) is a bitcell drawn with its WWL and RWL gates tied to VSS, and its WBL, WBLN and RBL tied to the VSS rail. With every access device off any fixed level would do, and VSS holds RBL at the source of the read stack, so the stack does not leak. The row's WWL and RWL rails pass over it.
 - Below and above the dummy columns a fill cell carries each periphery row's rails, n-well and crossing tracks, so the dummy columns have no periphery of their own.
 - The middle tap strip sits between columns 3 and 4. In both dummy rows a met2 plate covers it, because the dummy rows' plates on either side would otherwise close the gaps between its rails into met2 holes.
 - Ports are those of the table below with eight columns: CLE[7:0], WD[7:0] and GRBL[7:0].
 
-The write-and-read pattern on its extraction is not built yet.
+Pattern bench
+-------------
+
+``benches/pattern.sp`` writes and reads the whole block in 16 cycles of the architecture's 40 ns write and read cycles, with every supply at the corner's VDD:
+
+- The start state is a checkerboard set by ``.ic`` without ``uic``: the cell in row r and column c stores (r + c) mod 2, and every WBL and WBLN starts at VSS. The storage nodes are the nets ``q<row>_<column>`` and ``qb<row>_<column>`` that the tiler labels in every core cell, so the deck reaches them as ``xdut.q4_0`` on the schematic and on the extraction alike. ngspice goes on without an ``.ic`` whose node the netlist lacks and only warns, at least where the value is a plain number, so the deck writes every node that it sets into its table of storage nodes. A probe of a missing node stops the run with an error, and signoff then voids it.
+- Cycles 0 to 7 each write one column: column c in row c for c up to 3 and in row c + 1 from 4 on, so rows 0 to 3 and 5 to 8 are written and row 4 is not. CLE of that column is high for the cycle, and WD carries the inverse of the cell's start value: 1 into columns 0 to 3 and 0 into columns 4 to 7, so both data values are written. The other seven columns are half-selected and write their own data back through the LSBD, and they hold both values along the written row.
+- Cycles 8 to 15 read the eight written rows back in the same order, with RDE high from 0 to 35 ns of each cycle.
+- GRBL is precharged by a model of the level above: a low-Vt pMOS of 4/0.35 um on PREB and 150 fF to VSS. It must bring GRBL back within the 5 ns between PREB falling and the next read. The 2/0.15 um pMOS of the read and half-select benches brings 150 fF only to 0.24 V in that time at ss_m40, and with it the pattern read 42 bits wrong at ss_m40 on the schematic, although no stored value had changed.
+
+``tools/pattern.tcl`` reads the two tables that the deck writes. In each read cycle a column reads 0 when its GRBL, above half swing as RWL rises, is below half swing as RWL falls, and 1 when it stays above. A GRBL already below half swing as RWL rises counts as a wrong bit. errors adds the wrong bits to the cells of rows 4 and 9 to 15 whose Q or QB ends on the other side of half swing from its start value, and read_ns is the slowest time from RWL crossing half swing to GRBL crossing it, over the reads of 0. The tool fails on a missing or garbled table, a missing column, a cell that does not start at its ``.ic`` value, or a row read other than once.
+
+.. list-table:: Pattern figures of local_array_16x8
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - View and run
+     - tt_27
+     - ss_m40
+     - ff_125
+   * - capacitance extraction, the pattern row (``signoff sim signoff/local_array.toml pattern --corner ss_m40,tt_27,ff_125`` at revision fcc9c6e)
+     - errors 0, read_ns 3.903
+     - errors 0, read_ns 6.311
+     - errors 0, read_ns 2.883
+   * - RC extraction (``make study-pattern-rc`` at revision 6a932df)
+     - RCTT
+     - RCSS
+     - RCFF
+   * - schematic (``signoff sim signoff/local_array.toml pattern --schematic`` at revision SCHEMREV)
+     - SCHTT
+     - SCHSS
+     - SCHFF
+
+RCTEXT
 
 Ports
 -----

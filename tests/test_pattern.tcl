@@ -101,26 +101,24 @@ foreach row $pattern::written_rows column {0 1 2 3 4 5 6 7} {
 }
 test::check "pattern: the deck writes the inverse of each start value" [expr {$wrong eq ""}] "columns $wrong"
 
-# The bench must probe both storage nodes of every cell in the rows that are never addressed, so
-# that a cell missing from its table cannot count as held
+# ngspice goes on without an .ic whose node the netlist lacks, so the bench must probe every node
+# that it sets, and thus stop on a missing one
 set probed {}
 if {[regexp {wrdata pattern_hold\.txt ([^\n]*(?:\n\+[^\n]*)*)} $deck -> list]} {
-    set probed [regexp -all -inline {xdut\.qb?\d+_\d+} $list]
+    set probed [regexp -all -inline {v\([^)]+\)} $list]
+}
+set set_nodes {}
+foreach {match line} [regexp -all -inline -line {^\.ic (.*)$} $deck] {
+    lappend set_nodes {*}[regexp -all -inline {v\([^)]+\)} $line]
 }
 set missing {}
-for {set row 0} {$row < $pattern::rows} {incr row} {
-    if {$row in $pattern::written_rows} {
-        continue
-    }
-    for {set column 0} {$column < $pattern::columns} {incr column} {
-        foreach node [list q${row}_$column qb${row}_$column] {
-            if {"xdut.$node" ni $probed} {
-                lappend missing $node
-            }
-        }
+foreach node $set_nodes {
+    if {$node ni $probed} {
+        lappend missing $node
     }
 }
-test::check "pattern: the deck probes every storage node of the unaddressed rows" \
-    [expr {[llength $probed] && $missing eq ""}] "missing [join $missing { }]"
+test::check "pattern: the deck probes every node that it sets by .ic" \
+    [expr {[llength $set_nodes] == 272 && $missing eq ""}] \
+    "[llength $set_nodes] nodes set, want 272; missing [join $missing { }]"
 
 test::finish

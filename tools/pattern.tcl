@@ -164,8 +164,9 @@ proc pattern::judge_reads {path} {
     return [list $wrong $times]
 }
 
-# Count the cells of the rows never addressed that end away from their start values
-# The first point is the operating point, which holds every storage node at its .ic value
+# Check that every cell starts at its .ic value, and count the cells of the rows never addressed
+# that end away from it. The first point is the operating point, which holds every storage node at
+# its .ic value. A cell missing from the table fails.
 proc pattern::count_changed {path} {
     variable rows
     variable columns
@@ -173,9 +174,6 @@ proc pattern::count_changed {path} {
     set cells {}
     set names [list v(vdd)]
     for {set row 0} {$row < $rows} {incr row} {
-        if {$row in $written_rows} {
-            continue
-        }
         for {set column 0} {$column < $columns} {incr column} {
             lappend cells $row $column
             lappend names v(xdut.q${row}_$column) v(xdut.qb${row}_$column)
@@ -191,6 +189,9 @@ proc pattern::count_changed {path} {
         set qb [lindex [dict get $picked v(xdut.qb${row}_$column)] 1]
         if {([lindex $q 0] > $half) != $value || ([lindex $qb 0] > $half) == $value} {
             fail "$path: cell $row, $column does not start at $value; its .ic did not hold"
+        }
+        if {$row in $written_rows} {
+            continue
         }
         if {([lindex $q end] > $half) != $value || ([lindex $qb end] > $half) == $value} {
             incr changed

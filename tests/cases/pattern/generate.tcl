@@ -115,19 +115,22 @@ proc read_table {path slow wrong} {
     write_table $path $names $signals
 }
 
-# Write the hold table; changed holds {row column} of cells that end flipped, renamed {row column} a cell whose QB has another name
-proc hold_table {path changed {renamed {}}} {
+# Write the hold table of every cell; changed holds {row column} of cells of the unaddressed rows
+# that end flipped, renamed {row column} a cell whose QB has another name, and unset {row column} a
+# cell that starts at the inverse of its .ic value. Each written cell ends at its new value.
+proc hold_table {path changed {renamed {}} {unset {}}} {
     global written_rows stop
     set names [list v(vdd)]
     dict set signals v(vdd) [list 0.0 1.0 $stop 1.0]
     for {set row 0} {$row < 16} {incr row} {
-        if {$row in $written_rows} {
-            continue
-        }
         for {set column 0} {$column < 8} {incr column} {
             set value [start_value $row $column]
+            set begin $value
+            if {[list $row $column] eq $unset} {
+                set begin [expr {1 - $value}]
+            }
             set end $value
-            if {[lsearch -exact $changed [list $row $column]] >= 0} {
+            if {[lsearch -exact $changed [list $row $column]] >= 0 || [lindex $written_rows $column] == $row} {
                 set end [expr {1 - $value}]
             }
             set qb_name v(xdut.qb${row}_$column)
@@ -135,8 +138,8 @@ proc hold_table {path changed {renamed {}}} {
                 set qb_name v(xdut.nb${row}_$column)
             }
             lappend names v(xdut.q${row}_$column) $qb_name
-            dict set signals v(xdut.q${row}_$column) [list 0.0 $value [expr {$stop / 2}] $value $stop $end]
-            dict set signals $qb_name [list 0.0 [expr {1 - $value}] [expr {$stop / 2}] [expr {1 - $value}] $stop [expr {1 - $end}]]
+            dict set signals v(xdut.q${row}_$column) [list 0.0 $begin [expr {$stop / 2}] $begin $stop $end]
+            dict set signals $qb_name [list 0.0 [expr {1 - $begin}] [expr {$stop / 2}] [expr {1 - $begin}] $stop [expr {1 - $end}]]
         }
     }
     write_table $path $names $signals
@@ -234,3 +237,19 @@ set folder [case hold_node_renamed {
 }]
 read_table $folder/pattern_read.txt {} {}
 hold_table $folder/pattern_hold.txt {} {12 6}
+
+# The QB of row 0, column 5, a cell of a written row, under another name
+set folder [case written_node_renamed {
+    "exit = 1"
+    "message = no column v(xdut.qb0_5)"
+}]
+read_table $folder/pattern_read.txt {} {}
+hold_table $folder/pattern_hold.txt {} {0 5}
+
+# Row 2, column 6 starts at 1 instead of its .ic value 0, as after an .ic that did not hold
+set folder [case start_not_held {
+    "exit = 1"
+    "message = cell 2, 6 does not start at 0"
+}]
+read_table $folder/pattern_read.txt {} {}
+hold_table $folder/pattern_hold.txt {} {} {2 6}

@@ -50,7 +50,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | write_driver | two tristate inverters, WDB onto WBL and WD onto WBLN, enabled by WE and WEB | through the arrays |
 | guard_ring | closed ring of p+ tap, li1 and met1 tied to VSS, sized to the array it encloses | through the arrays |
 | local_array_16x2 | 16 rows by 2 columns with dummy rows, the read path, the write periphery, the column logic and a guard ring | yes |
-| local_array_16x8 | the whole block: 16 rows by 8 columns, tiled by the same procedure with a dummy column at each edge and a middle tap strip | yes; its pattern bench is not built yet |
+| local_array_16x8 | the whole block: 16 rows by 8 columns, tiled by the same procedure with a dummy column at each edge and a middle tap strip | yes, on its capacitance extraction |
 
 The sizes of the drawn cells are set once in `lib/build.tcl` and equal those in `cells/*.spice`. `tools/array_netlist.tcl ROWS COLUMNS` writes the netlist of an array, with `-dummy-columns` for a dummy column at each edge. `cells/local_array_16x2.spice` and `cells/local_array_16x8.spice` (`16 8 -dummy-columns`) are its output, which a test compares with the writer. The floorplan, ports and periphery of the array are described in `doc/local_array.rst`.
 
@@ -72,6 +72,7 @@ The sizes of the drawn cells are set once in `lib/build.tcl` and equal those in 
 | read | local_array_16x2 | access_ns, read1_margin_mv | `signoff run` at every corner, and `tests/test_read_bench.tcl` at tt_27 with each column reading 0 in turn |
 | half_select | local_array_16x2 | flips, readback_ns | `signoff run`, at every corner and over mismatch, and `tests/test_half_select.tcl` |
 | disturb | local_array_16x2 | margin_mv, wbl_high_mv | `signoff run`, over mismatch at ss_m40 and sf_m40 for the half_select_sigma row, and `make study-pullup_array` |
+| pattern | local_array_16x8 | errors, read_ns | `signoff run` at tt_27, ss_m40 and ff_125 on the capacitance extraction, and `make study-pattern-rc` on the RC extraction |
 
 The bitcell bench forces Q and then QB through a DC sweep with both wordlines low, and `tools/butterfly.tcl` finds the largest square in each lobe of the butterfly and prints the smaller. It then sweeps WWL from 0 to VDD for each data value. The write margin is VDD minus the WWL level at which the cell flips, and the worse data value is printed. A cell that never flips has a margin of 0.
 
@@ -81,9 +82,11 @@ The ncurve bench sweeps Q from 0.1 V below VSS to 0.1 V above VDD and records th
 
 The area bench reads the bitcell's pitch from the built GDS of local_array_16x2 with `tools/area.py`. It takes the placed bounding box of every bitcell instance, the dummy rows' included, because a turned or mirrored instance has its origin on the far edge. The row pitch is the least step between neighbours in a column and the column pitch the least step between neighbours in a row, because a middle tap strip or a missing instance widens one step without changing the bitcell's share of the array. bitcell_um2 is their product. In local_array_16x2 the rows are 3.46 um apart (the 3.32 um frame height and the 0.14 um gap between mirrored rows) and the columns 3.89 um. The tool refuses a layout whose top cell is not in the netlist under test, a layout with fewer than two rows or two columns of the cell, and instances that overlap.
 
-The read bench reads row 15 of the 16x2 array in one read cycle, with column 0 storing 0 in that row and 1 in the others and column 1 storing the reverse. access_ns runs from RWL rising to GRBL falling through half swing, with GRBL precharged by a pMOS and loaded with 150 fF in the bench. read1_margin_mv is the lowest RBL of the column that reads 1 less the trip point of its local inverter, which a DC sweep of the same deck finds with that RBL forced. The array benches set `.options klu`, because the KLU solver runs the extracted array about seven times faster than the default one.
+The read bench reads row 15 of the 16x2 array in one read cycle, with column 0 storing 0 in that row and 1 in the others and column 1 storing the reverse. access_ns runs from RWL rising to GRBL falling through half swing, with GRBL precharged by a pMOS and loaded with 150 fF in the bench. read1_margin_mv is the lowest RBL of the column that reads 1 less the trip point of its local inverter, which a DC sweep of the same deck finds with that RBL forced. The array benches set `.options klu`, because the KLU solver runs the RC extraction of the 16x2 array about seven times faster than the default one, and the capacitance extraction of the 16x8 array about twice as fast.
 
 The half_select bench starts the extracted array from `.ic` on the storage nodes that the tiler labels in every core cell, with row 0 holding the data and the 15 other rows its inverse, and on both write bitlines of both columns at VSS. It runs one write-back cycle with both columns half-selected, with every supply at the corner's VDD, and reads row 0 back through GRBL. flips counts the bits that read back wrong and readback_ns times the read-back. The disturb bench runs the same cycle with the storage nodes probed and prints margin_mv, the least difference between the storage nodes of a half-selected cell while WWL is high, and wbl_high_mv, the weak WBL high level. `doc/local_array.rst` describes both.
+
+The pattern bench starts every cell of local_array_16x8 from a checkerboard by `.ic`, writes columns 0 to 3 in rows 0 to 3 and columns 4 to 7 in rows 5 to 8 with the inverse of their start values, one column a cycle with write-back in the seven others, and reads the eight rows back through GRBL, 16 cycles of 40 ns. `tools/pattern.tcl` counts the bits read back wrong and the cells of the eight unaddressed rows whose storage nodes end away from their start values, and prints both as errors, with read_ns the slowest read. signoff extracts this array with capacitance only, because a run on its RC extraction takes far longer than the CI budget allows (see the CI budget page).
 
 `tests/test_agreement.tcl` runs the bitcell, seevinck and ncurve benches on the extracted tile and holds each pair of methods together:
 
@@ -97,4 +100,4 @@ The half_select bench starts the extracted array from `.ic` on the storage nodes
 
 ## Studies
 
-`make study-pullup` sweeps the pull-up length and `make study-access` the write access width, on the extracted tile. `make study-pullup_array` sweeps the same pull-up lengths on the extracted 16x2 array with the disturb bench at sf_m40 and ss_m40, and `make study-lsbd` weakens the LSBD pull-ups on the schematic of the 16x2 array with the half_select and disturb benches at ss_m40 and sf_m40. `make study-supply` runs the bitcell bench at 0.9 V and 1.1 V at every corner, `make study-crossings` at the crossings of process, temperature and supply, and `make mc` with 300 mismatch samples at the corners of the mismatch rows. Each writes its table into `doc/generated/`, and the last three take `CORES=N` (4 by default). `doc/` also holds the sizing report, the static characterisation of the bitcell by every method, the Monte Carlo, supply and crossings reports, the CI budget and the design review table.
+`make study-pullup` sweeps the pull-up length and `make study-access` the write access width, on the extracted tile. `make study-pullup_array` sweeps the same pull-up lengths on the extracted 16x2 array with the disturb bench at sf_m40 and ss_m40, and `make study-lsbd` weakens the LSBD pull-ups on the schematic of the 16x2 array with the half_select and disturb benches at ss_m40 and sf_m40, and `make study-pattern-rc` runs the pattern bench on the RC extraction of local_array_16x8 at its three corners, each run in one to two hours, and leaves the table of `signoff sim` in `build/study/pattern_rc/spec`. `make study-supply` runs the bitcell bench at 0.9 V and 1.1 V at every corner, `make study-crossings` at the crossings of process, temperature and supply, and `make mc` with 300 mismatch samples at the corners of the mismatch rows. The sweeps and the bitcell runs write their tables into `doc/generated/`, and the last three take `CORES=N` (4 by default). `doc/` also holds the sizing report, the static characterisation of the bitcell by every method, the Monte Carlo, supply and crossings reports, the CI budget and the design review table.
