@@ -272,6 +272,38 @@ Five interleaved whole runs alone on one core took 8.9 s to 14.8 s without the r
 
 The whole of ``.ci/run`` on a clean clone of main at revision 7b64b10, held to two cores with ``taskset -c 0,1`` and an empty HOME, took 5481 s of wall time and 178.4 core-minutes (10551.7 s user and 154.0 s system), against 3789 s and 122.7 core-minutes at revision 2819a1f. It printed ``341 passed, 0 failed`` and ended ``SIGNOFF OPEN``. Summed as in the table above, half_select took 139.1 core-minutes (12.5 s a run, median), read 14.3 (50.0 s), disturb 11.1 (7.1 s) and bitcell 6.2 (2.5 s). For about the first 40 minutes of that run other simulations ran on cores 4 to 7 of the same machine, which slows a run through the shared memory, so the 55.7 core-minutes added are more than the ring's share. By the instruction counts the ring's share is about a quarter of the array benches, some 25 core-minutes. The run is 31 minutes over the 60 of the architecture on two cores.
 
+Pattern run time (R8)
+---------------------
+
+The CI budget gives each pattern run 3 minutes of one core, 9 core-minutes for the three corners of the pattern row. One run of ``benches/pattern.sp`` at ss_m40, 16 cycles of 40 ns, was timed on each extraction of local_array_16x8 with one ngspice thread (``num_threads=1`` in the ``.spiceinit`` that signoff writes) on the 8-core development machine, while other simulations ran on the other cores. The counts are the lines starting X, R and C in the extracted subcircuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 16 36
+
+   * - Extraction
+     - Transistors, resistors, capacitors
+     - One run at ss_m40
+     - Run
+   * - RC, the library's ``parasitics = "rc"``
+     - 1768, 12850, 30339
+     - RCWALL
+     - RCRUN
+   * - capacitance only, ``parasitics = "c"``
+     - 1768, 0, 8355
+     - 136 s
+     - ``ngspice -b run.sp`` with ``rusage all`` added, in a copy of the ss_m40 run folder of ``signoff sim signoff/local_array.toml pattern`` on the tree of revision fcc9c6e, alone on core 6 (``taskset -c 6``): 5824 iterations at 1596 time points, 86 s loading the devices into the matrix and 20 s factoring it. The default solver took 259 s on core 7 at the same time.
+
+The RC run is over its line by a factor of about RCFACTOR, and over the 30 minutes that signoff allows a run. Its cost is the factoring of the matrix, not the devices or the time step. The first write cycle alone, 41 ns of the same deck on the RC extraction with ``rusage all`` (``ngspice -b`` in the ss_m40 run folder that ``signoff sim`` left for a draft of the deck, with the 2/0.15 um GRBL precharge, on the layout of revision 1365ba8, which is still the layout of the array), took 475 s of analysis in 467 iterations at 132 time points, of which 430 s went to factoring the matrix, 0.92 s an iteration, and 37 s to loading it. The capacitance-only run needs 0.003 s to factor its matrix. The RC extraction splits each net into pieces joined by resistors, and its 30339 capacitors couple the pieces of neighbouring nets, so the factors fill in across the whole array. A minimum-degree elimination of the matrix's graph, counted with a scratch script that is not part of the project, leaves about 657,000 entries in the factors of the RC extraction against about 19,000 for the capacitance extraction. In a scratch copy of the RC deck without its 17,030 capacitors under 10 aF, the first cycle took 132 s with 97 s of factoring. That copy only locates the cost, since a signed-off extraction keeps every element.
+
+The bench is therefore made shorter by its view, not by its pattern or its cycles:
+
+- CI extracts local_array_16x8 with capacitance only (``parasitics = "c"`` on its cell in ``signoff/local_array.toml``). Each net is one node with its capacitance to VSS and to its neighbours, and the pattern row runs in about 2 minutes a corner.
+- What this view leaves out is the resistance of the wires and of the VSS and substrate network. The rows that depend on it, half_select, half_select_corners, read_access, read1_margin and half_select_sigma, run on the RC extraction of local_array_16x2, which has the same bitlines, dummy rows and periphery for each column.
+- ``make study-pattern-rc`` runs the pattern on the RC extraction at the three corners outside CI, with the run's time-out raised to 240 minutes in ``signoff/study_pattern_rc.toml``, and the local array page sets its figures beside those of the capacitance view. A row in ``signoff/pending`` keeps this open.
+
+No limit, corner or cycle of the pattern changes.
+
 Projection
 ----------
 
@@ -288,8 +320,8 @@ The lines still to come are projected from the transient cost of the half_select
      - Budget (core-minutes)
    * - pattern on local_array_16x8, 16 cycles of 40 ns, at three corners
      - 3
-     - 4.3 min
-     - 12.8
+     - measured: 2.2 min on the capacitance extraction (see above)
+     - 6.5
      - 9
    * - peer_pattern on peer_array_16x8, the same
      - 3
@@ -307,4 +339,4 @@ The lines still to come are projected from the transient cost of the half_select
      - 0.2
      - (in the build line)
 
-With these lines the CI run would take about 155 core-minutes on this machine, 35 over the 120 of the budget, and about 77 minutes on two cores. The half_select bench is the one that must shrink, from 88.5 core-minutes to about 52, which is 5.1 s a run as measured in CI, a third less than now. The pattern benches must shrink from about 4.3 to 3 minutes a run and the energy bench from about 12 s to 8 s. Of the half_select run, 2.9 s is loading, which the bench does not control, and most of the transient follows the eight edges of the architecture's cycle, so the next saving has to come from fewer stimulus events per run or from a cheaper solve of the extracted array. No limit, corner or sample count of the specification is to change.
+With these lines the CI run would take about 155 core-minutes on this machine, 35 over the 120 of the budget, and about 77 minutes on two cores. The half_select bench is the one that must shrink, from 88.5 core-minutes to about 52, which is 5.1 s a run as measured in CI, a third less than now. The pattern bench runs in about 2.2 minutes a corner on the capacitance extraction (Pattern run time), and the peer's will need the same view. The energy bench must shrink from about 12 s to 8 s. Of the half_select run, 2.9 s is loading, which the bench does not control, and most of the transient follows the eight edges of the architecture's cycle, so the next saving has to come from fewer stimulus events per run or from a cheaper solve of the extracted array. No limit, corner or sample count of the specification is to change.

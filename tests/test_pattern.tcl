@@ -101,12 +101,22 @@ foreach row $pattern::written_rows column {0 1 2 3 4 5 6 7} {
 }
 test::check "pattern: the deck writes the inverse of each start value" [expr {$wrong eq ""}] "columns $wrong"
 
+# The deck must write the tables in the columns that the tool reads
+proc deck_list {deck table} {
+    if {![regexp "wrdata [string map {. \\.} $table] (\[^\n\]*(?:\n\\+\[^\n\]*)*)" $deck -> list]} {
+        return {}
+    }
+    return [regexp -all -inline {v\([^)]+\)} $list]
+}
+foreach {table names} [list pattern_read.txt [pattern::read_names] pattern_hold.txt [pattern::hold_names]] {
+    set listed [deck_list $deck $table]
+    test::check "pattern: the deck writes $table in the tool's columns" [expr {$listed eq $names}] \
+        "deck writes [llength $listed] vectors, the tool reads [llength $names]"
+}
+
 # ngspice goes on without an .ic whose node the netlist lacks, so the bench must probe every node
 # that it sets, and thus stop on a missing one
-set probed {}
-if {[regexp {wrdata pattern_hold\.txt ([^\n]*(?:\n\+[^\n]*)*)} $deck -> list]} {
-    set probed [regexp -all -inline {v\([^)]+\)} $list]
-}
+set probed [deck_list $deck pattern_hold.txt]
 set set_nodes {}
 foreach {match line} [regexp -all -inline -line {^\.ic (.*)$} $deck] {
     lappend set_nodes {*}[regexp -all -inline {v\([^)]+\)} $line]

@@ -121,10 +121,8 @@ proc pattern::read_pulse {path picked row half} {
     return [lindex $pulses 0]
 }
 
-# Judge the eight reads; return {wrong read-times}
-# A column reads 0 when its GRBL, precharged above half swing as RWL rises, is below half as
-# RWL falls, and 1 when it stays above. A GRBL already low as RWL rises reads wrong.
-proc pattern::judge_reads {path} {
+# Vectors of the read table, in the order that the deck writes them
+proc pattern::read_names {} {
     variable columns
     variable written_rows
     set names [list v(vdd) v(rde)]
@@ -134,7 +132,33 @@ proc pattern::judge_reads {path} {
     for {set column 0} {$column < $columns} {incr column} {
         lappend names v(grbl$column)
     }
-    set picked [columns_of $path $names]
+    return $names
+}
+
+# Vectors of the hold table, in the order that the deck writes them: both storage nodes of every
+# cell, row by row, then the write bitlines, which are every node that the deck sets by .ic
+proc pattern::hold_names {} {
+    variable rows
+    variable columns
+    set names [list v(vdd)]
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            lappend names v(xdut.q${row}_$column) v(xdut.qb${row}_$column)
+        }
+    }
+    for {set column 0} {$column < $columns} {incr column} {
+        lappend names v(xdut.wbl$column) v(xdut.wbln$column)
+    }
+    return $names
+}
+
+# Judge the eight reads; return {wrong read-times}
+# A column reads 0 when its GRBL, precharged above half swing as RWL rises, is below half as
+# RWL falls, and 1 when it stays above. A GRBL already low as RWL rises reads wrong.
+proc pattern::judge_reads {path} {
+    variable columns
+    variable written_rows
+    set picked [columns_of $path [read_names]]
     set half [expr {[supply $path $picked] / 2.0}]
 
     set wrong 0
@@ -164,26 +188,28 @@ proc pattern::judge_reads {path} {
     return [list $wrong $times]
 }
 
-# Check that every cell starts at its .ic value, and count the cells of the rows never addressed
-# that end away from it. The first point is the operating point, which holds every storage node at
-# its .ic value. A cell missing from the table fails.
+# Check that every cell and write bitline starts at its .ic value, and count the cells of the rows
+# never addressed that end away from it. The first point is the operating point, which holds every
+# node set by .ic at its value. A node missing from the table fails.
 proc pattern::count_changed {path} {
     variable rows
     variable columns
     variable written_rows
-    set cells {}
-    set names [list v(vdd)]
-    for {set row 0} {$row < $rows} {incr row} {
-        for {set column 0} {$column < $columns} {incr column} {
-            lappend cells $row $column
-            lappend names v(xdut.q${row}_$column) v(xdut.qb${row}_$column)
-        }
-    }
-    set picked [columns_of $path $names]
+    set picked [columns_of $path [hold_names]]
     set half [expr {[supply $path $picked] / 2.0}]
 
+    for {set column 0} {$column < $columns} {incr column} {
+        foreach line [list wbl$column wbln$column] {
+            if {[lindex [dict get $picked v(xdut.$line)] 1 0] >= $half} {
+                fail "$path: [string toupper $line] does not start at VSS; its .ic did not hold"
+            }
+        }
+    }
+
     set changed 0
-    foreach {row column} $cells {
+    for {set cell 0} {$cell < $rows * $columns} {incr cell} {
+        set row [expr {$cell / $columns}]
+        set column [expr {$cell % $columns}]
         set value [start_value $row $column]
         set q [lindex [dict get $picked v(xdut.q${row}_$column)] 1]
         set qb [lindex [dict get $picked v(xdut.qb${row}_$column)] 1]

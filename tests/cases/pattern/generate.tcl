@@ -115,10 +115,11 @@ proc read_table {path slow wrong} {
     write_table $path $names $signals
 }
 
-# Write the hold table of every cell; changed holds {row column} of cells of the unaddressed rows
-# that end flipped, renamed {row column} a cell whose QB has another name, and unset {row column} a
-# cell that starts at the inverse of its .ic value. Each written cell ends at its new value.
-proc hold_table {path changed {renamed {}} {unset {}}} {
+# Write the hold table of every cell and write bitline; changed holds {row column} of cells of the
+# unaddressed rows that end flipped, renamed {row column} a cell whose QB has another name, unset
+# {row column} a cell that starts at the inverse of its .ic value, and high_line a write bitline that
+# starts at VDD. Each written cell ends at its new value.
+proc hold_table {path changed {renamed {}} {unset {}} {high_line {}}} {
     global written_rows stop
     set names [list v(vdd)]
     dict set signals v(vdd) [list 0.0 1.0 $stop 1.0]
@@ -140,6 +141,14 @@ proc hold_table {path changed {renamed {}} {unset {}}} {
             lappend names v(xdut.q${row}_$column) $qb_name
             dict set signals v(xdut.q${row}_$column) [list 0.0 $begin [expr {$stop / 2}] $begin $stop $end]
             dict set signals $qb_name [list 0.0 [expr {1 - $begin}] [expr {$stop / 2}] [expr {1 - $begin}] $stop [expr {1 - $end}]]
+        }
+    }
+    # Write bitlines start at VSS, or at VDD for the line named in high_line
+    for {set column 0} {$column < 8} {incr column} {
+        foreach line [list wbl$column wbln$column] {
+            set begin [expr {$line eq $high_line ? 1.0 : 0.0}]
+            lappend names v(xdut.$line)
+            dict set signals v(xdut.$line) [list 0.0 $begin $stop $begin]
         }
     }
     write_table $path $names $signals
@@ -253,3 +262,11 @@ set folder [case start_not_held {
 }]
 read_table $folder/pattern_read.txt {} {}
 hold_table $folder/pattern_hold.txt {} {} {2 6}
+
+# WBLN of column 3 starts at VDD instead of VSS, as after an .ic that did not hold
+set folder [case bitline_not_at_vss {
+    "exit = 1"
+    "message = WBLN3 does not start at VSS"
+}]
+read_table $folder/pattern_read.txt {} {}
+hold_table $folder/pattern_hold.txt {} {} {} wbln3
