@@ -87,4 +87,4 @@ A second reading of the architecture and the specification raised three cases fo
    * - 3
      - Reading back only the eight written rows leaves 64 cells unchecked, so a second row opened by one WWL, or any disturb of an unaddressed row, goes unseen.
      - After the last cycle the bench compares the storage nodes of the eight unaddressed rows with their start values and adds each difference to errors.
-     - The pattern row of ``signoff run``: ``tools/pattern.tcl`` adds every unaddressed cell whose storage nodes end away from their start values to errors, and fails when a node is missing from its table. ``tests/test_pattern.tcl`` holds it to a case with one changed cell and one with a renamed node, and checks that the deck probes both storage nodes of all 64 unaddressed cells. Open for the peer_pattern row.
+     - The pattern row of ``signoff run``: ``tools/pattern.tcl`` adds every unaddressed cell whose storage nodes end away from their start values to errors, and fails when a node is missing from its table. ``tests/test_pattern.tcl`` holds it to a case with one changed cell and cases with a renamed node, and checks that the deck writes its tables in the columns that the tool reads, with every node that the deck sets by ``.ic``. Open for the peer_pattern row.

@@ -160,9 +160,9 @@ Pattern bench
 - The start state is a checkerboard set by ``.ic`` without ``uic``: the cell in row r and column c stores (r + c) mod 2, and every WBL and WBLN starts at VSS. The storage nodes are the nets ``q<row>_<column>`` and ``qb<row>_<column>`` that the tiler labels in every core cell, so the deck reaches them as ``xdut.q4_0`` on the schematic and on the extraction alike. ngspice goes on without an ``.ic`` whose node the netlist lacks and only warns, at least where the value is a plain number, so the deck writes every node that it sets into its table of storage nodes. A probe of a missing node stops the run with an error, and signoff then voids it.
 - Cycles 0 to 7 each write one column: column c in row c for c up to 3 and in row c + 1 from 4 on, so rows 0 to 3 and 5 to 8 are written and row 4 is not. CLE of that column is high for the cycle, and WD carries the inverse of the cell's start value: 1 into columns 0 to 3 and 0 into columns 4 to 7, so both data values are written. The other seven columns are half-selected and write their own data back through the LSBD, and they hold both values along the written row.
 - Cycles 8 to 15 read the eight written rows back in the same order, with RDE high from 0 to 35 ns of each cycle.
-- GRBL is precharged by a model of the level above: a low-Vt pMOS of 4/0.35 um on PREB and 150 fF to VSS. It must bring GRBL back within the 5 ns between PREB falling and the next read. The 2/0.15 um pMOS of the read and half-select benches brings 150 fF only to 0.24 V in that time at ss_m40, and with it the pattern read 42 bits wrong at ss_m40 on the schematic, although no stored value had changed.
+- GRBL is precharged by a model of the level above: a low-Vt pMOS of 4/0.35 um on PREB and 150 fF to VSS. It must bring GRBL back within the 5 ns between PREB falling and the next read. The 2/0.15 um pMOS of the read and half-select benches brings 150 fF only to 0.24 V in that time at ss_m40, and with it the pattern read 42 bits wrong at ss_m40 on the schematic although no stored value had changed (a scratch copy of revision 6a932df with that pMOS, ``signoff sim signoff/local_array.toml pattern --schematic --corner ss_m40``).
 
-``tools/pattern.tcl`` reads the two tables that the deck writes. In each read cycle a column reads 0 when its GRBL, above half swing as RWL rises, is below half swing as RWL falls, and 1 when it stays above. A GRBL already below half swing as RWL rises counts as a wrong bit. errors adds the wrong bits to the cells of rows 4 and 9 to 15 whose Q or QB ends on the other side of half swing from its start value, and read_ns is the slowest time from RWL crossing half swing to GRBL crossing it, over the reads of 0. The tool fails on a missing or garbled table, a missing column, a cell that does not start at its ``.ic`` value, or a row read other than once.
+``tools/pattern.tcl`` reads the two tables that the deck writes. In each read cycle a column reads 0 when its GRBL, above half swing as RWL rises, is below half swing as RWL falls, and 1 when it stays above. A GRBL already below half swing as RWL rises counts as a wrong bit. errors adds the wrong bits to the cells of rows 4 and 9 to 15 whose Q or QB ends on the other side of half swing from its start value, and read_ns is the slowest time from RWL crossing half swing to GRBL crossing it, over the reads of 0. The tool fails on a missing or garbled table, a missing column, a cell that does not start at its ``.ic`` value, a write bitline that does not start at VSS, or a row read other than once.
 
 .. list-table:: Pattern figures of local_array_16x8
    :header-rows: 1
@@ -172,20 +172,20 @@ Pattern bench
      - tt_27
      - ss_m40
      - ff_125
-   * - capacitance extraction, the pattern row (``signoff sim signoff/local_array.toml pattern --corner ss_m40,tt_27,ff_125`` at revision fcc9c6e)
+   * - capacitance extraction, the pattern row (``signoff sim signoff/local_array.toml pattern --corner ss_m40,tt_27,ff_125`` at revision f8fde53)
      - errors 0, read_ns 3.903
      - errors 0, read_ns 6.311
      - errors 0, read_ns 2.883
    * - RC extraction (``make study-pattern-rc`` at revision 6a932df)
-     - RCTT
-     - RCSS
-     - RCFF
-   * - schematic (``signoff sim signoff/local_array.toml pattern --schematic`` at revision SCHEMREV)
-     - SCHTT
-     - SCHSS
-     - SCHFF
+     - running
+     - running
+     - running
+   * - schematic (``signoff sim signoff/local_array.toml pattern --schematic`` at revision f8fde53)
+     - errors 0, read_ns 2.327
+     - errors 0, read_ns 3.548
+     - errors 0, read_ns 1.811
 
-RCTEXT
+The runs on the RC extraction take about two hours each and had not finished at this revision.
 
 Ports
 -----
