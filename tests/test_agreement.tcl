@@ -26,7 +26,7 @@ proc butterfly_crossings {forced_q forced_qb} {
     foreach row [dict get $forced_q rows] {
         lassign $row q qb
         set qb [expr {min(max($qb, [lindex $qbs 0]), [lindex $qbs end])}]
-        set h [expr {[butterfly::interpolate $qbs $qs $qb] - $q}]
+        set h [expr {[wrdata::interpolate $qbs $qs $qb] - $q}]
         if {$before eq ""} {
             if {$h <= 0} {
                 lappend found $q

@@ -80,25 +80,6 @@ proc butterfly::rotate {table forced} {
     return [list $cs $ts]
 }
 
-# Interpolate y at x on a rising list of xs
-proc butterfly::interpolate {xs ys x} {
-    set low 0
-    set high [expr {[llength $xs] - 1}]
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $xs $middle] <= $x} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    set x0 [lindex $xs $low]
-    set x1 [lindex $xs $high]
-    set y0 [lindex $ys $low]
-    set y1 [lindex $ys $high]
-    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
-}
-
 # Find the largest square in each lobe; return {lobe0 lobe1} in volts
 proc butterfly::hold_lobes {hold_q hold_qb} {
     lassign [rotate $hold_q q] csA tsA
@@ -118,7 +99,7 @@ proc butterfly::hold_lobes {hold_q hold_qb} {
         if {$c < $low || $c > $high} {
             continue
         }
-        set d [expr {[interpolate $csA $tsA $c] - [interpolate $csB $tsB $c]}]
+        set d [expr {[wrdata::interpolate $csA $tsA $c] - [wrdata::interpolate $csB $tsB $c]}]
         set most0 [expr {max($most0, $d)}]
         set most1 [expr {max($most1, -$d)}]
     }

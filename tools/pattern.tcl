@@ -65,19 +65,7 @@ proc pattern::supply {path picked} {
 # Interpolate a waveform at a time within it
 proc pattern::value_at {wave time} {
     lassign $wave times values
-    set low 0
-    set high [expr {[llength $times] - 1}]
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $time} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    lassign [lrange $times $low $high] t0 t1
-    lassign [lrange $values $low $high] v0 v1
-    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+    return [wrdata::interpolate $times $values $time]
 }
 
 # Times at which a waveform crosses a level going up or down, interpolated

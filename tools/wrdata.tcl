@@ -1,4 +1,4 @@
-# Reader of ngspice wrdata tables
+# Reader of ngspice wrdata tables, and interpolation along their columns
 
 namespace eval wrdata {
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
@@ -76,4 +76,23 @@ proc wrdata::read_table {path columns} {
         fail "$path: [llength $rows] points, at least 3 needed"
     }
     return [dict create path $path header $header lines $lines rows $rows]
+}
+
+# Interpolate y at x on a rising list of xs, between the two points around x
+proc wrdata::interpolate {xs ys x} {
+    set low 0
+    set high [expr {[llength $xs] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $xs $middle] <= $x} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set x0 [lindex $xs $low]
+    set x1 [lindex $xs $high]
+    set y0 [lindex $ys $low]
+    set y1 [lindex $ys $high]
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
 }
