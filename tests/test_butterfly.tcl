@@ -40,18 +40,7 @@ proc run_case {folder} {
 
     # Check a broken input
     if {[dict get $expected exit] != 0} {
-        if {$code != [dict get $expected exit]} {
-            lappend problems "exit $code, want [dict get $expected exit]"
-        }
-        if {[llength $lines] != 1 || ![string match "butterfly: *" $output]} {
-            lappend problems "want a one-line message, got: $output"
-        }
-        if {[string first [dict get $expected message] $output] < 0} {
-            lappend problems "message lacks '[dict get $expected message]': $output"
-        }
-        if {[regexp {_mv\s*=} $output]} {
-            lappend problems "printed a figure: $output"
-        }
+        set problems [test::refusal_problems butterfly $expected $code $output {_mv\s*=}]
         test::check $name [expr {$problems eq ""}] [join $problems "; "]
         return
     }

@@ -30,18 +30,7 @@ proc run_case {folder} {
 
     # Check a broken input
     if {[dict get $expected exit] != 0} {
-        if {$code != [dict get $expected exit]} {
-            lappend problems "exit $code, want [dict get $expected exit]"
-        }
-        if {[llength $lines] != 1 || ![string match "pattern: *" $output]} {
-            lappend problems "want a one-line message, got: $output"
-        }
-        if {[string first [dict get $expected message] $output] < 0} {
-            lappend problems "message lacks '[dict get $expected message]': $output"
-        }
-        if {[regexp {=\s*[-+0-9.]} $output]} {
-            lappend problems "printed a figure: $output"
-        }
+        set problems [test::refusal_problems pattern $expected $code $output {=\s*[-+0-9.]}]
         test::check $name [expr {$problems eq ""}] [join $problems "; "]
         return
     }

@@ -85,6 +85,25 @@ proc test::finish {} {
     exit [expr {$failed > 0}]
 }
 
+# Problems with a tool's refusal of a broken input: the exit code that expected gives, one line
+# starting "TOOL: " with the expected message, and no figure matching figure_pattern
+proc test::refusal_problems {tool expected code output figure_pattern} {
+    set problems {}
+    if {$code != [dict get $expected exit]} {
+        lappend problems "exit $code, want [dict get $expected exit]"
+    }
+    if {[llength [split $output \n]] != 1 || ![string match "$tool: *" $output]} {
+        lappend problems "want a one-line message, got: $output"
+    }
+    if {[string first [dict get $expected message] $output] < 0} {
+        lappend problems "message lacks '[dict get $expected message]': $output"
+    }
+    if {[regexp $figure_pattern $output]} {
+        lappend problems "printed a figure: $output"
+    }
+    return $problems
+}
+
 # Read the settings and figures of an expected file over DEFAULTS
 proc test::read_expected {path defaults} {
     set expected $defaults
