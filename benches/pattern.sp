@@ -24,9 +24,9 @@ vvddwb vddwb 0 {vdd}
 vlow low 0 0
 
 * Start state: cell (r, c) stores (r + c) mod 2, and every write bitline sits at VSS. Without uic
-* the operating point holds these nodes and settles the rest of the array. ngspice only warns of an
-* .ic on a node that the netlist lacks and goes on without it, so the control section probes every
-* node set here.
+* the operating point holds these nodes and settles the rest of the array. signoff voids a run whose
+* .ic names a node that the netlist lacks, but ngspice alone only warns and goes on where the value
+* is a plain number, so the control section also probes every node set here.
 .ic v(xdut.q0_0)=0 v(xdut.qb0_0)={vdd} v(xdut.q0_1)={vdd} v(xdut.qb0_1)=0 v(xdut.q0_2)=0 v(xdut.qb0_2)={vdd} v(xdut.q0_3)={vdd} v(xdut.qb0_3)=0
 .ic v(xdut.q0_4)=0 v(xdut.qb0_4)={vdd} v(xdut.q0_5)={vdd} v(xdut.qb0_5)=0 v(xdut.q0_6)=0 v(xdut.qb0_6)={vdd} v(xdut.q0_7)={vdd} v(xdut.qb0_7)=0
 .ic v(xdut.q1_0)={vdd} v(xdut.qb1_0)=0 v(xdut.q1_1)=0 v(xdut.qb1_1)={vdd} v(xdut.q1_2)={vdd} v(xdut.qb1_2)=0 v(xdut.q1_3)=0 v(xdut.qb1_3)={vdd}

@@ -19,7 +19,9 @@ vlow low 0 0
 * RBL read during the write-back sees the most leakage. Both write bitlines start at VSS, where
 * floating lines settle after a long idle. Without uic the operating point holds these nodes and
 * settles the rest of the array, and on the RC extraction it reaches every piece of each net.
-* ngspice stops the run on an .ic of a node that the netlist lacks.
+* signoff voids a run whose .ic names a node that the netlist lacks. ngspice alone stops on a
+* missing storage node, whose value is a parameter, because it cannot read the rest of the line,
+* and only warns of a missing write bitline, whose value is a plain 0.
 .param set0={data0 * vdd} clear0={vdd - data0 * vdd} set1={data1 * vdd} clear1={vdd - data1 * vdd}
 .ic v(xdut.q0_0)={set0} v(xdut.qb0_0)={clear0} v(xdut.q0_1)={set1} v(xdut.qb0_1)={clear1}
 .ic v(xdut.q1_0)={clear0} v(xdut.qb1_0)={set0} v(xdut.q1_1)={clear1} v(xdut.qb1_1)={set1}

@@ -292,7 +292,7 @@ The CI budget gives each pattern run 3 minutes of one core, 9 core-minutes for t
    * - capacitance only, ``parasitics = "c"``
      - 1768, 0, 8355
      - 136 s
-     - ``ngspice -b run.sp`` with ``rusage all`` added, in a copy of the ss_m40 run folder of ``signoff sim signoff/local_array.toml pattern`` on the tree of revision fcc9c6e, alone on core 6 (``taskset -c 6``): 5824 iterations at 1596 time points, 86 s loading the devices into the matrix and 20 s factoring it. The default solver took 259 s on core 7 at the same time.
+     - ``ngspice -b run.sp`` with ``rusage all`` added, in a copy of the ss_m40 run folder of ``signoff sim signoff/local_array.toml pattern`` on a scratch tree whose deck and configuration differ from revision fcc9c6e only in comments, pinned to core 6 (``taskset -c 6``): 5824 iterations at 1596 time points, 86 s loading the devices into the matrix and 20 s factoring it. The same run without ``.options klu`` took 259 s on core 7 at the same time.
 
 The RC run is over its line by a factor of about 40, and over the 30 minutes that signoff allows a run. Its cost is the factoring of the matrix, not the devices or the time step. The first write cycle alone, 41 ns of the same deck on the RC extraction with ``rusage all`` (``ngspice -b`` in the ss_m40 run folder that ``signoff sim`` left for a draft of the deck, with the 2/0.15 um GRBL precharge, on the layout of revision 1365ba8, which is still the layout of the array), took 475 s of analysis in 467 iterations at 132 time points, of which 430 s went to factoring the matrix, 0.92 s an iteration, and 37 s to loading it. The capacitance-only run needs 0.003 s to factor its matrix. The RC extraction splits each net into pieces joined by resistors, and its 30339 capacitors couple the pieces of neighbouring nets, so the factors fill in across the whole array. A minimum-degree elimination of the matrix's graph, counted with a scratch script that is not part of the project, leaves about 657,000 entries in the factors of the RC extraction against about 19,000 for the capacitance extraction. In a scratch copy of the RC deck without its 17,030 capacitors under 10 aF, the first cycle took 132 s with 97 s of factoring. That copy only locates the cost, since a signed-off extraction keeps every element.
 

@@ -157,10 +157,10 @@ Pattern bench
 
 ``benches/pattern.sp`` writes and reads the whole block in 16 cycles of the architecture's 40 ns write and read cycles, with every supply at the corner's VDD:
 
-- The start state is a checkerboard set by ``.ic`` without ``uic``: the cell in row r and column c stores (r + c) mod 2, and every WBL and WBLN starts at VSS. The storage nodes are the nets ``q<row>_<column>`` and ``qb<row>_<column>`` that the tiler labels in every core cell, so the deck reaches them as ``xdut.q4_0`` on the schematic and on the extraction alike. ngspice goes on without an ``.ic`` whose node the netlist lacks and only warns, at least where the value is a plain number, so the deck writes every node that it sets into its table of storage nodes. A probe of a missing node stops the run with an error, and signoff then voids it.
+- The start state is a checkerboard set by ``.ic`` without ``uic``: the cell in row r and column c stores (r + c) mod 2, and every WBL and WBLN starts at VSS. The storage nodes are the nets ``q<row>_<column>`` and ``qb<row>_<column>`` that the tiler labels in every core cell, so the deck reaches them as ``xdut.q4_0`` on the schematic and on the extraction alike. signoff voids a run whose ``.ic`` names a node that the netlist lacks. ngspice alone only warns of such an ``.ic`` and goes on where the value is a plain number, so the deck also writes every node that it sets into its table of storage nodes, and a probe of a missing node stops the run with an error.
 - Cycles 0 to 7 each write one column: column c in row c for c up to 3 and in row c + 1 from 4 on, so rows 0 to 3 and 5 to 8 are written and row 4 is not. CLE of that column is high for the cycle, and WD carries the inverse of the cell's start value: 1 into columns 0 to 3 and 0 into columns 4 to 7, so both data values are written. The other seven columns are half-selected and write their own data back through the LSBD, and they hold both values along the written row.
 - Cycles 8 to 15 read the eight written rows back in the same order, with RDE high from 0 to 35 ns of each cycle.
-- GRBL is precharged by a model of the level above: a low-Vt pMOS of 4/0.35 um on PREB and 150 fF to VSS. It must bring GRBL back within the 5 ns between PREB falling and the next read. The 2/0.15 um pMOS of the read and half-select benches brings 150 fF only to 0.24 V in that time at ss_m40, and with it the pattern read 42 bits wrong at ss_m40 on the schematic although no stored value had changed (a scratch copy of revision 6a932df with that pMOS, ``signoff sim signoff/local_array.toml pattern --schematic --corner ss_m40``).
+- GRBL is precharged by a model of the level above: a low-Vt pMOS of 4/0.35 um on PREB and 150 fF to VSS. It must bring GRBL back within the 5 ns between PREB falling and the next read. In a scratch deck that charges 150 fF from 0 V at ss_m40, it reaches VDD within 1 mV in 5 ns, and the 2/0.15 um pMOS of the read and half-select benches only 0.24 V, and with it the pattern read 42 bits wrong at ss_m40 on the schematic although no stored value had changed (a scratch copy of revision 6a932df with that pMOS, ``signoff sim signoff/local_array.toml pattern --schematic --corner ss_m40``).
 
 ``tools/pattern.tcl`` reads the two tables that the deck writes. In each read cycle a column reads 0 when its GRBL, above half swing as RWL rises, is below half swing as RWL falls, and 1 when it stays above. A GRBL already below half swing as RWL rises counts as a wrong bit. errors adds the wrong bits to the cells of rows 4 and 9 to 15 whose Q or QB ends on the other side of half swing from its start value, and read_ns is the slowest time from RWL crossing half swing to GRBL crossing it, over the reads of 0. The tool fails on a missing or garbled table, a missing column, a cell that does not start at its ``.ic`` value, a write bitline that does not start at VSS, or a row read other than once.
 
@@ -459,7 +459,7 @@ The half_select bench (``benches/half_select.sp``) and the disturb bench (``benc
 - Both write bitlines of both columns start at VSS, where floating lines settle after a long idle (case 1 of the second review in the design review table).
 - The operating point holds these nodes and settles the rest of the array around them, with the equalizer on, the drivers off and RBL precharged. On the RC extraction ``.ic`` reaches every piece of a net only without ``uic``.
 
-The tiler labels every storage node in the top cell of the array (``q<row>_<column>`` and ``qb<row>_<column>`` on li), so the names of the ``.ic`` list are in every extraction, also in one of a planted layout fault whose netlist no longer matches the schematic. ngspice stops a run whose ``.ic`` names a node that the netlist lacks. VDD and VDDWB stay at the corner's VDD for the whole run.
+The tiler labels every storage node in the top cell of the array (``q<row>_<column>`` and ``qb<row>_<column>`` on li), so the names of the ``.ic`` list are in every extraction, also in one of a planted layout fault whose netlist no longer matches the schematic. signoff voids a run whose ``.ic`` names a node that the netlist lacks. ngspice alone stops on a missing storage node, whose value is a parameter, because it cannot read the rest of the line, and only warns of a missing write bitline, whose value is a plain 0. VDD and VDDWB stay at the corner's VDD for the whole run.
 
 The measured cycle starts 1 ns after the operating point and follows the architecture's write cycle with both columns half-selected. A read cycle from 40 ns reads row 0 back through GRBL, which a 2 um pMOS precharges and 150 fF loads in the bench, and the run ends 15 ns later. Row 0 is used because it lies farthest from the LSBD. flips counts the columns whose GRBL ends on the wrong side of half swing, and readback_ns runs from RWL rising to GRBL of the column that reads 0 falling through half swing. The half_select bench sets only the storage nodes and reads only ports, so it also runs on the extraction of a planted layout fault. The disturb bench runs the same stimulus to the end of the write-back cycle. margin_mv is the least difference between the storage nodes of the two half-selected cells of row 0 while WWL is high, taken as the storing-high node less the storing-low node, and wbl_high_mv is the lower weak-high bitline of the two columns as WWL starts to fall. Both benches print at 1 ns. Against a 0.1 ns step this moved readback_ns by 0.06 ns at ss_m40 and 0.04 ns at sf_m40, and margin_mv by 0.1 mV at sf_m40, where a 0.5 ns step moved it by 0.2 mV.
 

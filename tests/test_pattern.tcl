@@ -103,8 +103,8 @@ foreach {table names} [list pattern_read.txt [pattern::read_names] pattern_hold.
         "deck writes [llength $listed] vectors, the tool reads [llength $names]"
 }
 
-# ngspice goes on without an .ic whose node the netlist lacks, so the bench must probe every node
-# that it sets, and thus stop on a missing one
+# ngspice alone goes on without an .ic whose node the netlist lacks where the value is a plain
+# number, so the bench must probe every node that it sets, and thus stop on a missing one
 set probed [deck_list $deck pattern_hold.txt]
 set set_nodes {}
 foreach {match line} [regexp -all -inline -line {^\.ic (.*)$} $deck] {
