@@ -287,22 +287,24 @@ The CI budget gives each pattern run 3 minutes of one core, 9 core-minutes for t
      - Run
    * - RC, the library's ``parasitics = "rc"``
      - 1768, 12850, 30339
-     - about 2 h, from 16 times its first cycle
-     - the first write cycle timed below; ``make study-pattern-rc`` at revision 6a932df runs the whole pattern
+     - 4994 s (83 min)
+     - ``make study-pattern-rc`` at revision 6a932df, its three corners side by side on cores 4 to 7 while CI held cores 0 and 1: 4994 s at ss_m40, 5047 s at tt_27 and 4760 s at ff_125 from each run's command file to the end of its log
    * - capacitance only, ``parasitics = "c"``
      - 1768, 0, 8355
      - 136 s
      - ``ngspice -b run.sp`` with ``rusage all`` added, in a copy of the ss_m40 run folder of ``signoff sim signoff/local_array.toml pattern`` on a scratch tree whose deck and configuration differ from revision fcc9c6e only in comments, pinned to core 6 (``taskset -c 6``): 5824 iterations at 1596 time points, 86 s loading the devices into the matrix and 20 s factoring it. The same run without ``.options klu`` took 259 s on core 7 at the same time.
 
-The RC run is over its line by a factor of about 40, and over the 30 minutes that signoff allows a run. Its cost is the factoring of the matrix, not the devices or the time step. The first write cycle alone, 41 ns of the same deck on the RC extraction with ``rusage all`` (``ngspice -b`` in the ss_m40 run folder that ``signoff sim`` left for a draft of the deck, with the 2/0.15 um GRBL precharge, on the layout of revision 1365ba8, which is still the layout of the array), took 475 s of analysis in 467 iterations at 132 time points, of which 430 s went to factoring the matrix, 0.92 s an iteration, and 37 s to loading it. The capacitance-only run needs 0.003 s to factor its matrix. The RC extraction splits each net into pieces joined by resistors, and its 30339 capacitors couple the pieces of neighbouring nets, so the factors fill in across the whole array. A minimum-degree elimination of the matrix's graph, counted with a scratch script that is not part of the project, leaves about 657,000 entries in the factors of the RC extraction against about 19,000 for the capacitance extraction. In a scratch copy of the RC deck without its 17,030 capacitors under 10 aF, the first cycle took 132 s with 97 s of factoring. That copy only locates the cost, since a signed-off extraction keeps every element.
+The RC run is 28 times its line, and 2.8 times the 30 minutes that signoff allows a run. Its cost is the factoring of the matrix, not the devices or the time step. The first write cycle alone, 41 ns of the same deck on the RC extraction with ``rusage all`` (``ngspice -b`` in the ss_m40 run folder that ``signoff sim`` left for a draft of the deck, with the 2/0.15 um GRBL precharge, on the layout of revision 1365ba8, which is still the layout of the array), took 475 s of analysis in 467 iterations at 132 time points, of which 430 s went to factoring the matrix, 0.92 s an iteration, and 37 s to loading it. The capacitance-only run needs 0.003 s to factor its matrix. The RC extraction splits each net into pieces joined by resistors, and its 30339 capacitors couple the pieces of neighbouring nets, so the factors fill in across the whole array. A minimum-degree elimination of the matrix's graph, counted with a scratch script that is not part of the project, leaves about 657,000 entries in the factors of the RC extraction against about 19,000 for the capacitance extraction. In a scratch copy of the RC deck without its 17,030 capacitors under 10 aF, the first cycle took 132 s with 97 s of factoring. That copy only locates the cost, since a signed-off extraction keeps every element.
 
 The bench is therefore made shorter by its view, not by its pattern or its cycles:
 
 - CI extracts local_array_16x8 with capacitance only (``parasitics = "c"`` on its cell in ``signoff/local_array.toml``). Each net is one node with its capacitance to VSS and to its neighbours, and the pattern row runs in about 2 minutes a corner.
 - What this view leaves out is the resistance of the wires and of the VSS and substrate network. The rows that depend on it, half_select, half_select_corners, read_access, read1_margin and half_select_sigma, run on the RC extraction of local_array_16x2, which has the same bitlines, dummy rows and periphery for each column.
-- ``make study-pattern-rc`` runs the pattern on the RC extraction at the three corners outside CI, with the run's time-out raised to 240 minutes in ``signoff/study_pattern_rc.toml``, and the local array page sets its figures beside those of the capacitance view. A row in ``signoff/pending`` keeps this open.
+- ``make study-pattern-rc`` runs the pattern on the RC extraction at the three corners outside CI, with the run's time-out raised to 240 minutes in ``signoff/study_pattern_rc.toml``, and the local array page sets its figures beside those of the capacitance view. ``signoff/pending`` takes only the rows of the locked list, which has no row for this study, so the RC run time stands here and on the local array page.
 
 No limit, corner or cycle of the pattern changes.
+
+In CI the pattern row ran on the capacitance extraction in 83 s to 85 s a corner, 4.2 core-minutes for the three, summed as in the table at the top of this page. The whole of ``.ci/run`` on a clean clone of main at revision b1ef9bc, held to two cores with ``taskset -c 0,1`` and an empty HOME, took 5592 s of wall time and 181.0 core-minutes (10704.8 s user and 154.4 s system), with ``382 passed, 0 failed``. It ended ``SIGNOFF FAIL`` only on the lock check, because ``signoff/pending`` then held a row that the locked list lacks, and every other check ran in full. half_select took 134.9 core-minutes, read 13.1, disturb 12.5, bitcell 6.2 and pattern 4.2. The RC runs of ``make study-pattern-rc`` shared the machine on cores 4 to 7 for the first 70 minutes. The run is 33 minutes over the 60 of the architecture on two cores and 61 core-minutes over the 120 of the budget, and the half_select line is still the one that must shrink.
 
 Projection
 ----------

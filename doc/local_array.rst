@@ -177,15 +177,15 @@ Pattern bench
      - errors 0, read_ns 6.311
      - errors 0, read_ns 2.883
    * - RC extraction (``make study-pattern-rc`` at revision 6a932df)
-     - running
-     - running
-     - running
+     - errors 0, read_ns 4.225
+     - errors 0, read_ns 6.826
+     - errors 0, read_ns 3.144
    * - schematic (``signoff sim signoff/local_array.toml pattern --schematic`` at revision f8fde53)
      - errors 0, read_ns 2.327
      - errors 0, read_ns 3.548
      - errors 0, read_ns 1.811
 
-The runs on the RC extraction take about two hours each and had not finished at this revision.
+The three views agree on every bit. The runs on the RC extraction took 79 to 84 minutes each (CI budget page, Pattern run time). Their tables were judged by ``tools/pattern.tcl`` of revision 6a932df, the revision of their deck, because the tool of later revisions also reads the written rows and the write bitlines that the later deck probes. read_ns on the RC extraction is 0.26 ns to 0.52 ns, 8% to 9%, slower than on the capacitance extraction, which leaves out the resistance of the wires and of the VSS network, and the schematic, without the wiring capacitance, is faster again. At ss_m40 the pattern's read_ns on the RC extraction, 6.826 ns, lies near the readback_ns of the half_select bench on the RC extraction of local_array_16x2, 6.6794 ns in the CI run at revision 364cb25 (Guard ring, above).
 
 Ports
 -----

@@ -100,4 +100,4 @@ The pattern bench starts every cell of local_array_16x8 from a checkerboard by `
 
 ## Studies
 
-`make study-pullup` sweeps the pull-up length and `make study-access` the write access width, on the extracted tile. `make study-pullup_array` sweeps the same pull-up lengths on the extracted 16x2 array with the disturb bench at sf_m40 and ss_m40, and `make study-lsbd` weakens the LSBD pull-ups on the schematic of the 16x2 array with the half_select and disturb benches at ss_m40 and sf_m40, and `make study-pattern-rc` runs the pattern bench on the RC extraction of local_array_16x8 at its three corners, each run in one to two hours, and leaves the table of `signoff sim` in `build/study/pattern_rc/spec`. `make study-supply` runs the bitcell bench at 0.9 V and 1.1 V at every corner, `make study-crossings` at the crossings of process, temperature and supply, and `make mc` with 300 mismatch samples at the corners of the mismatch rows. The sweeps and the bitcell runs write their tables into `doc/generated/`, and the last three take `CORES=N` (4 by default). `doc/` also holds the sizing report, the static characterisation of the bitcell by every method, the Monte Carlo, supply and crossings reports, the CI budget and the design review table.
+`make study-pullup` sweeps the pull-up length and `make study-access` the write access width, on the extracted tile. `make study-pullup_array` sweeps the same pull-up lengths on the extracted 16x2 array with the disturb bench at sf_m40 and ss_m40, and `make study-lsbd` weakens the LSBD pull-ups on the schematic of the 16x2 array with the half_select and disturb benches at ss_m40 and sf_m40, and `make study-pattern-rc` runs the pattern bench on the RC extraction of local_array_16x8 at its three corners, each run in about 80 minutes, and leaves the table of `signoff sim` in `build/study/pattern_rc/spec`. `make study-supply` runs the bitcell bench at 0.9 V and 1.1 V at every corner, `make study-crossings` at the crossings of process, temperature and supply, and `make mc` with 300 mismatch samples at the corners of the mismatch rows. The sweeps and the bitcell runs write their tables into `doc/generated/`, and the last three take `CORES=N` (4 by default). `doc/` also holds the sizing report, the static characterisation of the bitcell by every method, the Monte Carlo, supply and crossings reports, the CI budget and the design review table.
