@@ -6,7 +6,7 @@ endif
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/local_array.toml
-ARRAYS := local_array_16x2 local_array_16x8
+ARRAYS := local_array_16x2 local_array_16x8 peer_array_16x2
 PYTHON_EXE ?= python3
 LAYOUT_SOURCES := $(wildcard lib/*.tcl)
 CELL_SOURCES := $(wildcard cells/*.spice)
@@ -16,9 +16,9 @@ CELL_SOURCES := $(wildcard cells/*.spice)
 all: layout netlists
 
 # Draw every cell with the Magic procedures; one run writes every GDS file
-layout: build/gds/bitcell_tile.gds build/gds/local_array_16x2.gds build/gds/local_array_16x8.gds
+layout: build/gds/bitcell_tile.gds $(ARRAYS:%=build/gds/%.gds)
 
-build/gds/local_array_16x2.gds build/gds/local_array_16x8.gds: build/gds/bitcell_tile.gds
+$(ARRAYS:%=build/gds/%.gds): build/gds/bitcell_tile.gds
 
 build/gds/bitcell_tile.gds: $(LAYOUT_SOURCES)
 	@echo "== drawing the layouts in Magic (log in build/layout.log)"
@@ -28,7 +28,7 @@ build/gds/bitcell_tile.gds: $(LAYOUT_SOURCES)
 	    grep -q "^LAYOUT DONE" build/layout.log || { echo "layout build failed; see build/layout.log"; exit 1; }
 
 # Extract the netlists that the benches and own tests simulate
-netlists: build/extracted/bitcell_tile.spice build/extracted/local_array_16x2.spice build/extracted/local_array_16x8.spice
+netlists: build/extracted/bitcell_tile.spice $(ARRAYS:%=build/extracted/%.spice)
 
 build/extracted/bitcell_tile.spice: build/gds/bitcell_tile.gds $(CELL_SOURCES) $(CONFIG)
 	@echo "== extracting the bitcell tile with signoff extract"
@@ -41,6 +41,10 @@ build/extracted/local_array_16x2.spice: build/gds/local_array_16x2.gds $(CELL_SO
 build/extracted/local_array_16x8.spice: build/gds/local_array_16x8.gds $(CELL_SOURCES) $(CONFIG)
 	@echo "== extracting the 16x8 local array with signoff extract"
 	@signoff extract $(CONFIG) local_array_16x8
+
+build/extracted/peer_array_16x2.spice: build/gds/peer_array_16x2.gds $(CELL_SOURCES) $(CONFIG)
+	@echo "== extracting the 16x2 full-swing peer with signoff extract"
+	@signoff extract $(CONFIG) peer_array_16x2
 
 # Look for a closed guard ring, tied to VSS, around every array
 check-guard: layout

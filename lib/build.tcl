@@ -1,7 +1,7 @@
 # Layout build
 
 set here [file dirname [file normalize [info script]]]
-foreach part {rules bitcell read_port tap_strip bitcell_tile strip local_read column_logic lsbd write_driver equalizer dummy_row dummy_column guard_ring local_array} {
+foreach part {rules bitcell read_port tap_strip bitcell_tile strip local_read column_logic lsbd write_driver equalizer peer_logic wbl_precharge dummy_row dummy_column guard_ring local_array} {
     source [file join $here $part.tcl]
 }
 
@@ -18,6 +18,7 @@ set periphery {
     logic_nw 0.42 logic_pw 0.84 nor_w 1.68 nor_l 0.35
     lsbd_up_w 1.68 lsbd_up_l 0.15 lsbd_down_w 0.84
     driver_nw 0.84 driver_pw 0.84 eq_nw 0.84 eq_pw 0.84
+    wpre_w 0.84
 }
 
 # Take the output folder and any size changes for a study from the environment
@@ -62,6 +63,19 @@ if {[catch {
     strip::taps equalizer_taps $frame [tap_strip::width] {}
     strip::fill equalizer_fill $frame $width {}
 
+    # Periphery of the full-swing peer
+    set frame [wbl_precharge::draw wbl_precharge $all $width]
+    set tracks [lrange [dict get $frame low_tracks] 1 1]
+    strip::taps wbl_precharge_taps $frame [tap_strip::width] $tracks
+    strip::fill wbl_precharge_fill $frame $width $tracks
+    set frames [peer_logic::draw peer_logic $all $width]
+    foreach row {r1 r2} crossing {{} {0}} {
+        set frame [dict get $frames $row]
+        set tracks [lmap index $crossing {lindex [dict get $frame low_tracks] $index}]
+        strip::taps peer_logic_taps_$row $frame [tap_strip::width] $tracks
+        strip::fill peer_logic_fill_$row $frame $width $tracks
+    }
+
     # Dummy cells: the dummy column's bitcell has its wordline gates on VSS
     read_port::draw dummy_read_port $sizes vss
     bitcell::draw dummy_bitcell dummy_read_port $sizes vss
@@ -80,11 +94,16 @@ if {[catch {
         driver_fill write_driver_fill eq_fill equalizer_fill
         logic_fill_r1 column_logic_fill_r1 logic_fill_r2 column_logic_fill_r2
         logic_fill_r3 column_logic_fill_r3
+        precharge wbl_precharge pre_taps wbl_precharge_taps pre_fill wbl_precharge_fill
+        peer_logic peer_logic peer_taps_r1 peer_logic_taps_r1 peer_taps_r2 peer_logic_taps_r2
+        peer_fill_r1 peer_logic_fill_r1 peer_fill_r2 peer_logic_fill_r2
     }
 
-    # The trimmed array has no dummy columns, the central block has one at each edge
-    foreach {name rows columns dummy_columns} {local_array_16x2 16 2 0 local_array_16x8 16 8 1} {
-        set outline [local_array::draw $name $rows $columns $all $layout $cells $dummy_columns]
+    # The trimmed arrays have no dummy columns, the central block has one at each edge
+    foreach {name rows columns dummy_columns scheme} {
+        local_array_16x2 16 2 0 lsbd local_array_16x8 16 8 1 lsbd peer_array_16x2 16 2 0 peer
+    } {
+        set outline [local_array::draw $name $rows $columns $all $layout $cells $dummy_columns $scheme]
         puts "drawing $name in a frame [format %.3f [dict get $outline width]] by [format %.3f [dict get $outline height]] um"
     }
 } problem]} {
@@ -94,7 +113,7 @@ if {[catch {
 }
 
 # Write every cell as .mag, and the signed-off cells as GDS
-set signed {bitcell_tile local_array_16x2 local_array_16x8}
+set signed {bitcell_tile local_array_16x2 local_array_16x8 peer_array_16x2}
 file mkdir [file join $folder mag] [file join $folder gds]
 set start [pwd]
 cd [file join $folder mag]

@@ -8,6 +8,10 @@ namespace eval local_array {
 
     # Widest core that its edge taps can serve without a middle strip
     variable widest 28.0
+
+    # Space between the array and the write driver of the peer, wide enough for WBLN to step
+    # over in met1 from the array's line to the driver's, 0.14 um clear of both
+    variable peer_gap 0.56
 }
 
 # Column origins, the array's width and the x of the middle strip, if there is one. With
@@ -101,10 +105,32 @@ proc local_array::place_taps {taps plan y height flip} {
     }
 }
 
+# Write bitlines of one column of the peer from the array to its write driver. WBLN steps in
+# met1 from the array's line to the driver's, as it does in the LSBD of the low-swing array.
+proc local_array::peer_bitlines {origins width column layout array_top write_y} {
+    set low [expr {$array_top + 0.19}]
+    set high [expr {$array_top + 0.42}]
+    set x [local_array::column_x $origins $width $column [dict get $layout wbl_x]]
+    strip::line1 $x $array_top $write_y
+    set from [local_array::column_x $origins $width $column [dict get $layout wbln_x]]
+    set to [local_array::column_x $origins $width $column 3.46]
+    strip::line1 $from $array_top $high
+    strip::line1 $to $low $write_y
+    set half [expr {[rules::get cut] / 2.0 + [rules::get m1_mcon]}]
+    draw::rect metal1 [expr {min($from, $to) - $half}] $low [expr {max($from, $to) + $half}] $high
+}
+
 # Draw NAME with ROWS rows and COLUMNS columns from the primitive cells in CELLS, with a
-# dummy column at each edge of the core when DUMMY_COLUMNS is set
-proc local_array::draw {name rows columns sizes layout cells {dummy_columns 0}} {
+# dummy column at each edge of the core when DUMMY_COLUMNS is set. SCHEME lsbd draws the
+# low-swing write-back periphery, and peer the full-swing one: the write driver on the array,
+# the write bitline precharge above it and the peer logic at the top.
+proc local_array::draw {name rows columns sizes layout cells {dummy_columns 0} {scheme lsbd}} {
     variable gap
+    variable peer_gap
+    if {$scheme ni {lsbd peer}} {
+        error "unknown write-back scheme $scheme"
+    }
+    set peer [expr {$scheme eq "peer"}]
     dict with cells {}
     set width [dict get $layout width]
     set plan [local_array::columns $columns $width $dummy_columns]
@@ -123,15 +149,28 @@ proc local_array::draw {name rows columns sizes layout cells {dummy_columns 0}} 
     set up_height [dict get $lsbd_frames up height]
     set driver_height [dict get [write_driver::frame $sizes] height]
     set eq_height [dict get [equalizer::frame $sizes] height]
+    set pre_frame [wbl_precharge::frame $sizes]
+    set pre_height [dict get $pre_frame height]
+    set peer_frames [peer_logic::frames $sizes]
+    set p1 [dict get $peer_frames r1 height]
+    set p2 [dict get $peer_frames r2 height]
 
     set array_y [expr {$read_height + $gap}]
     set pitch [expr {$row_height + $gap}]
     set array_top [expr {$array_y + ($rows + 2) * $pitch - $gap}]
-    set write_y [expr {$array_top + $gap}]
-    set driver_y [expr {$write_y + $down_height + $up_height}]
-    set eq_y [expr {$driver_y + $driver_height}]
-    set logic_y [expr {$eq_y + $eq_height}]
-    set top [expr {$logic_y + $h1 + $h2 + $h3}]
+    if {$peer} {
+        set write_y [expr {$array_top + $peer_gap}]
+        set driver_y $write_y
+        set pre_y [expr {$driver_y + $driver_height}]
+        set logic_y [expr {$pre_y + $pre_height}]
+        set top [expr {$logic_y + $p1 + $p2}]
+    } else {
+        set write_y [expr {$array_top + $gap}]
+        set driver_y [expr {$write_y + $down_height + $up_height}]
+        set eq_y [expr {$driver_y + $driver_height}]
+        set logic_y [expr {$eq_y + $eq_height}]
+        set top [expr {$logic_y + $h1 + $h2 + $h3}]
+    }
 
     # Guard ring, joined to the VSS strap over the left edge taps
     set left [expr {[tap_strip::width] / 2.0}]
@@ -157,21 +196,41 @@ proc local_array::draw {name rows columns sizes layout cells {dummy_columns 0}} 
         error "an odd row count leaves VDD at the top of the array, where the column logic needs VSS"
     }
 
-    # Write periphery: LSBD, write driver and equalizer, the last turned over so that VSS
-    # faces the column logic
-    local_array::place_row $lsbd $origins $width $write_y [expr {$down_height + $up_height}] 0
-    local_array::place_taps $lsbd_taps_down $plan $write_y $down_height 0
-    local_array::place_taps $lsbd_taps_up $plan [expr {$write_y + $down_height}] $up_height 1
-    local_array::place_row $write_driver $origins $width $driver_y $driver_height 0
-    local_array::place_taps $driver_taps $plan $driver_y $driver_height 0
-    local_array::place_row $equalizer $origins $width $eq_y $eq_height 1
-    local_array::place_taps $eq_taps $plan $eq_y $eq_height 1
-
-    # Column logic and the taps of its three rows
-    local_array::place_row $column_logic $origins $width $logic_y [expr {$h1 + $h2 + $h3}] 0
-    local_array::place_taps $logic_taps_r1 $plan $logic_y $h1 0
-    local_array::place_taps $logic_taps_r2 $plan [expr {$logic_y + $h1}] $h2 1
-    local_array::place_taps $logic_taps_r3 $plan [expr {$logic_y + $h1 + $h2}] $h3 0
+    # Write periphery and column logic with the taps of each row. The peer's precharge row and
+    # the low-swing array's equalizer are turned over so that VSS faces the logic above.
+    if {$peer} {
+        set rows_above [list \
+            $driver_taps $driver_fill $driver_y $driver_height 0 \
+            $pre_taps $pre_fill $pre_y $pre_height 1 \
+            $peer_taps_r1 $peer_fill_r1 $logic_y $p1 0 \
+            $peer_taps_r2 $peer_fill_r2 [expr {$logic_y + $p1}] $p2 1]
+        local_array::place_row $write_driver $origins $width $driver_y $driver_height 0
+        local_array::place_row $precharge $origins $width $pre_y $pre_height 1
+        local_array::place_row $peer_logic $origins $width $logic_y [expr {$p1 + $p2}] 0
+        foreach {taps fill y height flip} $rows_above {
+            local_array::place_taps $taps $plan $y $height $flip
+        }
+    } else {
+        set rows_above [list \
+            $lsbd_taps_down $lsbd_fill_down $write_y $down_height 0 \
+            $lsbd_taps_up $lsbd_fill_up [expr {$write_y + $down_height}] $up_height 1 \
+            $driver_taps $driver_fill $driver_y $driver_height 0 \
+            $eq_taps $eq_fill $eq_y $eq_height 1 \
+            $logic_taps_r1 $logic_fill_r1 $logic_y $h1 0 \
+            $logic_taps_r2 $logic_fill_r2 [expr {$logic_y + $h1}] $h2 1 \
+            $logic_taps_r3 $logic_fill_r3 [expr {$logic_y + $h1 + $h2}] $h3 0]
+        local_array::place_row $lsbd $origins $width $write_y [expr {$down_height + $up_height}] 0
+        local_array::place_taps $lsbd_taps_down $plan $write_y $down_height 0
+        local_array::place_taps $lsbd_taps_up $plan [expr {$write_y + $down_height}] $up_height 1
+        local_array::place_row $write_driver $origins $width $driver_y $driver_height 0
+        local_array::place_taps $driver_taps $plan $driver_y $driver_height 0
+        local_array::place_row $equalizer $origins $width $eq_y $eq_height 1
+        local_array::place_taps $eq_taps $plan $eq_y $eq_height 1
+        local_array::place_row $column_logic $origins $width $logic_y [expr {$h1 + $h2 + $h3}] 0
+        local_array::place_taps $logic_taps_r1 $plan $logic_y $h1 0
+        local_array::place_taps $logic_taps_r2 $plan [expr {$logic_y + $h1}] $h2 1
+        local_array::place_taps $logic_taps_r3 $plan [expr {$logic_y + $h1 + $h2}] $h3 0
+    }
 
     # Merge the rails of the middle strip in both dummy rows. The plates of the dummy rows on
     # either side would otherwise close the gaps between its rails into met2 holes.
@@ -190,15 +249,8 @@ proc local_array::draw {name rows columns sizes layout cells {dummy_columns 0}} 
             set y [expr {$array_y + $index * $pitch}]
             local_array::place_dummies $dummy_column $plan $width $y $row_height [expr {$index % 2}]
         }
-        foreach {fill y height flip} [list \
-            $read_fill 0 $read_height 1 \
-            $lsbd_fill_down $write_y $down_height 0 \
-            $lsbd_fill_up [expr {$write_y + $down_height}] $up_height 1 \
-            $driver_fill $driver_y $driver_height 0 \
-            $eq_fill $eq_y $eq_height 1 \
-            $logic_fill_r1 $logic_y $h1 0 \
-            $logic_fill_r2 [expr {$logic_y + $h1}] $h2 1 \
-            $logic_fill_r3 [expr {$logic_y + $h1 + $h2}] $h3 0] {
+        local_array::place_dummies $read_fill $plan $width 0 $read_height 1
+        foreach {taps fill y height flip} $rows_above {
             local_array::place_dummies $fill $plan $width $y $height $flip
         }
     }
@@ -210,9 +262,13 @@ proc local_array::draw {name rows columns sizes layout cells {dummy_columns 0}} 
     for {set column 0} {$column < $columns} {incr column} {
         set x [local_array::column_x $origins $width $column [dict get $layout rbl_x]]
         strip::line1 $x $read_height $array_y
-        foreach key {wbl_x wbln_x} {
-            set x [local_array::column_x $origins $width $column [dict get $layout $key]]
-            strip::line1 $x $array_top $write_y
+        if {$peer} {
+            local_array::peer_bitlines $origins $width $column $layout $array_top $write_y
+        } else {
+            foreach key {wbl_x wbln_x} {
+                set x [local_array::column_x $origins $width $column [dict get $layout $key]]
+                strip::line1 $x $array_top $write_y
+            }
         }
         set x [local_array::column_x $origins $width $column [column_logic::line RD]]
         strip::line3 $x $read_height $logic_y
@@ -222,9 +278,15 @@ proc local_array::draw {name rows columns sizes layout cells {dummy_columns 0}} 
     set right [expr {$total_width - $left}]
     strip::line3 $left 0 $top
     strip::line3 $right 0 $top
-    set vss [list [expr {$read_height + $gap / 2.0}] [expr {$array_top + $gap / 2.0}] \
-        $driver_y $logic_y [expr {$logic_y + $h1 + $h2}]]
-    set vdd [list [expr {[dict get $read_frame rail] / 2.0}] [expr {$logic_y + $h1}] [expr {$top - $strip::rail / 2.0}]]
+    if {$peer} {
+        set vss [list [expr {$read_height + $gap / 2.0}] [expr {$write_y - $peer_gap / 2.0}] \
+            $logic_y [expr {$top - $strip::rail / 2.0}]]
+        set vdd [list [expr {[dict get $read_frame rail] / 2.0}] [expr {$logic_y + $p1}]]
+    } else {
+        set vss [list [expr {$read_height + $gap / 2.0}] [expr {$array_top + $gap / 2.0}] \
+            $driver_y $logic_y [expr {$logic_y + $h1 + $h2}]]
+        set vdd [list [expr {[dict get $read_frame rail] / 2.0}] [expr {$logic_y + $h1}] [expr {$top - $strip::rail / 2.0}]]
+    }
     for {set index 1} {$index < $rows + 2} {incr index} {
         set y [expr {$array_y + $index * $pitch - $gap}]
         draw::rect metal2 0 $y $total_width [expr {$y + $gap}]
@@ -256,7 +318,7 @@ proc local_array::draw {name rows columns sizes layout cells {dummy_columns 0}} 
     set mark 0.05
     draw::port VSS metal3 [expr {$left - $mark}] [expr {$top - 1.0}] [expr {$left + $mark}] [expr {$top - 0.9}]
     draw::port VDD metal3 [expr {$right - $mark}] [expr {$top - 1.0}] [expr {$right + $mark}] [expr {$top - 0.9}]
-    set vddwb_y [expr {$write_y + $down_height}]
+    set vddwb_y [expr {$peer ? $pre_y : $write_y + $down_height}]
     draw::port VDDWB metal2 0.05 [expr {$vddwb_y - $mark}] 0.15 [expr {$vddwb_y + $mark}]
     for {set row 0} {$row < $rows} {incr row} {
         set index [expr {$row + 1}]
@@ -267,11 +329,19 @@ proc local_array::draw {name rows columns sizes layout cells {dummy_columns 0}} 
             draw::port "$port\[$row\]" metal2 0.05 [expr {$at - $mark}] 0.15 [expr {$at + $mark}]
         }
     }
-    foreach {port y} [list \
+    set crossing [list \
         RDE [expr {$read_height - [lindex [dict get $read_frame low_tracks] 0]}] \
-        PREB [expr {$read_height - [lindex [dict get $read_frame high_tracks] 0]}] \
-        EQ [expr {$logic_y + [lindex [dict get $logic r1 low_tracks] 0]}] \
-        DRN [expr {$logic_y + $h1 + $h2 + [lindex [dict get $logic r3 low_tracks] 0]}]] {
+        PREB [expr {$read_height - [lindex [dict get $read_frame high_tracks] 0]}]]
+    if {$peer} {
+        lappend crossing \
+            WPREB [expr {$pre_y + $pre_height - [lindex [dict get $pre_frame low_tracks] 1]}] \
+            DRN [expr {$top - [lindex [dict get $peer_frames r2 low_tracks] 0]}]
+    } else {
+        lappend crossing \
+            EQ [expr {$logic_y + [lindex [dict get $logic r1 low_tracks] 0]}] \
+            DRN [expr {$logic_y + $h1 + $h2 + [lindex [dict get $logic r3 low_tracks] 0]}]
+    }
+    foreach {port y} $crossing {
         draw::port $port metal2 0.05 [expr {$y - $mark}] 0.15 [expr {$y + $mark}]
     }
     for {set column 0} {$column < $columns} {incr column} {

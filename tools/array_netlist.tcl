@@ -18,14 +18,19 @@ proc dummy_column {rows side} {
     return $lines
 }
 
-# Write the netlist of a local array of ROWS by COLUMNS, with a dummy column at each edge
-# when DUMMY_COLUMNS is set
-proc array_netlist {rows columns {dummy_columns 0}} {
-    set name local_array_${rows}x$columns
-    set ports [concat [bus WWL $rows] [bus RWL $rows] [bus CLE $columns] DRN EQ PREB RDE \
-        [bus WD $columns] [bus GRBL $columns] VDDWB VDD VSS]
+# Write the netlist of an array of ROWS by COLUMNS, with a dummy column at each edge when
+# DUMMY_COLUMNS is set. SCHEME lsbd gives the local array with low-swing write-back, and peer
+# the full-swing write-back peer, which precharges its write bitlines in place of the equalizer.
+proc array_netlist {rows columns {dummy_columns 0} {scheme lsbd}} {
+    set peer [expr {$scheme eq "peer"}]
+    set name [expr {$peer ? "peer_array" : "local_array"}]_${rows}x$columns
+    set ports [concat [bus WWL $rows] [bus RWL $rows] [bus CLE $columns] DRN \
+        [expr {$peer ? "WPREB" : "EQ"}] PREB RDE [bus WD $columns] [bus GRBL $columns] VDDWB VDD VSS]
     set command "tools/array_netlist.tcl $rows $columns[expr {$dummy_columns ? " -dummy-columns" : ""}]"
-    set lines [list "* Local array, $rows rows by $columns columns" \
+    if {$peer} {
+        append command " -scheme peer"
+    }
+    set lines [list "* [expr {$peer ? "Full-swing peer" : "Local array"}], $rows rows by $columns columns" \
         "* Written by $command" \
         ".subckt $name [join $ports]"]
     if {$dummy_columns} {
@@ -40,6 +45,12 @@ proc array_netlist {rows columns {dummy_columns 0}} {
             lappend lines "XR${row}C$column wbl$column wbln$column rbl$column WWL\[$row\] RWL\[$row\] q${row}_$column qb${row}_$column VDD VSS bitcell"
         }
         lappend lines "XREAD$column rbl$column PREB RDE rd$column GRBL\[$column\] VDD VSS local_read"
+        if {$peer} {
+            lappend lines "XLOGIC$column CLE\[$column\] DRN WD\[$column\] rd$column d$column db$column en$column VDD VSS peer_logic"
+            lappend lines "XPRE$column wbl$column wbln$column WPREB VDDWB wbl_precharge"
+            lappend lines "XWRITE$column wbl$column wbln$column d$column db$column en$column DRN VDDWB VSS write_driver"
+            continue
+        }
         lappend lines "XLOGIC$column CLE\[$column\] DRN EQ WD\[$column\] rd$column le$column we$column web$column rdb$column wdb$column eqb$column VDD VSS column_logic"
         lappend lines "XLSBD$column wbl$column wbln$column le$column rd$column rdb$column VDDWB VSS lsbd"
         lappend lines "XEQ$column wbl$column wbln$column EQ eqb$column VDDWB VSS equalizer"
@@ -53,11 +64,24 @@ proc array_netlist {rows columns {dummy_columns 0}} {
 }
 
 if {[info script] eq $argv0} {
-    lassign $argv rows columns option
-    set dummy_columns [expr {$option eq "-dummy-columns"}]
-    if {[llength $argv] ni {2 3} || ([llength $argv] == 3 && !$dummy_columns)
-        || ![string is integer -strict $rows] || ![string is integer -strict $columns]} {
-        puts stderr "usage: tclsh tools/array_netlist.tcl ROWS COLUMNS ?-dummy-columns?"
+    set usage "usage: tclsh tools/array_netlist.tcl ROWS COLUMNS ?-dummy-columns? ?-scheme lsbd|peer?"
+    set options [lassign $argv rows columns]
+    set dummy_columns 0
+    set scheme ""
+    set bad [expr {[llength $argv] < 2}]
+    while {!$bad && [llength $options]} {
+        set options [lassign $options option]
+        if {$option eq "-dummy-columns" && !$dummy_columns} {
+            set dummy_columns 1
+        } elseif {$option eq "-scheme" && $scheme eq "" && [llength $options]} {
+            set options [lassign $options scheme]
+            set bad [expr {$scheme ni {lsbd peer}}]
+        } else {
+            set bad 1
+        }
+    }
+    if {$bad || ![string is integer -strict $rows] || ![string is integer -strict $columns]} {
+        puts stderr $usage
         exit 2
     }
 
@@ -66,5 +90,5 @@ if {[info script] eq $argv0} {
         puts stderr "error: the tiler draws an even number of rows, at least 2, and at least one column; not $rows by $columns"
         exit 2
     }
-    puts [array_netlist $rows $columns $dummy_columns]
+    puts [array_netlist $rows $columns $dummy_columns [expr {$scheme eq "" ? "lsbd" : $scheme}]]
 }
