@@ -11,7 +11,7 @@ PYTHON_EXE ?= python3
 LAYOUT_SOURCES := $(wildcard lib/*.tcl)
 CELL_SOURCES := $(wildcard cells/*.spice)
 
-.PHONY: all layout netlists test tests signoff check-guard clean studies study-pullup study-pullup_array study-access study-lsbd study-supply study-crossings study-pattern-rc mc
+.PHONY: all layout netlists test tests signoff check-guard clean studies study-pullup study-pullup_array study-access study-lsbd study-supply study-crossings study-pattern-rc study-peer mc
 
 all: layout netlists
 
@@ -69,7 +69,7 @@ signoff: all
 
 # Studies run outside CI. The sweeps write their reports under doc/, and study-pattern-rc leaves
 # the table of signoff sim in build/study/pattern_rc/spec
-studies: study-pullup study-pullup_array study-access study-lsbd study-supply study-crossings study-pattern-rc
+studies: study-pullup study-pullup_array study-access study-lsbd study-supply study-crossings study-pattern-rc study-peer
 
 # Cores for mc, study-supply and study-crossings
 CORES ?= 4
@@ -101,6 +101,13 @@ study-crossings: all
 study-pattern-rc: all
 	@echo "== pattern bench on the RC extraction of the 16x8 array at its three corners"
 	@signoff sim signoff/study_pattern_rc.toml pattern --corner tt_27,ss_m40,ff_125 -j 3 --out build/study/pattern_rc
+
+# The peer's write-back cycle at every corner: both columns half-selected with each data value,
+# and column 0 selected and written with 1. Each call leaves its table in its spec folder.
+study-peer: all
+	@echo "== peer half-select bench on the extraction of peer_array_16x2 at every corner"
+	@signoff sim signoff/study_peer.toml peer_half_select --at select0=0,1 -j $(CORES) --out build/study/peer/straight
+	@signoff sim signoff/study_peer.toml peer_half_select --at data0=1 --at data1=0 -j $(CORES) --out build/study/peer/swapped
 
 # Run the mismatch corners with more samples than CI takes
 mc: all

@@ -1,5 +1,6 @@
 * Disturb bench: storage nodes of row 0 through a write-back cycle
 .include write_back_cycle.inc
+.include local_array_16x2.inc
 
 * KLU solves the extracted array about seven times faster than the default solver
 .options klu

@@ -16,12 +16,12 @@ vvddwb vddwb 0 {vdd}
 vlow low 0 0
 
 * Start state. Row 0 holds the data of its column and the 15 other rows hold the inverse, so the
-* RBL read during the write-back sees the most leakage. Both write bitlines start at VSS, where
-* floating lines settle after a long idle. Without uic the operating point holds these nodes and
-* settles the rest of the array, and on the RC extraction it reaches every piece of each net.
+* RBL read during the write-back sees the most leakage. The write bitlines start where each
+* array's include sets them. Without uic the operating point holds these nodes and settles the
+* rest of the array, and on the RC extraction it reaches every piece of each net.
 * signoff voids a run whose .ic names a node that the netlist lacks. ngspice alone stops on a
 * missing storage node, whose value is a parameter, because it cannot read the rest of the line,
-* and only warns of a missing write bitline, whose value is a plain 0.
+* and only warns of a missing write bitline of the low-swing array, whose value is a plain 0.
 .param set0={data0 * vdd} clear0={vdd - data0 * vdd} set1={data1 * vdd} clear1={vdd - data1 * vdd}
 .ic v(xdut.q0_0)={set0} v(xdut.qb0_0)={clear0} v(xdut.q0_1)={set1} v(xdut.qb0_1)={clear1}
 .ic v(xdut.q1_0)={clear0} v(xdut.qb1_0)={set0} v(xdut.q1_1)={clear1} v(xdut.qb1_1)={set1}
@@ -39,10 +39,9 @@ vlow low 0 0
 .ic v(xdut.q13_0)={clear0} v(xdut.qb13_0)={set0} v(xdut.q13_1)={clear1} v(xdut.qb13_1)={set1}
 .ic v(xdut.q14_0)={clear0} v(xdut.qb14_0)={set0} v(xdut.q14_1)={clear1} v(xdut.qb14_1)={set1}
 .ic v(xdut.q15_0)={clear0} v(xdut.qb15_0)={set0} v(xdut.q15_1)={clear1} v(xdut.qb15_1)={set1}
-.ic v(xdut.wbl0)=0 v(xdut.wbln0)=0 v(xdut.wbl1)=0 v(xdut.wbln1)=0
 
-* Row 0 is the row farthest from the LSBD, which sits above row 15, so its cells see the
-* longest stretch of write bitline between them and the pull-ups
+* Row 0 is the row farthest from the write periphery, which sits above row 15, so its cells see
+* the longest stretch of write bitline between them and the drivers
 vwwl0 wwl0 0 pwl(0 0 {t0 + wwl_rise} 0 {t0 + wwl_rise + edge} {vdd} {t0 + wwl_fall} {vdd} {t0 + wwl_fall + edge} 0)
 
 * Column select and write data of the measured cycle
@@ -53,10 +52,6 @@ vwd1 wd1 0 {(select1 ? write1 : data1) * vdd}
 
 * Driver enable, low from DRN falling to DRN rising
 vdrn drn 0 pwl(0 {vdd} {t0 + drn_fall} {vdd} {t0 + drn_fall + edge} 0 {t0 + drn_rise} 0 {t0 + drn_rise + edge} {vdd})
-
-* Equalizer: on while idle, off for the cycle and for the read-back
-veq eq 0 pwl(0 {vdd} {t0} {vdd} {t0 + edge} 0 {t0 + eq_rise} 0 {t0 + eq_rise + edge} {vdd}
-+ {t0 + read_start} {vdd} {t0 + read_start + edge} 0)
 
 * Read wordline, RBL precharge and GRBL enable for the cycle and the read-back
 vrwl0 rwl0 0 pwl(0 0 {t0} 0 {t0 + edge} {vdd} {t0 + rwl_fall} {vdd} {t0 + rwl_fall + edge} 0
@@ -71,7 +66,3 @@ xgpre0 grbl0 preb global global sky130_fd_pr__pfet_01v8 w=2 l=0.15
 cgrbl0 grbl0 0 150f
 xgpre1 grbl1 preb global global sky130_fd_pr__pfet_01v8 w=2 l=0.15
 cgrbl1 grbl1 0 150f
-
-xdut wwl0 low low low low low low low low low low low low low low low
-+ rwl0 low low low low low low low low low low low low low low low
-+ cle0 cle1 drn eq preb rde wd0 wd1 grbl0 grbl1 vddwb vdd 0 local_array_16x2

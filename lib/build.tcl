@@ -18,7 +18,7 @@ set periphery {
     logic_nw 0.42 logic_pw 0.84 nor_w 1.68 nor_l 0.35
     lsbd_up_w 1.68 lsbd_up_l 0.15 lsbd_down_w 0.84
     driver_nw 0.84 driver_pw 0.84 eq_nw 0.84 eq_pw 0.84
-    wpre_w 0.84
+    wpre_w 0.84 wpre_l 0.35
 }
 
 # Take the output folder and any size changes for a study from the environment

@@ -1,7 +1,7 @@
 # Write bitline precharge of the full-swing peer
 
 namespace eval wbl_precharge {
-    variable names {wpre_w}
+    variable names {wpre_w wpre_l}
 }
 
 # Frame of the row, drawn upright and turned over by the tiler, so that its VDDWB rail meets
@@ -11,9 +11,8 @@ proc wbl_precharge::frame {sizes} {
     return [strip::frame 0.42 $wpre_w 2 0]
 }
 
-# Draw NAME one column wide. Each bitline is pulled up through two pMOS in series, as the LSBD
-# stacks two nMOS, so that the peer's bitlines carry a like load of diffusion. The row also
-# carries DB, D, EN, DRN, CLE and CLEB from the peer logic down to the write driver.
+# Draw NAME one column wide: a low-Vt pMOS from VDDWB to each bitline. The row also carries
+# DB, D, EN, DRN, CLE and CLEB from the peer logic down to the write driver.
 proc wbl_precharge::draw {name sizes width} {
     set frame [wbl_precharge::frame $sizes]
     dict with frame {}
@@ -21,13 +20,19 @@ proc wbl_precharge::draw {name sizes width} {
 
     draw::open_cell $name
     strip::rails $frame 0 $width [list $wpreb_y]
-    set terminals [strip::devices $frame 0.26 {
-        {- WBL} {- WPREB} {- ~} {- WPREB} {- VDDWB} {- WPREB} {- ~} {- WPREB} {- WBLN}
-    }]
+    set length [dict get $sizes wpre_l]
+    set terminals [concat \
+        [strip::devices $frame 0.26 {{- WBL} {- WPREB} {- VDDWB}} plvt 0.15 $length] \
+        [strip::devices $frame 2.66 {{- VDDWB} {- WPREB} {- WBLN}} plvt 0.15 $length]]
+
+    # Join both sources in li to one rail contact between them. DB passes over the left one in
+    # met1, and a contact over the right one would crowd the write driver's VDDWB via below.
+    set half_cut [expr {[rules::get cut] / 2.0}]
+    draw::rect li [expr {1.06 - $half_cut}] [expr {$p_y - $half_cut}] [expr {2.66 + $half_cut}] [expr {$p_y + $half_cut}]
     strip::to_rail 1.86 $p_y $vdd_y
 
     # Gates down across the empty nMOS band to the WPREB track
-    foreach at {0.66 1.46 2.26 3.06} {
+    foreach at {0.66 3.06} {
         lassign [strip::terminal $terminals WPREB p $at] x y
         strip::riser $x $y $wpreb_y
     }

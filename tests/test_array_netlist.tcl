@@ -49,6 +49,34 @@ test::check "netlist: 16x8 has a local read circuit, column logic, LSBD, equaliz
 test::check "netlist: the write driver of column 7 takes WD\[7\]" \
     [regexp -line {^XWRITE7 wbl7 wbln7 WD\[7\] wdb7 we7 web7 VDDWB VSS write_driver$} $output] ""
 
+# Compare the committed peer netlist with the writer
+puts "writing the 16x2 peer netlist again and comparing it with cells/peer_array_16x2.spice"
+lassign [write_netlist 16 2 -scheme peer] code output
+set committed [string trimright [test::text_of cells/peer_array_16x2.spice] \n]
+test::check "netlist: cells/peer_array_16x2.spice is the writer's output" \
+    [expr {$code == 0 && $output eq $committed}] "exit $code; run tclsh tools/array_netlist.tcl 16 2 -scheme peer > cells/peer_array_16x2.spice"
+
+# Count the peer's ports and periphery by hand: the 45 ports of the 16x2 array with WPREB in place of EQ
+set header [lindex [regexp -inline -line {^\.subckt .*$} $output] 0]
+set ports [lrange $header 2 end]
+test::check "netlist: peer 16x2 has 45 ports" [expr {[llength $ports] == 45}] "[llength $ports] ports"
+test::check "netlist: peer 16x2 takes WPREB in place of EQ, after DRN" \
+    [expr {"EQ" ni $ports && [lsearch -exact $ports WPREB] == [lsearch -exact $ports DRN] + 1}] $header
+test::check "netlist: peer 16x2 has 32 bitcells and a local read circuit per column" \
+    [expr {[regexp -all -line {^XR\d+C\d+ .* bitcell$} $output] == 32 && [regexp -all -line { local_read$} $output] == 2}] ""
+set counts [lmap cell {lsbd equalizer column_logic} {regexp -all -line " $cell\$" $output}]
+test::check "netlist: peer 16x2 has no LSBD, equalizer or column logic" [expr {$counts eq {0 0 0}}] "counts $counts"
+set counts [lmap cell {peer_logic wbl_precharge write_driver} {regexp -all -line " $cell\$" $output}]
+test::check "netlist: peer 16x2 has one peer logic, write bitline precharge and write driver per column" \
+    [expr {$counts eq {2 2 2}}] "counts $counts"
+test::check "netlist: the write driver of column 1 takes d1, db1, en1 and DRN" \
+    [regexp -line {^XWRITE1 wbl1 wbln1 d1 db1 en1 DRN VDDWB VSS write_driver$} $output] ""
+
+# Check that -scheme lsbd writes the local array unchanged
+lassign [write_netlist 16 2] code plain
+lassign [write_netlist 16 2 -scheme lsbd] code output
+test::check "netlist: -scheme lsbd gives the same text as no scheme" [expr {$code == 0 && $output eq $plain}] "exit $code"
+
 # The smallest array the tiler draws, and one just past each limit
 lassign [write_netlist 2 1] code output
 test::check "netlist: 2x1 is written" [expr {$code == 0 && [regexp -all -line {^XR\d+C\d+ } $output] == 2}] $output
@@ -57,7 +85,9 @@ foreach {rows columns why} {15 2 "an odd row count" 0 2 "no rows" 16 0 "no colum
     test::check "netlist: $why ($rows by $columns) is refused" [expr {$code == 2 && [string match "*even number of rows*" $output]}] "exit $code: $output"
 }
 foreach {name words} {"one argument" {16} "a word for rows" {sixteen 2} "three arguments" {16 2 2} \
-    "an unknown option" {16 8 -dummies} "the option twice" {16 8 -dummy-columns -dummy-columns}} {
+    "an unknown option" {16 8 -dummies} "the option twice" {16 8 -dummy-columns -dummy-columns} \
+    "an unknown scheme" {16 2 -scheme nokit} "a scheme with no word" {16 2 -scheme} \
+    "the scheme twice" {16 2 -scheme peer -scheme peer}} {
     lassign [write_netlist {*}$words] code output
     test::check "netlist: $name is refused" [expr {$code == 2 && [string match "usage:*" $output]}] "exit $code: $output"
 }

@@ -22,13 +22,11 @@ if {![regexp {name = "local_array_16x2"\s*\nschematic = \[([^\]]*)\]} $config ->
 }
 set schematic [regexp -all -inline {[^", ]+\.spice} $listed]
 
-# Apply the dead pull-ups bug to a copy of the benches
+# Apply the dead pull-ups bug to a copy of the bench and its include files
 set copy [file join $runs dead_pullups_benches]
 file delete -force $copy
-file mkdir [file join $copy benches]
-foreach name {half_select.sp write_back_cycle.inc} {
-    file copy [file join benches $name] [file join $copy benches $name]
-}
+set copied [test::copy_bench benches/half_select.sp $copy]
+puts "copied [join $copied {, }] for the dead pull-ups patch"
 lassign [test::run patch -s -d $copy -p1 -i [file normalize tests/faults/dead_pullups.patch]] code output
 test::check "half select: the dead pull-ups patch applies to a copy of the benches" [expr {$code == 0}] $output
 
@@ -76,20 +74,6 @@ foreach {name process temp files} $decks {
     flush stdout
 }
 
-# Count the columns that read back wrong from the printed GRBL levels, given what each must read
-proc recount {log expected} {
-    set count 0
-    foreach column {0 1} want $expected {
-        set level [test::figure $log grbl${column}_mv]
-        if {![string is double -strict $level]} {
-            return ""
-        }
-        set reads [expr {$level > 500.0 * $::vdd}]
-        incr count [expr {$reads != $want}]
-    }
-    return $count
-}
-
 # Half-selected columns keep both data values, and the selected column takes its new value
 foreach {name expected what} {
     straight {0 1} "column 0 reads 0 and column 1 reads 1"
@@ -100,7 +84,7 @@ foreach {name expected what} {
     set flips [test::figure $log($name) flips]
     set levels [lmap column {0 1} {test::figure $log($name) grbl${column}_mv}]
     puts "$name: flips = $flips, GRBL ends at [join $levels { and }] mV"
-    test::check "half select: $name, $what" [expr {$flips eq "0" && [recount $log($name) $expected] eq "0"}] \
+    test::check "half select: $name, $what" [expr {$flips eq "0" && [test::recount $log($name) $expected $vdd] eq "0"}] \
         "flips '$flips', GRBL levels $levels mV"
 }
 set readback [test::figure $log(straight) readback_ns]
@@ -112,7 +96,7 @@ test::check "half select: straight prints its read-back time" \
 foreach {name count expected} {dead_one 1 {0 1} dead_two 2 {0 1}} {
     test::check "half select: $name runs" $ok($name) "ngspice failed; see $runs/$name/run.log"
     set flips [test::figure $log($name) flips]
-    set recounted [recount $log($name) $expected]
+    set recounted [test::recount $log($name) $expected $vdd]
     puts "$name: flips = $flips, $recounted from the GRBL levels"
     test::check "half select: $name counts $count flipped cell[expr {$count > 1 ? {s} : {}}]" \
         [expr {$flips eq $count && $recounted eq $count}] "flips '$flips', $recounted from the GRBL levels"

@@ -208,3 +208,41 @@ proc test::finish_run {channel folder} {
     }
     return [list $ok $log]
 }
+
+# Copy a bench and every file it includes by a relative path into FOLDER, under the same paths,
+# so that a patch can change any of them; return the copied paths
+proc test::copy_bench {deck folder} {
+    set copied {}
+    set waiting [list $deck]
+    while {[llength $waiting]} {
+        set waiting [lassign $waiting path]
+        if {$path in $copied} {
+            continue
+        }
+        lappend copied $path
+        file mkdir [file join $folder [file dirname $path]]
+        file copy -force $path [file join $folder $path]
+        foreach line [split [test::text_of $path] \n] {
+            if {[regexp -nocase {^\s*\.include\s+["']?([^"'\s]+)} $line -> name]
+                && [file pathtype $name] eq "relative"} {
+                lappend waiting [file join [file dirname $path] $name]
+            }
+        }
+    }
+    return $copied
+}
+
+# Count the columns that read back wrong from the printed GRBL levels, given what each must read
+# (1 for a GRBL that ends above half of VDD); return "" when a level is missing
+proc test::recount {log expected vdd} {
+    set count 0
+    foreach column {0 1} want $expected {
+        set level [test::figure $log grbl${column}_mv]
+        if {![string is double -strict $level]} {
+            return ""
+        }
+        set reads [expr {$level > 500.0 * $vdd}]
+        incr count [expr {$reads != $want}]
+    }
+    return $count
+}

@@ -22,6 +22,9 @@ proc dummy_column {rows side} {
 # DUMMY_COLUMNS is set. SCHEME lsbd gives the local array with low-swing write-back, and peer
 # the full-swing write-back peer, which precharges its write bitlines in place of the equalizer.
 proc array_netlist {rows columns {dummy_columns 0} {scheme lsbd}} {
+    if {$scheme ni {lsbd peer}} {
+        error "unknown write-back scheme $scheme"
+    }
     set peer [expr {$scheme eq "peer"}]
     set name [expr {$peer ? "peer_array" : "local_array"}]_${rows}x$columns
     set ports [concat [bus WWL $rows] [bus RWL $rows] [bus CLE $columns] DRN \
