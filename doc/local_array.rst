@@ -1,7 +1,7 @@
 Local array 16x2
 ================
 
-local_array_16x2 is the trimmed local array: 16 rows of bitcells in two columns, a dummy row at each end of each column, the local read circuit of each column below the array, and the write periphery and column logic of each column above it. It carries the read, half-select and disturb benches. One tiling procedure, ``local_array::draw`` in ``lib/local_array.tcl``, builds it from the primitive cells. The same procedure builds local_array_16x8, the whole block, with eight columns and a dummy column at each edge of the core (see The 16x8 array below).
+local_array_16x2 is the trimmed local array: 16 rows of bitcells in two columns, a dummy row at each end of each column, the local read circuit of each column below the array, and the write periphery and column logic of each column above it. It carries the read, half-select and disturb benches. One tiling procedure, ``local_array::draw`` in ``lib/local_array.tcl``, builds it from the primitive cells. The same procedure builds local_array_16x8, the whole block, with eight columns and a dummy column at each edge of the core (see The 16x8 array below). With ``scheme peer`` it builds peer_array_16x2, the full-swing write-back peer, which has its own page.
 
 Floorplan
 ---------

@@ -11,7 +11,7 @@ namespace eval column_logic {
 # x of the met3 line of NET in a column
 proc column_logic::line {net} {
     variable lines
-    return [expr {0.32 + 0.64 * [dict get $lines $net]}]
+    return [strip::met3_x [dict get $lines $net]]
 }
 
 # Frames of the three rows: R1 beside the array, R2 turned over, R3 at the top. The pMOS

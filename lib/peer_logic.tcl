@@ -11,7 +11,7 @@ namespace eval peer_logic {
 # x of the met3 line of NET in a column
 proc peer_logic::line {net} {
     variable lines
-    return [expr {0.32 + 0.64 * [dict get $lines $net]}]
+    return [strip::met3_x [dict get $lines $net]]
 }
 
 # Frames of the two rows: R1 beside the precharge row, R2 turned over at the top

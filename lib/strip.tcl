@@ -226,6 +226,11 @@ proc strip::via2 {x y} {
     draw::rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
 }
 
+# x of the met3 line numbered INDEX from a column's left edge
+proc strip::met3_x {index} {
+    return [expr {0.32 + 0.64 * $index}]
+}
+
 # Draw a met3 line centred on x from y1 to y2
 proc strip::line3 {x y1 y2} {
     draw::rect metal3 [expr {$x - 0.17}] [expr {min($y1, $y2)}] [expr {$x + 0.17}] [expr {max($y1, $y2)}]

@@ -63,16 +63,7 @@ close $stream
 # Run them side by side, one thread each
 puts "running [expr {[llength $decks] / 4}] decks: three on the extracted array at tt_27, the rest on the schematic"
 flush stdout
-set channels {}
-foreach {name process temp files} $decks {
-    dict set channels $name [test::start_run [file join $runs $name]]
-}
-foreach {name process temp files} $decks {
-    set folder [file join $runs $name]
-    lassign [test::finish_run [dict get $channels $name] $folder] ok($name) log($name)
-    puts "  $name finished at $process, $temp C"
-    flush stdout
-}
+test::run_decks $runs $decks ok log
 
 # Half-selected columns keep both data values, and the selected column takes its new value
 foreach {name expected what} {

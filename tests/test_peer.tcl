@@ -44,16 +44,7 @@ foreach {name process temp files} $decks {
 # Run them side by side, one thread each
 puts "running [expr {[llength $decks] / 4}] decks on $extracted: three cases at tt_27, ss_m40 and ff_125, then the broken inputs at tt_27"
 flush stdout
-set channels {}
-foreach {name process temp files} $decks {
-    dict set channels $name [test::start_run [file join $runs $name]]
-}
-foreach {name process temp files} $decks {
-    set folder [file join $runs $name]
-    lassign [test::finish_run [dict get $channels $name] $folder] ok($name) log($name)
-    puts "  $name finished at $process, $temp C"
-    flush stdout
-}
+test::run_decks $runs $decks ok log
 
 # Check every case at every corner
 foreach {corner process temp} $corners {

@@ -246,3 +246,18 @@ proc test::recount {log expected vdd} {
     }
     return $count
 }
+
+# Run the decks of DECKS (name, process, temperature, files) in RUNS side by side, one thread
+# each, and fill the caller's arrays OK_NAME and LOG_NAME by deck name
+proc test::run_decks {runs decks ok_name log_name} {
+    upvar 1 $ok_name ok $log_name log
+    set channels {}
+    foreach {name process temp files} $decks {
+        dict set channels $name [test::start_run [file join $runs $name]]
+    }
+    foreach {name process temp files} $decks {
+        lassign [test::finish_run [dict get $channels $name] [file join $runs $name]] ok($name) log($name)
+        puts "  $name finished at $process, $temp C"
+        flush stdout
+    }
+}

@@ -48,11 +48,14 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | lsbd | low-swing bitline driver: four two-high nMOS stacks, the pull-ups low-Vt from VDDWB | through the arrays |
 | equalizer | CMOS transmission gate between WBL and WBLN, gated by EQ and EQB | through the arrays |
 | write_driver | two tristate inverters, WDB onto WBL and WD onto WBLN, enabled by WE and WEB | through the arrays |
+| peer_logic | the full-swing peer's column logic: transmission gates that pass WD in the selected column and RDB in a half-selected one as D, inverters for CLEB, RDB, DB and the driver enable EN | through peer_array_16x2 |
+| wbl_precharge | two pMOS stacks from VDDWB to WBL and WBLN, gated by WPREB, in the peer only | through peer_array_16x2 |
 | guard_ring | closed ring of p+ tap, li1 and met1 tied to VSS, sized to the array it encloses | through the arrays |
 | local_array_16x2 | 16 rows by 2 columns with dummy rows, the read path, the write periphery, the column logic and a guard ring | yes |
 | local_array_16x8 | the whole block: 16 rows by 8 columns, tiled by the same procedure with a dummy column at each edge and a middle tap strip | yes, on its capacitance extraction |
+| peer_array_16x2 | the full-swing write-back peer of local_array_16x2: the same rows of bitcells and read path, the write driver on the array, the write bitline precharge and the peer logic | yes |
 
-The sizes of the drawn cells are set once in `lib/build.tcl` and equal those in `cells/*.spice`. `tools/array_netlist.tcl ROWS COLUMNS` writes the netlist of an array, with `-dummy-columns` for a dummy column at each edge. `cells/local_array_16x2.spice` and `cells/local_array_16x8.spice` (`16 8 -dummy-columns`) are its output, which a test compares with the writer. The floorplan, ports and periphery of the array are described in `doc/local_array.rst`.
+The sizes of the drawn cells are set once in `lib/build.tcl` and equal those in `cells/*.spice`. `tools/array_netlist.tcl ROWS COLUMNS` writes the netlist of an array, with `-dummy-columns` for a dummy column at each edge and `-scheme peer` for the full-swing peer. `cells/local_array_16x2.spice`, `cells/local_array_16x8.spice` (`16 8 -dummy-columns`) and `cells/peer_array_16x2.spice` (`16 2 -scheme peer`) are its output, which a test compares with the writer. The floorplan, ports and periphery of the array are described in `doc/local_array.rst`, and those of the peer in `doc/peer.rst`.
 
 | device | type | W/L (um) |
 |---|---|---|
@@ -72,6 +75,7 @@ The sizes of the drawn cells are set once in `lib/build.tcl` and equal those in 
 | read | local_array_16x2 | access_ns, read1_margin_mv | `signoff run` at every corner, and `tests/test_read_bench.tcl` at tt_27 with each column reading 0 in turn |
 | half_select | local_array_16x2 | flips, readback_ns | `signoff run`, at every corner and over mismatch, and `tests/test_half_select.tcl` |
 | disturb | local_array_16x2 | margin_mv, wbl_high_mv | `signoff run`, over mismatch at ss_m40 and sf_m40 for the half_select_sigma row, and `make study-pullup_array` |
+| peer_half_select | peer_array_16x2 | flips, readback_ns, swing_mv, precharge_gap_mv | `tests/test_peer.tcl` at tt_27, ss_m40 and ff_125, and `make study-peer` at every corner |
 | pattern | local_array_16x8 | errors, read_ns | `signoff run` at tt_27, ss_m40 and ff_125 on the capacitance extraction, and `make study-pattern-rc` on the RC extraction |
 
 The bitcell bench forces Q and then QB through a DC sweep with both wordlines low, and `tools/butterfly.tcl` finds the largest square in each lobe of the butterfly and prints the smaller. It then sweeps WWL from 0 to VDD for each data value. The write margin is VDD minus the WWL level at which the cell flips, and the worse data value is printed. A cell that never flips has a margin of 0.
@@ -88,6 +92,8 @@ The half_select bench starts the extracted array from `.ic` on the storage nodes
 
 The pattern bench starts every cell of local_array_16x8 from a checkerboard by `.ic`, writes columns 0 to 3 in rows 0 to 3 and columns 4 to 7 in rows 5 to 8 with the inverse of their start values, one column a cycle with write-back in the seven others, and reads the eight rows back through GRBL, 16 cycles of 40 ns. `tools/pattern.tcl` counts the bits read back wrong and the cells of the eight unaddressed rows whose storage nodes end away from their start values, and prints both as errors, with read_ns the slowest read. signoff extracts this array with capacitance only, because a run on its RC extraction takes far longer than the CI budget allows (see the CI budget page).
 
+The peer half-select bench runs the same write-back cycle and read-back on peer_array_16x2, whose write bitlines start at VDDWB, where its precharge holds them while idle, and whose WPREB is low until 19 ns and again from 35 ns. It also prints swing_mv, the least bitline swing of a half-selected column as WWL falls, and precharge_gap_mv, how far the lowest write bitline is below VDDWB when the next cycle starts. `doc/peer.rst` gives its figures at every corner.
+
 `tests/test_agreement.tcl` runs the bitcell, seevinck and ncurve benches on the extracted tile and holds each pair of methods together:
 
 | figure | second method | tolerance |
@@ -100,4 +106,4 @@ The pattern bench starts every cell of local_array_16x8 from a checkerboard by `
 
 ## Studies
 
-`make study-pullup` sweeps the pull-up length and `make study-access` the write access width, on the extracted tile. `make study-pullup_array` sweeps the same pull-up lengths on the extracted 16x2 array with the disturb bench at sf_m40 and ss_m40, and `make study-lsbd` weakens the LSBD pull-ups on the schematic of the 16x2 array with the half_select and disturb benches at ss_m40 and sf_m40, and `make study-pattern-rc` runs the pattern bench on the RC extraction of local_array_16x8 at its three corners, each run in about 80 minutes, and leaves the table of `signoff sim` in `build/study/pattern_rc/spec`. `make study-supply` runs the bitcell bench at 0.9 V and 1.1 V at every corner, `make study-crossings` at the crossings of process, temperature and supply, and `make mc` with 300 mismatch samples at the corners of the mismatch rows. The sweeps and the bitcell runs write their tables into `doc/generated/`, and the last three take `CORES=N` (4 by default). `doc/` also holds the sizing report, the static characterisation of the bitcell by every method, the Monte Carlo, supply and crossings reports, the CI budget and the design review table.
+`make study-pullup` sweeps the pull-up length and `make study-access` the write access width, on the extracted tile. `make study-pullup_array` sweeps the same pull-up lengths on the extracted 16x2 array with the disturb bench at sf_m40 and ss_m40, and `make study-lsbd` weakens the LSBD pull-ups on the schematic of the 16x2 array with the half_select and disturb benches at ss_m40 and sf_m40, and `make study-pattern-rc` runs the pattern bench on the RC extraction of local_array_16x8 at its three corners, each run in about 80 minutes, and leaves the table of `signoff sim` in `build/study/pattern_rc/spec`. `make study-peer` runs the peer half-select bench on the extraction of peer_array_16x2 at every corner, with both columns half-selected in both data orders and with column 0 selected, and leaves its runs in `build/study/peer/`. `make study-supply` runs the bitcell bench at 0.9 V and 1.1 V at every corner, `make study-crossings` at the crossings of process, temperature and supply, and `make mc` with 300 mismatch samples at the corners of the mismatch rows. The sweeps and the bitcell runs write their tables into `doc/generated/`, and the last three take `CORES=N` (4 by default). `doc/` also holds the sizing report, the static characterisation of the bitcell by every method, the Monte Carlo, supply and crossings reports, the CI budget, the design review table and the page of the full-swing peer.
