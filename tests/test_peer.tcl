@@ -77,6 +77,37 @@ foreach {corner process temp} $corners {
     }
 }
 
+# The printed swing and gap are the least swing and the lowest of the four bitlines, whichever
+# column holds them, and swapping the data moves them at tt_27
+foreach {corner process temp} $corners {
+    foreach case {straight swapped} {
+        set name ${case}_$corner
+        set swings [lmap column {0 1} {test::figure $log($name) swing${column}_mv}]
+        set lines {}
+        foreach line {wbl0 wbln0 wbl1 wbln1} {
+            lappend lines [test::figure $log($name) ${line}_next]
+        }
+        set supply [test::figure $log($name) supply_next]
+        set numbers [concat $swings $lines [list $supply]]
+        if {[lsearch -not -regexp $numbers {^[-+0-9.eE]+$}] >= 0} {
+            test::check "peer: $name prints every column's swing and bitline" 0 "swings $swings, bitlines $lines, supply $supply"
+            continue
+        }
+        test::check "peer: $name, the two columns differ in swing" [expr {[lindex $swings 0] != [lindex $swings 1]}] "both [lindex $swings 0]"
+        test::near "peer: $name prints the least swing" [test::figure $log($name) swing_mv] [tcl::mathfunc::min {*}$swings] 0.001 " mV"
+        test::near "peer: $name prints the gap to the lowest bitline" [test::figure $log($name) precharge_gap_mv] \
+            [expr {($supply - [tcl::mathfunc::min {*}$lines]) * 1000}] 0.01 " mV"
+        set lowest($name) [lsearch -exact $lines [tcl::mathfunc::min {*}$lines]]
+        set least($name) [lsearch -exact $swings [tcl::mathfunc::min {*}$swings]]
+    }
+}
+if {[info exists least(straight_tt_27)] && [info exists least(swapped_tt_27)]} {
+    test::check "peer: swapping the data moves the least swing to the other column" \
+        [expr {$least(straight_tt_27) != $least(swapped_tt_27)}] "column $least(straight_tt_27) holds it both ways"
+    test::check "peer: swapping the data moves the lowest bitline" \
+        [expr {$lowest(straight_tt_27) != $lowest(swapped_tt_27)}] "line $lowest(straight_tt_27) is lowest both ways"
+}
+
 # Check that a deck without the array fails
 set flips [test::figure $log(no_array) flips]
 test::check "peer: a deck without the array fails" [expr {!$ok(no_array)}] "ngspice ran; see $runs/no_array/run.log"

@@ -29,7 +29,7 @@ make
 make test
 ```
 
-`make` draws every layout into `build/mag/` and `build/gds/` and extracts the netlists of the bitcell tile and both arrays into `build/extracted/`, where the own tests simulate those of the tile and the 16x2 array. `make test` runs `make check-guard`, the own tests in `tests/` and then `signoff run signoff/local_array.toml`. `make check-guard` looks for a closed guard ring tied to VSS around every array (see the local array page). The own tests end with a line such as `84 passed, 0 failed`.
+`make` draws every layout into `build/mag/` and `build/gds/` and extracts the netlists of the bitcell tile, the two local arrays and the peer into `build/extracted/`, where the own tests simulate those of the tile, the 16x2 array and the peer. `make test` runs `make check-guard`, the own tests in `tests/` and then `signoff run signoff/local_array.toml`. `make check-guard` looks for a closed guard ring tied to VSS around every array (see the local array page). The own tests end with a line such as `84 passed, 0 failed`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which holds a row for each cell, bench, fault or figure of the specification that is not built or not met yet. `make clean` removes `build/`.
 
