@@ -207,9 +207,6 @@ proc local_array::draw {name rows columns sizes layout cells {dummy_columns 0} {
         local_array::place_row $write_driver $origins $width $driver_y $driver_height 0
         local_array::place_row $precharge $origins $width $pre_y $pre_height 1
         local_array::place_row $peer_logic $origins $width $logic_y [expr {$p1 + $p2}] 0
-        foreach {taps fill y height flip} $rows_above {
-            local_array::place_taps $taps $plan $y $height $flip
-        }
     } else {
         set rows_above [list \
             $lsbd_taps_down $lsbd_fill_down $write_y $down_height 0 \
@@ -220,16 +217,12 @@ proc local_array::draw {name rows columns sizes layout cells {dummy_columns 0} {
             $logic_taps_r2 $logic_fill_r2 [expr {$logic_y + $h1}] $h2 1 \
             $logic_taps_r3 $logic_fill_r3 [expr {$logic_y + $h1 + $h2}] $h3 0]
         local_array::place_row $lsbd $origins $width $write_y [expr {$down_height + $up_height}] 0
-        local_array::place_taps $lsbd_taps_down $plan $write_y $down_height 0
-        local_array::place_taps $lsbd_taps_up $plan [expr {$write_y + $down_height}] $up_height 1
         local_array::place_row $write_driver $origins $width $driver_y $driver_height 0
-        local_array::place_taps $driver_taps $plan $driver_y $driver_height 0
         local_array::place_row $equalizer $origins $width $eq_y $eq_height 1
-        local_array::place_taps $eq_taps $plan $eq_y $eq_height 1
         local_array::place_row $column_logic $origins $width $logic_y [expr {$h1 + $h2 + $h3}] 0
-        local_array::place_taps $logic_taps_r1 $plan $logic_y $h1 0
-        local_array::place_taps $logic_taps_r2 $plan [expr {$logic_y + $h1}] $h2 1
-        local_array::place_taps $logic_taps_r3 $plan [expr {$logic_y + $h1 + $h2}] $h3 0
+    }
+    foreach {taps fill y height flip} $rows_above {
+        local_array::place_taps $taps $plan $y $height $flip
     }
 
     # Merge the rails of the middle strip in both dummy rows. The plates of the dummy rows on
