@@ -102,26 +102,14 @@ proc peer_logic::draw_r2 {name frame width} {
     # RDB arrives in li from R1
     strip::join 1.86 $n_y $height
 
-    # CLE to the nMOS of the WD gate and the pMOS of the RDB gate
-    lassign [strip::terminal $terminals CLE n] x y
-    strip::riser $x $y $select_low
-    strip::track $select_low $x [peer_logic::line CLE]
-    strip::via2 [peer_logic::line CLE] $select_low
-    lassign [strip::terminal $terminals CLE p] x y
-    strip::riser $x $y $cle_high
-    strip::track $cle_high [peer_logic::line CLE] $x
-    strip::via2 [peer_logic::line CLE] $cle_high
+    # CLE to the nMOS of the WD gate and the pMOS of the RDB gate, CLEB to the other two
+    foreach {net side track} [list CLE n $select_low CLE p $cle_high CLEB n $select_low CLEB p $select_high] {
+        lassign [strip::terminal $terminals $net $side] x y
+        strip::riser $x $y $track
+        strip::track $track $x [peer_logic::line $net]
+        strip::via2 [peer_logic::line $net] $track
+    }
     strip::line3 [peer_logic::line CLE] 0 $height
-
-    # CLEB to the other two gates
-    lassign [strip::terminal $terminals CLEB n] x y
-    strip::riser $x $y $select_low
-    strip::track $select_low $x [peer_logic::line CLEB]
-    strip::via2 [peer_logic::line CLEB] $select_low
-    lassign [strip::terminal $terminals CLEB p] x y
-    strip::riser $x $y $select_high
-    strip::track $select_high $x [peer_logic::line CLEB]
-    strip::via2 [peer_logic::line CLEB] $select_high
     strip::line3 [peer_logic::line CLEB] $select_low $height
 
     # DRN from its crossing track, and down its met3 line to the write driver's pMOS enables
