@@ -306,6 +306,13 @@ No limit, corner or cycle of the pattern changes.
 
 In CI the pattern row ran on the capacitance extraction in 83 s to 85 s a corner, 4.2 core-minutes for the three, summed as in the table at the top of this page. The whole of ``.ci/run`` on a clean clone of main at revision b1ef9bc, held to two cores with ``taskset -c 0,1`` and an empty HOME, took 5592 s of wall time and 181.0 core-minutes (10704.8 s user and 154.4 s system), with ``382 passed, 0 failed``. It ended ``SIGNOFF FAIL`` only on the lock check, because ``signoff/pending`` then held a row that the locked list lacks, and every other check ran in full. half_select took 134.9 core-minutes, read 13.1, disturb 12.5, bitcell 6.2 and pattern 4.2. The RC runs of ``make study-pattern-rc`` shared the machine on cores 4 to 7 for the first 70 minutes. The run is 33 minutes over the 60 of the architecture on two cores and 61 core-minutes over the 120 of the budget, and the half_select line is still the one that must shrink.
 
+Full-swing peer (revision 9edc958)
+----------------------------------
+
+peer_array_16x2 joins the build, DRC, LVS and RC extraction of CI, and ``tests/test_peer.tcl`` runs the peer half-select bench 13 times on its extraction. Its extraction holds 342 transistors, 3101 resistors and 5706 capacitors. In the CI run at revision 9edc958 on two cores, DRC of all four cells took 21 s, LVS 13 s and extraction 20 s of wall time. ``taskset -c 0,1 tclsh tests/test_peer.tcl`` at revision 8907c92 took 110 s of wall time and 2.6 core-minutes (153.4 s user, 3.8 s system), against no line of its own in the architecture's table.
+
+The whole of ``.ci/run`` on a clean clone of main at revision 9edc958, held to two cores with ``taskset -c 0,1``, CI=true and an empty HOME, took 4841 s of wall time and 155.3 core-minutes (9150.8 s user and 164.4 s system). It printed ``437 passed, 0 failed`` and ended ``SIGNOFF OPEN``, with the spec check at 4405 s. Another CI run on cores 2 to 7 shared the machine for its first 32 minutes. The run is 21 minutes over the 60 of the architecture and 35 core-minutes over the 120 of the budget. The run at revision 6373417 on the same kind of machine took 5562 s and 181.0 core-minutes, so these figures vary from run to run by more than the peer adds, and the half_select line is still the one that must shrink.
+
 Projection
 ----------
 
