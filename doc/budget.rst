@@ -313,6 +313,11 @@ peer_array_16x2 joins the build, DRC, LVS and RC extraction of CI, and ``tests/t
 
 The whole of ``.ci/run`` on a clean clone of main at revision 9edc958, held to two cores with ``taskset -c 0,1``, CI=true and an empty HOME, took 4841 s of wall time and 155.3 core-minutes (9150.8 s user and 164.4 s system). It printed ``437 passed, 0 failed`` and ended ``SIGNOFF OPEN``, with the spec check at 4405 s. Another CI run on cores 2 to 7 shared the machine for its first 32 minutes. The run is 21 minutes over the 60 of the architecture and 35 core-minutes over the 120 of the budget. The run at revision 6373417 on the same kind of machine took 5562 s and 181.0 core-minutes, so these figures vary from run to run by more than the peer adds, and the half_select line is still the one that must shrink.
 
+Energy bench (revision 79d63d5)
+-------------------------------
+
+The energy bench holds local_array_16x2 and peer_array_16x2 in one run of 121 ns, so its 15 runs in CI replace the 30 of the architecture's line, each twice as large. ``signoff sim signoff/local_array.toml energy -j 6`` at revision 79d63d5 took 545.5 s of one core for the 15 runs, 9.1 core-minutes, with a median of 36.6 s a run (29.6 s at tt_125 to 42.6 s at sf_m40), summed as in the table at the top of this page. The architecture's line is 4 core-minutes, so the bench is 5.1 core-minutes over it. A print step of 2 ns in place of 1 ns saved nothing (42.2 s against 40.5 s at tt_27 alone on one core), because the time-step control follows the edges of the cycles. ``tests/test_energy.tcl`` runs the bench twice more, at tt_27 and ss_m40, and once without the low-swing array, side by side, in 61 s of wall time and 1.2 core-minutes.
+
 Projection
 ----------
 

@@ -60,8 +60,8 @@ Each finding of the design review of the architecture (Design review of the arch
    * - R10
      - The energy hand calculation takes the full weak high level and is off by a factor of 2.
      - medium
-     - The calculation uses the rise from the equalized level over the third cycle. Not built yet.
-     - Open: the energy bench and its agreement test.
+     - The calculation uses the rise from the equalized level over the third cycle. Its C of each line adds the junction and overlap capacitance of the sources and drains on the line to the extracted capacitors, which alone give half the bench's figure.
+     - ``tests/test_energy.tcl``: the energy bench on both extractions at tt_27 and ss_m40 is within 11% of ``tools/wbl_energy.tcl`` (Write bitline energy and disturb margin, Hand calculation), and synthetic cases 34% and 36% off, doubled and halved hold the tool to its 35%.
 
 Cases from a second review
 --------------------------
@@ -79,7 +79,7 @@ A second reading of the architecture and the specification raised three cases fo
    * - 1
      - Equalizing WBL at 1.0 V with WBLN at 0 V starts both at 0.5 V, above the LSBD's weak high level of 0.37 V to 0.48 V. The pull-up then hardly conducts, and a dead pull-up still passes one measured cycle. After a long idle the floating lines sit near VSS, so flips and margin_mv read optimistic.
      - The half_select and disturb benches start both write bitlines at VSS before the measured write-back cycle. The energy bench keeps its three settling cycles.
-     - The half_select, half_select_corners and half_select_sigma rows of ``signoff run``, whose benches set WBL and WBLN of both columns to VSS by ``.ic`` in ``benches/write_back_cycle.inc``. The energy bench is open.
+     - The half_select, half_select_corners and half_select_sigma rows of ``signoff run``, whose benches set WBL and WBLN of both columns to VSS by ``.ic`` in ``benches/write_back_cycle.inc``. The energy bench starts its bitlines unequal and measures the third of three cycles, whose equalized level its rise_mv and equalized_mv show (Write bitline energy and disturb margin, The energy bench).
    * - 2
      - Writing column c in row c of a checkerboard writes cells whose row plus column is always even, so every write has the same data value and no write driver ever drives WBL low.
      - Columns 0 to 3 are written in rows 0 to 3 and columns 4 to 7 in rows 5 to 8, so both data values are written in the same 16 cycles.

@@ -76,6 +76,7 @@ The sizes of the drawn cells are set once in `lib/build.tcl` and equal those in 
 | half_select | local_array_16x2 | flips, readback_ns | `signoff run`, at every corner and over mismatch, and `tests/test_half_select.tcl` |
 | disturb | local_array_16x2 | margin_mv, wbl_high_mv | `signoff run`, over mismatch at ss_m40 and sf_m40 for the half_select_sigma row, and `make study-pullup_array` |
 | peer_half_select | peer_array_16x2 | flips, readback_ns, swing_mv, precharge_gap_mv | `tests/test_peer.tcl` at tt_27, ss_m40 and ff_125, and `make study-peer` at every corner |
+| energy | local_array_16x2 and peer_array_16x2 in one run | wbl_fj, peer_wbl_fj, wbl_ratio | `signoff run` at every corner for the wbl_energy_ratio stretch row, and `tests/test_energy.tcl` at tt_27 and ss_m40 against its hand calculation |
 | pattern | local_array_16x8 | errors, read_ns | `signoff run` at tt_27, ss_m40 and ff_125 on the capacitance extraction, and `make study-pattern-rc` on the RC extraction |
 
 The bitcell bench forces Q and then QB through a DC sweep with both wordlines low, and `tools/butterfly.tcl` finds the largest square in each lobe of the butterfly and prints the smaller. It then sweeps WWL from 0 to VDD for each data value. The write margin is VDD minus the WWL level at which the cell flips, and the worse data value is printed. A cell that never flips has a margin of 0.
@@ -94,6 +95,8 @@ The pattern bench starts every cell of local_array_16x8 from a checkerboard by `
 
 The peer half-select bench runs the same write-back cycle and read-back on peer_array_16x2, whose write bitlines start at VDDWB, where its precharge holds them while idle, and whose WPREB is low until 19 ns and again from 35 ns. It also prints swing_mv, the least bitline swing of a half-selected column as WWL falls, and precharge_gap_mv, how far the lowest write bitline is below VDDWB when the next cycle starts. `doc/peer.rst` gives its figures at every corner.
 
+The energy bench runs three write cycles of 40 ns with every column of both arrays half-selected, each array on its own VDDWB source, and integrates the charge that each source delivers over the third cycle. wbl_fj and peer_wbl_fj are the energy per column of the low-swing array and of the peer, and wbl_ratio their quotient. `tools/wbl_energy.tcl` works out both by hand, with C of each charged line taken from the extracted netlist (its capacitors and the junction and overlap capacitance of the sources and drains on it), and fails when the bench is more than 35% from either. `doc/energy.rst` gives the figures at every corner beside the disturb margin and the savings of the reference paper.
+
 `tests/test_agreement.tcl` runs the bitcell, seevinck and ncurve benches on the extracted tile and holds each pair of methods together:
 
 | figure | second method | tolerance |
@@ -106,4 +109,4 @@ The peer half-select bench runs the same write-back cycle and read-back on peer_
 
 ## Studies
 
-`make study-pullup` sweeps the pull-up length and `make study-access` the write access width, on the extracted tile. `make study-pullup_array` sweeps the same pull-up lengths on the extracted 16x2 array with the disturb bench at sf_m40 and ss_m40, and `make study-lsbd` weakens the LSBD pull-ups on the schematic of the 16x2 array with the half_select and disturb benches at ss_m40 and sf_m40, and `make study-pattern-rc` runs the pattern bench on the RC extraction of local_array_16x8 at its three corners, each run in about 80 minutes, and leaves the table of `signoff sim` in `build/study/pattern_rc/spec`. `make study-peer` runs the peer half-select bench on the extraction of peer_array_16x2 at every corner, with both columns half-selected in both data orders and with column 0 selected, and leaves its runs in `build/study/peer/`. `make study-supply` runs the bitcell bench at 0.9 V and 1.1 V at every corner, `make study-crossings` at the crossings of process, temperature and supply, and `make mc` with 300 mismatch samples at the corners of the mismatch rows. The sweeps and the bitcell runs write their tables into `doc/generated/`, and the last three take `CORES=N` (4 by default). `doc/` also holds the sizing report, the static characterisation of the bitcell by every method, the Monte Carlo, supply and crossings reports, the CI budget, the design review table and the page of the full-swing peer.
+`make study-pullup` sweeps the pull-up length and `make study-access` the write access width, on the extracted tile. `make study-pullup_array` sweeps the same pull-up lengths on the extracted 16x2 array with the disturb bench at sf_m40 and ss_m40, and `make study-lsbd` weakens the LSBD pull-ups on the schematic of the 16x2 array with the half_select and disturb benches at ss_m40 and sf_m40, and `make study-pattern-rc` runs the pattern bench on the RC extraction of local_array_16x8 at its three corners, each run in about 80 minutes, and leaves the table of `signoff sim` in `build/study/pattern_rc/spec`. `make study-peer` runs the peer half-select bench on the extraction of peer_array_16x2 at every corner, with both columns half-selected in both data orders and with column 0 selected, and leaves its runs in `build/study/peer/`. `make study-supply` runs the bitcell bench at 0.9 V and 1.1 V at every corner, `make study-crossings` at the crossings of process, temperature and supply, and `make mc` with 300 mismatch samples at the corners of the mismatch rows. The sweeps and the bitcell runs write their tables into `doc/generated/`, and the last three take `CORES=N` (4 by default). `doc/` also holds the sizing report, the static characterisation of the bitcell by every method, the Monte Carlo, supply and crossings reports, the CI budget, the design review table, the page of the full-swing peer and the energy trade.
