@@ -90,9 +90,7 @@ foreach {corner process temp} $corners {
     lappend decks $corner $process $temp [concat $netlists benches/energy.sp]
 }
 lappend decks no_array tt 27 [list [lindex $netlists 1] benches/energy.sp]
-foreach {name process temp files} $decks {
-    test::deck [file join $runs $name] $process $temp $vdd $files
-}
+test::write_decks $runs $vdd $decks
 puts "running the energy bench at tt_27 and ss_m40 on both extractions, and at tt_27 without the low-swing array"
 flush stdout
 test::run_decks $runs $decks ok log

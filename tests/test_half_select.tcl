@@ -51,9 +51,7 @@ set decks [list \
     renamed_node tt 27 [concat $without [list benches/half_select.sp]] \
     renamed_node_hsa tt 27 [concat $without [list benches/half_select.sp]] \
 ]
-foreach {name process temp files} $decks {
-    test::deck [file join $runs $name] $process $temp $vdd $files
-}
+test::write_decks $runs $vdd $decks
 
 # Run one renamed-node deck in the HSPICE compatibility mode that signoff sets
 set stream [open [file join $runs renamed_node_hsa .spiceinit] a]

@@ -37,9 +37,7 @@ lappend decks no_array tt 27 [list benches/peer_half_select.sp]
 lappend decks wbl_precharge_off tt 27 [concat $netlist [list $runs/wbl_precharge_off_benches/benches/peer_half_select.sp]]
 lappend decks vddwb_low tt 27 [concat $netlist [list $runs/vddwb_low_benches/benches/peer_half_select.sp]]
 lappend decks write_driver_off tt 27 [concat $netlist [list $runs/write_driver_off_benches/benches/peer_half_select.sp $cases/select.sp]]
-foreach {name process temp files} $decks {
-    test::deck [file join $runs $name] $process $temp $vdd $files
-}
+test::write_decks $runs $vdd $decks
 
 # Run them side by side, one thread each
 puts "running [expr {[llength $decks] / 4}] decks on $extracted: three cases at tt_27, ss_m40 and ff_125, then the broken inputs at tt_27"

@@ -247,8 +247,15 @@ proc test::recount {log expected vdd} {
     return $count
 }
 
-# Run the decks of DECKS (name, process, temperature, files) in RUNS side by side, one thread
-# each, and fill the caller's arrays OK_NAME and LOG_NAME by deck name
+# Write the decks of DECKS (name, process, temperature, files) at VDD, each in its folder in RUNS
+proc test::write_decks {runs vdd decks} {
+    foreach {name process temp files} $decks {
+        test::deck [file join $runs $name] $process $temp $vdd $files
+    }
+}
+
+# Run the decks of DECKS in RUNS side by side, one thread each, and fill the caller's arrays
+# OK_NAME and LOG_NAME by deck name
 proc test::run_decks {runs decks ok_name log_name} {
     upvar 1 $ok_name ok $log_name log
     set channels {}
