@@ -197,7 +197,7 @@ The energy figures come from ``signoff sim signoff/local_array.toml energy -j 6`
 
 wbl_ratio runs from 0.239 at ss_m40 to 0.401 at sf_125, so the wbl_energy_ratio row is met at every corner. The fifteen runs took 545.5 s of one core in all, 36.6 s a run (median), with six runs side by side on the 8-core development machine.
 
-The peer draws close to C times VDD squared except when hot. At fs_125 it draws 45.8 fJ, because its drivers hold every high bitline at VDDWB against the leakage of the fast nMOS write access devices for the whole cycle. The floating bitlines of the low-swing array draw no such current, which the reference paper also reports as a leakage saving (Section 2).
+The peer draws close to C times VDD squared except when hot: 37.6 fJ at ff_125 and 45.8 fJ at fs_125. Its drivers and precharge hold the high bitlines at VDDWB through the whole cycle, against the leakage of the cells' nMOS write access devices, which is largest at those corners. That leakage current was not measured on its own. The bitlines of the low-swing array float outside DRN, and the reference paper reports the same leakage saving for its floating bitlines (Section 2).
 
 Against the reference paper
 ---------------------------
