@@ -318,6 +318,8 @@ Energy bench (revision 79d63d5)
 
 The energy bench holds local_array_16x2 and peer_array_16x2 in one run of 121 ns, so its 15 runs in CI replace the 30 of the architecture's line, each twice as large. ``signoff sim signoff/local_array.toml energy -j 6`` at revision 79d63d5 took 545.5 s of one core for the 15 runs, 9.1 core-minutes, with a median of 36.6 s a run (29.6 s at tt_125 to 42.6 s at sf_m40), summed as in the table at the top of this page. The architecture's line is 4 core-minutes, so the bench is 5.1 core-minutes over it. A print step of 2 ns in place of 1 ns saved nothing (42.2 s against 40.5 s at tt_27 alone on one core), because the time-step control follows the edges of the cycles. ``tests/test_energy.tcl`` runs the bench twice more, at tt_27 and ss_m40, and once without the low-swing array, side by side, in 61 s of wall time and 1.2 core-minutes.
 
+The whole of ``.ci/run`` on a clean clone of main at revision 4f7add8, held to two cores with ``taskset -c 0,1``, CI=true and an empty HOME, took 4304 s of wall time and 138.5 core-minutes (8166.2 s user and 142.7 s system). It printed ``493 passed, 0 failed`` and ended ``SIGNOFF OPEN``, with the spec check at 3916 s. Summed as in the table at the top of this page, half_select took 94.9 core-minutes (8.8 s a run, median), energy 8.7 (32.0 s a run), read 8.8, disturb 8.0, bitcell 4.7 and pattern 3.8. Another CI run on cores 2 to 7 shared the machine for its first 28 minutes. The run is 12 minutes over the 60 of the architecture and 18.5 core-minutes over the 120 of the budget, and less than the run at revision 9edc958 without the energy bench (4841 s, 155.3 core-minutes), so the spread from run to run is again larger than the bench's share. The half_select line is still the one that must shrink.
+
 Projection
 ----------
 
