@@ -105,10 +105,11 @@ proc wbl_energy::elements {path} {
 
 # Pieces of a net: every node named NET or NET__*, and every node that resistors join to them
 proc wbl_energy::pieces {net nodes resistors} {
-    set found [lsearch -all -inline -regexp $nodes "^[string map {[ \\[ ] \\]} $net](__.*)?\$"]
     set members [dict create]
-    foreach node $found {
-        dict set members $node 1
+    foreach node $nodes {
+        if {$node eq $net || [string first ${net}__ $node] == 0} {
+            dict set members $node 1
+        }
     }
     set grown 1
     while {$grown} {
