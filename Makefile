@@ -6,7 +6,7 @@ endif
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG := signoff/local_array.toml
-ARRAYS := local_array_16x2 local_array_16x8 peer_array_16x2
+ARRAYS := local_array_16x2 local_array_16x8 peer_array_16x2 peer_array_16x8
 PYTHON_EXE ?= python3
 LAYOUT_SOURCES := $(wildcard lib/*.tcl)
 CELL_SOURCES := $(wildcard cells/*.spice)
@@ -45,6 +45,10 @@ build/extracted/local_array_16x8.spice: build/gds/local_array_16x8.gds $(CELL_SO
 build/extracted/peer_array_16x2.spice: build/gds/peer_array_16x2.gds $(CELL_SOURCES) $(CONFIG)
 	@echo "== extracting the 16x2 full-swing peer with signoff extract"
 	@signoff extract $(CONFIG) peer_array_16x2
+
+build/extracted/peer_array_16x8.spice: build/gds/peer_array_16x8.gds $(CELL_SOURCES) $(CONFIG)
+	@echo "== extracting the 16x8 full-swing peer with signoff extract"
+	@signoff extract $(CONFIG) peer_array_16x8
 
 # Look for a closed guard ring, tied to VSS, around every array
 check-guard: layout

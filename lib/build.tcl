@@ -102,6 +102,7 @@ if {[catch {
     # The trimmed arrays have no dummy columns, the central block has one at each edge
     foreach {name rows columns dummy_columns scheme} {
         local_array_16x2 16 2 0 lsbd local_array_16x8 16 8 1 lsbd peer_array_16x2 16 2 0 peer
+        peer_array_16x8 16 8 1 peer
     } {
         set outline [local_array::draw $name $rows $columns $all $layout $cells $dummy_columns $scheme]
         puts "drawing $name in a frame [format %.3f [dict get $outline width]] by [format %.3f [dict get $outline height]] um"
@@ -113,7 +114,7 @@ if {[catch {
 }
 
 # Write every cell as .mag, and the signed-off cells as GDS
-set signed {bitcell_tile local_array_16x2 local_array_16x8 peer_array_16x2}
+set signed {bitcell_tile local_array_16x2 local_array_16x8 peer_array_16x2 peer_array_16x8}
 file mkdir [file join $folder mag] [file join $folder gds]
 set start [pwd]
 cd [file join $folder mag]

@@ -72,6 +72,27 @@ test::check "netlist: peer 16x2 has one peer logic, write bitline precharge and 
 test::check "netlist: the write driver of column 1 takes d1, db1, en1 and DRN" \
     [regexp -line {^XWRITE1 wbl1 wbln1 d1 db1 en1 DRN VDDWB VSS write_driver$} $output] ""
 
+# Compare the committed 16x8 peer netlist, with its dummy columns, with the writer
+puts "writing the 16x8 peer netlist again and comparing it with cells/peer_array_16x8.spice"
+lassign [write_netlist 16 8 -dummy-columns -scheme peer] code output
+set committed [string trimright [test::text_of cells/peer_array_16x8.spice] \n]
+test::check "netlist: cells/peer_array_16x8.spice is the writer's output" \
+    [expr {$code == 0 && $output eq $committed}] "exit $code; run tclsh tools/array_netlist.tcl 16 8 -dummy-columns -scheme peer > cells/peer_array_16x8.spice"
+
+# Count the whole peer by hand: the 63 ports of local_array_16x8 with WPREB in place of EQ
+set header [lindex [regexp -inline -line {^\.subckt .*$} $output] 0]
+set ports [lrange $header 2 end]
+test::check "netlist: peer 16x8 has 63 ports, WPREB after DRN and no EQ" \
+    [expr {[llength $ports] == 63 && "EQ" ni $ports && [lsearch -exact $ports WPREB] == [lsearch -exact $ports DRN] + 1}] $header
+test::check "netlist: peer 16x8 has 128 bitcells, 16 dummy row cells and a dummy column of 18 cells at each edge" \
+    [expr {[regexp -all -line {^XR\d+C\d+ .* bitcell$} $output] == 128 && [regexp -all -line { dummy_row$} $output] == 16
+        && [regexp -all -line {^XDUMMYL\d+ VDD VSS dummy_column$} $output] == 18 && [regexp -all -line {^XDUMMYR\d+ VDD VSS dummy_column$} $output] == 18}] ""
+set counts [lmap cell {local_read peer_logic wbl_precharge write_driver lsbd equalizer column_logic} {regexp -all -line " $cell\$" $output}]
+test::check "netlist: peer 16x8 has a local read circuit, peer logic, write bitline precharge and write driver per column, and no LSBD, equalizer or column logic" \
+    [expr {$counts eq {8 8 8 8 0 0 0}}] "counts $counts"
+test::check "netlist: the write driver of column 7 of the peer takes d7, db7, en7 and DRN" \
+    [regexp -line {^XWRITE7 wbl7 wbln7 d7 db7 en7 DRN VDDWB VSS write_driver$} $output] ""
+
 # Check that -scheme lsbd writes the local array unchanged
 lassign [write_netlist 16 2] code plain
 lassign [write_netlist 16 2 -scheme lsbd] code output

@@ -20,8 +20,8 @@ proc run_case {folder} {
         test::check $name 0 "no expected file"
         return
     }
-    set expected [test::read_expected $path {exit 0}]
-    lassign [test::run [info nameofexecutable] $script $folder] code output
+    set expected [test::read_expected $path {exit 0 scheme lsbd}]
+    lassign [test::run [info nameofexecutable] $script $folder -scheme [dict get $expected scheme]] code output
 
     # Drop the line that exec adds to the output of a failing child
     regsub {\n?child process exited abnormally$} $output "" output
@@ -61,34 +61,26 @@ foreach folder [lsort [glob -type d [file join $cases *]]] {
     run_case $folder
 }
 
-# The bench must write the pattern that the tool judges
-source $script
-set deck [test::text_of [file join $test::root benches pattern.sp]]
-set order [lmap {match row} [regexp -all -inline -line {^vwwl(\d+) } $deck] {set row}]
-test::check "pattern: the deck writes the rows in the tool's order" \
-    [expr {$order eq $pattern::written_rows}] "deck writes rows $order, tool expects $pattern::written_rows"
+# Arguments just past those that the tool takes
+foreach {name words} {"no run folder" {} "an unknown scheme" {-scheme nokit} "a scheme with no word" {-scheme}
+    "an option with no scheme" {-peer} "a word after the scheme" {-scheme peer peer}} {
+    lassign [test::run [info nameofexecutable] $script {*}[expr {$name eq "no run folder" ? "" : [list [file join $cases good]]}] {*}$words] code output
+    test::check "pattern: $name is refused" [expr {$code == 1 && [string match "*usage:*" $output]}] "exit $code: $output"
+}
 
-set wrong {}
-for {set row 0} {$row < $pattern::rows} {incr row} {
-    for {set column 0} {$column < $pattern::columns} {incr column} {
-        set value [pattern::start_value $row $column]
-        set q [expr {$value ? "\{vdd\}" : "0"}]
-        set qb [expr {$value ? "0" : "\{vdd\}"}]
-        if {[string first "v(xdut.q${row}_$column)=$q v(xdut.qb${row}_$column)=$qb" $deck] < 0} {
-            lappend wrong "$row,$column"
+# A deck with each of its includes, from the benches folder, in place of its .include line
+proc deck_text {name} {
+    set folder [file join $test::root benches]
+    set lines {}
+    foreach line [split [test::text_of [file join $folder $name]] \n] {
+        if {[regexp {^\.include\s+(\S+)$} $line -> included]} {
+            lappend lines {*}[split [test::text_of [file join $folder $included]] \n]
+        } else {
+            lappend lines $line
         }
     }
+    return [join $lines \n]
 }
-test::check "pattern: the deck starts every cell at the tool's start value" [expr {$wrong eq ""}] "cells $wrong"
-
-set wrong {}
-foreach row $pattern::written_rows column {0 1 2 3 4 5 6 7} {
-    set value [pattern::expected $row $column]
-    if {![regexp -line "^vwd$column wd$column 0 (\\S+)$" $deck -> level] || $level ne [expr {$value ? "\{vdd\}" : "0"}]} {
-        lappend wrong $column
-    }
-}
-test::check "pattern: the deck writes the inverse of each start value" [expr {$wrong eq ""}] "columns $wrong"
 
 # The deck must write the tables in the columns that the tool reads
 proc deck_list {deck table} {
@@ -97,27 +89,84 @@ proc deck_list {deck table} {
     }
     return [regexp -all -inline {v\([^)]+\)} $list]
 }
-foreach {table names} [list pattern_read.txt [pattern::read_names] pattern_hold.txt [pattern::hold_names]] {
-    set listed [deck_list $deck $table]
-    test::check "pattern: the deck writes $table in the tool's columns" [expr {$listed eq $names}] \
-        "deck writes [llength $listed] vectors, the tool reads [llength $names]"
-}
 
-# ngspice alone goes on without an .ic whose node the netlist lacks where the value is a plain
-# number, so the bench must probe every node that it sets, and thus stop on a missing one
-set probed [deck_list $deck pattern_hold.txt]
-set set_nodes {}
-foreach {match line} [regexp -all -inline -line {^\.ic (.*)$} $deck] {
-    lappend set_nodes {*}[regexp -all -inline {v\([^)]+\)} $line]
-}
-set missing {}
-foreach node $set_nodes {
-    if {$node ni $probed} {
-        lappend missing $node
+# Both benches must write the pattern that the tool judges, each with its write bitlines where the
+# tool's scheme expects them
+source $script
+foreach {bench scheme level} {pattern.sp lsbd 0 peer_pattern.sp peer "\{vdd\}"} {
+    set deck [deck_text $bench]
+    set order [lmap {match row} [regexp -all -inline -line {^vwwl(\d+) } $deck] {set row}]
+    test::check "pattern: $bench writes the rows in the tool's order" \
+        [expr {$order eq $pattern::written_rows}] "deck writes rows $order, tool expects $pattern::written_rows"
+
+    set wrong {}
+    for {set row 0} {$row < $pattern::rows} {incr row} {
+        for {set column 0} {$column < $pattern::columns} {incr column} {
+            set value [pattern::start_value $row $column]
+            set q [expr {$value ? "\{vdd\}" : "0"}]
+            set qb [expr {$value ? "0" : "\{vdd\}"}]
+            if {[string first "v(xdut.q${row}_$column)=$q v(xdut.qb${row}_$column)=$qb" $deck] < 0} {
+                lappend wrong "$row,$column"
+            }
+        }
     }
+    test::check "pattern: $bench starts every cell at the tool's start value" [expr {$wrong eq ""}] "cells $wrong"
+
+    set wrong {}
+    for {set column 0} {$column < $pattern::columns} {incr column} {
+        foreach line [list wbl$column wbln$column] {
+            if {[string first "v(xdut.$line)=$level " "[string map {\n " "} $deck] "] < 0} {
+                lappend wrong $line
+            }
+        }
+    }
+    test::check "pattern: $bench starts every write bitline at $level, as the tool judges -scheme $scheme" \
+        [expr {$wrong eq ""}] "lines $wrong"
+
+    set wrong {}
+    foreach row $pattern::written_rows column {0 1 2 3 4 5 6 7} {
+        set value [pattern::expected $row $column]
+        if {![regexp -line "^vwd$column wd$column 0 (\\S+)$" $deck -> written] || $written ne [expr {$value ? "\{vdd\}" : "0"}]} {
+            lappend wrong $column
+        }
+    }
+    test::check "pattern: $bench writes the inverse of each start value" [expr {$wrong eq ""}] "columns $wrong"
+
+    foreach {table names} [list pattern_read.txt [pattern::read_names] pattern_hold.txt [pattern::hold_names]] {
+        set listed [deck_list $deck $table]
+        test::check "pattern: $bench writes $table in the tool's columns" [expr {$listed eq $names}] \
+            "deck writes [llength $listed] vectors, the tool reads [llength $names]"
+    }
+
+    # ngspice alone goes on without an .ic whose node the netlist lacks where the value is a plain
+    # number, so the bench must probe every node that it sets, and thus stop on a missing one
+    set probed [deck_list $deck pattern_hold.txt]
+    set set_nodes {}
+    foreach {match line} [regexp -all -inline -line {^\.ic (.*)$} $deck] {
+        lappend set_nodes {*}[regexp -all -inline {v\([^)]+\)} $line]
+    }
+    set missing {}
+    foreach node $set_nodes {
+        if {$node ni $probed} {
+            lappend missing $node
+        }
+    }
+    test::check "pattern: $bench probes every node that it sets by .ic" \
+        [expr {[llength $set_nodes] == 272 && $missing eq ""}] \
+        "[llength $set_nodes] nodes set, want 272; missing [join $missing { }]"
+
+    # The stimulus is shared: a deck's own lines are only its include, the start of its write
+    # bitlines, their equalizer or precharge, and its array
+    set own {}
+    foreach line [split [test::text_of [file join $test::root benches $bench]] \n] {
+        if {$line eq "" || [string match "\\**" $line]} {
+            continue
+        }
+        if {![regexp {^(\.include pattern_stimulus\.inc|\.ic v\(xdut\.wbln?\d|veq |vwpreb |\.param wpre_|xdut |\+ )} $line]} {
+            lappend own [string range $line 0 30]
+        }
+    }
+    test::check "pattern: $bench takes its stimulus from pattern_stimulus.inc" [expr {$own eq ""}] "own lines: [join $own {; }]"
 }
-test::check "pattern: the deck probes every node that it sets by .ic" \
-    [expr {[llength $set_nodes] == 272 && $missing eq ""}] \
-    "[llength $set_nodes] nodes set, want 272; missing [join $missing { }]"
 
 test::finish

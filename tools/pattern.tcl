@@ -177,19 +177,21 @@ proc pattern::judge_reads {path} {
 }
 
 # Check that every cell and write bitline starts at its .ic value, and count the cells of the rows
-# never addressed that end away from it. The first point is the operating point, which holds every
-# node set by .ic at its value. A node missing from the table fails.
-proc pattern::count_changed {path} {
+# never addressed that end away from it. The write bitlines start at VSS in the low-swing array
+# (scheme lsbd) and at VDD in the full-swing peer (scheme peer). The first point is the operating
+# point, which holds every node set by .ic at its value. A node missing from the table fails.
+proc pattern::count_changed {path scheme} {
     variable rows
     variable columns
     variable written_rows
     set picked [columns_of $path [hold_names]]
     set half [expr {[supply $path $picked] / 2.0}]
 
+    set high [expr {$scheme eq "peer"}]
     for {set column 0} {$column < $columns} {incr column} {
         foreach line [list wbl$column wbln$column] {
-            if {[lindex [dict get $picked v(xdut.$line)] 1 0] >= $half} {
-                fail "$path: [string toupper $line] does not start at VSS; its .ic did not hold"
+            if {([lindex [dict get $picked v(xdut.$line)] 1 0] >= $half) != $high} {
+                fail "$path: [string toupper $line] does not start at [expr {$high ? "VDD" : "VSS"}]; its .ic did not hold"
             }
         }
     }
@@ -215,9 +217,9 @@ proc pattern::count_changed {path} {
 }
 
 # Read both tables of a run and work out the figures
-proc pattern::measure {run_dir} {
+proc pattern::measure {run_dir scheme} {
     lassign [judge_reads [file join $run_dir pattern_read.txt]] wrong times
-    set changed [count_changed [file join $run_dir pattern_hold.txt]]
+    set changed [count_changed [file join $run_dir pattern_hold.txt] $scheme]
     set figures [dict create errors [expr {$wrong + $changed}] wrong_bits $wrong changed_cells $changed]
 
     # With no column reading 0 there is no read time, and the errors already fail the row
@@ -229,12 +231,17 @@ proc pattern::measure {run_dir} {
 
 # Check the arguments and print the figures
 proc pattern::main {arguments} {
-    if {[llength $arguments] != 1} {
-        fail "usage: tclsh tools/pattern.tcl RUN_DIR"
+    set usage "usage: tclsh tools/pattern.tcl RUN_DIR ?-scheme lsbd|peer?"
+    if {[llength $arguments] == 1} {
+        set scheme lsbd
+    } elseif {[llength $arguments] == 3 && [lindex $arguments 1] eq "-scheme" && [lindex $arguments 2] in {lsbd peer}} {
+        set scheme [lindex $arguments 2]
+    } else {
+        fail $usage
     }
 
     # Print only after every input has passed
-    set figures [measure [lindex $arguments 0]]
+    set figures [measure [lindex $arguments 0] $scheme]
     foreach name {errors wrong_bits changed_cells} {
         puts "$name = [dict get $figures $name]"
     }

@@ -117,9 +117,9 @@ proc read_table {path slow wrong} {
 
 # Write the hold table of every cell and write bitline; changed holds {row column} of cells of the
 # unaddressed rows that end flipped, renamed {row column} a cell whose QB has another name, unset
-# {row column} a cell that starts at the inverse of its .ic value, and high_line a write bitline that
-# starts at VDD. Each written cell ends at its new value.
-proc hold_table {path changed {renamed {}} {unset {}} {high_line {}}} {
+# {row column} a cell that starts at the inverse of its .ic value, and high_lines the write bitlines
+# that start at VDD. Each written cell ends at its new value.
+proc hold_table {path changed {renamed {}} {unset {}} {high_lines {}}} {
     global written_rows stop
     set names [list v(vdd)]
     dict set signals v(vdd) [list 0.0 1.0 $stop 1.0]
@@ -143,10 +143,10 @@ proc hold_table {path changed {renamed {}} {unset {}} {high_line {}}} {
             dict set signals $qb_name [list 0.0 [expr {1 - $begin}] [expr {$stop / 2}] [expr {1 - $begin}] $stop [expr {1 - $end}]]
         }
     }
-    # Write bitlines start at VSS, or at VDD for the line named in high_line
+    # Write bitlines start at VSS, or at VDD for the lines named in high_lines
     for {set column 0} {$column < 8} {incr column} {
         foreach line [list wbl$column wbln$column] {
-            set begin [expr {$line eq $high_line ? 1.0 : 0.0}]
+            set begin [expr {$line in $high_lines ? 1.0 : 0.0}]
             lappend names v(xdut.$line)
             dict set signals v(xdut.$line) [list 0.0 $begin $stop $begin]
         }
@@ -269,4 +269,45 @@ set folder [case bitline_not_at_vss {
     "message = WBLN3 does not start at VSS"
 }]
 read_table $folder/pattern_read.txt {} {}
-hold_table $folder/pattern_hold.txt {} {} {} wbln3
+hold_table $folder/pattern_hold.txt {} {} {} {wbln3}
+
+# The full-swing peer's tables differ only in their write bitlines, which start precharged to VDD.
+# A case with "scheme = peer" in its expected file is judged with -scheme peer.
+set all_lines {}
+for {set column 0} {$column < 8} {incr column} {
+    lappend all_lines wbl$column wbln$column
+}
+
+set folder [case peer_good {
+    "scheme = peer"
+    "errors = 0"
+    "read_ns = 2.000"
+    "# Every write bitline starts at VDD, every bit right and every cell held"
+}]
+read_table $folder/pattern_read.txt {} {}
+hold_table $folder/pattern_hold.txt {} {} {} $all_lines
+
+# The peer's WBL5 starts at VSS instead of VDD, as after an .ic or a precharge that did not hold
+set folder [case peer_bitline_at_vss {
+    "scheme = peer"
+    "exit = 1"
+    "message = WBL5 does not start at VDD"
+}]
+read_table $folder/pattern_read.txt {} {}
+hold_table $folder/pattern_hold.txt {} {} {} [lsearch -all -inline -not -exact $all_lines wbl5]
+
+# The tables of each scheme judged as the other's, both ways round
+set folder [case peer_tables_as_lsbd {
+    "exit = 1"
+    "message = WBL0 does not start at VSS"
+}]
+read_table $folder/pattern_read.txt {} {}
+hold_table $folder/pattern_hold.txt {} {} {} $all_lines
+
+set folder [case lsbd_tables_as_peer {
+    "scheme = peer"
+    "exit = 1"
+    "message = WBL0 does not start at VDD"
+}]
+read_table $folder/pattern_read.txt {} {}
+hold_table $folder/pattern_hold.txt {}

@@ -42,20 +42,21 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | tap_strip | substrate and well ties for one row | through the arrays |
 | bitcell_tile | one bitcell with its own tap strip, Q and QB labelled as ports | yes |
 | dummy_row | one column of a dummy row: a bitcell whose WWL and RWL are tied to VSS | through the arrays |
-| dummy_column | one row of a dummy column: a bitcell with its WWL and RWL gates and its bitlines on VSS | through local_array_16x8 |
+| dummy_column | one row of a dummy column: a bitcell with its WWL and RWL gates and its bitlines on VSS | through local_array_16x8 and peer_array_16x8 |
 | local_read | RBL precharge, read inverter (RBL to RD) and GRBL pull-down (RDE, RD), low-Vt | through the arrays |
 | column_logic | inverters for RDB, CLEB, WDB, EQB and WEB, and the gates LE = NOR(CLE, DRN) and WE = NOR(CLEB, DRN) | through the arrays |
 | lsbd | low-swing bitline driver: four two-high nMOS stacks, the pull-ups low-Vt from VDDWB | through the arrays |
 | equalizer | CMOS transmission gate between WBL and WBLN, gated by EQ and EQB | through the arrays |
 | write_driver | two tristate inverters, WDB onto WBL and WD onto WBLN, enabled by WE and WEB | through the arrays |
-| peer_logic | the full-swing peer's column logic: transmission gates that pass WD in the selected column and RDB in a half-selected one as D, inverters for CLEB, RDB, DB and the driver enable EN | through peer_array_16x2 |
-| wbl_precharge | two pMOS stacks from VDDWB to WBL and WBLN, gated by WPREB, in the peer only | through peer_array_16x2 |
+| peer_logic | the full-swing peer's column logic: transmission gates that pass WD in the selected column and RDB in a half-selected one as D, inverters for CLEB, RDB, DB and the driver enable EN | through the peers |
+| wbl_precharge | one low-Vt pMOS from VDDWB to each of WBL and WBLN, gated by WPREB, in the peer only | through the peers |
 | guard_ring | closed ring of p+ tap, li1 and met1 tied to VSS, sized to the array it encloses | through the arrays |
 | local_array_16x2 | 16 rows by 2 columns with dummy rows, the read path, the write periphery, the column logic and a guard ring | yes |
 | local_array_16x8 | the whole block: 16 rows by 8 columns, tiled by the same procedure with a dummy column at each edge and a middle tap strip | yes, on its capacitance extraction |
 | peer_array_16x2 | the full-swing write-back peer of local_array_16x2: the same rows of bitcells and read path, the write driver on the array, the write bitline precharge and the peer logic | yes |
+| peer_array_16x8 | the whole peer: 16 rows by 8 columns, tiled with the options of local_array_16x8 | yes, on its capacitance extraction |
 
-The sizes of the drawn cells are set once in `lib/build.tcl` and equal those in `cells/*.spice`. `tools/array_netlist.tcl ROWS COLUMNS` writes the netlist of an array, with `-dummy-columns` for a dummy column at each edge and `-scheme peer` for the full-swing peer. `cells/local_array_16x2.spice`, `cells/local_array_16x8.spice` (`16 8 -dummy-columns`) and `cells/peer_array_16x2.spice` (`16 2 -scheme peer`) are its output, which a test compares with the writer. The floorplan, ports and periphery of the array are described in `doc/local_array.rst`, and those of the peer in `doc/peer.rst`.
+The sizes of the drawn cells are set once in `lib/build.tcl` and equal those in `cells/*.spice`. `tools/array_netlist.tcl ROWS COLUMNS` writes the netlist of an array, with `-dummy-columns` for a dummy column at each edge and `-scheme peer` for the full-swing peer. `cells/local_array_16x2.spice`, `cells/local_array_16x8.spice` (`16 8 -dummy-columns`), `cells/peer_array_16x2.spice` (`16 2 -scheme peer`) and `cells/peer_array_16x8.spice` (`16 8 -dummy-columns -scheme peer`) are its output, which a test compares with the writer. The floorplan, ports and periphery of the array are described in `doc/local_array.rst`, and those of the peer in `doc/peer.rst`.
 
 | device | type | W/L (um) |
 |---|---|---|
@@ -78,6 +79,7 @@ The sizes of the drawn cells are set once in `lib/build.tcl` and equal those in 
 | peer_half_select | peer_array_16x2 | flips, readback_ns, swing_mv, precharge_gap_mv | `tests/test_peer.tcl` at tt_27, ss_m40 and ff_125, and `make study-peer` at every corner |
 | energy | local_array_16x2 and peer_array_16x2 in one run | wbl_fj, peer_wbl_fj, wbl_ratio | `signoff run` at every corner for the wbl_energy_ratio stretch row, and `tests/test_energy.tcl` at tt_27 and ss_m40 against its hand calculation |
 | pattern | local_array_16x8 | errors, read_ns | `signoff run` at tt_27, ss_m40 and ff_125 on the capacitance extraction, and `make study-pattern-rc` on the RC extraction |
+| peer_pattern | peer_array_16x8 | errors, read_ns | `signoff run` at tt_27, ss_m40 and ff_125 on the capacitance extraction |
 
 The bitcell bench forces Q and then QB through a DC sweep with both wordlines low, and `tools/butterfly.tcl` finds the largest square in each lobe of the butterfly and prints the smaller. It then sweeps WWL from 0 to VDD for each data value. The write margin is VDD minus the WWL level at which the cell flips, and the worse data value is printed. A cell that never flips has a margin of 0.
 
@@ -92,6 +94,8 @@ The read bench reads row 15 of the 16x2 array in one read cycle, with column 0 s
 The half_select bench starts the extracted array from `.ic` on the storage nodes that the tiler labels in every core cell, with row 0 holding the data and the 15 other rows its inverse, and on both write bitlines of both columns at VSS. It runs one write-back cycle with both columns half-selected, with every supply at the corner's VDD, and reads row 0 back through GRBL. flips counts the bits that read back wrong and readback_ns times the read-back. The disturb bench runs the same cycle with the storage nodes probed and prints margin_mv, the least difference between the storage nodes of a half-selected cell while WWL is high, and wbl_high_mv, the weak WBL high level. `doc/local_array.rst` describes both.
 
 The pattern bench starts every cell of local_array_16x8 from a checkerboard by `.ic`, writes columns 0 to 3 in rows 0 to 3 and columns 4 to 7 in rows 5 to 8 with the inverse of their start values, one column a cycle with write-back in the seven others, and reads the eight rows back through GRBL, 16 cycles of 40 ns. `tools/pattern.tcl` counts the bits read back wrong and the cells of the eight unaddressed rows whose storage nodes end away from their start values, and prints both as errors, with read_ns the slowest read. signoff extracts this array with capacitance only, because a run on its RC extraction takes far longer than the CI budget allows (see the CI budget page).
+
+The peer_pattern bench runs the same pattern on peer_array_16x8, which signoff extracts in the same way. Both decks take their stimulus from `benches/pattern_stimulus.inc`, and add only the start of their write bitlines (VSS in the low-swing array, VDDWB in the peer), the equalizer or the peer's WPREB (low until 19 ns and again from 35 ns of every cycle), and the array. `tools/pattern.tcl RUN_DIR -scheme peer` judges the peer's tables.
 
 The peer half-select bench runs the same write-back cycle and read-back on peer_array_16x2, whose write bitlines start at VDDWB, where its precharge holds them while idle, and whose WPREB is low until 19 ns and again from 35 ns. It also prints swing_mv, the least bitline swing of a half-selected column as WWL falls, and precharge_gap_mv, how far the lowest write bitline is below VDDWB when the next cycle starts. `doc/peer.rst` gives its figures at every corner.
 
