@@ -89,7 +89,7 @@ Periphery
      - Devices (W/L um)
      - Function
    * - ``peer_logic``
-     - inverters for CLEB, RDB, DB and EN, nfet_01v8 0.42/0.15 and pfet_01v8 0.84/0.15; two transmission gates of the same devices
+     - inverters for CLEB, RDB, DB and EN, nfet_01v8 0.42/0.15 and pfet_01v8_lvt 0.84/0.35; two transmission gates of the same devices. Up to revision 64e9b87 the pMOS were pfet_01v8 0.84/0.15 (Logic at low supply, below).
      - D = WD where CLE is high and RDB where it is low, DB = not D, EN = not DRN
    * - ``write_driver``
      - as in the low-swing array

@@ -1,4 +1,6 @@
-# Column logic of the full-swing peer: data select, DB and the driver enable
+# Column logic of the full-swing peer: data select, DB and the driver enable. Every pMOS is low-Vt
+# and 0.35 um long, as in the NOR gates of the column logic: with standard pMOS the peer wrote the
+# wrong data at ss_m40 and sf_m40 with 0.9 V (peer page, Logic at low supply)
 
 namespace eval peer_logic {
     variable names {logic_nw logic_pw}
@@ -31,8 +33,8 @@ proc peer_logic::draw_r1 {name frame width} {
     draw::open_cell $name
     strip::rails $frame 0 $width
     set terminals [concat \
-        [strip::devices $frame 0.26 {{DB DB} {D D} {VSS VDD} {RD RD} {RDB RDB}}] \
-        [strip::devices $frame 2.38 {{VSS VDD} {CLE CLE high} {CLEB CLEB}}]]
+        [strip::devices $frame 0.26 {{DB DB} {D D} {VSS VDD} {RD RD} {RDB RDB}} plvt 0.15 0.35] \
+        [strip::devices $frame 2.38 {{VSS VDD} {CLE CLE high} {CLEB CLEB}} plvt 0.15 0.35]]
     foreach x {1.06 2.38} {
         strip::to_rail $x $n_y $vss_y
         strip::to_rail $x $p_y $vdd_y
@@ -80,8 +82,8 @@ proc peer_logic::draw_r2 {name frame width} {
     draw::open_cell $name
     strip::rails $frame 0 $width [list $drn_y]
     set terminals [concat \
-        [strip::devices $frame 0.26 {{WD WD} {CLE CLEB} {D D} {CLEB CLE} {RDB RDB}}] \
-        [strip::devices $frame 2.38 {{VSS VDD} {DRN DRN} {EN EN}}]]
+        [strip::devices $frame 0.26 {{WD WD} {CLE CLEB} {D D} {CLEB CLE} {RDB RDB}} plvt 0.15 0.35] \
+        [strip::devices $frame 2.38 {{VSS VDD} {DRN DRN} {EN EN}} plvt 0.15 0.35]]
     strip::to_rail 2.38 $n_y $vss_y
     strip::to_rail 2.38 $p_y $vdd_y
 
