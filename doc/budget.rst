@@ -304,6 +304,30 @@ The bench is therefore made shorter by its view, not by its pattern or its cycle
 
 No limit, corner or cycle of the pattern changes.
 
+The peer_pattern bench runs the same pattern on peer_array_16x8, which signoff extracts in the same way, with capacitance only. At revision 8641238 one run of each bench at ss_m40 was timed side by side, three times over, with ``OMP_NUM_THREADS=1 /usr/bin/time -v taskset -c 6 ngspice -b run.sp`` for the pattern and the same on core 7 for peer_pattern. Each ran in a copy of the ss_m40 run folder of ``signoff sim`` with the ``.spiceinit`` of that run (``num_threads=1``) and ``rusage all`` added, while no other simulation ran on the 8-core development machine. The pattern folder comes from revision 64e9b87, whose deck and local_array_16x8 are the same as at revision 8641238. The counts are the lines starting X, R and C in ``build/extracted/*.spice`` from ``make`` at revision 8641238.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 16 16 28
+
+   * - Bench and array
+     - Transistors, resistors, capacitors
+     - Wall time (median of three, range)
+     - Equations, iterations, time points
+     - Matrix load, transient analysis (median run)
+   * - pattern, local_array_16x8
+     - 1768, 0, 8355
+     - 77.8 s (69.1 s to 88.3 s)
+     - 9685, 5824, 1596
+     - 51.2 s, 67.6 s
+   * - peer_pattern, peer_array_16x8
+     - 1656, 0, 7780
+     - 74.7 s (65.1 s to 76.0 s)
+     - 9061, 5765, 1551
+     - 50.4 s, 66.6 s
+
+One peer_pattern run takes about as long as one pattern run, 4% less in the medians, against 3 minutes of one core for each in the architecture's table. The runs of one deck spread by more than the two benches differ.
+
 In CI the pattern row ran on the capacitance extraction in 83 s to 85 s a corner, 4.2 core-minutes for the three, summed as in the table at the top of this page. The whole of ``.ci/run`` on a clean clone of main at revision b1ef9bc, held to two cores with ``taskset -c 0,1`` and an empty HOME, took 5592 s of wall time and 181.0 core-minutes (10704.8 s user and 154.4 s system), with ``382 passed, 0 failed``. It ended ``SIGNOFF FAIL`` only on the lock check, because ``signoff/pending`` then held a row that the locked list lacks, and every other check ran in full. half_select took 134.9 core-minutes, read 13.1, disturb 12.5, bitcell 6.2 and pattern 4.2. The RC runs of ``make study-pattern-rc`` shared the machine on cores 4 to 7 for the first 70 minutes. The run is 33 minutes over the 60 of the architecture on two cores and 61 core-minutes over the 120 of the budget, and the half_select line is still the one that must shrink.
 
 Full-swing peer (revision 9edc958)
@@ -341,8 +365,8 @@ The lines still to come are projected from the transient cost of the half_select
      - 9
    * - peer_pattern on peer_array_16x8, the same
      - 3
-     - 4.3 min
-     - 12.8
+     - measured: 1.2 min at ss_m40 on the capacitance extraction, at revision 8641238 (see above)
+     - 3.7
      - 9
    * - energy, three cycles of 120 ns on local_array_16x2 and on peer_array_16x2, at 15 corners
      - 30
@@ -355,4 +379,4 @@ The lines still to come are projected from the transient cost of the half_select
      - 0.2
      - (in the build line)
 
-With these lines the CI run would take about 155 core-minutes on this machine, 35 over the 120 of the budget, and about 77 minutes on two cores. The half_select bench is the one that must shrink, from 88.5 core-minutes to about 52, which is 5.1 s a run as measured in CI, a third less than now. The pattern bench runs in about 2.2 minutes a corner on the capacitance extraction (Pattern run time), and the peer's will need the same view. The energy bench must shrink from about 12 s to 8 s. Of the half_select run, 2.9 s is loading, which the bench does not control, and most of the transient follows the eight edges of the architecture's cycle, so the next saving has to come from fewer stimulus events per run or from a cheaper solve of the extracted array. No limit, corner or sample count of the specification is to change.
+With these lines the CI run would take about 155 core-minutes on this machine, 35 over the 120 of the budget, and about 77 minutes on two cores. The half_select bench is the one that must shrink, from 88.5 core-minutes to about 52, which is 5.1 s a run as measured in CI, a third less than now. The pattern bench runs in about 2.2 minutes a corner on the capacitance extraction (Pattern run time), and the peer's, on the same view, in about as long as the pattern run timed beside it. The energy bench must shrink from about 12 s to 8 s. Of the half_select run, 2.9 s is loading, which the bench does not control, and most of the transient follows the eight edges of the architecture's cycle, so the next saving has to come from fewer stimulus events per run or from a cheaper solve of the extracted array. No limit, corner or sample count of the specification is to change.

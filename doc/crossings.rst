@@ -119,3 +119,44 @@ At ss_m40 and sf_m40 with 0.9 V no storage node crosses its partner, and the hal
 The storage-node waveforms come from the same run folders, run again with the nodes written out. Near this point the disturb figures depend on the time step. At sf_m40 with 0.9 V the disturb margin is 520.1 mV at the bench's 1 ns print step, 518.6 mV at 0.5 ns and 545.3 mV at 0.1 ns, and the half_select bench reads back 1 flip at 0.1 ns too. At sf_m40 with 1.0 V the same steps moved it by 0.3 mV at most. The write-back at 0.9 V and cold is not mended yet, and the miss is listed in ``signoff/pending``.
 
 With the preset through the ports of the benches before revision 2819a1f, both points had missed for another reason: the write of 0 into row 0 of column 0 that set up the data did not complete at 0.9 V, so that cell held the wrong value from the start.
+
+Pattern benches of the 16x8 arrays
+-----------------------------------
+
+The pattern bench and the peer_pattern bench write eight cells of local_array_16x8 and of peer_array_16x8 with write-back in the seven other columns, and read the eight written rows back eight cycles later, on the capacitance extractions (local array page, Pattern bench; peer page, Pattern on the whole peer). Their row is specified at tt_27, ss_m40 and ff_125 at 1.0 V. The points below lie outside it. Each was run once, at revision 8641238, on the 8-core development machine, with ``signoff sim signoff/local_array.toml pattern --corner sf_m40,fs_m40 --samples 0 -j 2`` and ``signoff sim signoff/local_array.toml pattern --corner ss_m40,sf_m40 --at vdd=0.9 --samples 0 -j 2``, and the same two commands for peer_pattern, all four side by side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Point
+     - pattern errors
+     - pattern read_ns
+     - peer_pattern errors
+     - peer_pattern read_ns
+   * - sf_m40, 1.0 V
+     - 0
+     - 3.577
+     - 0
+     - 3.097
+   * - fs_m40, 1.0 V
+     - 0
+     - 6.074
+     - 0
+     - 5.834
+   * - ss_m40, 0.9 V
+     - 0
+     - 12.527
+     - 0
+     - 11.766
+   * - sf_m40, 0.9 V
+     - 0
+     - 5.557
+     - 0
+     - 4.808
+
+Both arrays write and read back every bit and leave every unaddressed cell unchanged at all four points. The slowest read is at ss_m40 with 0.9 V, 12.5 ns in the low-swing array, within the 35 ns that RWL stays high in a read cycle.
+
+The peer did not meet this at first. At revision 64e9b87, with standard pMOS in its logic, peer_pattern read back 8 bits wrong at ss_m40 and at sf_m40 with 0.9 V (read_ns 11.705 and 4.766), because no written cell took its new value. It met both 1.0 V points then as now (read_ns 3.062 at sf_m40 and 5.803 at fs_m40). The cause and the mend, low-Vt pMOS in the peer logic, are on the peer page (Logic at low supply). The pattern figures of the low-swing array at revision 64e9b87 are the same as those above to the last digit.
+
+The pattern bench passes at ss_m40 and sf_m40 with 0.9 V, where the half_select bench of the 16x2 array reads back one flip (Half-select and disturb benches, above). The two benches ask different things of the half-selected cells. The half_select bench reads the disturbed cell back in the cycle right after its write-back, while in the pattern each written row is read back eight cycles later. How close the half-selected cells of the pattern come to a flip was not measured. The pattern therefore does not show that the write-back of the low-swing array is mended at 0.9 V and cold; that miss stays listed in ``signoff/pending``.

@@ -51,7 +51,7 @@ Each finding of the design review of the architecture (Design review of the arch
      - A pattern writing every row of the 16x8 extraction takes about 28 minutes a run.
      - high
      - The pattern writes each column once in eight rows and reads them back, 16 cycles (``benches/pattern.sp``). On the RC extraction of local_array_16x8 one run still takes far over 3 minutes, because factoring the matrix of its coupling capacitors takes almost all of the time, so the whole block is extracted with capacitance only and the RC extraction runs the pattern as a study (CI budget page, Pattern run time).
-     - The pattern row of ``signoff run`` at tt_27, ss_m40 and ff_125 on the capacitance extraction of local_array_16x8, with ``tests/test_pattern.tcl`` for the tool that counts its errors and for the deck's pattern. The peer_pattern row is open.
+     - The pattern row of ``signoff run`` at tt_27, ss_m40 and ff_125 on the capacitance extraction of local_array_16x8, with ``tests/test_pattern.tcl`` for the tool that counts its errors and for the deck's pattern. For the peer, the peer_pattern row of ``signoff run`` runs the same pattern at the same three corners on the capacitance extraction of peer_array_16x8, with the stimulus shared through ``benches/pattern_stimulus.inc``; one run at ss_m40 is timed beside the pattern bench's on the CI budget page (Pattern run time), and the peer page gives the figures of ``signoff sim signoff/local_array.toml peer_pattern`` at revision 8641238.
    * - R9
      - The first CI plan added up to about 400 core-minutes.
      - high

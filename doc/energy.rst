@@ -195,6 +195,8 @@ The energy figures come from ``signoff sim signoff/local_array.toml energy -j 6`
      - 474
      - 991.6
 
+At revision 8641238 every pMOS of the peer logic is low-Vt (peer page, Logic at low supply). The write driver and the precharge, whose draw from VDDWB the bench integrates, did not change. ``signoff sim signoff/local_array.toml energy -j 4`` at that revision gave wbl_fj within 0.8%, peer_wbl_fj within 0.4% and wbl_ratio within 0.003 of the table above at every corner, with the least wbl_ratio 0.238 at ss_m40 and the greatest 0.401 at sf_125, as before.
+
 wbl_ratio runs from 0.239 at ss_m40 to 0.401 at sf_125, so the wbl_energy_ratio row is met at every corner. The fifteen runs took 545.5 s of one core in all, 36.6 s a run (median), with six runs side by side on the 8-core development machine.
 
 The peer draws close to C times VDD squared except when hot: 37.6 fJ at ff_125 and 45.8 fJ at fs_125. Its drivers and precharge hold the high bitlines at VDDWB through the whole cycle, against the leakage of the cells' nMOS write access devices, which is largest at those corners. That leakage current was not measured on its own. The bitlines of the low-swing array float outside DRN, and the reference paper reports the same leakage saving for its floating bitlines (Section 2).

@@ -1,7 +1,7 @@
 Local array 16x2
 ================
 
-local_array_16x2 is the trimmed local array: 16 rows of bitcells in two columns, a dummy row at each end of each column, the local read circuit of each column below the array, and the write periphery and column logic of each column above it. It carries the read, half-select and disturb benches. One tiling procedure, ``local_array::draw`` in ``lib/local_array.tcl``, builds it from the primitive cells. The same procedure builds local_array_16x8, the whole block, with eight columns and a dummy column at each edge of the core (see The 16x8 array below). With ``scheme peer`` it builds peer_array_16x2, the full-swing write-back peer, which has its own page.
+local_array_16x2 is the trimmed local array: 16 rows of bitcells in two columns, a dummy row at each end of each column, the local read circuit of each column below the array, and the write periphery and column logic of each column above it. It carries the read, half-select and disturb benches. One tiling procedure, ``local_array::draw`` in ``lib/local_array.tcl``, builds it from the primitive cells. The same procedure builds local_array_16x8, the whole block, with eight columns and a dummy column at each edge of the core (see The 16x8 array below). With ``scheme peer`` it builds peer_array_16x2 and peer_array_16x8, the full-swing write-back peer, which has its own page.
 
 Floorplan
 ---------
@@ -155,14 +155,14 @@ local_array_16x8 is the block that you place. ``local_array::draw`` builds it wi
 Pattern bench
 -------------
 
-``benches/pattern.sp`` writes and reads the whole block in 16 cycles of the architecture's 40 ns write and read cycles, with every supply at the corner's VDD:
+``benches/pattern.sp`` writes and reads the whole block in 16 cycles of the architecture's 40 ns write and read cycles, with every supply at the corner's VDD. Its stimulus is in ``benches/pattern_stimulus.inc``, which the peer_pattern bench of the whole peer includes too (peer page, Pattern on the whole peer):
 
 - The start state is a checkerboard set by ``.ic`` without ``uic``: the cell in row r and column c stores (r + c) mod 2, and every WBL and WBLN starts at VSS. The storage nodes are the nets ``q<row>_<column>`` and ``qb<row>_<column>`` that the tiler labels in every core cell, so the deck reaches them as ``xdut.q4_0`` on the schematic and on the extraction alike. signoff voids a run whose ``.ic`` names a node that the netlist lacks. ngspice alone only warns of such an ``.ic`` and goes on where the value is a plain number, so the deck also writes every node that it sets into its table of storage nodes, and a probe of a missing node stops the run with an error.
 - Cycles 0 to 7 each write one column: column c in row c for c up to 3 and in row c + 1 from 4 on, so rows 0 to 3 and 5 to 8 are written and row 4 is not. CLE of that column is high for the cycle, and WD carries the inverse of the cell's start value: 1 into columns 0 to 3 and 0 into columns 4 to 7, so both data values are written. The other seven columns are half-selected and write their own data back through the LSBD, and they hold both values along the written row.
 - Cycles 8 to 15 read the eight written rows back in the same order, with RDE high from 0 to 35 ns of each cycle.
 - GRBL is precharged by a model of the level above: a low-Vt pMOS of 4/0.35 um on PREB and 150 fF to VSS. It must bring GRBL back within the 5 ns between PREB falling and the next read. In a scratch deck that charges 150 fF from 0 V at ss_m40, it reaches VDD within 1 mV in 5 ns, and the 2/0.15 um pMOS of the read and half-select benches only 0.24 V, and with it the pattern read 42 bits wrong at ss_m40 on the schematic although no stored value had changed (a scratch copy of revision 6a932df with that pMOS, ``signoff sim signoff/local_array.toml pattern --schematic --corner ss_m40``).
 
-``tools/pattern.tcl`` reads the two tables that the deck writes. In each read cycle a column reads 0 when its GRBL, above half swing as RWL rises, is below half swing as RWL falls, and 1 when it stays above. A GRBL already below half swing as RWL rises counts as a wrong bit. errors adds the wrong bits to the cells of rows 4 and 9 to 15 whose Q or QB ends on the other side of half swing from its start value, and read_ns is the slowest time from RWL crossing half swing to GRBL crossing it, over the reads of 0. The tool fails on a missing or garbled table, a missing column, a cell that does not start at its ``.ic`` value, a write bitline that does not start at VSS, or a row read other than once.
+``tools/pattern.tcl`` reads the two tables that the deck writes. In each read cycle a column reads 0 when its GRBL, above half swing as RWL rises, is below half swing as RWL falls, and 1 when it stays above. A GRBL already below half swing as RWL rises counts as a wrong bit. errors adds the wrong bits to the cells of rows 4 and 9 to 15 whose Q or QB ends on the other side of half swing from its start value, and read_ns is the slowest time from RWL crossing half swing to GRBL crossing it, over the reads of 0. The tool fails on a missing or garbled table, a missing column, a cell that does not start at its ``.ic`` value, a write bitline that does not start at VSS (at VDD with ``-scheme peer``), or a row read other than once.
 
 .. list-table:: Pattern figures of local_array_16x8
    :header-rows: 1

@@ -1,9 +1,9 @@
-Full-swing peer 16x2
-====================
+Full-swing peer
+===============
 
 peer_array_16x2 is the conventional write-back scheme built from the same primitives as local_array_16x2, so that you can compare the write bitline energy and the disturb margin of the two schemes on the same rows of cells. The write bitlines of the peer are precharged to VDDWB while the array is idle. In a write cycle every column's CMOS write driver swings its bitlines fully: the selected column takes WD, and every half-selected column takes RDB, the data that its read port has just read. This is the scheme that the 8T SRAM reference paper (A 40-nm 0.5-V 12.9-pJ/Access 8T SRAM Using Low-Energy Disturb Mitigation Scheme, Section 2 and Fig. 6(a)) compares its low-swing bitline driver against.
 
-``local_array::draw`` in ``lib/local_array.tcl`` builds the peer with ``scheme peer``, from the same bitcell rows, dummy rows, local read circuits, tap strips and guard ring as the low-swing array. ``tools/array_netlist.tcl 16 2 -scheme peer`` writes its schematic, ``cells/peer_array_16x2.spice``. The low-swing arrays come out of the tiler unchanged: every ``.mag`` file that ``make`` wrote at revision 6373417 is the same, shape for shape and with the timestamps removed, at revision dc26152, where the peer was added.
+``local_array::draw`` in ``lib/local_array.tcl`` builds the peer with ``scheme peer``, from the same bitcell rows, dummy rows, local read circuits, tap strips and guard ring as the low-swing array. ``tools/array_netlist.tcl 16 2 -scheme peer`` writes its schematic, ``cells/peer_array_16x2.spice``. The low-swing arrays come out of the tiler unchanged: every ``.mag`` file that ``make`` wrote at revision 6373417 is the same, shape for shape and with the timestamps removed, at revision dc26152, where the peer was added. The whole peer, peer_array_16x8, has its own sections at the end of this page.
 
 Floorplan
 ---------
@@ -152,7 +152,7 @@ The peer bench (``benches/peer_half_select.sp``) runs the cycle of the half_sele
 - swing_mv, the least difference between the write bitlines of a half-selected column as WWL starts to fall, signed so that a write-back of the wrong value is negative;
 - precharge_gap_mv, VDDWB less the lowest of the four write bitlines at the start of the next cycle.
 
-``make study-peer`` runs it at the 15 corners without mismatch in three cases: both columns half-selected with column 0 storing 0 and column 1 storing 1 (straight), the same with the data swapped (swapped), and column 0 selected and written with 1 while column 1 is half-selected (selected). The table gives the figures that ``make study-peer CORES=8`` printed at revision 9edc958.
+``make study-peer`` runs it at the 15 corners without mismatch in three cases: both columns half-selected with column 0 storing 0 and column 1 storing 1 (straight), the same with the data swapped (swapped), and column 0 selected and written with 1 while column 1 is half-selected (selected). The table gives the figures that ``make study-peer CORES=4`` printed at revision 8641238, with the low-Vt pMOS in the peer logic (Logic at low supply, below).
 
 .. list-table::
    :header-rows: 1
@@ -166,98 +166,180 @@ The peer bench (``benches/peer_half_select.sp``) runs the cycle of the half_sele
      - Written WBL at WWL fall (mV)
    * - tt_m40
      - 0, 0, 0
-     - 4.03, 4.02
-     - 999.6
-     - 1.2
-     - 969
+     - 4.08, 4.07
+     - 999.9
+     - 0.3
+     - 1000
    * - tt_27
      - 0, 0, 0
-     - 3.92, 3.88
-     - 999.9
-     - 0.8
+     - 3.97, 3.94
+     - 1000.0
+     - 1.0
      - 1000
    * - tt_125
      - 0, 0, 0
-     - 3.83, 3.83
+     - 3.88, 4.01
      - 999.3
-     - 2.5
+     - 2.0
      - 1000
    * - ss_m40
      - 0, 0, 0
-     - 6.32, 6.32
-     - 997.8
-     - 0.6
-     - 385
+     - 6.35, 6.35
+     - 999.0
+     - 9.2
+     - 940
    * - ss_27
      - 0, 0, 0
-     - 5.85, 5.85
-     - 999.8
-     - 5.1
+     - 5.92, 5.91
+     - 1000.0
+     - 7.8
      - 1000
    * - ss_125
      - 0, 0, 0
-     - 5.56, 5.58
+     - 5.61, 5.61
      - 999.8
-     - 2.1
+     - 1.8
      - 1000
    * - ff_m40
      - 0, 0, 0
-     - 2.72, 2.77
+     - 2.74, 2.78
      - 1000.0
-     - 0.9
+     - 0.4
      - 1000
    * - ff_27
      - 0, 0, 0
-     - 2.76, 2.84
+     - 2.79, 2.86
      - 999.8
-     - 1.2
+     - 3.8
      - 1000
    * - ff_125
      - 0, 0, 0
-     - 2.84, 2.89
+     - 2.86, 2.92
      - 997.5
-     - 1.7
+     - 2.8
      - 1000
    * - sf_m40
      - 0, 0, 0
-     - 3.34, 3.32
-     - 993.9
-     - 0.5
-     - 90
+     - 3.38, 3.37
+     - 995.3
+     - 1.9
+     - 977
    * - sf_27
      - 0, 0, 0
-     - 3.21, 3.20
+     - 3.24, 3.23
      - 1000.0
-     - 8.2
+     - 1.4
      - 1000
    * - sf_125
      - 0, 0, 0
-     - 3.18, 3.21
+     - 3.21, 3.25
      - 999.9
      - 2.2
      - 1000
    * - fs_m40
      - 0, 0, 0
-     - 5.83, 5.83
-     - 1000.1
-     - 7.3
+     - 5.88, 5.88
+     - 1000.0
+     - 0.3
      - 1000
    * - fs_27
      - 0, 0, 0
-     - 5.52, 5.53
-     - 999.1
-     - 0.5
+     - 5.55, 5.55
+     - 999.2
+     - 0.3
      - 1000
    * - fs_125
      - 0, 0, 0
-     - 5.36, 5.36
+     - 5.40, 5.40
      - 993.3
-     - 1.7
+     - 0.4
      - 1000
 
 
-Both half-selected columns read back unchanged, and the selected column takes its new value, at every corner. Each half-selected column swings fully, and the precharge brings every bitline within 8.2 mV of VDDWB (sf_27) before the next cycle starts.
+Both half-selected columns read back unchanged, and the selected column takes its new value, at every corner. Each half-selected column swings fully, and the precharge brings every bitline within 9.2 mV of VDDWB (ss_m40) before the next cycle starts.
 
-The last column shows a weakness that the peer shares with the low-swing array, because both use the same write driver. The driver's pull-up is a stack of two regular-Vt pMOS, and in the selected column it fights the written cell's access transistor, which pulls the precharged WBL toward the stored 0. At ss_m40 WBL is down to 385 mV and at sf_m40 to 90 mV when WWL falls. The write still completes, because WBLN is pulled to VSS and the cell regenerates after WWL falls. The write time and the driver's pull-up are the subject of the write path issue (the write bench and its write_ns row).
+The last column is WBL of the selected column, which column 0 writes with 1, as WWL starts to fall. The written cell's access transistor pulls the precharged WBL toward its stored 0 until the cell flips, against the write driver's pull-up, a stack of two regular-Vt pMOS that the peer shares with the low-swing array. At revision 9edc958, with standard pMOS in the peer logic, ``make study-peer CORES=8`` gave 385 mV at ss_m40 and 90 mV at sf_m40 there, and 969 mV to 1000 mV at the other corners, because the driver enable EN rose slowly and WBLN fell late. The write still completed then, and every other figure of this table was within 0.18 ns and 8.6 mV of those above. With the low-Vt pMOS, WBL stays at 940 mV at ss_m40 and 977 mV at sf_m40. The write time and the driver's pull-up are the subject of the write path issue (the write bench and its write_ns row).
 
 ``tests/test_peer.tcl`` runs the three cases at tt_27, ss_m40 and ff_125 and holds every case to no flips, the GRBL levels to the values that each column must read, the half-selected swing to at least 90% of VDD and the precharge gap to at most 50 mV. It also runs four broken inputs, each of which must fail: a deck without the array, and three deliberate-bug patches applied to copies of the benches (``tests/faults/wbl_precharge_off.patch``, WPREB held high, which leaves a 1030 mV gap; ``tests/faults/vddwb_low.patch``, VDDWB at 88% of VDD, which gives a 880 mV swing; ``tests/faults/write_driver_off.patch``, DRN held high, which leaves the selected cell unwritten and counts one flip). A driver that is off can't be seen in the swing of a half-selected column, because that cell's own access transistor discharges the precharged bitline on its low side within about 2 ns of WWL rising. The selected case catches it.
+
+The whole peer, 16x8
+--------------------
+
+peer_array_16x8 is the full-swing counterpart of local_array_16x8, and carries the peer_pattern row of the specification. ``local_array::draw`` builds it with the options of local_array_16x8 (eight columns, a dummy column at each edge of the core, the middle tap strip between columns 3 and 4, and the guard ring) and with ``scheme peer``. ``tools/array_netlist.tcl 16 8 -dummy-columns -scheme peer`` writes ``cells/peer_array_16x8.spice``, and ``tests/test_array_netlist.tcl`` compares the writer with it and counts its ports and cells by hand. Its ports are those of local_array_16x8 with WPREB in place of EQ.
+
+Its frame is 40.88 um wide, the width of local_array_16x8, and 89.185 um tall, the height of peer_array_16x2. With the guard ring and its implant it is 42.35 um by 90.655 um, and ``signoff run --only drawn`` at revision 8641238 gives 3839.2 um2, 14.9% less than the 4509.4 um2 of local_array_16x8, because the peer has no LSBD and no equalizer rows. From the bottom up its rows are those of peer_array_16x2 (Floorplan, above), eight columns wide. Beside them:
+
+- A dummy column stands at each edge of the core, in every bitcell row and both dummy rows, as in local_array_16x8.
+- Below and above the dummy columns a fill cell carries the rails, n-well and crossing tracks of each periphery row: the local read row, the write driver, the write bitline precharge and both rows of the peer logic. The fill cells of the peer's rows are placed for the first time in this array.
+- The middle tap strip sits between columns 3 and 4, with a met2 plate over it in both dummy rows.
+
+``make check-guard`` finds a closed ring tied to VSS around it, 263.37 um long on its centre line, with 540 licon cuts at a largest pitch of 0.49 um. At revision 8641238 the array is clean in Magic and KLayout DRC and matches its schematic in LVS (``signoff run signoff/local_array.toml --only drawn``). Its extraction holds 1656 transistors, against 1768 in local_array_16x8. signoff extracts it with capacitance only (``parasitics = "c"``), as it does local_array_16x8 and for the same reason, the run time of a pattern on the RC extraction (CI budget page, Pattern run time): 7780 capacitors and no resistors in ``build/extracted/peer_array_16x8.spice`` from ``make`` at revision 8641238.
+
+The other arrays come out of the tiler unchanged. Every ``.mag`` file that ``make`` wrote at revision 10cdbbe is the same, shape for shape and with the timestamps removed, at revision 64e9b87, where the whole peer was added, and ``make`` wrote two new files there, ``peer_array_16x8.mag`` and its guard ring. At revision 8641238 only ``peer_logic_r1.mag`` and ``peer_logic_r2.mag`` differ, for the low-Vt pMOS of the peer logic (Logic at low supply, below), so the low-swing arrays are still the same shape for shape.
+
+Pattern on the whole peer
+-------------------------
+
+``benches/peer_pattern.sp`` runs the pattern of the pattern bench on peer_array_16x8 (local array page, Pattern bench): the same checkerboard start, the same eight written cells in rows 0 to 3 and 5 to 8, the same data, and the same eight unaddressed rows, 16 cycles of 40 ns. Both decks take their stimulus from ``benches/pattern_stimulus.inc``, so one change reaches both. Each deck adds only three things: the start of its write bitlines by ``.ic``, at VSS in the low-swing array and at VDD in the peer, where its precharge holds them while idle; the equalizer of the low-swing array or the peer's WPREB, low until 19 ns and again from 35 ns of every cycle; and its array. ``tests/test_pattern.tcl`` checks that each deck's own lines are no more than these.
+
+``tools/pattern.tcl RUN_DIR -scheme peer`` judges the peer's tables as it judges those of the low-swing array, except that every write bitline must start at VDD, not at VSS. Its test adds four cases for this: the peer's tables, the peer's tables with WBL5 starting at VSS, and the tables of each scheme judged as the other's, which must fail.
+
+.. list-table:: Pattern figures of peer_array_16x8, with those of local_array_16x8 for comparison
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Array, view and run
+     - tt_27
+     - ss_m40
+     - ff_125
+   * - peer, capacitance extraction, the peer_pattern row (``signoff sim signoff/local_array.toml peer_pattern`` at revision 8641238)
+     - errors 0, read_ns 3.718
+     - errors 0, read_ns 5.870
+     - errors 0, read_ns 2.774
+   * - peer, schematic (``signoff sim signoff/local_array.toml peer_pattern --schematic`` at revision 8641238)
+     - errors 0, read_ns 2.297
+     - errors 0, read_ns 3.366
+     - errors 0, read_ns 1.766
+   * - local_array_16x8, capacitance extraction (``signoff sim signoff/local_array.toml pattern`` at revision 64e9b87)
+     - errors 0, read_ns 3.903
+     - errors 0, read_ns 6.311
+     - errors 0, read_ns 2.883
+
+Both arrays write and read back every bit, and leave every unaddressed cell unchanged, at the three corners of the peer_pattern row. The read path of the two arrays is the same cell for cell, yet the peer reads 0.11 ns to 0.44 ns faster on the extraction. One difference is that its write bitlines sit at VDD rather than near VSS while it reads. The cause was not traced. The run time of one peer_pattern run is on the CI budget page (Pattern run time), and the crossings of process, temperature and supply are in the crossings report.
+
+Logic at low supply
+-------------------
+
+Up to revision 64e9b87 every pMOS of the peer logic was a standard pfet_01v8 of 0.84/0.15 um. At that revision the crossings runs of peer_pattern (crossings report) read back 8 bits wrong at ss_m40 and at sf_m40 with 0.9 V: each of the eight written cells kept its old value, while every half-selected cell held. The written columns drove the old value, because the driver enable EN came too late. Scratch copies of the ss_m40 run folder at 0.9 V, on the extraction of revision 64e9b87, were run for the first write cycle with EN, D, DB and both write bitlines of column 0 written out. Column 0 is written with 1 there, so WBL must stay high and WBLN must fall.
+
+.. list-table:: First write cycle of peer_pattern at ss_m40 with 0.9 V, column 0, with the EN inverter's pMOS of every column replaced in the extracted netlist
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - EN inverter pMOS
+     - EN 2 ns after DRN falls (V)
+     - WBL as WWL falls (V)
+     - WBLN as WWL falls (V)
+     - Q, QB of the written cell 9 ns later (V)
+   * - pfet_01v8 0.84/0.15, as drawn
+     - 0.093
+     - 0.186
+     - 0.881
+     - 0.000, 0.893
+   * - pfet_01v8 1.68/0.15
+     - 0.179
+     - 0.184
+     - 0.816
+     - 0.000, 0.893
+   * - pfet_01v8_lvt 0.84/0.35
+     - 0.899
+     - 0.460
+     - 0.001
+     - 0.551, -0.016
+
+With the standard pMOS, twice as wide or not, EN had reached less than 0.2 V 2 ns after DRN fell (0.71 V after 11 ns with the drawn one), so the nMOS enables of the write driver hardly conducted: WBLN stayed above 0.8 V, while the written cell pulled WBL down through its access transistor against the driver's pull-up, and the cell kept its 0. A low-Vt pMOS brings EN up within 2 ns, WBLN falls to VSS, and the cell takes its 1.
+
+With only the EN inverter low-Vt, in a layout that was drawn, checked in DRC and LVS and extracted but not committed, the two points read back 18 bits wrong, all of them half-selected cells storing 1 in the written rows. There D, which the transmission gate passes from RDB, had risen only to 0.40 V from VSS by the time DRN fell (column 2 in its second cycle at ss_m40, from the same kind of scratch run), because the gate's standard pMOS passes the high level slowly. DB stayed high, and the now fast driver pulled WBL and the stored 1 down. With every pMOS of the peer logic replaced by pfet_01v8_lvt 0.84/0.35 in scratch copies of the extraction, peer_pattern read every bit right at both points.
+
+The peer logic is therefore drawn at revision 8641238 with every pMOS low-Vt and 0.35 um long, the kit's shortest low-Vt pMOS and the device of the NOR gates of the low-swing array's column logic. Its nMOS stay standard. The write driver and the precharge, which draw the energy that the energy bench compares, did not change. At that revision peer_pattern reads every bit right at all four crossing points, and at the three corners of its row.
+
