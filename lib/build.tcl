@@ -99,7 +99,7 @@ if {[catch {
         peer_fill_r1 peer_logic_fill_r1 peer_fill_r2 peer_logic_fill_r2
     }
 
-    # The trimmed arrays have no dummy columns, the central block has one at each edge
+    # The trimmed arrays have no dummy columns, the whole ones have one at each edge
     foreach {name rows columns dummy_columns scheme} {
         local_array_16x2 16 2 0 lsbd local_array_16x8 16 8 1 lsbd peer_array_16x2 16 2 0 peer
         peer_array_16x8 16 8 1 peer
