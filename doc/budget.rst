@@ -344,6 +344,13 @@ The energy bench holds local_array_16x2 and peer_array_16x2 in one run of 121 ns
 
 The whole of ``.ci/run`` on a clean clone of main at revision 4f7add8, held to two cores with ``taskset -c 0,1``, CI=true and an empty HOME, took 4304 s of wall time and 138.5 core-minutes (8166.2 s user and 142.7 s system). It printed ``493 passed, 0 failed`` and ended ``SIGNOFF OPEN``, with the spec check at 3916 s. Summed as in the table at the top of this page, half_select took 94.9 core-minutes (8.8 s a run, median), energy 8.7 (32.0 s a run), read 8.8, disturb 8.0, bitcell 4.7 and pattern 3.8. Another CI run on cores 2 to 7 shared the machine for its first 28 minutes. The run is 12 minutes over the 60 of the architecture and 18.5 core-minutes over the 120 of the budget, and less than the run at revision 9edc958 without the energy bench (4841 s, 155.3 core-minutes), so the spread from run to run is again larger than the bench's share. The half_select line is still the one that must shrink.
 
+Whole peer (revision a654628)
+-----------------------------
+
+peer_array_16x8 joins the build, DRC, LVS, capacitance extraction and guard ring check of CI, and the peer_pattern row adds three runs of the spec check. In the CI run below, DRC of the five cells took 20 s, LVS 19 s and extraction 19 s of wall time. The peer_pattern row ran in 75 s to 76 s a corner, 3.7 core-minutes for the three, and the pattern row in 83 s to 89 s, 4.2 core-minutes, summed as in the table at the top of this page. Together they take 7.9 of the 18 core-minutes of the architecture's line for both.
+
+The whole of ``.ci/run`` on a clean clone of main at revision a654628, held to two cores with ``taskset -c 0,1``, CI=true and an empty HOME, took 4569 s of wall time and 147.0 core-minutes (8669.5 s user and 148.7 s system). It printed ``517 passed, 0 failed`` and ended ``SIGNOFF OPEN``, with the spec check at 4160 s. Summed as above, half_select took 94.8 core-minutes, read 9.6, disturb 9.4, energy 9.0, bitcell 5.4, pattern 4.2 and peer_pattern 3.7. Another CI run of the same revision on cores 2 to 7 shared the machine for its first 30 minutes. The run is 16 minutes over the 60 of the architecture and 27 core-minutes over the 120 of the budget. The half_select line is still the one that must shrink.
+
 Projection
 ----------
 

@@ -123,7 +123,7 @@ With the preset through the ports of the benches before revision 2819a1f, both p
 Pattern benches of the 16x8 arrays
 -----------------------------------
 
-The pattern bench and the peer_pattern bench write eight cells of local_array_16x8 and of peer_array_16x8 with write-back in the seven other columns, and read the eight written rows back eight cycles later, on the capacitance extractions (local array page, Pattern bench; peer page, Pattern on the whole peer). Their row is specified at tt_27, ss_m40 and ff_125 at 1.0 V. The points below lie outside it. Each was run once, at revision 8641238, on the 8-core development machine, with ``signoff sim signoff/local_array.toml pattern --corner sf_m40,fs_m40 --samples 0 -j 2`` and ``signoff sim signoff/local_array.toml pattern --corner ss_m40,sf_m40 --at vdd=0.9 --samples 0 -j 2``, and the same two commands for peer_pattern, all four side by side.
+The pattern bench and the peer_pattern bench write eight cells of local_array_16x8 and of peer_array_16x8 with write-back in the seven other columns, and read the eight written rows back eight cycles later, on the capacitance extractions (local array page, Pattern bench; peer page, Pattern on the whole peer). Their row is specified at tt_27, ss_m40 and ff_125 at 1.0 V. The points below lie outside it. Each was run once, at revision 8641238, on the 8-core development machine, with ``signoff sim signoff/local_array.toml pattern --corner sf_m40,fs_m40 --samples 0 -j 2`` and ``signoff sim signoff/local_array.toml pattern --corner ss_m40,sf_m40 --at vdd=0.9 --samples 0 -j 2``, and the same two commands for peer_pattern. The two peer_pattern commands ran side by side with the peer_pattern row's three corners, and the two pattern commands later, side by side with a schematic run of peer_pattern.
 
 .. list-table::
    :header-rows: 1
