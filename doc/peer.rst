@@ -310,7 +310,7 @@ Both arrays write and read back every bit, and leave every unaddressed cell unch
 Logic at low supply
 -------------------
 
-Up to revision 64e9b87 every pMOS of the peer logic was a standard pfet_01v8 of 0.84/0.15 um. At that revision the crossings runs of peer_pattern (crossings report) read back 8 bits wrong at ss_m40 and at sf_m40 with 0.9 V: each of the eight written cells kept its old value, while every half-selected cell held. The written columns drove the old value, because the driver enable EN came too late. Scratch copies of the ss_m40 run folder at 0.9 V, on the extraction of revision 64e9b87, were run for the first write cycle with EN, D, DB and both write bitlines of column 0 written out. Column 0 is written with 1 there, so WBL must stay high and WBLN must fall.
+Up to revision 64e9b87 every pMOS of the peer logic was a standard pfet_01v8 of 0.84/0.15 um. At that revision the crossings runs of peer_pattern (crossings report) read back 8 bits wrong at ss_m40 and at sf_m40 with 0.9 V: each of the eight written cells kept its old value, while every half-selected cell held. In the written columns the driver never pulled the low bitline down, because its enable EN came too late. Scratch copies of the ss_m40 run folder at 0.9 V, on the extraction of revision 64e9b87, were run for the first write cycle with EN, D, DB and both write bitlines of column 0 written out. Column 0 is written with 1 there, so WBL must stay high and WBLN must fall.
 
 .. list-table:: First write cycle of peer_pattern at ss_m40 with 0.9 V, column 0, with the EN inverter's pMOS of every column replaced in the extracted netlist
    :header-rows: 1
@@ -339,7 +339,7 @@ Up to revision 64e9b87 every pMOS of the peer logic was a standard pfet_01v8 of 
 
 With the standard pMOS, twice as wide or not, EN had reached less than 0.2 V 2 ns after DRN fell (0.71 V after 11 ns with the drawn one), so the nMOS enables of the write driver hardly conducted: WBLN stayed above 0.8 V, while the written cell pulled WBL down through its access transistor against the driver's pull-up, and the cell kept its 0. A low-Vt pMOS brings EN up within 2 ns, WBLN falls to VSS, and the cell takes its 1.
 
-With only the EN inverter low-Vt, in a layout that was drawn, checked in DRC and LVS and extracted but not committed, the two points read back 18 bits wrong, all of them half-selected cells storing 1 in the written rows. There D, which the transmission gate passes from RDB, had risen only to 0.40 V from VSS by the time DRN fell (column 2 in its second cycle at ss_m40, from the same kind of scratch run), because the gate's standard pMOS passes the high level slowly. DB stayed high, and the now fast driver pulled WBL and the stored 1 down. With every pMOS of the peer logic replaced by pfet_01v8_lvt 0.84/0.35 in scratch copies of the extraction, peer_pattern read every bit right at both points.
+With only the EN inverter low-Vt, in a layout that was drawn, checked in DRC and LVS and extracted but not committed, the two points read back 18 bits wrong, all of them half-selected cells storing 1 in the written rows. There D, which the transmission gate passes from RDB, had risen only to 0.40 V from VSS by the time DRN fell (column 2 in the second cycle at ss_m40, written out in a scratch copy of that layout's run folder), because the gate's standard pMOS passes the high level slowly. DB stayed high, and the now fast driver pulled WBL and the stored 1 down. With every pMOS of the peer logic replaced by pfet_01v8_lvt 0.84/0.35 in scratch copies of the extraction, peer_pattern read every bit right at both points.
 
 The peer logic is therefore drawn at revision 8641238 with every pMOS low-Vt and 0.35 um long, the kit's shortest low-Vt pMOS and the device of the NOR gates of the low-swing array's column logic. Its nMOS stay standard. The write driver and the precharge, which draw the energy that the energy bench compares, did not change. At that revision peer_pattern reads every bit right at all four crossing points, and at the three corners of its row.
 
