@@ -113,9 +113,10 @@ foreach {bench scheme level} {pattern.sp lsbd 0 peer_pattern.sp peer "\{vdd\}"} 
     test::check "pattern: $bench starts every cell at the tool's start value" [expr {$wrong eq ""}] "cells $wrong"
 
     set wrong {}
+    set words " [string map {\n " "} $deck] "
     for {set column 0} {$column < $pattern::columns} {incr column} {
         foreach line [list wbl$column wbln$column] {
-            if {[string first "v(xdut.$line)=$level " "[string map {\n " "} $deck] "] < 0} {
+            if {[string first " v(xdut.$line)=$level " $words] < 0} {
                 lappend wrong $line
             }
         }
