@@ -1,7 +1,7 @@
 # Write driver: two tristate inverters onto WBL and WBLN
 
 namespace eval write_driver {
-    variable names {driver_nw driver_pw}
+    variable names {driver_nw driver_pw driver_pl}
 }
 
 # Frame of the row; its upper rail is VDDWB
@@ -21,7 +21,7 @@ proc write_driver::draw {name sizes width} {
     strip::rails $frame 0 $width
     set terminals [strip::devices $frame 0.26 {
         {WBL WBL} {WDB WDB} {~ ~} {WE WEB} {VSS VDDWB} {WE WEB} {~ ~} {WD WD high} {WBLN WBLN}
-    }]
+    } plvt 0.15 [dict get $sizes driver_pl]]
     strip::to_rail 1.86 $n_y $vss_y
     strip::to_rail 1.86 $p_y $vdd_y
 
