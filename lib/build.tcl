@@ -15,7 +15,7 @@ set chosen {
 }
 set periphery {
     pre_w 0.84 inv_nw 0.84 inv_pw 0.84 grbl_w 0.84 p_l 0.35
-    logic_nw 0.42 logic_pw 0.84 nor_w 1.68 nor_l 0.35
+    logic_nw 0.42 logic_pw 0.84 nor_w 3.36 nor_l 0.35
     lsbd_up_w 1.68 lsbd_up_l 0.15 lsbd_down_w 0.84
     driver_nw 0.84 driver_pw 1.68 driver_pl 0.5 eq_nw 0.84 eq_pw 0.84
     wpre_w 0.84 wpre_l 0.35
