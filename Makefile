@@ -11,7 +11,7 @@ PYTHON_EXE ?= python3
 LAYOUT_SOURCES := $(wildcard lib/*.tcl)
 CELL_SOURCES := $(wildcard cells/*.spice)
 
-.PHONY: all layout netlists test tests signoff check-guard clean studies study-pullup study-pullup_array study-access study-lsbd study-supply study-crossings study-pattern-rc study-peer mc
+.PHONY: all layout netlists test tests signoff check-guard clean studies study-pullup study-pullup_array study-access study-lsbd study-supply study-crossings study-pattern-rc study-peer study-written mc
 
 all: layout netlists
 
@@ -73,7 +73,7 @@ signoff: all
 
 # Studies run outside CI. The sweeps write their reports under doc/, and study-pattern-rc leaves
 # the table of signoff sim in build/study/pattern_rc/spec
-studies: study-pullup study-pullup_array study-access study-lsbd study-supply study-crossings study-pattern-rc study-peer
+studies: study-pullup study-pullup_array study-access study-lsbd study-supply study-crossings study-pattern-rc study-peer study-written
 
 # Cores for mc, study-supply and study-crossings
 CORES ?= 4
@@ -112,6 +112,12 @@ study-peer: all
 	@echo "== peer half-select bench on the extraction of peer_array_16x2 at every corner"
 	@signoff sim signoff/study_peer.toml peer_half_select --at select0=0,1 -j $(CORES) --out build/study/peer/straight
 	@signoff sim signoff/study_peer.toml peer_half_select --at data0=1 --at data1=0 -j $(CORES) --out build/study/peer/swapped
+
+# A cell written in one cycle and half-selected in the next, with each data value, at the cold
+# corners at both ends of the supply. The table is left in build/study/written/spec.
+study-written: all
+	@echo "== write bench at ss_m40 and sf_m40 with 1.0 V and 0.9 V, column 0 written with 1 and with 0"
+	@signoff sim signoff/local_array.toml write --corner ss_m40,sf_m40 --at vdd=1.0,0.9 --at data0=0,1 -j $(CORES) --out build/study/written
 
 # Run the mismatch corners with more samples than CI takes
 mc: all
