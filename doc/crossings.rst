@@ -116,9 +116,52 @@ At ss_m40 and sf_m40 with 0.9 V no storage node crosses its partner, and the hal
 - At sf_m40 the high nodes fell to 0.52 V in column 0 (QB) and 0.49 V in column 1 (Q) in the half_select run while WWL was high, about half the supply, and QB of column 0 was still at 0.56 V when the read-back ended. With its read stack barely on, RBL of column 0 fell only to 0.60 V in the 15 ns read window, RD never rose, and GRBL0 stayed high, so the stored 0 read back as 1.
 - At ss_m40 QB of column 0 fell to 0.69 V and was back at only 0.79 V when the read-back began. RBL took about 8 ns to fall, and GRBL0 was at 518 mV, above half swing, when the read window ended. The read bench reads the same row from an undisturbed cell in 11.8 ns at this point (table above).
 
-The storage-node waveforms come from the same run folders, run again with the nodes written out. Near this point the disturb figures depend on the time step. At sf_m40 with 0.9 V the disturb margin is 520.1 mV at the bench's 1 ns print step, 518.6 mV at 0.5 ns and 545.3 mV at 0.1 ns, and the half_select bench reads back 1 flip at 0.1 ns too. At sf_m40 with 1.0 V the same steps moved it by 0.3 mV at most. The write-back at 0.9 V and cold is not mended yet, and the miss is listed in ``signoff/pending``.
+The storage-node waveforms come from the same run folders, run again with the nodes written out. Near this point the disturb figures depend on the time step. At sf_m40 with 0.9 V the disturb margin is 520.1 mV at the bench's 1 ns print step, 518.6 mV at 0.5 ns and 545.3 mV at 0.1 ns, and the half_select bench reads back 1 flip at 0.1 ns too. At sf_m40 with 1.0 V the same steps moved it by 0.3 mV at most. The case is now a row of the project's own, half_select_low_supply (half_select.flips at most 0 at ss_m40 and sf_m40 with 0.9 V). Three mends were tried on copies of the extraction's run folders with device lines or cycle times replaced, at ss_m40 and sf_m40 with 0.9 V and 1.0 V:
 
-With the preset through the ports of the benches before revision 2819a1f, both points had missed for another reason: the write of 0 into row 0 of column 0 that set up the data did not complete at 0.9 V, so that cell held the wrong value from the start.
+- LSBD pull-ups 2 and 4 times wider. At 2 times ss_m40 read back without a flip, but sf_m40 still flipped with its margin down to 316.4 mV, and at 4 times both flipped (margins 484.0 mV and 113.1 mV). The wider pull-ups load LE, which then rises later.
+- WWL rising 2 ns or 4 ns later after DRN falls. Both points read back without a flip, with margins from 838.6 mV to 885.5 mV.
+- The bitcell's pull-ups at 0.15 um, or low-Vt at 0.42/0.35 um and 0.42/0.5 um. All three read back without a flip, but each costs the write margin at fs_m40 (local array page, Write bench).
+
+A probe of the disturb deck at sf_m40 with 0.9 V showed the cause. LE, which enables the LSBD, takes about 2 ns to rise after DRN falls and was at 0.76 V when WWL rose, so the half-selected cell's high node was pulled toward a weak-high line still near VSS. The mend is in the column logic, whose NOR pull-ups are now 3.36 um wide (revision 9142d69), and it keeps the architecture's cycle times. Its figures are on the local array page (Write-back at 0.9 V): no flip at ss_m40, sf_m40, tt_m40 and fs_m40 with 0.9 V, and disturb margins of 849.5 mV and 844.2 mV at ss_m40 and sf_m40. The read-back at fs_m40 and ss_m40 with 0.9 V takes 14.0 ns and 13.4 ns of the bench's 15 ns window, which are near misses.
+
+Write bench of the 16x2 array
+-----------------------------
+
+The write_time row holds the write bench's write_ns to 10 ns at every corner at 1.0 V and 0.9 V, so the crossings of temperature and supply are in the row itself. At revision 5e367f1 it is met at every corner at 1.0 V and at 12 corners at 0.9 V, and missed at tt_m40, ss_m40 and sf_m40 with 0.9 V (local array page, Write bench).
+
+The bench's second cycle half-selects the cell written in the first, so it also shows how close a freshly written cell comes to a flip. ``make study-written`` runs it at ss_m40 and sf_m40 with 1.0 V and 0.9 V, with column 0 written with 1 (data0 = 0) and with 0 (data0 = 1). The table gives written_gap_mv, the least difference between that cell's new high and new low node while WWL is high in the second cycle, and write0_ns, the first write. The figures are from the run of ``make study-written`` at revision a38dd54.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 18 18 18
+
+   * - Point
+     - written_gap_mv, cell holds 1
+     - write0_ns, writing 1
+     - written_gap_mv, cell holds 0
+     - write0_ns, writing 0
+   * - ss_m40, 1.0 V
+     - 990.6
+     - 4.818
+     - 1000.3
+     - 5.124
+   * - ss_m40, 0.9 V
+     - 827.2
+     - 14.901
+     - 145.9
+     - 15.133
+   * - sf_m40, 1.0 V
+     - 974.3
+     - 6.709
+     - 929.8
+     - 8.599
+   * - sf_m40, 0.9 V
+     - 448.6
+     - not completed in its cycle
+     - -323.5
+     - not completed in its cycle
+
+At 1.0 V the written cell keeps more than 929 mV between its nodes at both points. At ss_m40 with 0.9 V the cell written with 0 comes within 145.9 mV of a flip and recovers, a near miss. At sf_m40 with 0.9 V neither write completes within its cycle, and the cell written with 0 crosses its partner by 323.5 mV while half-selected, so its new value is lost. This is the same limit as the write_time row at that point, the cell's own pull-up at -40 C and 0.9 V.
 
 Pattern benches of the 16x8 arrays
 -----------------------------------

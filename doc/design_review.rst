@@ -88,3 +88,33 @@ A second reading of the architecture and the specification raised three cases fo
      - Reading back only the eight written rows leaves 64 cells unchecked, so a second row opened by one WWL, or any disturb of an unaddressed row, goes unseen.
      - After the last cycle the bench compares the storage nodes of the eight unaddressed rows with their start values and adds each difference to errors.
      - The pattern row of ``signoff run``: ``tools/pattern.tcl`` adds every unaddressed cell whose storage nodes end away from their start values to errors, and fails when a node is missing from its table. ``tests/test_pattern.tcl`` holds it to a case with one changed cell and cases with a renamed node, and checks that the deck writes its tables in the columns that the tool reads, with every node that the deck sets by ``.ic``. Open for the peer_pattern row.
+
+Cases from the crossings study
+------------------------------
+
+The crossings of the slow and cold corners with the low end of the supply range raised three cases after the first build. Each is kept as a row of the project's own in ``signoff/local_array.toml`` or as a run of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - X1
+     - The write driver's stack of standard pMOS lifts the selected write bitline only to 135 mV by WWL fall at sf_m40, and not at all at 0.9 V, so the selected write rests on the latch regenerating after WWL falls.
+     - high
+     - The driver's pull-up stack is two pfet_01v8_lvt 1.68/0.5 um, chosen by the sweep in the sizing report (Write driver pull-up) for its level at the cold corners and its leakage at the hot ones. The write itself still misses the 10 ns pulse at tt_m40, ss_m40 and sf_m40 with 0.9 V, limited by the cell's pull-up, and the write_time row is listed as out of reach with three attempts.
+     - The write_time row of ``signoff run``, the write bench (``benches/write.sp``) at every corner at 1.0 V and 0.9 V, whose wbl_fall_mv gives the driver's level as WWL falls. ``tests/test_write.tcl`` holds ``tools/write_time.tcl`` to its cases and to ngspice's own measure of the same waveforms at tt_27.
+   * - X2
+     - LE rises about 2 ns after DRN falls at -40 C with 0.9 V, as late as WWL, so a half-selected cell is pulled toward a write bitline still near VSS and reads back wrong at ss_m40 and sf_m40.
+     - high
+     - The NOR pull-ups of the column logic are 3.36 um wide in place of 1.68 um (local array page, Column logic).
+     - The half_select_low_supply row of ``signoff run``, the half_select bench at ss_m40 and sf_m40 with 0.9 V on the extraction, and the figures at four cold corners on the local array page (Write-back at 0.9 V).
+   * - X3
+     - A cell written with 0 at sf_m40 with 0.9 V has not completed its write when it is half-selected in the next cycle, and the write-back takes it back to 1.
+     - high
+     - None in this cell. It is the limit of the write_time row, the cell's pull-up at -40 C and 0.9 V.
+     - ``make study-written``, whose written_gap_mv the crossings report gives at ss_m40 and sf_m40 with 1.0 V and 0.9 V, and the gadtiles:study:crossings row of ``signoff/pending``.

@@ -6,7 +6,7 @@ local_array_16x2 is the trimmed local array: 16 rows of bitcells in two columns,
 Floorplan
 ---------
 
-The array's frame is 9.10 um wide and 105.01 um tall (955.59 um2, from ``signoff run --only drawn`` on the GDS that ``make`` writes at revision cc15d96), and a guard ring encloses it. From the bottom up the frame holds:
+The array's frame is 9.10 um wide and 109.21 um tall (993.81 um2, from the layout log of ``make`` at revision 9142d69), and a guard ring encloses it. From the bottom up the frame holds:
 
 .. list-table::
    :header-rows: 1
@@ -25,13 +25,13 @@ The array's frame is 9.10 um wide and 105.01 um tall (955.59 um2, from ``signoff
      - 10.10
      - one ``lsbd`` per column, in two rows of nMOS: the pull-downs, and the low-Vt pull-ups turned over above them
    * - write driver
-     - 5.555
-     - one ``write_driver`` per column
+     - 6.395
+     - one ``write_driver`` per column, with its low-Vt pMOS in a 1.68 um band
    * - equalizer
      - 5.975
      - one ``equalizer`` per column, turned over so that its VSS rail meets that of the column logic
    * - column logic
-     - 15.405
+     - 18.765
      - one ``column_logic`` per column, in three rows of gates
 
 Rows are mirrored about their shared rails, and odd columns are mirrored about their shared edge, so the read ports of the two columns face each other. Each row has a tap strip at both edges. A middle tap strip is added where the core is wider than 28 um, as in local_array_16x8. The periphery rows have their own edge taps.
@@ -267,7 +267,9 @@ Odd columns are mirrored, so their lines lie at 3.89 um less these values. WD, L
 Column logic
 ------------
 
-Each column has its own column logic, with five inverters and two NOR gates. Its nMOS are 0.42/0.15 um nfet_01v8. The pMOS of the lower row are 0.84/0.15 um pfet_01v8. In the middle and top rows the pMOS are 1.68 um wide, with the inverters in pfet_01v8 0.15 um long and the series pMOS of the two NOR gates in pfet_01v8_lvt 0.35 um long. With standard 0.84 um pMOS in the NOR stack, LE had reached only 0.23 V 2 ns after DRN fell at sf_m40 in a schematic run, so the LSBD had not started when WWL rose, and the half-selected cell storing 1 fell to 0.15 V before it recovered. On the extraction, with 0.84 um low-Vt NOR pMOS the half_select bench of the time read back wrong at ss_m40, sf_m40 and fs_m40, and a half-selected cell storing 1 fell to 0.36 V at ss_m40.
+Each column has its own column logic, with five inverters and two NOR gates. Its nMOS are 0.42/0.15 um nfet_01v8. The pMOS of the lower row are 0.84/0.15 um pfet_01v8. In the middle and top rows the pMOS are 3.36 um wide, with the inverters in pfet_01v8 0.15 um long and the series pMOS of the two NOR gates in pfet_01v8_lvt 0.35 um long. With standard 0.84 um pMOS in the NOR stack, LE had reached only 0.23 V 2 ns after DRN fell at sf_m40 in a schematic run, so the LSBD had not started when WWL rose, and the half-selected cell storing 1 fell to 0.15 V before it recovered. On the extraction, with 0.84 um low-Vt NOR pMOS the half_select bench of the time read back wrong at ss_m40, sf_m40 and fs_m40, and a half-selected cell storing 1 fell to 0.36 V at ss_m40.
+
+The same race returned at 0.9 V with 1.68 um low-Vt NOR pMOS. LE took about 2 ns to rise after DRN fell at sf_m40, and was at 0.76 V when WWL rose, so the half-selected cell's high node was pulled toward a weak-high line still near VSS. It recovered too slowly for the read-back, and the half_select bench read back one flip at ss_m40 and at sf_m40 with 0.9 V. Wider LSBD pull-ups made this worse, because they load LE. Runs on copies of the extraction with the four NOR pMOS of LE widened to 3.36 um read back both points without a flip, and so did WWL rising 2 ns later. The NOR pMOS are now 3.36 um wide, which keeps the architecture's cycle, and the WEB and CLEB inverters in the same rows share the wider p band. The half_select_low_supply row holds the case (Write-back at 0.9 V, below).
 
 .. list-table::
    :header-rows: 1
@@ -314,15 +316,15 @@ The write periphery sits between the top dummy row and the column logic. Every c
      - 0.84/0.15
      - WBL through WDB and WE to VSS, and WBLN through WD and WE to VSS
    * - write driver pMOS, four
-     - pfet_01v8
-     - 0.84/0.15
+     - pfet_01v8_lvt
+     - 1.68/0.5
      - WBL through WDB and WEB to VDDWB, and WBLN through WD and WEB to VDDWB
    * - equalizer
      - nfet_01v8 and pfet_01v8
      - 0.84/0.15
      - WBL to WBLN, gates EQ and EQB
 
-In a half-selected column (CLE low) LE rises when DRN falls, and the LSBD drives RDB onto WBL and RD onto WBLN. The pull-ups stop near VDDWB less the threshold of the low-Vt nMOS with its body effect. In the selected column WE and WEB enable the write driver, which drives WD onto WBL and its complement onto WBLN. The pull-up row holds gates up to 0.5 um long at its 0.4 um contact-to-gate slot. The lsbd_pullup_shrunk fault redraws it in a copy with vertical channels, 42.7 um tall for 0.42/20 um pull-ups.
+In a half-selected column (CLE low) LE rises when DRN falls, and the LSBD drives RDB onto WBL and RD onto WBLN. The pull-ups stop near VDDWB less the threshold of the low-Vt nMOS with its body effect. In the selected column WE and WEB enable the write driver, which drives WD onto WBL and its complement onto WBLN. Its pMOS are low-Vt and 0.5 um long, because the first stack of standard 0.84/0.15 um pMOS lifted the selected line only to 135 mV by WWL fall at sf_m40 (sizing report, Write driver pull-up). The pull-up row holds gates up to 0.5 um long at its 0.4 um contact-to-gate slot. The lsbd_pullup_shrunk fault redraws it in a copy with vertical channels, 42.7 um tall for 0.42/20 um pull-ups.
 
 No pull-up strength flips a half-selected cell. In the sizing report the pull-ups were weakened to 3*0.42/20 um on the schematic and to 0.42/20 um drawn, a W/L 1600 and 533 times smaller than the drawn 1.68/0.15 um, without a flip at any corner. The LSBD's strength margin against flips is therefore more than 1600. The pull-ups set the read-back time and the disturb margin instead. With 0.42/20 um pull-ups drawn, the least disturb margin over the 15 corners is 20.5 mV at ss_27 and readback_ns at sf_m40 is 9.29 ns, against 983.0 mV at ss_27 and 3.86 ns at sf_m40 with the drawn ones.
 
@@ -464,6 +466,184 @@ The tiler labels every storage node in the top cell of the array (``q<row>_<colu
 The measured cycle starts 1 ns after the operating point and follows the architecture's write cycle with both columns half-selected. A read cycle from 40 ns reads row 0 back through GRBL, which a 2 um pMOS precharges and 150 fF loads in the bench, and the run ends 15 ns later. Row 0 is used because it lies farthest from the LSBD. flips counts the columns whose GRBL ends on the wrong side of half swing, and readback_ns runs from RWL rising to GRBL of the column that reads 0 falling through half swing. The half_select bench sets only the storage nodes and reads only ports, so it also runs on the extraction of a planted layout fault. The disturb bench runs the same stimulus to the end of the write-back cycle. margin_mv is the least difference between the storage nodes of the two half-selected cells of row 0 while WWL is high, taken as the storing-high node less the storing-low node, and wbl_high_mv is the lower weak-high bitline of the two columns as WWL starts to fall. Both benches print at 1 ns. Against a 0.1 ns step this moved readback_ns by 0.06 ns at ss_m40 and 0.04 ns at sf_m40, and margin_mv by 0.1 mV at sf_m40, where a 0.5 ns step moved it by 0.2 mV.
 
 ``tests/test_half_select.tcl`` runs the bench at tt_27 on the extraction with the data straight and swapped, and with column 0 selected and written with its inverse while column 1 is half-selected, which must change column 0 and leave column 1. On the schematic it applies ``tests/faults/dead_pullups.patch`` to a copy of the benches, which holds VDDWB at VSS, and checks that every flipped cell is counted (one flip at tt_27 and two at tt_125). It runs the disturb bench at ss_m40 with the data both ways round, and checks that a deck without the array, with the port list from before VDDWB, or with an array whose q5_1 is named otherwise, fails and prints no count.
+
+Write-back at 0.9 V
+-------------------
+
+The half_select_low_supply row of ``signoff/local_array.toml`` holds half_select.flips at 0 at ss_m40 and sf_m40 with 0.9 V, where the write-back first failed (Column logic, above, and the crossings report). The figures below come from ``signoff sim signoff/local_array.toml half_select disturb --corner ss_m40,sf_m40,tt_m40,fs_m40 --at vdd=0.9,1.0 --samples 0`` on the tree of revision 9142d69, beside those of revision a38dd54, whose NOR pMOS were 1.68 um wide.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 14 14 14 14 16
+
+   * - Point
+     - flips
+     - readback_ns
+     - margin_mv
+     - wbl_high_mv
+     - flips, a38dd54
+     - margin_mv, a38dd54
+   * - ss_m40, 0.9 V
+     - 0
+     - 13.352
+     - 849.5
+     - 248.8
+     - 1
+     - 690.8
+   * - sf_m40, 0.9 V
+     - 0
+     - 5.977
+     - 844.2
+     - 354.7
+     - 1
+     - 481.1
+   * - tt_m40, 0.9 V
+     - 0
+     - 6.974
+     - 872.5
+     - 299.1
+     -
+     -
+   * - fs_m40, 0.9 V
+     - 0
+     - 14.002
+     - 889.2
+     - 234.5
+     -
+     -
+   * - ss_m40, 1.0 V
+     - 0
+     - 6.690
+     - 977.2
+     - 342.3
+     -
+     -
+   * - sf_m40, 1.0 V
+     - 0
+     - 3.871
+     - 950.5
+     - 455.5
+     -
+     -
+
+The read-back at fs_m40 and ss_m40 with 0.9 V takes 14.0 ns and 13.4 ns of the bench's 15 ns window, near misses of the window. The read bench reads an undisturbed cell at ss_m40 with 0.9 V in 11.8 ns (crossings report), so most of that time is the read itself at this supply.
+
+Write bench
+-----------
+
+The write bench (``benches/write.sp``) times the selected write on the RC extraction. It starts the array from the same ``.ic`` as the half_select bench (``benches/row_start.inc``) with both write bitlines at VSS, and runs two write cycles of row 0 with the architecture's times and every supply at the corner's VDD. Column 0 is selected in the first cycle and written with the inverse of its data while column 1 is half-selected. Column 1 is selected in the second cycle and written with the inverse of its data, while column 0, holding the value just written, is half-selected. With the data of the deck (0 in column 0 and 1 in column 1) one run writes a 1 and a 0, and ``--at data0=1 --at data1=0`` swaps them.
+
+``tools/write_time.tcl`` reads the waveforms that the deck writes and prints these figures:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Figure
+     - Meaning
+   * - write_ns
+     - the slower write, each timed from WWL rising through half swing until the written cell's new high node rises through half the supply
+   * - write0_ns, write1_ns
+     - the write of column 0 in the first cycle and of column 1 in the second
+   * - incomplete
+     - writes whose node has not crossed by the end of their cycle. Such a write is timed to the end of its cycle, a lower bound over the 10 ns limit.
+   * - wbl_fall_mv
+     - the lower of the two selected columns' high write bitlines where WWL falls through half swing
+   * - written_gap_mv
+     - the least difference between the storage nodes of column 0's cell while WWL is high in the second cycle, new high node less new low node, so a negative value is a crossing
+   * - wbl_rise_ns
+     - from WEB of column 0 falling through half swing to its high write bitline rising through half the supply, in the first cycle
+
+The write_time row of ``signoff/local_array.toml`` holds write_ns to at most 10 ns, the WWL pulse, at every corner at 1.0 V and at 0.9 V, so that the write never rests on the latch regenerating after WWL falls. ``tests/test_write.tcl`` holds the tool to synthetic cases (a write that never completes, writes 9.98 ns and 10.02 ns long, each data value the slower in turn, a crossed written cell and broken tables). It runs the bench at tt_27 with the data both ways round and checks write0_ns and write1_ns against the deck's own ngspice ``meas`` of the same waveforms within 2%. Its hand estimate of wbl_rise_ns, C of WBL0 read from the extraction times VDD/2 over the mean current of the driver's pull-up stack, gives 1.18 ns against the bench's 1.68 ns and is a listed miss (``tests/misses``).
+
+The figures below come from ``signoff sim signoff/local_array.toml write --at vdd=1.0,0.9 -j 8`` on the tree of revision 9142d69, whose array and deck are those of the write_time row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14
+
+   * - Corner
+     - write_ns 1.0 V
+     - wbl_fall_mv 1.0 V
+     - write_ns 0.9 V
+     - wbl_fall_mv 0.9 V
+   * - tt_m40
+     - 2.21
+     - 993.9
+     - 10.879
+     - 894.9
+   * - tt_27
+     - 0.739
+     - 995.4
+     - 2.055
+     - 894.2
+   * - tt_125
+     - 0.36
+     - 995.1
+     - 0.717
+     - 895.4
+   * - ss_m40
+     - 4.235
+     - 965.7
+     - 14.826
+     - 588.4
+   * - ss_27
+     - 1.618
+     - 995
+     - 4.712
+     - 853.6
+   * - ss_125
+     - 0.76
+     - 995.3
+     - 1.714
+     - 892
+   * - ff_m40
+     - 1.363
+     - 995.3
+     - 5.964
+     - 894.6
+   * - ff_27
+     - 0.517
+     - 995.2
+     - 1.187
+     - 895.6
+   * - ff_125
+     - 0.275
+     - 994.5
+     - 0.468
+     - 894.9
+   * - sf_m40
+     - 7.368
+     - 992.6
+     - 17.95 (incomplete 2)
+     - 798.9
+   * - sf_27
+     - 1.361
+     - 995
+     - 3.976
+     - 843
+   * - sf_125
+     - 0.433
+     - 994.9
+     - 1.036
+     - 895.1
+   * - fs_m40
+     - 1.713
+     - 995.4
+     - 7.483
+     - 772.7
+   * - fs_27
+     - 0.768
+     - 995.6
+     - 2.869
+     - 884.3
+   * - fs_125
+     - 0.458
+     - 994.8
+     - 1.599
+     - 890.5
+
+At 1.0 V every write completes within the pulse, the slowest in 7.37 ns at sf_m40. At 0.9 V the write misses at the three cold corners whose pMOS are not fast: 10.88 ns at tt_m40, 14.83 ns at ss_m40, and at sf_m40 neither write has completed by the end of its cycle. The driver lifts its line to at least 588 mV by WWL fall everywhere, so it is not what limits these writes. The access nMOS can take the new high node only to about VDD less its threshold with body effect, and the cell's pfet_01v8 pull-up must take it past half the supply. At -40 C and 0.9 V that pull-up works near subthreshold. The cell pull-ups were replaced in copies of the run folders of the first low-Vt driver (0.84/0.35 um, drawn and not committed, sizing report). With pfet_01v8 0.42/0.15 um, write_ns at 0.9 V was 2.60 ns at tt_m40, 8.57 ns at ss_m40 and 11.42 ns at sf_m40. With pfet_01v8_lvt 0.42/0.35 um it fell to 2.55 ns, 6.95 ns and 1.68 ns, and with 0.42/0.5 um to 1.78 ns, 4.58 ns and 2.61 ns. The low-Vt pull-ups cost the write margin that the specification holds at fs_m40: 144.6 mV and 154.6 mV without mismatch, and 57.7 mV and 72.9 mV at mean minus three sigma over 40 samples, against 150 mV. The 0.15 um pull-up gives 101.3 mV at mean minus three sigma (sizing report). None of the pull-ups tried both keeps the write margin rows met and writes within the pulse at -40 C and 0.9 V, so the write_time row is listed as out of reach in ``signoff/local_array.toml`` with its three attempts, and stays in ``signoff/pending`` with these best figures.
 
 Figures before and after the start by ``.ic``
 ---------------------------------------------

@@ -8,7 +8,7 @@ peer_array_16x2 is the conventional write-back scheme built from the same primit
 Floorplan
 ---------
 
-The peer's frame is 9.10 um wide and 89.185 um tall, and ``signoff run --only drawn`` gives an area of 958.22 um2 with the guard ring (revision 9edc958). From the bottom up the frame holds:
+The peer's frame is 9.10 um wide and 90.025 um tall, and ``signoff run --only drawn`` gives an area of 967.1 um2 with the guard ring (revision 9142d69). Up to revision 5e367f1 it was 89.185 um tall (958.22 um2), before the write driver's pMOS band doubled. From the bottom up the frame holds:
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +27,7 @@ The peer's frame is 9.10 um wide and 89.185 um tall, and ``signoff run --only dr
      - 0.56
      - VSS bridged in met2. WBLN steps in met1 from the array's line to the write driver's, 0.14 um clear of both rows
    * - write driver
-     - 5.555
+     - 6.395
      - one ``write_driver`` per column, the same cell as in the low-swing array
    * - write bitline precharge
      - 4.545
@@ -92,7 +92,7 @@ Periphery
      - inverters for CLEB, RDB, DB and EN, nfet_01v8 0.42/0.15 and pfet_01v8_lvt 0.84/0.35; two transmission gates of the same devices. Up to revision 64e9b87 the pMOS were pfet_01v8 0.84/0.15 (Logic at low supply, below).
      - D = WD where CLE is high and RDB where it is low, DB = not D, EN = not DRN
    * - ``write_driver``
-     - as in the low-swing array
+     - as in the low-swing array: nfet_01v8 0.84/0.15 and, since revision 5e367f1, pfet_01v8_lvt 1.68/0.5
      - drives D onto WBL and DB onto WBLN, nMOS enables on EN and pMOS enables on DRN
    * - ``wbl_precharge``
      - one pfet_01v8_lvt 0.84/0.35 from VDDWB to each of WBL and WBLN, gate WPREB

@@ -70,3 +70,179 @@ The runs below confirm this. The schematic runs were made at revision 659c496, a
      - 20.5 mV at ss_27
 
 The weakest pull-up with zero flips is therefore 3*0.42/20 um on the schematic and 0.42/20 um drawn, at ss_m40, sf_m40 and every other corner, and no pull-up that flips was found. The drawn W/L of 11.2 is 1600 times that of 3*0.42/20 um (an L of 60 um), so the LSBD's strength margin in this sense is more than 1600. Weakening the pull-up slows the read-back that follows the write-back instead. With the drawn 0.42/20 um pull-ups readback_ns at sf_m40 grows from 3.86 ns to 9.29 ns, and at ss_m40 from 6.68 ns to 9.09 ns. The nodes that cause this were not probed.
+
+Write driver pull-up
+--------------------
+
+The write driver is a pair of tristate inverters, and its pull-up on each line is a stack of two pMOS, the enable gated by WEB and the data gated by WDB or WD. It must lift the selected column's high write bitline to at least half the supply before WWL falls, at every corner at 1.0 V and 0.9 V. With the first stack, two pfet_01v8 0.84/0.15 um, it did not. At sf_m40 the line reached only 135 mV by WWL fall, and at 0.9 V it stayed at VSS, so the written cell took its value only by regenerating after WWL had fallen.
+
+The sweeps below replace the eight pull-up devices of both columns in copies of the run folders of the write bench (``benches/write.sp``) on the RC extraction of local_array_16x2, and run ngspice on them. The level is the lower of the two writes' high lines where WWL falls through half swing, and write_ns the slower write (local array page, Write bench). A dash is a write that had not completed by the end of the run. The first sweep was made on the extraction of revision 2e1335e, whose driver is the old stack.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 10 10 10 10 10 10 10
+
+   * - Pull-up stack (W/L um)
+     - tt_27 1.0 V
+     - ss_m40 1.0 V
+     - sf_m40 1.0 V
+     - fs_m40 1.0 V
+     - tt_27 0.9 V
+     - ss_m40 0.9 V
+     - sf_m40 0.9 V
+     - fs_m40 0.9 V
+   * - pfet_01v8 0.84/0.15, level (mV)
+     - 993
+     - 290
+     - 135
+     - 972
+     - 726
+     - 20
+     - -10
+     - 234
+   * - write_ns
+     - 1.38
+     - 10.51
+     - 16.79
+     - 2.37
+     - 3.69
+     - 52.85
+     - ``-``
+     - 10.23
+   * - pfet_01v8 1.68/0.15, level (mV)
+     - 995
+     - 379
+     - 204
+     - 994
+     - 881
+     - 15
+     - -6
+     - 174
+   * - write_ns
+     - 1.00
+     - 9.22
+     - 14.99
+     - 2.41
+     - 3.08
+     - 53.33
+     - ``-``
+     - 10.64
+   * - pfet_01v8_lvt 0.84/0.35, level (mV)
+     - 995
+     - 962
+     - 992
+     - 995
+     - 892
+     - 682
+     - 818
+     - 877
+   * - write_ns
+     - 0.75
+     - 4.39
+     - 7.62
+     - 1.42
+     - 1.98
+     - 14.48
+     - ``-``
+     - 6.36
+   * - pfet_01v8_lvt 1.26/0.35, level (mV)
+     - 995
+     - 969
+     - 993
+     - 995
+     - 895
+     - 840
+     - 890
+     - 888
+   * - write_ns
+     - 0.74
+     - 4.08
+     - 7.16
+     - 1.36
+     - 1.95
+     - 14.23
+     - ``-``
+     - 6.36
+   * - pfet_01v8_lvt 1.68/0.35, level (mV)
+     - 995
+     - 974
+     - 993
+     - 996
+     - 896
+     - 881
+     - 895
+     - 891
+   * - write_ns
+     - 0.73
+     - 4.03
+     - 6.96
+     - 1.34
+     - 1.94
+     - 14.12
+     - ``-``
+     - 6.36
+
+Low-Vt pMOS lift the line past half the supply everywhere, and a wider standard stack does not. A wider low-Vt stack changes write_ns little, because the write is then limited by the cell (local array page, Write bench).
+
+The 0.84/0.35 um low-Vt stack was drawn first, checked clean in DRC and LVS and not committed, and ``signoff sim signoff/local_array.toml half_select energy --samples 0`` on its extraction showed its cost. wbl_ratio rose to 0.654 at fs_125 and 0.566 at ff_125, over the 0.5 of the wbl_energy_ratio row, against 0.260 and 0.343 with the old stack. In a half-selected column both drivers are off with WEB at VDDWB. The rise only at the hot corners, and its fall with the pMOS length in the sweep below, point to the off-state leakage of the low-Vt pMOS from VDDWB onto the write bitlines. That current was not measured on its own. The second sweep therefore trades the level at the cold corners against the energy at the hot ones, again with the pull-up lines replaced, this time in the run folders of that drawn 0.84/0.35 um stack.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Low-Vt stack (W/L um)
+     - level, ss_m40 0.9 V (mV)
+     - level, sf_m40 0.9 V (mV)
+     - wbl_ratio fs_125
+     - wbl_ratio ff_125
+     - wbl_ratio sf_125
+   * - 0.84/0.35
+     - 684
+     - 821
+     - 0.654
+     - 0.566
+     -
+   * - 1.26/0.42
+     - 667
+     - 821
+     - 0.518
+     - 0.476
+     - 0.403
+   * - 0.84/0.5
+     - 323
+     - 400
+     - 0.378
+     - 0.400
+     -
+   * - 1.26/0.5
+     - 476
+     - 625
+     - 0.410
+     - 0.415
+     - 0.402
+   * - 1.68/0.5
+     - 565
+     - 766
+     - 0.422
+     - 0.423
+     - 0.402
+   * - 0.84/0.7
+     - 171
+     - 214
+     - 0.304
+     - 0.362
+     -
+   * - 1.68/0.7
+     - 267
+     - 408
+     - 0.319
+     - 0.374
+     - 0.400
+   * - 0.84/1.0
+     - 92
+     - 123
+     - 0.280
+     - 0.353
+     -
+
+The drawn stack is two pfet_01v8_lvt 1.68/0.5 um, the only size in the sweep that keeps the level above 450 mV at both cold points with 0.9 V and wbl_ratio under 0.5 at every hot corner. Its p band is twice as wide, so the driver row and every array grow by 0.84 um in height, and local_array_16x2 from 1125.5 um2 to 1134.4 um2. With it drawn (revision 5e367f1), the write bench gives a level of at least 548 mV at every corner at both supplies, the least at ss_m40 with 0.9 V. The sizes are ``driver_pw`` and ``driver_pl`` in ``lib/build.tcl`` and the pMOS lines of ``cells/write_driver.spice``. The full-swing peer uses the same driver.

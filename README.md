@@ -47,7 +47,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | column_logic | inverters for RDB, CLEB, WDB, EQB and WEB, and the gates LE = NOR(CLE, DRN) and WE = NOR(CLEB, DRN) | through the arrays |
 | lsbd | low-swing bitline driver: four two-high nMOS stacks, the pull-ups low-Vt from VDDWB | through the arrays |
 | equalizer | CMOS transmission gate between WBL and WBLN, gated by EQ and EQB | through the arrays |
-| write_driver | two tristate inverters, WDB onto WBL and WD onto WBLN, enabled by WE and WEB | through the arrays |
+| write_driver | two tristate inverters, WDB onto WBL and WD onto WBLN, enabled by WE and WEB, with low-Vt 1.68/0.5 um pMOS | through the arrays |
 | peer_logic | the full-swing peer's column logic: transmission gates that pass WD in the selected column and RDB in a half-selected one as D, inverters for CLEB, RDB, DB and the driver enable EN, every pMOS low-Vt | through the peers |
 | wbl_precharge | one low-Vt pMOS from VDDWB to each of WBL and WBLN, gated by WPREB, in the peer only | through the peers |
 | guard_ring | closed ring of p+ tap, li1 and met1 tied to VSS, sized to the array it encloses | through the arrays |
@@ -75,6 +75,7 @@ The sizes of the drawn cells are set once in `lib/build.tcl` and equal those in 
 | ncurve | bitcell_tile | svnm_mv, sinm_ua, wtv_mv, wti_ua | `tests/test_agreement.tcl` at tt_27 and ss_m40 |
 | read | local_array_16x2 | access_ns, read1_margin_mv | `signoff run` at every corner, and `tests/test_read_bench.tcl` at tt_27 with each column reading 0 in turn |
 | half_select | local_array_16x2 | flips, readback_ns | `signoff run`, at every corner and over mismatch, and `tests/test_half_select.tcl` |
+| write | local_array_16x2 | write_ns, wbl_fall_mv, written_gap_mv | `signoff run` at every corner at 1.0 V and 0.9 V, and `tests/test_write.tcl` at tt_27 with both data orders |
 | disturb | local_array_16x2 | margin_mv, wbl_high_mv | `signoff run`, over mismatch at ss_m40 and sf_m40 for the half_select_sigma row, and `make study-pullup_array` |
 | peer_half_select | peer_array_16x2 | flips, readback_ns, swing_mv, precharge_gap_mv | `tests/test_peer.tcl` at tt_27, ss_m40 and ff_125, and `make study-peer` at every corner |
 | energy | local_array_16x2 and peer_array_16x2 in one run | wbl_fj, peer_wbl_fj, wbl_ratio | `signoff run` at every corner for the wbl_energy_ratio stretch row, and `tests/test_energy.tcl` at tt_27 and ss_m40 against its hand calculation |
@@ -92,6 +93,8 @@ The area bench reads the bitcell's pitch from the built GDS of local_array_16x2 
 The read bench reads row 15 of the 16x2 array in one read cycle, with column 0 storing 0 in that row and 1 in the others and column 1 storing the reverse. access_ns runs from RWL rising to GRBL falling through half swing, with GRBL precharged by a pMOS and loaded with 150 fF in the bench. read1_margin_mv is the lowest RBL of the column that reads 1 less the trip point of its local inverter, which a DC sweep of the same deck finds with that RBL forced. The array benches set `.options klu`, because the KLU solver runs the RC extraction of the 16x2 array about seven times faster than the default one, and the capacitance extraction of the 16x8 array about twice as fast.
 
 The half_select bench starts the extracted array from `.ic` on the storage nodes that the tiler labels in every core cell, with row 0 holding the data and the 15 other rows its inverse, and on both write bitlines of both columns at VSS. It runs one write-back cycle with both columns half-selected, with every supply at the corner's VDD, and reads row 0 back through GRBL. flips counts the bits that read back wrong and readback_ns times the read-back. The disturb bench runs the same cycle with the storage nodes probed and prints margin_mv, the least difference between the storage nodes of a half-selected cell while WWL is high, and wbl_high_mv, the weak WBL high level. `doc/local_array.rst` describes both.
+
+The write bench runs two write cycles of row 0 on the extraction of local_array_16x2 from the same `.ic` start. Column 0 is written with the inverse of its data while column 1 is half-selected, and then column 1 while column 0, holding its new value, is half-selected. `tools/write_time.tcl` prints write_ns, the slower write, each from WWL rising through half swing until the written cell's new high node passes half the supply, and wbl_fall_mv, the lower high write bitline of the selected columns as WWL falls. The write_time row of the configuration holds write_ns to the 10 ns WWL pulse at every corner at 1.0 V and 0.9 V. `doc/local_array.rst` gives its figures.
 
 The pattern bench starts every cell of local_array_16x8 from a checkerboard by `.ic`, writes columns 0 to 3 in rows 0 to 3 and columns 4 to 7 in rows 5 to 8 with the inverse of their start values, one column a cycle with write-back in the seven others, and reads the eight rows back through GRBL, 16 cycles of 40 ns. `tools/pattern.tcl` counts the bits read back wrong and the cells of the eight unaddressed rows whose storage nodes end away from their start values, and prints both as errors, with read_ns the slowest read. signoff extracts this array with capacitance only, because a run on its RC extraction takes far longer than the CI budget allows (see the CI budget page).
 
@@ -113,4 +116,4 @@ The energy bench runs three write cycles of 40 ns with every column of both arra
 
 ## Studies
 
-`make study-pullup` sweeps the pull-up length and `make study-access` the write access width, on the extracted tile. `make study-pullup_array` sweeps the same pull-up lengths on the extracted 16x2 array with the disturb bench at sf_m40 and ss_m40, and `make study-lsbd` weakens the LSBD pull-ups on the schematic of the 16x2 array with the half_select and disturb benches at ss_m40 and sf_m40, and `make study-pattern-rc` runs the pattern bench on the RC extraction of local_array_16x8 at its three corners, each run in about 80 minutes, and leaves the table of `signoff sim` in `build/study/pattern_rc/spec`. `make study-peer` runs the peer half-select bench on the extraction of peer_array_16x2 at every corner, with both columns half-selected in both data orders and with column 0 selected, and leaves its runs in `build/study/peer/`. `make study-supply` runs the bitcell bench at 0.9 V and 1.1 V at every corner, `make study-crossings` at the crossings of process, temperature and supply, and `make mc` with 300 mismatch samples at the corners of the mismatch rows. The sweeps and the bitcell runs write their tables into `doc/generated/`, and the last three take `CORES=N` (4 by default). `doc/` also holds the sizing report, the static characterisation of the bitcell by every method, the Monte Carlo, supply and crossings reports, the CI budget, the design review table, the page of the full-swing peer and the energy trade.
+`make study-pullup` sweeps the pull-up length and `make study-access` the write access width, on the extracted tile. `make study-pullup_array` sweeps the same pull-up lengths on the extracted 16x2 array with the disturb bench at sf_m40 and ss_m40, and `make study-lsbd` weakens the LSBD pull-ups on the schematic of the 16x2 array with the half_select and disturb benches at ss_m40 and sf_m40, and `make study-pattern-rc` runs the pattern bench on the RC extraction of local_array_16x8 at its three corners, each run in about 80 minutes, and leaves the table of `signoff sim` in `build/study/pattern_rc/spec`. `make study-written` runs the write bench at ss_m40 and sf_m40 with 1.0 V and 0.9 V and column 0 written with each value, for a cell written in one cycle and half-selected in the next. `make study-peer` runs the peer half-select bench on the extraction of peer_array_16x2 at every corner, with both columns half-selected in both data orders and with column 0 selected, and leaves its runs in `build/study/peer/`. `make study-supply` runs the bitcell bench at 0.9 V and 1.1 V at every corner, `make study-crossings` at the crossings of process, temperature and supply, and `make mc` with 300 mismatch samples at the corners of the mismatch rows. The sweeps and the bitcell runs write their tables into `doc/generated/`, and the last three take `CORES=N` (4 by default). `doc/` also holds the sizing report, the static characterisation of the bitcell by every method, the Monte Carlo, supply and crossings reports, the CI budget, the design review table, the page of the full-swing peer and the energy trade.
