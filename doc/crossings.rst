@@ -127,9 +127,9 @@ A probe of the disturb deck at sf_m40 with 0.9 V showed the cause. LE, which ena
 Write bench of the 16x2 array
 -----------------------------
 
-The write_time row holds the write bench's write_ns to 10 ns at every corner at 1.0 V and 0.9 V, so the crossings of temperature and supply are in the row itself. At revision 5e367f1 it is met at every corner at 1.0 V and at 12 corners at 0.9 V, and missed at tt_m40, ss_m40 and sf_m40 with 0.9 V (local array page, Write bench).
+The write_time row holds the write bench's write_ns to 10 ns at every corner at 1.0 V and 0.9 V, so the crossings of temperature and supply are in the row itself. At revision 9142d69 it is met at every corner at 1.0 V and at 12 corners at 0.9 V, and missed at tt_m40, ss_m40 and sf_m40 with 0.9 V (local array page, Write bench).
 
-The bench's second cycle half-selects the cell written in the first, so it also shows how close a freshly written cell comes to a flip. ``make study-written`` runs it at ss_m40 and sf_m40 with 1.0 V and 0.9 V, with column 0 written with 1 (data0 = 0) and with 0 (data0 = 1). The table gives written_gap_mv, the least difference between that cell's new high and new low node while WWL is high in the second cycle, and write0_ns, the first write. The figures are from the run of ``make study-written`` at revision a38dd54.
+The bench's second cycle half-selects the cell written in the first, so it also shows how close a freshly written cell comes to a flip. ``make study-written`` runs it at ss_m40 and sf_m40 with 1.0 V and 0.9 V, with column 0 written with 1 (data0 = 0) and with 0 (data0 = 1). The table gives written_gap_mv, the least difference between that cell's new high and new low node while WWL is high in the second cycle, and write0_ns, the first write. The figures are from the run of ``make study-written`` at revision 4e60146, whose array is that of revision 9142d69.
 
 .. list-table::
    :header-rows: 1
@@ -142,26 +142,26 @@ The bench's second cycle half-selects the cell written in the first, so it also 
      - write0_ns, writing 0
    * - ss_m40, 1.0 V
      - 990.6
-     - 4.818
-     - 1000.3
-     - 5.124
+     - 4.235
+     - 1000.1
+     - 4.717
    * - ss_m40, 0.9 V
-     - 827.2
-     - 14.901
-     - 145.9
-     - 15.133
+     - 831.2
+     - 14.826
+     - 65.2
+     - 14.963
    * - sf_m40, 1.0 V
      - 974.3
-     - 6.709
-     - 929.8
-     - 8.599
+     - 6.647
+     - 931.4
+     - 8.233
    * - sf_m40, 0.9 V
-     - 448.6
+     - 454.4
      - not completed in its cycle
-     - -323.5
+     - -338.1
      - not completed in its cycle
 
-At 1.0 V the written cell keeps more than 929 mV between its nodes at both points. At ss_m40 with 0.9 V the cell written with 0 comes within 145.9 mV of a flip and recovers, a near miss. At sf_m40 with 0.9 V neither write completes within its cycle, and the cell written with 0 crosses its partner by 323.5 mV while half-selected, so its new value is lost. This is the same limit as the write_time row at that point, the cell's own pull-up at -40 C and 0.9 V.
+At 1.0 V the written cell keeps more than 931 mV between its nodes at both points. At ss_m40 with 0.9 V the cell written with 0 comes within 65.2 mV of a flip and recovers, a near miss. Its new high node had passed half the supply only 14.96 ns after WWL rose, 3 ns before the next cycle began. At revision a38dd54, with the narrower NOR pull-ups, the same gap was 145.9 mV. At sf_m40 with 0.9 V neither write completes within its cycle, and the cell written with 0 crosses its partner by 338.1 mV while half-selected (323.5 mV at revision a38dd54), so the write-back takes it back to 1 and its new value is lost. This is the same limit as the write_time row at that point, the cell's own pull-up at -40 C and 0.9 V.
 
 Pattern benches of the 16x8 arrays
 -----------------------------------
