@@ -203,3 +203,42 @@ Both arrays write and read back every bit and leave every unaddressed cell uncha
 The peer did not meet this at first. At revision 64e9b87, with standard pMOS in its logic, peer_pattern read back 8 bits wrong at ss_m40 and at sf_m40 with 0.9 V (read_ns 11.705 and 4.766), because no written cell took its new value. It met both 1.0 V points then as now (read_ns 3.062 at sf_m40 and 5.803 at fs_m40). The cause and the mend, low-Vt pMOS in the peer logic, are on the peer page (Logic at low supply). The pattern figures of the low-swing array at revision 64e9b87 are the same as those above to the last digit.
 
 The pattern bench passes at ss_m40 and sf_m40 with 0.9 V, where the half_select bench of the 16x2 array reads back one flip (Half-select and disturb benches, above). The two benches ask different things of the half-selected cells. The half_select bench reads the disturbed cell back in the cycle right after its write-back, while in the pattern each written row is read back eight cycles later. How close the half-selected cells of the pattern come to a flip was not measured. The pattern therefore does not show that the write-back of the low-swing array is mended at 0.9 V and cold; that miss stays listed in ``signoff/pending``.
+
+Both benches were run again at revision 7cc3ab9, whose arrays have the low-Vt write driver and the wider NOR pull-ups, with ``signoff sim signoff/local_array.toml pattern peer_pattern --corner sf_m40,fs_m40 --samples 0`` and the same at ss_m40, sf_m40 and fs_m40 with ``--at vdd=0.9``, side by side on six cores of the 8-core development machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Point
+     - pattern errors
+     - pattern read_ns
+     - peer_pattern errors
+     - peer_pattern read_ns
+   * - sf_m40, 1.0 V
+     - 0
+     - 3.592
+     - 0
+     - 3.111
+   * - fs_m40, 1.0 V
+     - 0
+     - 6.039
+     - 0
+     - 5.853
+   * - ss_m40, 0.9 V
+     - 0
+     - 12.551
+     - 0
+     - 11.791
+   * - sf_m40, 0.9 V
+     - 0
+     - 5.583
+     - 0
+     - 4.824
+   * - fs_m40, 0.9 V
+     - 0
+     - 13.560
+     - 5
+     - 13.044
+
+The low-swing array writes and reads back every bit at all five points. The peer reads back 5 bits wrong at fs_m40 with 0.9 V, fast nMOS against slow pMOS, as it did before these mends, so its low-Vt write driver alone does not mend that point. That case is not mended here.
