@@ -197,7 +197,9 @@ The energy figures come from ``signoff sim signoff/local_array.toml energy -j 6`
 
 At revision 8641238 every pMOS of the peer logic is low-Vt (peer page, Logic at low supply). The write driver and the precharge, whose draw from VDDWB the bench integrates, did not change. ``signoff sim signoff/local_array.toml energy -j 4`` at that revision gave wbl_fj within 0.8%, peer_wbl_fj within 0.4% and wbl_ratio within 0.003 of the table above at every corner, with the least wbl_ratio 0.238 at ss_m40 and the greatest 0.401 at sf_125, as before.
 
-wbl_ratio runs from 0.239 at ss_m40 to 0.401 at sf_125, so the wbl_energy_ratio row is met at every corner. The fifteen runs took 545.5 s of one core in all, 36.6 s a run (median), with six runs side by side on the 8-core development machine.
+wbl_ratio runs from 0.239 at ss_m40 to 0.401 at sf_125, so the wbl_energy_ratio row is met at every corner.
+
+The table predates the write path mends. Since revision 5e367f1 the write driver's pull-up stack is two pfet_01v8_lvt 1.68/0.5 um, and since revision 9142d69 LE rises earlier. In ``.ci/run`` on a clean clone of revision 97a387c, wbl_ratio runs from 0.245 at ss_m40 to 0.425 at ff_125, still under the row's 0.5. The rise is at the hot corners. At fs_125 wbl_fj is 21.60 fJ and peer_wbl_fj 50.87 fJ (0.425), and at ff_125 17.00 fJ and 39.98 fJ (0.425), against 11.93 fJ and 12.88 fJ for the low-swing array in the table. In a half-selected column both drivers are off, so the rise at the hot corners alone points to the low-Vt pMOS leaking from VDDWB onto the bitlines there. The first low-Vt stack, 0.84/0.35 um, took wbl_ratio to 0.654 at fs_125, and the drawn stack is longer and wider to trade that leakage against the level at the cold corners (sizing report, Write driver pull-up). At tt_27 wbl_fj is 9.89 fJ, within 2.5% of the table. The leakage current was not measured on its own. The fifteen runs took 545.5 s of one core in all, 36.6 s a run (median), with six runs side by side on the 8-core development machine.
 
 The peer draws close to C times VDD squared except when hot: 37.6 fJ at ff_125 and 45.8 fJ at fs_125. Its drivers and precharge hold the high bitlines at VDDWB through the whole cycle, against the leakage of the cells' nMOS write access devices, which is largest at those corners. That leakage current was not measured on its own. The bitlines of the low-swing array float outside DRN, and the reference paper reports the same leakage saving for its floating bitlines (Section 2).
 

@@ -643,7 +643,99 @@ The figures below come from ``signoff sim signoff/local_array.toml write --at vd
      - 1.599
      - 890.5
 
-At 1.0 V every write completes within the pulse, the slowest in 7.37 ns at sf_m40. At 0.9 V the write misses at the three cold corners whose pMOS are not fast: 10.88 ns at tt_m40, 14.83 ns at ss_m40, and at sf_m40 neither write has completed by the end of its cycle. The driver lifts its line to at least 588 mV by WWL fall everywhere, so it is not what limits these writes. The access nMOS can take the new high node only to about VDD less its threshold with body effect, and the cell's pfet_01v8 pull-up must take it past half the supply. At -40 C and 0.9 V that pull-up works near subthreshold. The cell pull-ups were replaced in copies of the run folders of the first low-Vt driver (0.84/0.35 um, drawn and not committed, sizing report). With pfet_01v8 0.42/0.15 um, write_ns at 0.9 V was 2.60 ns at tt_m40, 8.57 ns at ss_m40 and 11.42 ns at sf_m40. With pfet_01v8_lvt 0.42/0.35 um it fell to 2.55 ns, 6.95 ns and 1.68 ns, and with 0.42/0.5 um to 1.78 ns, 4.58 ns and 2.61 ns. The low-Vt pull-ups cost the write margin that the specification holds at fs_m40: 144.6 mV and 154.6 mV without mismatch, and 57.7 mV and 72.9 mV at mean minus three sigma over 40 samples, against 150 mV. The 0.15 um pull-up gives 101.3 mV at mean minus three sigma (sizing report). None of the pull-ups tried both keeps the write margin rows met and writes within the pulse at -40 C and 0.9 V, so the write_time row is listed as out of reach in ``signoff/local_array.toml`` with its three attempts, and stays in ``signoff/pending`` with these best figures.
+At 1.0 V every write completes within the pulse, the slowest in 7.37 ns at sf_m40. At 0.9 V the write misses at the three cold corners whose pMOS are not fast: 10.88 ns at tt_m40, 14.83 ns at ss_m40, and at sf_m40 neither write has completed by the end of its cycle. The driver lifts its line to at least 588 mV by WWL fall everywhere, so it is not what limits these writes. The access nMOS can take the new high node only to about VDD less its threshold with body effect, and the cell's pfet_01v8 pull-up must take it past half the supply. At -40 C and 0.9 V that pull-up works near subthreshold. The cell pull-ups were replaced in copies of the run folders of the first low-Vt driver (0.84/0.35 um, drawn and not committed, sizing report). With pfet_01v8 0.42/0.15 um, write_ns at 0.9 V was 2.60 ns at tt_m40, 8.58 ns at ss_m40 and 11.42 ns at sf_m40. With pfet_01v8_lvt 0.42/0.35 um it fell to 2.55 ns, 6.95 ns and 1.68 ns, and with 0.42/0.5 um to 1.78 ns, 4.58 ns and 2.61 ns. The low-Vt pull-ups cost the write margin that the specification holds at fs_m40: 144.6 mV and 154.6 mV without mismatch, and 57.7 mV and 72.9 mV at mean minus three sigma over 40 samples, against 150 mV. The 0.15 um pull-up gives 101.3 mV at mean minus three sigma (sizing report). None of the pull-ups tried both keeps the write margin rows met and writes within the pulse at -40 C and 0.9 V, so the write_time row is listed as out of reach in ``signoff/local_array.toml`` with its three attempts, and stays in ``signoff/pending`` with these best figures.
+
+Rows before and after the write path mends
+------------------------------------------
+
+The write path was mended in two steps: the low-Vt write driver (revision 5e367f1) and the wider NOR pull-ups of the column logic (revision 9142d69). The table sets the worst figure of every row at 1.0 V before both, from ``signoff run signoff/local_array.toml`` on a clean clone of revision 2e1335e on six cores of the 8-core development machine, against the same figures from ``.ci/run`` on a clean clone of revision 97a387c, whose arrays are those of revision 9142d69, on six cores of the same machine. The pattern read times and the disturb margins over mismatch come from the run folders of the same two runs. The figures were copied from the printed tables and logs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 18 18 20
+
+   * - Row
+     - Limit
+     - 2e1335e
+     - 97a387c
+     - Where (after)
+   * - hold_snm (mV)
+     - at least 150
+     - 333.63
+     - 333.63
+     - sf_m40
+   * - write_margin (mV)
+     - at least 150
+     - 233.54
+     - 233.54
+     - fs_m40
+   * - read_access (ns)
+     - at most 20
+     - 6.682
+     - 6.700
+     - ss_m40
+   * - read1_margin (mV)
+     - at least 100
+     - 418.0
+     - 417.88
+     - ff_125
+   * - half_select, flips in 600 samples
+     - at most 0
+     - 0
+     - 0
+     - every sample
+   * - half_select_corners, flips
+     - at most 0
+     - 0
+     - 0
+     - every corner
+   * - disturb margin over 40 samples, least (mV)
+     - none
+     - 734.1
+     - 905.5
+     - sf_m40
+   * - half_select_sigma
+     - at most 0.25
+     - 0.04908
+     - 0.013205
+     - sf_m40
+   * - pattern, errors
+     - at most 0
+     - 0
+     - 0
+     - tt_27, ss_m40, ff_125
+   * - pattern read_ns at ss_m40
+     - none
+     - 6.311
+     - 6.281
+     - ss_m40
+   * - peer_pattern, errors
+     - at most 0
+     - 0
+     - 0
+     - tt_27, ss_m40, ff_125
+   * - hold_snm_mismatch (mV)
+     - at least 150
+     - 307.71
+     - 307.71
+     - fs_m40
+   * - write_margin_mismatch (mV)
+     - at least 150
+     - 174.49
+     - 174.49
+     - fs_m40
+   * - wbl_energy_ratio
+     - at most 0.5
+     - 0.40113 (sf_125)
+     - 0.42512
+     - ff_125
+   * - bitcell_area (um2)
+     - none
+     - 13.459
+     - 13.459
+     - every corner
+
+No row got worse past its limit. The bitcell tile is the same, so its rows are unchanged to the last digit. The read access grew by 0.02 ns. The disturb margin over mismatch rose at both corners of the half_select_sigma row, because LE now rises before WWL (Column logic, above): its least value at ss_m40 went from 818.1 mV to 941.9 mV. The energy ratio rose at the hot corners, where the low-Vt driver leaks onto the bitlines of the half-selected columns (energy page). Below 1.0 V the half_select_low_supply row is now met, and the write_time row is met at 1.0 V and out of reach at 0.9 V and -40 C (Write bench, above).
 
 Figures before and after the start by ``.ic``
 ---------------------------------------------

@@ -246,3 +246,43 @@ The 0.84/0.35 um low-Vt stack was drawn first, checked clean in DRC and LVS and 
      -
 
 The drawn stack is two pfet_01v8_lvt 1.68/0.5 um, the only size in the sweep that keeps the level above 450 mV at both cold points with 0.9 V and wbl_ratio under 0.5 at every hot corner. Its p band is twice as wide, so the driver row and every array grow by 0.84 um in height, and local_array_16x2 from 1125.5 um2 to 1134.4 um2. With it drawn (revision 5e367f1), the write bench gives a level of at least 548 mV at every corner at both supplies, the least at ss_m40 with 0.9 V. The sizes are ``driver_pw`` and ``driver_pl`` in ``lib/build.tcl`` and the pMOS lines of ``cells/write_driver.spice``. The full-swing peer uses the same driver.
+
+Column logic NOR pull-ups
+-------------------------
+
+The LSBD of a half-selected column starts when LE = NOR(CLE, DRN) rises, and WWL rises 2 ns after DRN falls. With the NOR's series pfet_01v8_lvt at 1.68/0.35 um, LE was at only 0.76 V when WWL rose at sf_m40 with 0.9 V, and the half_select bench read back a flip at ss_m40 and at sf_m40 with 0.9 V (local array page, Column logic). One wider size was tried, first on copies of the extraction's run folders of the half_select and disturb benches with the four pMOS of LE replaced, and then drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - NOR pMOS (W/L um)
+     - flips ss_m40 0.9 V
+     - flips sf_m40 0.9 V
+     - margin ss_m40 0.9 V (mV)
+     - margin sf_m40 0.9 V (mV)
+     - margin ss_m40 1.0 V (mV)
+     - margin sf_m40 1.0 V (mV)
+   * - 1.68/0.35, drawn (revision a38dd54)
+     - 1
+     - 1
+     - 690.8
+     - 481.1
+     -
+     -
+   * - 3.36/0.35 for LE only, lines replaced
+     - 0
+     - 0
+     - 853.1
+     - 848.7
+     - 977.3
+     - 951.5
+   * - 3.36/0.35 for LE and WE, drawn (revision 9142d69)
+     - 0
+     - 0
+     - 849.5
+     - 844.2
+     - 977.2
+     - 950.5
+
+The drawn rows widen the p band of both NOR rows, so WE and the CLEB and WEB inverters that share those rows are 3.36 um wide too. The column logic grows by 3.36 um in height, local_array_16x2 from 105.85 um to 109.21 um tall, and its area with the ring from 1134.4 um2 to 1169.9 um2. The nor_pullup_narrow fault draws the rows back at 1.68 um, and the half_select_low_supply row must catch it.
