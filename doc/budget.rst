@@ -351,6 +351,56 @@ peer_array_16x8 joins the build, DRC, LVS, capacitance extraction and guard ring
 
 The whole of ``.ci/run`` on a clean clone of main at revision a654628, held to two cores with ``taskset -c 0,1``, CI=true and an empty HOME, took 4569 s of wall time and 147.0 core-minutes (8669.5 s user and 148.7 s system). It printed ``517 passed, 0 failed`` and ended ``SIGNOFF OPEN``, with the spec check at 4160 s. Summed as above, half_select took 94.8 core-minutes, read 9.6, disturb 9.4, energy 9.0, bitcell 5.4, pattern 4.2 and peer_pattern 3.7. Another CI run of the same revision on cores 2 to 7 shared the machine for its first 30 minutes. The run is 16 minutes over the 60 of the architecture and 27 core-minutes over the 120 of the budget. The half_select line is still the one that must shrink.
 
+Write bench and write path mends (revision 4e60146)
+---------------------------------------------------
+
+The write bench runs two write cycles of 40 ns on the RC extraction of local_array_16x2, 81 ns a run, and the write_time row runs it at 15 corners at 1.0 V and 0.9 V, 30 runs. The half_select_low_supply row adds 2 half_select runs at 0.9 V, and the nor_pullup_narrow fault 2 more on its patched extraction. The architecture's table has no line for the write bench.
+
+The whole of ``.ci/run`` on a clean clone of main at revision 4e60146, held to two cores with ``taskset -c 0,1``, CI=true and an empty HOME, took 3323 s of wall time and 106.0 core-minutes (6148.3 s user and 212.5 s system). It printed ``562 passed, 0 failed (1 listed misses)`` and ended ``SIGNOFF OPEN``, with the spec check at 2949 s and the faults check at 144 s. Other CI runs and studies on cores 2 to 7 shared the machine for most of that time. Summed as in the table at the top of this page:
+
+.. list-table:: Lines of the CI run at revision 4e60146, held to two cores
+   :header-rows: 1
+   :widths: 30 10 20 20
+
+   * - Bench
+     - Runs
+     - Core-minutes
+     - Median a run (s)
+   * - half_select
+     - 617
+     - 64.2
+     - 6.1
+   * - energy
+     - 15
+     - 7.1
+     - 28.0
+   * - disturb
+     - 80
+     - 6.5
+     - 4.7
+   * - write
+     - 30
+     - 4.9
+     - 9.8
+   * - read
+     - 15
+     - 4.5
+     - 16.7
+   * - bitcell
+     - 135
+     - 4.2
+     - 1.5
+   * - peer_pattern
+     - 3
+     - 2.7
+     - 53.3
+   * - pattern
+     - 3
+     - 2.6
+     - 52.2
+
+The run is within the 60 minutes of the architecture on two cores and within the 120 core-minutes of the budget. The write bench adds 4.9 core-minutes. The arrays grew by 4.2 um in height for the wider driver and NOR rows, which was not timed on its own. The runs of this page spread by more than that, so the figures are not set against the earlier runs bench by bench.
+
 Projection
 ----------
 
