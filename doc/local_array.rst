@@ -554,7 +554,7 @@ The write bench (``benches/write.sp``) times the selected write on the RC extrac
    * - wbl_rise_ns
      - from WEB of column 0 falling through half swing to its high write bitline rising through half the supply, in the first cycle
 
-The write_time row of ``signoff/local_array.toml`` holds write_ns to at most 10 ns, the WWL pulse, at every corner at 1.0 V and at 0.9 V, so that the write never rests on the latch regenerating after WWL falls. ``tests/test_write.tcl`` holds the tool to synthetic cases (a write that never completes, writes 9.98 ns and 10.02 ns long, each data value the slower in turn, a crossed written cell and broken tables). It runs the bench at tt_27 with the data both ways round and checks write0_ns and write1_ns against the deck's own ngspice ``meas`` of the same waveforms within 2%. Its hand estimate of wbl_rise_ns, C of WBL0 read from the extraction times VDD/2 over the mean current of the driver's pull-up stack, gives 1.18 ns against the bench's 1.68 ns and is a listed miss (``tests/misses``).
+The write_time row of ``signoff/local_array.toml`` holds write_ns to at most 10 ns, the WWL pulse, at every corner at 1.0 V and at 0.9 V, so that the write never rests on the latch regenerating after WWL falls. ``tests/test_write.tcl`` holds the tool to synthetic cases (a write that never completes, writes 9.98 ns and 10.02 ns long, each data value the slower in turn, a crossed written cell and broken tables). It runs the bench at tt_27 with the data both ways round and checks write0_ns and write1_ns against the deck's own ngspice ``meas`` of the same waveforms within 2%. Its hand estimate of wbl_rise_ns, C of WBL0 read from the extraction times VDD/2 over the mean current of the driver's pull-up stack, gives 1.18 ns against the bench's 1.81 ns (CI run at revision 5c0dacc) and is a listed miss (``tests/misses``).
 
 The figures below come from ``signoff sim signoff/local_array.toml write --at vdd=1.0,0.9 -j 8`` on the tree of revision 9142d69, whose array and deck are those of the write_time row.
 
