@@ -401,6 +401,8 @@ The whole of ``.ci/run`` on a clean clone of main at revision 4e60146, held to t
 
 The run is within the 60 minutes of the architecture on two cores and within the 120 core-minutes of the budget. The write bench adds 4.9 core-minutes. The arrays grew by 4.2 um in height for the wider driver and NOR rows, which was not timed on its own. The runs of this page spread by more than that, so the figures are not set against the earlier runs bench by bench.
 
+The same run at revision ea04ed0, whose arrays, benches and rows are those of revision 4e60146, was held to two cores with ``taskset -c 0,1`` on an otherwise idle machine. It took 3849 s of wall time and 123.2 core-minutes (7164.4 s user and 229.2 s system), with the spec check at 3434 s and the faults check at 171 s, and printed ``562 passed, 0 failed (1 listed misses)`` and ``SIGNOFF OPEN``. That is 4 minutes over the 60 of the architecture and 3 core-minutes over the 120 of the budget, so the run at revision 4e60146 does not show a margin. Shrinking the half_select line is still the way to bring CI within the limit.
+
 Projection
 ----------
 
