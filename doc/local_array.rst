@@ -643,7 +643,7 @@ The figures below come from ``signoff sim signoff/local_array.toml write --at vd
      - 1.599
      - 890.5
 
-At 1.0 V every write completes within the pulse, the slowest in 7.37 ns at sf_m40. At 0.9 V the write misses at the three cold corners whose pMOS are not fast: 10.88 ns at tt_m40, 14.83 ns at ss_m40, and at sf_m40 neither write has completed by the end of its cycle. The driver lifts its line to at least 588 mV by WWL fall everywhere, so it is not what limits these writes. The access nMOS can take the new high node only to about VDD less its threshold with body effect, and the cell's pfet_01v8 pull-up must take it past half the supply. At -40 C and 0.9 V that pull-up works near subthreshold. The cell pull-ups were replaced in copies of the run folders of the first low-Vt driver (0.84/0.35 um, drawn and not committed, sizing report). With pfet_01v8 0.42/0.15 um, write_ns at 0.9 V was 2.60 ns at tt_m40, 8.58 ns at ss_m40 and 11.42 ns at sf_m40. With pfet_01v8_lvt 0.42/0.35 um it fell to 2.55 ns, 6.95 ns and 1.68 ns, and with 0.42/0.5 um to 1.78 ns, 4.58 ns and 2.61 ns. The low-Vt pull-ups cost the write margin that the specification holds at fs_m40: 144.6 mV and 154.6 mV without mismatch, and 57.7 mV and 72.9 mV at mean minus three sigma over 40 samples, against 150 mV. The 0.15 um pull-up gives 101.3 mV at mean minus three sigma (sizing report). None of the pull-ups tried both keeps the write margin rows met and writes within the pulse at -40 C and 0.9 V, so the write_time row is listed as out of reach in ``signoff/local_array.toml`` with its three attempts, and stays in ``signoff/pending`` with these best figures.
+At 1.0 V every write completes within the pulse, the slowest in 7.37 ns at sf_m40. At 0.9 V the write misses at the three cold corners whose pMOS are not fast: 10.88 ns at tt_m40, 14.83 ns at ss_m40, and at sf_m40 neither write has completed by the end of its cycle. The driver lifts its line to at least 588 mV by WWL fall everywhere, so it is not what limits these writes. The access nMOS can take the new high node only to about VDD less its threshold with body effect, and the cell's pfet_01v8 pull-up must take it past half the supply. At -40 C and 0.9 V that pull-up works near subthreshold. Stronger cell pull-ups shorten the write there, and every one tried takes the write margin at fs_m40 under the 150 mV of the write margin rows (attempt record write_time, attempt 3: the bitcell's pull-ups). None of the pull-ups tried both keeps the write margin rows met and writes within the pulse at -40 C and 0.9 V, so the write_time row is listed as out of reach in ``signoff/local_array.toml`` with its three attempts, and stays in ``signoff/pending`` with these best figures.
 
 Rows before and after the write path mends
 ------------------------------------------

@@ -258,7 +258,7 @@ The peer bench (``benches/peer_half_select.sp``) runs the cycle of the half_sele
 
 Both half-selected columns read back unchanged, and the selected column takes its new value, at every corner. Each half-selected column swings fully, and the precharge brings every bitline within 9.2 mV of VDDWB (ss_m40) before the next cycle starts.
 
-The last column is WBL of the selected column, which column 0 writes with 1, as WWL starts to fall. The written cell's access transistor pulls the precharged WBL toward its stored 0 until the cell flips, against the write driver's pull-up, a stack of two regular-Vt pMOS that the peer shares with the low-swing array. At revision 9edc958, with standard pMOS in the peer logic, ``make study-peer CORES=8`` gave 385 mV at ss_m40 and 90 mV at sf_m40 there, and 969 mV to 1000 mV at the other corners, because the driver enable EN rose slowly and WBLN fell late. The write still completed then, and every other figure of this table was within 0.18 ns and 8.6 mV of those above. With the low-Vt pMOS, WBL stays at 940 mV at ss_m40 and 977 mV at sf_m40.
+The last column is WBL of the selected column, which column 0 writes with 1, as WWL starts to fall. The written cell's access transistor pulls the precharged WBL toward its stored 0 until the cell flips, against the write driver's pull-up, which the peer shares with the low-swing array and which was then a stack of two regular-Vt pMOS. At revision 9edc958, with standard pMOS in the peer logic, ``make study-peer CORES=8`` gave 385 mV at ss_m40 and 90 mV at sf_m40 there, and 969 mV to 1000 mV at the other corners, because the driver enable EN rose slowly and WBLN fell late. The write still completed then, and every other figure of this table was within 0.18 ns and 8.6 mV of those above. With the low-Vt pMOS, WBL stays at 940 mV at ss_m40 and 977 mV at sf_m40.
 
 Since revision 5e367f1 the write driver's pull-up stack is two pfet_01v8_lvt 1.68/0.5 um (sizing report, Write driver pull-up), and the peer shares it. ``make study-peer CORES=6`` at revision 4e60146 ran the 45 cases again. No half-selected column flipped and the selected column took its new value at every corner. WBL of the selected column is at 999.7 mV or more as WWL starts to fall at every corner, against 940 mV at ss_m40 in the table. The least swing of a half-selected column is 991.1 mV (fs_125). The precharge gap grew, to 36.5 mV at ss_125 with the data swapped and 34.8 mV at ss_27, against 9.2 mV at most in the table. The wider driver adds junction capacitance to the bitlines that the precharge restores in the 5 ns before the next cycle, which is the likely cause, not measured on its own. Those are not the corners of the peer's own test, which holds the gap to 50 mV at tt_27, ss_m40 and ff_125. The rest of the table was not rewritten for this revision.
 
