@@ -90,15 +90,16 @@ reset
 dc vtrip 0 $supply 0.1
 meas dc rough when v(xdut.rd$one_column)=v(trip)
 
-* Sweep finely within 50 mV of the rough point, which lay up to 24 mV off; each DC point
-* costs about 25 iterations in the compatibility mode that signoff sets
+* Sweep within 50 mV of the rough point, which lay up to 24 mV off, in 10 mV steps. Each DC
+* point costs 40 to 140 iterations on the extraction, and 5 mV steps moved the trip point by
+* 0.17 mV at most (CI budget page, Read bench run time).
 let fine_start = rough - 0.05
 let fine_stop = rough + 0.05
 set fine_start = "$&fine_start"
 set fine_stop = "$&fine_stop"
 let rough_mv = rough * 1000
 set rough_text = "$&rough_mv"
-dc vtrip $fine_start $fine_stop 0.005
+dc vtrip $fine_start $fine_stop 0.01
 meas dc trip when v(xdut.rd$one_column)=v(trip)
 let trip_mv = trip * 1000
 let margin = $rbl_text - trip_mv

@@ -403,6 +403,272 @@ The run is within the 60 minutes of the architecture on two cores and within the
 
 The same run at revision ea04ed0, whose arrays, benches and rows are those of revision 4e60146, was held to two cores with ``taskset -c 0,1`` on an otherwise idle machine. It took 3849 s of wall time and 123.2 core-minutes (7164.4 s user and 229.2 s system), with the spec check at 3434 s and the faults check at 171 s, and printed ``562 passed, 0 failed (1 listed misses)`` and ``SIGNOFF OPEN``. That is 4 minutes over the 60 of the architecture and 3 core-minutes over the 120 of the budget, so the run at revision 4e60146 does not show a margin. Shrinking the half_select line is still the way to bring CI within the limit.
 
+VSS network of the RC extraction (revision 649ed4a)
+---------------------------------------------------
+
+The half_select line is the one that must shrink, and at revision ea04ed0 it took 73.8 core-minutes for 617 runs, 7.02 s a run (median), summed as in the table at the top of this page. This section finds where a run's time goes and which drawn shapes set it.
+
+One half_select run at ss_m40 was timed with ``rusage all`` added to the ``run.sp`` that ``signoff sim signoff/local_array.toml half_select --corner ss_m40`` wrote at revision 649ed4a, with its ``.spiceinit`` (``num_threads=1``), under ``taskset`` on one core of the 8-core development machine (ngspice-45). The nominal run took 5.8 s of wall time, of which 1.6 s reading and expanding the netlist, 1.1 s loading the devices' equations and 2.4 s factoring the matrix in 510 iterations. The first mismatch sample took 7.2 s, with 2.8 s of factoring. KLU factors 137,600 non-zeroes for 33,480 in the matrix, so three quarters of them are fill-in.
+
+Magic's network and the netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic writes 4207 resistors on the VSS net of local_array_16x2, on 2825 nodes (``flat.res.ext`` of the extraction). Sorted by place, 3690 of them lie between nodes of the guard ring, 489 inside the array's frame and 28 join the two. The ring's tap, li1 and met1 run side by side with a licon or mcon every 0.49 um, so each cut is a node. The 28 joins are the two via stacks to the VSS strap and one substrate resistor, 430 to 610 Ohm, from the ring to each edge tap at both ends of every row pair. Inside the frame the substrate joins the body terminals of the nMOS of a row to one another and to the edge taps, at the kit's 4400 Ohm a square, about 457 Ohm from one bitcell to the next.
+
+The cells were also extracted on their own, with the same Magic script in a scratch folder. ``signoff extract`` with a scratch configuration extracted bitcell_tile, and refused the others: dummy_row has no labels of its own, and the tap strip and the guard ring have no schematic. Those three were extracted with Magic directly. To find the layer of each resistor of local_array_16x2, the extraction was repeated with the sheet resistance of one layer group at a time raised tenfold in a copy of the kit's tech file, and each resistor was given to the group that moved it.
+
+.. list-table:: VSS resistors of each cell in Magic's network (revision 649ed4a)
+   :header-rows: 1
+   :widths: 30 10 10 50
+
+   * - Cell
+     - Resistors
+     - Nodes
+     - Where they lie
+   * - bitcell_tile
+     - 12
+     - 13
+     - the nMOS sources in diffusion, li1 and its contacts, and a chain of substrate resistors between the nMOS bodies, 940 Ohm for each 0.53 um
+   * - dummy_row
+     - 9
+     - 10
+     - three of them in poly, because the dummy WWL and RWL gates are tied to VSS. Alone, the cell has no tap, so its bodies float and give no substrate resistors.
+   * - tap strip, guard ring
+     - 0
+     - 1
+     - none: Magic writes no resistor network for a cell without devices, with or without labels
+   * - local_array_16x2
+     - 4207
+     - 2825
+     - ring: 1212 in contacts, 980 in li1, 490 in metal, 362 in tap and 256 in the substrate under it, and 390 between two nodes at one place, which only the contact and tap values move. Inside the frame: 169 in the substrate (143 of them between nMOS bodies), 137 in contacts, 96 in diffusion, 75 in metal and 12 in poly. Between ring and frame: 26 in the substrate and 2 in contacts.
+
+The netlist that signoff writes keeps every node that a device, a capacitor or a net name uses, and takes out the others where that does not link the kept nodes more densely. It holds 1809 VSS resistors on 353 nodes: the port, 306 device terminals and 46 nodes that it kept as junctions, 21 of them on the ring, 2 on the VSS strap and 23 inside the frame. Most junctions are joined to 25 to 57 others. A junction of the ring ends up joined to the body and source terminals of many rows, because the ring reaches every row pair through the substrate at both edges of the array. 269 of the resistors are of 1 GOhm or more. They are left where a node between resistors of very different values was taken out, and each is still an entry of the matrix. No capacitor lands on a piece of VSS, because the extraction puts the capacitance to VSS on the port.
+
+How far the supply networks set the cost
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table gives the same run on copies of the netlist with groups of VSS or VDD nodes joined into the port, which no drawing can do and which only bound what a drawing could save. The runs went side by side on separate cores, three or four at a time, so the wall times vary by up to 20%. The counts do not depend on the load.
+
+.. list-table:: One half_select run at ss_m40 on changed copies of the extraction of revision 649ed4a
+   :header-rows: 1
+   :widths: 40 16 14 14
+
+   * - Netlist
+     - Non-zeroes factored
+     - Factoring (s)
+     - readback_ns
+   * - as extracted
+     - 137,600
+     - 2.38
+     - 6.690
+   * - the 46 kept junctions of VSS joined into VSS
+     - 108,724
+     - 1.41
+     - 6.682
+   * - the ring's VSS nodes joined into VSS
+     - 119,368
+     - 1.71
+     - 6.688
+   * - the body terminals on VSS that no source uses joined into VSS
+     - 101,098
+     - 1.48
+     - 6.689
+   * - every VSS node inside the ring joined into VSS
+     - 74,676
+     - 0.84
+     - 6.445
+   * - every VSS node joined into VSS
+     - 74,326
+     - 0.91
+     - 6.445
+   * - every VDD node joined into VDD
+     - 108,658
+     - 1.73
+     - 6.633
+
+With every VSS node joined, the run took 3.7 s, well under the 4.5 s a run that CI on two cores needs. But that is VSS with no resistance at all, and readback_ns moves by 0.24 ns for it, so the extraction's VSS resistance is a real part of the read. The body terminals and the source side of the nMOS each account for about a quarter of the non-zeroes, and VDD for another fifth. These terminals are nodes of any RC extraction of the array, so the fill-in that they bring stays whatever the drawing.
+
+Drawing changes tried
+~~~~~~~~~~~~~~~~~~~~~
+
+Each change was drawn in a scratch copy of revision 649ed4a, built with ``make``, and the half_select run above repeated on its extraction.
+
+.. list-table:: Drawing changes to the VSS network of local_array_16x2
+   :header-rows: 1
+   :widths: 36 14 14 12 24
+
+   * - Change
+     - VSS resistors in the netlist
+     - Non-zeroes factored
+     - Factoring (s)
+     - Kept or not
+   * - as drawn
+     - 1809
+     - 137,600
+     - 2.38
+     -
+   * - the ring's licon and mcon drawn as one strip each along its centre line, so that Magic cuts them at the least pitch and reads them back as one contact
+     - 1775
+     - not timed
+     -
+     - not kept: Magic still puts a node on the strip about every 0.7 um, and its own network grew from 4207 to 5661 resistors
+   * - every VSS rail of the array carried in met2 out to the ring and joined to it by a via1 on both sides
+     - 1642
+     - 139,448
+     - 2.86
+     - not kept: more loops between the rows and the ring, and slower
+   * - the ring joined to the VSS strap at the top only, not at both ends
+     - 1752
+     - 130,872
+     - 2.14
+     - not kept: 5% fewer non-zeroes, for a ring whose far side reaches VSS through about 67 Ohm of met1 more, a weaker guard ring
+   * - the ring 1 um farther from the frame
+     - 1577
+     - 129,634
+     - 2.07
+     - not kept: 6% fewer non-zeroes for 2 um more width and height of the array
+   * - no guard ring (bound only)
+     - 628
+     - 113,990
+     - 1.64
+     - not allowed: the ring is part of the architecture
+
+Without any ring a run still factors 114,000 non-zeroes, against the 74,000 of a VSS without resistance, so even a ring that cost nothing would leave the run near 5 s on this machine. The drawing therefore cannot bring the half_select run to 4.5 s while the extraction keeps a node for every device terminal on VSS and VDD.
+
+Bench settings tried
+~~~~~~~~~~~~~~~~~~~~
+
+The same run with one setting changed each time, on the extraction as drawn:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 16
+
+   * - Setting
+     - Time points
+     - Iterations
+     - readback_ns
+   * - as written (``.options klu``, 0.1 ns edges)
+     - 149
+     - 510
+     - 6.690
+   * - 0.2 ns edges
+     - 140
+     - 486
+     - 6.728
+   * - 0.5 ns edges
+     - 129
+     - 463
+     - 6.930
+   * - ``reltol=2e-3``
+     - 146
+     - 492
+     - 6.690
+   * - ``reltol=5e-3``
+     - 145
+     - 481
+     - 6.691
+   * - ``trtol=10``
+     - 149
+     - 509
+     - 6.689
+   * - ``method=gear``
+     - 160
+     - 550
+     - 6.914
+
+None saves more than 10% of the iterations, and the longer edges move readback_ns by up to 0.24 ns. The 0.1 ns edges are those of every array bench, so none of these settings was taken.
+
+Read bench run time
+~~~~~~~~~~~~~~~~~~~
+
+A read run is three times as long as a half_select run, 23 s (median) in the CI run at revision ea04ed0, and most of it is the DC sweeps of the trip point. At ss_m40 alone on one core the run took 60 s to 66 s with 4195 iterations, 130 for each of its 32 DC points, and ngspice fell back to gmin stepping at 19 of them. Raising itl1 to 300 removed the gmin stepping but not the iterations (4129). Tying GRBL to VDD during the sweep or changing the forcing resistors from 1 mohm and 1 Tohm to 1 Ohm and 1 GOhm did not help either. The fine sweep now steps 10 mV instead of 5 mV over the same 100 mV, 11 points instead of 21:
+
+.. list-table:: The read bench at revision 649ed4a with each fine step, alone on one core
+   :header-rows: 1
+   :widths: 16 20 20 22 22
+
+   * - Corner
+     - Iterations, 5 mV
+     - Iterations, 10 mV
+     - trip_mv, 5 mV
+     - trip_mv, 10 mV
+   * - tt_27
+     - 1419
+     - 976
+     - 596.726
+     - 596.643
+   * - ss_m40
+     - 4195
+     - 2802
+     - 578.858
+     - 578.749
+   * - ff_125
+     - 1346
+     - 932
+     - 579.906
+     - 579.739
+
+The trip point moves by 0.17 mV at most, against a read-1 margin of 306 mV or more, and ``tests/test_read_bench.tcl`` still holds it within 2 mV of the schematic inverter. A run takes about a third less.
+
+Own tests on two cores
+~~~~~~~~~~~~~~~~~~~~~~
+
+Each test file was timed with ``/usr/bin/time taskset -c 0,1 tclsh tests/FILE`` at revision 649ed4a on the development machine, one after another, while one other job used two other cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 32
+
+   * - Test file
+     - Wall time (s)
+     - User time (s)
+     - Repeats a run of the spec check
+   * - test_peer.tcl
+     - 61.1
+     - 80.1
+     - no (the peer half-select bench is not in the spec check)
+   * - test_energy.tcl
+     - 54.7
+     - 63.8
+     - yes, the energy bench at tt_27 and ss_m40 on the same extractions
+   * - test_half_select.tcl
+     - 29.0
+     - 41.1
+     - one of its 11 decks, the half_select bench at tt_27
+   * - test_read_bench.tcl
+     - 18.2
+     - 20.8
+     - one of its 3 decks, the read bench at tt_27, which the test sets against the swapped one
+   * - test_write.tcl
+     - 15.7
+     - 18.0
+     - one of its decks, the write bench at tt_27
+   * - test_area.tcl
+     - 8.2
+     - 5.8
+     - no
+   * - test_agreement.tcl
+     - 5.9
+     - 9.9
+     - no
+   * - test_guard_ring.tcl
+     - 4.2
+     - 3.4
+     - no
+   * - test_bitcell_bench.tcl
+     - 2.7
+     - 4.5
+     - no
+   * - the other seven files
+     - 1.4 together
+     - 1.0
+     - no
+
+The own tests take about 201 s of wall time on two cores. ``tests/test_energy.tcl`` now holds the bench to the hand calculation at tt_27 only (36.4 s of wall time and 37.6 s of user time on two cores), because the spec check runs ss_m40 on the same extractions. The other repeats are one deck among others that run side by side and that the test compares with it, and dropping them would save a few seconds of wall time, so they stay.
+
+The CI run therefore stays over the limit. A cheaper extraction of the supplies (capacitance only, or the project's own netlist) is not allowed for local_array_16x2, so the way left is a drawing that puts fewer device terminals on resistive VSS and VDD. No such change was found in this round.
+
 Projection
 ----------
 

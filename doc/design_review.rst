@@ -61,7 +61,7 @@ Each finding of the design review of the architecture (Design review of the arch
      - The energy hand calculation takes the full weak high level and is off by a factor of 2.
      - medium
      - The calculation uses the rise from the equalized level over the third cycle. Its C of each line adds the junction and overlap capacitance of the sources and drains on the line to the extracted capacitors, which alone give half the bench's figure.
-     - ``tests/test_energy.tcl``: the energy bench on both extractions at tt_27 and ss_m40 is within 11% of ``tools/wbl_energy.tcl`` (Write bitline energy and disturb margin, Hand calculation), and synthetic cases 34% and 36% off, doubled and halved hold the tool to its 35%.
+     - ``tests/test_energy.tcl``: the energy bench on both extractions at tt_27 is within 11% of ``tools/wbl_energy.tcl`` (Write bitline energy and disturb margin, Hand calculation), and synthetic cases 34% and 36% off, doubled and halved hold the tool to its 35%.
 
 Cases from a second review
 --------------------------
@@ -118,3 +118,21 @@ The crossings of the slow and cold corners with the low end of the supply range 
      - high
      - None in this cell. It is the limit of the write_time row, the cell's pull-up at -40 C and 0.9 V.
      - ``make study-written``, whose written_gap_mv the crossings report gives at ss_m40 and sf_m40 with 1.0 V and 0.9 V, and the gadtiles:study:crossings row of ``signoff/pending``.
+
+Cases from the CI budget
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - B1
+     - CI on two cores takes longer than 60 minutes (3849 s at revision ea04ed0), and the half_select bench on the RC extraction of local_array_16x2 takes 7.0 s a run of the 4.5 s that would bring it within the limit.
+     - medium
+     - None in the drawing so far. A run's time goes mostly into factoring a matrix whose fill-in comes from the resistive VSS and VDD networks between device terminals, and the drawing changes tried saved at most 6% of it (CI budget page, VSS network of the RC extraction). The read bench's fine sweep steps 10 mV, and ``tests/test_energy.tcl`` no longer repeats the spec check's ss_m40 run.
+     - The two-core CI run on the CI budget page, with the half_select line summed from its run folders.

@@ -361,7 +361,7 @@ RD rises when the read cell stores 0 and pulls RBL low, so a stored 0 pulls GRBL
 Read figures
 ------------
 
-The read bench (``benches/read.sp``) reads row 15, the row farthest from the local read circuit, in a read cycle of the architecture that starts at 5 ns. Column 0 stores 0 in row 15 and 1 in the other 15 rows, and column 1 stores the reverse, so one run gives the access time on column 0 and the read-1 margin on column 1. GRBL of each column is precharged by a 2 um pMOS in the bench and loaded with 150 fF. The trip point is taken by a DC sweep of the same deck, with RBL of the column that reads 1 forced through 1 mohm, the other RBL held at VDD and the precharge off. The sweep steps 100 mV and then 5 mV within 50 mV of the rough crossing. ``swap=1`` reads the other way round.
+The read bench (``benches/read.sp``) reads row 15, the row farthest from the local read circuit, in a read cycle of the architecture that starts at 5 ns. Column 0 stores 0 in row 15 and 1 in the other 15 rows, and column 1 stores the reverse, so one run gives the access time on column 0 and the read-1 margin on column 1. GRBL of each column is precharged by a 2 um pMOS in the bench and loaded with 150 fF. The trip point is taken by a DC sweep of the same deck, with RBL of the column that reads 1 forced through 1 mohm, the other RBL held at VDD and the precharge off. The sweep steps 100 mV and then 10 mV within 50 mV of the rough crossing (5 mV until revision 649ed4a). ``swap=1`` reads the other way round.
 
 .. list-table:: Read bench on the RC extraction at 1.0 V (``signoff sim signoff/local_array.toml read -j 4`` at revision 74f2928)
    :header-rows: 1

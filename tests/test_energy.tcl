@@ -84,14 +84,16 @@ foreach path $netlists {
         test::finish
     }
 }
-set corners {tt_27 tt 27 ss_m40 ss -40}
+# Hold the bench to the hand figure at tt_27 only. The spec check runs every other corner on the
+# same extractions, so a second corner here would only repeat one of its runs.
+set corners {tt_27 tt 27}
 set decks {}
 foreach {corner process temp} $corners {
     lappend decks $corner $process $temp [concat $netlists benches/energy.sp]
 }
 lappend decks no_array tt 27 [list [lindex $netlists 1] benches/energy.sp]
 test::write_decks $runs $vdd $decks
-puts "running the energy bench at tt_27 and ss_m40 on both extractions, and at tt_27 without the low-swing array"
+puts "running the energy bench at tt_27 on both extractions, and again without the low-swing array"
 flush stdout
 test::run_decks $runs $decks ok log
 
