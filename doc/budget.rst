@@ -413,7 +413,7 @@ One half_select run at ss_m40 was timed with ``rusage all`` added to the ``run.s
 Magic's network and the netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Magic writes 4207 resistors on the VSS net of local_array_16x2, on 2825 nodes (``flat.res.ext`` of the extraction). Sorted by place, 3690 of them lie between nodes of the guard ring, 489 inside the array's frame and 28 join the two. The ring's tap, li1 and met1 run side by side with a licon or mcon every 0.49 um, so each cut is a node. The 28 joins are the two via stacks to the VSS strap and one substrate resistor, 430 to 610 Ohm, from the ring to each edge tap at both ends of every row pair. Inside the frame the substrate joins the body terminals of the nMOS of a row to one another and to the edge taps, at the kit's 4400 Ohm a square, about 457 Ohm from one bitcell to the next.
+Magic writes 4207 resistors on the VSS net of local_array_16x2, on 2825 nodes (``flat.res.ext`` of the extraction). Sorted by place, 3690 of them lie between nodes of the guard ring, 489 inside the array's frame and 28 join the two. The ring's tap, li1 and met1 run side by side with a licon or mcon every 0.49 um, so each cut is a node. The 28 joins are the two via stacks to the VSS strap and 26 substrate resistors of 430 to 610 Ohm, one from the ring to each edge tap, 13 on each side of the array. Inside the frame the substrate joins the body terminals of the nMOS of a row to one another and to the edge taps, at the kit's 4400 Ohm a square, about 457 Ohm from one bitcell to the next.
 
 The cells were also extracted on their own, with the same Magic script in a scratch folder. ``signoff extract`` with a scratch configuration extracted bitcell_tile, and refused the others: dummy_row has no labels of its own, and the tap strip and the guard ring have no schematic. Those three were extracted with Magic directly. To find the layer of each resistor of local_array_16x2, the extraction was repeated with the sheet resistance of one layer group at a time raised tenfold in a copy of the kit's tech file, and each resistor was given to the group that moved it.
 
@@ -527,13 +527,18 @@ Each change was drawn in a scratch copy of revision 649ed4a, built with ``make``
      - 129,634
      - 2.07
      - not kept: 6% fewer non-zeroes for 2 um more width and height of the array
+   * - the p+ tap of the edge tap strips left out, so that the ring ties the substrate at the edges
+     - 1600
+     - 133,506
+     - not timed (other jobs ran)
+     - not kept: 3% fewer non-zeroes, and bitcell_tile, which uses the same tap strip, then fails LVS with its bodies untied
    * - no guard ring (bound only)
      - 628
      - 113,990
      - 1.64
      - not allowed: the ring is part of the architecture
 
-Without any ring a run still factors 114,000 non-zeroes, against the 74,000 of a VSS without resistance, so even a ring that cost nothing would leave the run near 5 s on this machine. The drawing therefore cannot bring the half_select run to 4.5 s while the extraction keeps a node for every device terminal on VSS and VDD.
+Without any ring a run still factors 114,000 non-zeroes, against the 74,000 of a VSS without resistance, so even a ring that cost nothing would leave the run near 5 s on this machine. No drawing change found here brings the half_select run near 4.5 s, and the bounds above suggest that none can while the extraction keeps a node for every device terminal on VSS and VDD.
 
 Bench settings tried
 ~~~~~~~~~~~~~~~~~~~~
@@ -667,7 +672,161 @@ Each test file was timed with ``/usr/bin/time taskset -c 0,1 tclsh tests/FILE`` 
 
 The own tests take about 201 s of wall time on two cores. ``tests/test_energy.tcl`` now holds the bench to the hand calculation at tt_27 only (36.4 s of wall time and 37.6 s of user time on two cores), because the spec check runs ss_m40 on the same extractions. The other repeats are one deck among others that run side by side and that the test compares with it, and dropping them would save a few seconds of wall time, so they stay.
 
-The CI run therefore stays over the limit. A cheaper extraction of the supplies (capacitance only, or the project's own netlist) is not allowed for local_array_16x2, so the way left is a drawing that puts fewer device terminals on resistive VSS and VDD. No such change was found in this round.
+The CI run therefore stays over the limit (next section). A cheaper extraction of the supplies (capacitance only, or the project's own netlist) is not allowed for local_array_16x2, so the way left is a drawing that puts fewer device terminals on resistive VSS and VDD. No such change was found in this round.
+
+CI run at revision 2a1c14c
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The whole of ``.ci/run`` on a clean clone of main at revision 2a1c14c, held to two cores with ``taskset -c 0,1``, CI=true and an empty HOME, on an otherwise idle machine, took 4691 s of wall time and 150.6 core-minutes (8760.2 s user and 274.3 s system). It printed ``559 passed, 0 failed (1 listed misses)`` and ended ``SIGNOFF OPEN``, with the spec check at 4227 s and the faults check at 158 s. The run is 18 minutes over the 60 of the architecture and 31 core-minutes over the 120 of the budget.
+
+The machine ran the same decks much slower than for the run at revision ea04ed0. The bitcell bench, which did not change, took 2.32 s a run against 1.64 s, and the half_select deck of revision 649ed4a at ss_m40, alone on one idle core, took 7.2 s to 8.3 s (three runs) after this CI run against 5.8 s two hours before it. The two runs are therefore not set against each other line by line. Within this run the read bench took 22.0 s a run, about as long as at revision ea04ed0, while the other array benches took 11% to 30% longer, so the 10 mV fine sweep saved about a sixth to a quarter of a read run here.
+
+.. list-table:: Lines of the CI run at revision 2a1c14c, held to two cores, against the run at revision ea04ed0
+   :header-rows: 1
+   :widths: 22 10 17 17 17 17
+
+   * - Bench
+     - Runs
+     - Core-minutes, ea04ed0
+     - Core-minutes, 2a1c14c
+     - Median a run (s), ea04ed0
+     - Median a run (s), 2a1c14c
+   * - half_select
+     - 617
+     - 73.8
+     - 95.0
+     - 7.02
+     - 9.14
+   * - energy
+     - 15
+     - 8.2
+     - 9.0
+     - 32.2
+     - 35.7
+   * - disturb
+     - 80
+     - 7.0
+     - 8.1
+     - 5.16
+     - 5.95
+   * - read
+     - 15
+     - 6.3
+     - 6.1
+     - 23.1
+     - 22.0
+   * - write
+     - 30
+     - 5.5
+     - 6.0
+     - 10.5
+     - 11.7
+   * - bitcell
+     - 135
+     - 4.6
+     - 5.7
+     - 1.64
+     - 2.32
+   * - pattern
+     - 3
+     - 3.7
+     - 4.8
+     - 73.8
+     - 95.1
+   * - peer_pattern
+     - 3
+     - 3.6
+     - 4.1
+     - 71.8
+     - 78.2
+
+Every row keeps its figure. Only read1_margin moved, by 0.16 mV with the coarser fine sweep.
+
+.. list-table:: Worst figure of every row, before (revision ea04ed0) and after (revision 2a1c14c), both from two-core CI runs
+   :header-rows: 1
+   :widths: 26 14 22 22 16
+
+   * - Row
+     - Limit
+     - Before, at
+     - After, at
+     - Status after
+   * - hold_snm
+     - at least 150 mV
+     - 333.63 (sf_m40)
+     - 333.63 (sf_m40)
+     - met
+   * - write_margin
+     - at least 150 mV
+     - 233.54 (fs_m40)
+     - 233.54 (fs_m40)
+     - met
+   * - half_select
+     - at most 0
+     - 0 (tt_m40 sample 1)
+     - 0 (tt_m40 sample 1)
+     - met
+   * - half_select_corners
+     - at most 0
+     - 0 (tt_m40)
+     - 0 (tt_m40)
+     - met
+   * - read_access
+     - at most 20 ns
+     - 6.6995 (ss_m40)
+     - 6.6995 (ss_m40)
+     - met
+   * - read1_margin
+     - at least 100 mV
+     - 417.88 (ff_125)
+     - 418.04 (ff_125)
+     - met
+   * - pattern
+     - at most 0
+     - 0 (tt_27)
+     - 0 (tt_27)
+     - met
+   * - peer_pattern
+     - at most 0
+     - 0 (tt_27)
+     - 0 (tt_27)
+     - met
+   * - wbl_energy_ratio
+     - at most 0.5
+     - 0.42512 (ff_125)
+     - 0.42512 (ff_125)
+     - met (stretch)
+   * - bitcell_area
+     - no limit um2
+     - 13.459 (tt_m40)
+     - 13.459 (tt_m40)
+     - measured (stretch)
+   * - hold_snm_mismatch
+     - at least 150 mV
+     - 307.71 (fs_m40, 3sigma of 40 samples)
+     - 307.71 (fs_m40, 3sigma of 40 samples)
+     - met (stretch)
+   * - write_margin_mismatch
+     - at least 150 mV
+     - 174.49 (fs_m40, 3sigma of 40 samples)
+     - 174.49 (fs_m40, 3sigma of 40 samples)
+     - met (stretch)
+   * - half_select_sigma
+     - at most 0.25
+     - 0.013205 (sf_m40, sigma/mean of 40 samples)
+     - 0.013205 (sf_m40, sigma/mean of 40 samples)
+     - met (stretch)
+   * - write_time
+     - at most 10 ns
+     - 17.95 (sf_m40 vdd=0.9)
+     - 17.95 (sf_m40 vdd=0.9)
+     - missed
+   * - half_select_low_supply
+     - at most 0
+     - 0 (ss_m40 vdd=0.9)
+     - 0 (ss_m40 vdd=0.9)
+     - met
+
 
 Projection
 ----------
