@@ -670,7 +670,7 @@ Each test file was timed with ``/usr/bin/time taskset -c 0,1 tclsh tests/FILE`` 
      - 1.0
      - no
 
-The own tests take about 201 s of wall time on two cores. ``tests/test_energy.tcl`` now holds the bench to the hand calculation at tt_27 only (36.4 s of wall time and 37.6 s of user time on two cores), because the spec check runs ss_m40 on the same extractions. The other repeats are one deck among others that run side by side and that the test compares with it, and dropping them would save a few seconds of wall time, so they stay.
+The own tests take about 201 s of wall time on two cores. ``tests/test_energy.tcl`` now holds the bench to the hand calculation at tt_27 only (36.4 s of wall time and 37.6 s of user time on two cores), because the spec check runs ss_m40 on the same extractions. Its tt_27 run still repeats one of the spec check's, because the own tests run before the spec check and the comparison needs a run of its own. The other repeats are one deck among others that run side by side and that the test compares with it, and dropping them would save a few seconds of wall time, so they stay.
 
 The CI run therefore stays over the limit (next section). A cheaper extraction of the supplies (capacitance only, or the project's own netlist) is not allowed for local_array_16x2, so the way left is a drawing that puts fewer device terminals on resistive VSS and VDD. No such change was found in this round.
 
