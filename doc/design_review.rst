@@ -132,7 +132,7 @@ Cases from the CI budget
      - Fix, or reason for none
      - Test or run
    * - B1
-     - CI on two cores takes longer than 60 minutes (3849 s at revision ea04ed0, 4691 s at revision 2a1c14c on a slower day of the machine), and the half_select bench on the RC extraction of local_array_16x2 takes 7.0 s a run of the 4.5 s that would bring it within the limit.
+     - CI on two cores takes longer than 60 minutes (3849 s at revision ea04ed0, 4691 s at revision 2a1c14c on a slower day of the machine), and the half_select bench on the RC extraction of local_array_16x2 takes 7.0 s a run at revision ea04ed0 and 9.1 s at revision 2a1c14c, against the 4.5 s that would bring CI within the limit.
      - medium
      - None in the drawing so far. A run's time goes mostly into factoring a matrix whose fill-in comes from the resistive VSS and VDD networks between device terminals, and the drawing changes tried saved at most 6% of it (CI budget page, VSS network of the RC extraction). The read bench's fine sweep steps 10 mV, and ``tests/test_energy.tcl`` no longer repeats the spec check's ss_m40 run.
      - The two-core CI run on the CI budget page, with the half_select line summed from its run folders.

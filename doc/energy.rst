@@ -34,7 +34,7 @@ Hand calculation
 
 The peer swings one line of each column fully, so it draws about C times VDD squared a cycle. The low-swing array lifts one line of each column from the equalized level, so it draws about C times VDD times the rise. ``tools/wbl_energy.tcl`` works out both figures from the extracted netlists and the bench's rise_mv, and fails when the bench is more than 35% from either. For each line that the measured cycle charges (WBLN0 and WBL1 of the array, WBL0 and WBLN1 of the peer), C is the sum of the capacitors from any piece of the line to other nets, plus the zero-bias capacitance of every transistor source or drain on it. That capacitance is the bottom junction, the sidewall away from the gate, the sidewall along the gate and the gate overlap, with the kit's typical model values.
 
-The devices carry about as much capacitance as the wiring, so the capacitors alone give half the bench's figure. ``tests/test_energy.tcl`` runs the bench at tt_27 on the extractions that ``make`` writes and holds it to the hand figures. Until revision 649ed4a it ran ss_m40 as well, which gave the last two columns of the table below. The spec check runs that corner, so the test no longer repeats it. It also holds the tool to synthetic cases: a bench figure 34% and 36% above and below the hand figure for each array, a figure doubled or halved, and broken logs and netlists.
+The devices carry about as much capacitance as the wiring, so the capacitors alone give half the bench's figure. ``tests/test_energy.tcl`` runs the bench at tt_27 on the extractions that ``make`` writes and holds it to the hand figures. It also holds the tool to synthetic cases: a bench figure 34% and 36% above and below the hand figure for each array, a figure doubled or halved, and broken logs and netlists. Until revision 649ed4a the test ran ss_m40 as well, which gave the last two columns of the table below. The spec check runs that corner, so the test no longer repeats it.
 
 .. list-table:: Hand calculation against the bench (``tclsh tests/test_energy.tcl`` at revision 79d63d5)
    :header-rows: 1
