@@ -241,4 +241,98 @@ Both benches were run again at revision 7cc3ab9, whose arrays have the low-Vt wr
      - 5
      - 13.044
 
-The low-swing array writes and reads back every bit at all five points. The peer reads back 5 bits wrong at fs_m40 with 0.9 V, fast nMOS against slow pMOS, as it did before these mends, so its low-Vt write driver alone does not mend that point. That case is not mended here.
+The low-swing array writes and reads back every bit at all five points. The peer read back 5 bits wrong at fs_m40 with 0.9 V, as it did before these mends, so the low-Vt pull-up of the write driver alone did not mend that point. In the kit's models fs pairs slow nMOS with fast pMOS, and the driver's standard nMOS pull-down discharged the peer's precharged bitlines too late there (peer page, Write drivers at fs_m40 with 0.9 V).
+
+Both pattern benches at 0.9 V
+-----------------------------
+
+With the low-Vt pull-down in the write driver (sizing report, Write driver pull-down), both pattern benches were run at all 15 corners with 0.9 V on the capacitance extractions, with ``signoff sim signoff/local_array.toml pattern peer_pattern --corner tt_m40,tt_27,tt_125,ss_m40,ss_27,ss_125,ff_m40,ff_27,ff_125,sf_m40,sf_27,sf_125,fs_m40,fs_27,fs_125 --at vdd=0.9 -j 8`` on a tree that differs from revision 517d4b7 only in that mend, the peer_pattern_low_supply row and documents. The 30 runs took 5.4 minutes on the 8-core development machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner, 0.9 V
+     - pattern errors
+     - pattern read_ns
+     - peer_pattern errors
+     - peer_pattern read_ns
+   * - tt_m40
+     - 0
+     - 6.561
+     - 0
+     - 6.101
+   * - tt_27
+     - 0
+     - 6.078
+     - 0
+     - 5.784
+   * - tt_125
+     - 0
+     - 5.713
+     - 0
+     - 5.445
+   * - ss_m40
+     - 0
+     - 12.550
+     - 0
+     - 11.791
+   * - ss_27
+     - 0
+     - 10.440
+     - 0
+     - 9.913
+   * - ss_125
+     - 0
+     - 9.012
+     - 0
+     - 8.570
+   * - ff_m40
+     - 0
+     - 3.948
+     - 0
+     - 3.696
+   * - ff_27
+     - 0
+     - 4.005
+     - 0
+     - 3.722
+   * - ff_125
+     - 0
+     - 3.926
+     - 0
+     - 3.595
+   * - sf_m40
+     - 0
+     - 5.582
+     - 0
+     - 4.823
+   * - sf_27
+     - 0
+     - 4.763
+     - 0
+     - 4.354
+   * - sf_125
+     - 0
+     - 4.421
+     - 0
+     - 4.156
+   * - fs_m40
+     - 0
+     - 13.561
+     - 0
+     - 13.046
+   * - fs_27
+     - 0
+     - 10.658
+     - 0
+     - 10.210
+   * - fs_125
+     - 0
+     - 9.307
+     - 0
+     - 8.887
+
+Both arrays write and read back every bit and leave every unaddressed cell unchanged at every corner with 0.9 V. The slowest read is at fs_m40, 13.56 ns in the low-swing array, within the 35 ns that RWL stays high in a read cycle. peer_pattern at fs_m40 with 0.9 V is kept as the row peer_pattern_low_supply in ``signoff/local_array.toml``, so CI runs that point on every build.
+
+The written cells were read from each run's storage nodes as WWL starts to fall, by a scratch script that is not part of the project. The least difference between Q and QB of a written cell, signed by the written value, is 260.3 mV in the low-swing array and 322.9 mV in the peer, both at ss_m40. So every written cell has flipped by the time WWL falls. At tt_m40, ss_m40, ff_m40, sf_m40 and sf_27 the two nodes are only 260.3 mV to 726.0 mV apart then and finish their swing after WWL has fallen, which is the cell pull-up limit of the write_time row.

@@ -92,7 +92,7 @@ A second reading of the architecture and the specification raised three cases fo
 Cases from the crossings study
 ------------------------------
 
-The crossings of the slow and cold corners with the low end of the supply range raised three cases after the first build. Each is kept as a row of the project's own in ``signoff/local_array.toml`` or as a run of its own.
+The crossings of the slow and cold corners with the low end of the supply range raised four cases after the first build. Each is kept as a row of the project's own in ``signoff/local_array.toml`` or as a run of its own.
 
 .. list-table::
    :header-rows: 1
@@ -118,6 +118,11 @@ The crossings of the slow and cold corners with the low end of the supply range 
      - high
      - None in this cell. It is the limit of the write_time row, the cell's pull-up at -40 C and 0.9 V.
      - ``make study-written``, whose written_gap_mv the crossings report gives at ss_m40 and sf_m40 with 1.0 V and 0.9 V, and the gadtiles:study:crossings row of ``signoff/pending``.
+   * - X4
+     - In the full-swing peer at fs_m40 with 0.9 V the write driver's stack of standard nMOS takes 11.3 ns to discharge a precharged write bitline below 10% of VDD, so the four cells written with 1 fall back to 0 after WWL falls, the cell written with 0 in column 7 reads back wrong too, and peer_pattern reads back 5 bits wrong.
+     - high
+     - The driver's pull-down stack is two nfet_01v8_lvt 0.84/0.15 um, chosen by the sweep in the sizing report (Write driver pull-down). The low-swing array shares the driver.
+     - The peer_pattern_low_supply row of ``signoff run``, peer_pattern at fs_m40 with 0.9 V on the capacitance extraction of peer_array_16x8, and both pattern benches at the 15 corners with 0.9 V in the crossings report.
 
 Cases from the CI budget
 ------------------------

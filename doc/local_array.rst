@@ -312,7 +312,7 @@ The write periphery sits between the top dummy row and the column logic. Every c
      - 0.84/0.15
      - WBL through RD and LE to VSS, and WBLN through RDB and LE to VSS
    * - write driver nMOS, four
-     - nfet_01v8
+     - nfet_01v8_lvt
      - 0.84/0.15
      - WBL through WDB and WE to VSS, and WBLN through WD and WE to VSS
    * - write driver pMOS, four
@@ -324,7 +324,7 @@ The write periphery sits between the top dummy row and the column logic. Every c
      - 0.84/0.15
      - WBL to WBLN, gates EQ and EQB
 
-In a half-selected column (CLE low) LE rises when DRN falls, and the LSBD drives RDB onto WBL and RD onto WBLN. The pull-ups stop near VDDWB less the threshold of the low-Vt nMOS with its body effect. In the selected column WE and WEB enable the write driver, which drives WD onto WBL and its complement onto WBLN. Its pMOS are low-Vt and 0.5 um long, because the first stack of standard 0.84/0.15 um pMOS lifted the selected line only to 135 mV by WWL fall at sf_m40 (sizing report, Write driver pull-up). The pull-up row holds gates up to 0.5 um long at its 0.4 um contact-to-gate slot. The lsbd_pullup_shrunk fault redraws it in a copy with vertical channels, 42.7 um tall for 0.42/20 um pull-ups.
+In a half-selected column (CLE low) LE rises when DRN falls, and the LSBD drives RDB onto WBL and RD onto WBLN. The pull-ups stop near VDDWB less the threshold of the low-Vt nMOS with its body effect. In the selected column WE and WEB enable the write driver, which drives WD onto WBL and its complement onto WBLN. Its pMOS are low-Vt and 0.5 um long, because the first stack of standard 0.84/0.15 um pMOS lifted the selected line only to 135 mV by WWL fall at sf_m40 (sizing report, Write driver pull-up). Its nMOS are low-Vt too, because the full-swing peer, which shares the driver, must discharge a precharged bitline with them in time at fs_m40 and 0.9 V (sizing report, Write driver pull-down). In the low-swing array the low line of the selected column already sits near VSS, so the pull-down carries little current there. The pull-up row holds gates up to 0.5 um long at its 0.4 um contact-to-gate slot. The lsbd_pullup_shrunk fault redraws it in a copy with vertical channels, 42.7 um tall for 0.42/20 um pull-ups.
 
 No pull-up strength flips a half-selected cell. In the sizing report the pull-ups were weakened to 3*0.42/20 um on the schematic and to 0.42/20 um drawn, a W/L 1600 and 533 times smaller than the drawn 1.68/0.15 um, without a flip at any corner. The LSBD's strength margin against flips is therefore more than 1600. The pull-ups set the read-back time and the disturb margin instead. With 0.42/20 um pull-ups drawn, the least disturb margin over the 15 corners is 20.5 mV at ss_27 and readback_ns at sf_m40 is 9.29 ns, against 983.0 mV at ss_27 and 3.86 ns at sf_m40 with the drawn ones.
 

@@ -92,7 +92,7 @@ Periphery
      - inverters for CLEB, RDB, DB and EN, nfet_01v8 0.42/0.15 and pfet_01v8_lvt 0.84/0.35; two transmission gates of the same devices. Up to revision 64e9b87 the pMOS were pfet_01v8 0.84/0.15 (Logic at low supply, below).
      - D = WD where CLE is high and RDB where it is low, DB = not D, EN = not DRN
    * - ``write_driver``
-     - as in the low-swing array: nfet_01v8 0.84/0.15 and, since revision 5e367f1, pfet_01v8_lvt 1.68/0.5
+     - as in the low-swing array: nfet_01v8_lvt 0.84/0.15 and pfet_01v8_lvt 1.68/0.5. The pMOS were pfet_01v8 0.84/0.15 up to revision 5e367f1, and the nMOS were nfet_01v8 0.84/0.15 up to revision 517d4b7 (Write drivers at fs_m40 with 0.9 V, below).
      - drives D onto WBL and DB onto WBLN, nMOS enables on EN and pMOS enables on DRN
    * - ``wbl_precharge``
      - one pfet_01v8_lvt 0.84/0.35 from VDDWB to each of WBL and WBLN, gate WPREB
@@ -345,3 +345,113 @@ With only the EN inverter low-Vt, in a layout that was drawn, checked in DRC and
 
 The peer logic is therefore drawn at revision 8641238 with every pMOS low-Vt and 0.35 um long, the kit's shortest low-Vt pMOS and the device of the NOR gates of the low-swing array's column logic. Its nMOS stay standard. The write driver and the precharge, which draw the energy that the energy bench compares, did not change. At that revision peer_pattern reads every bit right at all four crossing points, and at the three corners of its row.
 
+Write drivers at fs_m40 with 0.9 V
+----------------------------------
+
+Up to revision 517d4b7 the write driver's pull-down was a stack of two nfet_01v8 0.84/0.15 um on each line. At that revision ``signoff sim signoff/local_array.toml peer_pattern --corner fs_m40 --at vdd=0.9`` read back 5 bits wrong (read_ns 13.044). The four cells written with 1, in cycles 0 to 3, fell back to 0 after WWL fell, and the cell written with 0 in column 7, in cycle 7, ended its cycle with Q at 0.37 V and QB at 0.13 V. Every unaddressed cell held. A scratch copy of that run folder ran the first write cycle alone with a 0.05 ns step and wrote out the peer logic, the write driver and both write bitlines of column 0, which is selected and written with 1, and of column 1, which is half-selected and holds 1. In both columns WBLN is the line that the driver must pull down. DRN falls at 21 ns, WWL rises at 23 ns and starts to fall at 33 ns.
+
+.. list-table:: First write cycle of peer_pattern at fs_m40 with 0.9 V, revision 517d4b7
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Node (V)
+     - 21.5 ns
+     - 23 ns
+     - 26 ns
+     - 30 ns
+     - 33 ns
+     - 40.9 ns
+   * - EN of column 0
+     - 0.839
+     - 0.899
+     - 0.900
+     - 0.900
+     - 0.900
+     - 0.160
+   * - WBLN of column 0
+     - 0.923
+     - 0.799
+     - 0.516
+     - 0.198
+     - 0.072
+     - 0.900
+   * - Q, QB of the written cell
+     - 0.000, 0.900
+     - 0.000, 0.899
+     - 0.113, 0.909
+     - 0.121, 0.896
+     - 0.156, 0.370
+     - 0.110, 0.545
+   * - WBLN of column 1
+     - 0.924
+     - 0.798
+     - 0.407
+     - 0.054
+     - 0.000
+     - 0.900
+
+The peer logic was in time. D and DB of column 0 had settled at 0.90 V and 0 V before DRN fell, and EN reached 0.84 V 0.5 ns after it. WBL of the written column stayed at 0.88 V or above. What was late was WBLN, which the driver's pull-down stack took 11.3 ns from DRN falling to bring below 10% of VDD. The node between the two nMOS stayed between 0.02 V and 0.06 V, so almost all of the line's voltage fell across the upper device. The written cell's access transistor could pull QB down only as WBLN fell, and QB was still at 0.37 V when WWL started to fall. The cell then fell back to 0. In the half-selected column WBLN fell at the same rate until WWL rose, and then faster, because the cell's own access transistor helped, since it holds 0 on QB.
+
+The corner is the one where the stack is weakest. In the kit's models fs pairs slow nMOS with fast pMOS, as the sizing report's pull-up study also found (Pull-up length). A DC operating point at -40 C of the two 0.84/0.15 um nMOS in series, both gates at 0.9 V and 0.45 V across them, gives the following currents:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Device at -40 C
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - two nfet_01v8 0.84/0.15 in series (uA)
+     - 7.2
+     - 4.2
+     - 11.7
+     - 15.1
+     - 2.6
+   * - two nfet_01v8_lvt 0.84/0.15 in series (uA)
+     - 21.5
+     - 11.8
+     - 35.5
+     - 37.0
+     - 9.6
+
+A pfet_01v8 0.42/0.25 um, the cell's pull-up, carries 576 nA at fs with 0.9 V on its gate and drain, against 83 nA at tt and 9.9 nA at sf. At fs_m40 the driver is therefore at its slowest, the written cell's access nMOS is slow, and the cell's pull-up, which holds QB high against that access, is strong. At ss_m40 the stack carries 60% more current and the cell's pull-up is weak, so the write completed there. At 1.0 V it completed at fs_m40 too. The low-swing array shares the driver but needs no discharge, because the low line of its selected column already sits near VSS. The peer half-select bench's selected case at the same point on the RC extraction of peer_array_16x2 did write its cell, but with WBLN still at 79.3 mV as WWL started to fall (``signoff sim signoff/study_peer.toml peer_half_select --corner fs_m40 --at vdd=0.9 --at select0=1`` at revision 517d4b7), so the 16x2 peer was close to the same miss.
+
+The pull-down stack is now two nfet_01v8_lvt 0.84/0.15 um on each line, chosen by a sweep of type and width over the crossing corners (sizing report, Write driver pull-down). The same scratch run on the new extraction gives:
+
+.. list-table:: First write cycle of peer_pattern at fs_m40 with 0.9 V, low-Vt pull-down
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Node (V)
+     - 21.5 ns
+     - 23 ns
+     - 26 ns
+     - 30 ns
+     - 33 ns
+     - 40.9 ns
+   * - WBLN of column 0
+     - 0.923
+     - 0.446
+     - 0.012
+     - 0.001
+     - -0.001
+     - 0.899
+   * - Q, QB of the written cell
+     - 0.000, 0.900
+     - 0.000, 0.896
+     - 0.194, 0.016
+     - 0.836, 0.002
+     - 0.894, -0.007
+     - 0.900, 0.000
+   * - WBLN of column 1
+     - 0.924
+     - 0.442
+     - 0.000
+     - 0.000
+     - -0.001
+     - 0.899
+
+WBLN is below 10% of VDD 3.4 ns after DRN falls, and Q of the written cell passes QB 2.5 ns after WWL rises. peer_pattern reads back every bit at fs_m40 with 0.9 V (read_ns 13.046), and the selected case of the peer half-select bench leaves WBLN at 0.3 mV as WWL starts to fall. Both pattern benches now read back every bit at all 15 corners with 0.9 V (crossings report, Both pattern benches at 0.9 V). The row peer_pattern_low_supply in ``signoff/local_array.toml`` keeps peer_pattern at fs_m40 with 0.9 V in every CI run.

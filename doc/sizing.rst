@@ -247,6 +247,63 @@ The 0.84/0.35 um low-Vt stack was drawn first, checked clean in DRC and LVS and 
 
 The drawn stack is two pfet_01v8_lvt 1.68/0.5 um, the only size in the sweep that keeps the level above 450 mV at both cold points with 0.9 V and wbl_ratio under 0.5 at every hot corner. Its p band is twice as wide, so the driver row and every array grow by 0.84 um in height, and local_array_16x2 from 1125.5 um2 to 1134.4 um2. With it drawn (revision 5e367f1), the write bench gives a level of at least 548 mV at every corner at both supplies, the least at ss_m40 with 0.9 V. The sizes are ``driver_pw`` and ``driver_pl`` in ``lib/build.tcl`` and the pMOS lines of ``cells/write_driver.spice``. The full-swing peer uses the same driver.
 
+Write driver pull-down
+----------------------
+
+The pull-down of the write driver on each line is a stack of two nMOS, the enable gated by WE and the data gated by WD or WDB. In the low-swing array the low line of the selected column starts near VSS, so the stack carries little current there. The full-swing peer uses the same driver with EN in place of WE, and there both write bitlines of every column start at VDDWB. The stack must discharge the low line of each column before the written cell can flip. With the first stack, two nfet_01v8 0.84/0.15 um, peer_pattern read back 5 bits wrong at fs_m40 with 0.9 V (peer page, Write drivers at fs_m40 with 0.9 V).
+
+The sweep below replaced the 32 pull-down lines of peer_array_16x8 in copies of the fs_m40 run folder of ``signoff sim signoff/local_array.toml peer_pattern --corner fs_m40 --at vdd=0.9`` at revision 517d4b7, with the device type and width changed and the drawn junction areas kept. The corner's model lines, temperature and supply were changed for the other points. Each copy ran the whole pattern, and ``tools/pattern.tcl`` judged it. The crossing points were fs_m40, ss_m40, sf_m40, ff_125, fs_125 and sf_125 with 0.9 V, and fs_m40 and sf_m40 with 1.0 V. Besides the errors, the table gives two figures taken from each run's storage nodes and write bitlines as WWL starts to fall in each write cycle:
+
+- the written gap, the least difference between the written cell's Q and QB over the eight writes, signed by the written value, so that a write that has not yet flipped the cell is negative;
+- the highest low bitline, the highest of the eight write bitlines that the driver pulls down in the written columns.
+
+A scratch script that is not part of the project read both figures from each run's ``pattern_hold.txt``. For the first stack at fs_m40 it gives a written gap of -207.1 mV for cell 0 of column 0, against -214 mV (Q at 0.156 V, QB at 0.370 V) at the same instant in a separate run of the first cycle alone with a 0.05 ns step (peer page, Write drivers at fs_m40 with 0.9 V).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Pull-down nMOS (W/L um)
+     - Errors at the eight points
+     - Written gap, fs_m40 0.9 V (mV)
+     - Written gap, ss_m40 0.9 V (mV)
+     - Highest low bitline, fs_m40 0.9 V (mV)
+     - Highest low bitline, fs_125 0.9 V (mV)
+   * - nfet_01v8 0.84/0.15, the first stack
+     - 5 at fs_m40 0.9 V, 0 elsewhere
+     - -207.1
+     - 258.4
+     - 72.1
+     - 15.9
+   * - nfet_01v8 1.26/0.15
+     - 0
+     - 800.9
+     - 301.2
+     - 1.5
+     - 9.9
+   * - nfet_01v8 1.68/0.15
+     - 0
+     - 893.0
+     - 324.1
+     - 0.5
+     - 8.0
+   * - nfet_01v8_lvt 0.42/0.15
+     - 0
+     - 141.7
+     - 262.9
+     - 41.7
+     - 35.6
+   * - nfet_01v8_lvt 0.84/0.15
+     - 0
+     - 893.8
+     - 322.9
+     - -0.1
+     - 11.5
+
+At the other six points every variant writes every cell, with a written gap of at least 363.9 mV. A DC operating point of the stack alone, both gates at 0.9 V and 0.45 V across it at -40 C, gives the same order: 2.6 uA for two nfet_01v8 0.84/0.15 um at fs, 9.3 uA for 1.68/0.15 um and 9.6 uA for nfet_01v8_lvt 0.84/0.15 um.
+
+The drawn pull-down is two nfet_01v8_lvt 0.84/0.15 um, on each line. It gives the margin of the doubled standard stack at the same size, so the driver row keeps its height, the arrays keep their area and the bitlines carry no more junction. Off at ff_125, with 0.9 V across it, the low-Vt stack leaks 0.12 nA, against 0.014 nA for the standard one, which is small against the LSBD that holds a half-selected line. The driver is drawn with ``strip::devices`` of kind ``lvt`` in ``lib/write_driver.tcl``, and the nMOS lines of ``cells/write_driver.spice`` name nfet_01v8_lvt. Only ``write_driver.mag`` changed among the files that ``make`` writes into ``build/mag``, with the timestamps removed, and the five cells stay clean in DRC and match in LVS (``signoff run signoff/local_array.toml --only drawn``).
+
 Column logic NOR pull-ups
 -------------------------
 

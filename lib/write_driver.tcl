@@ -21,7 +21,7 @@ proc write_driver::draw {name sizes width} {
     strip::rails $frame 0 $width
     set terminals [strip::devices $frame 0.26 {
         {WBL WBL} {WDB WDB} {~ ~} {WE WEB} {VSS VDDWB} {WE WEB} {~ ~} {WD WD high} {WBLN WBLN}
-    } plvt 0.15 [dict get $sizes driver_pl]]
+    } lvt 0.15 [dict get $sizes driver_pl]]
     strip::to_rail 1.86 $n_y $vss_y
     strip::to_rail 1.86 $p_y $vdd_y
 

@@ -47,7 +47,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | column_logic | inverters for RDB, CLEB, WDB, EQB and WEB, and the gates LE = NOR(CLE, DRN) and WE = NOR(CLEB, DRN) | through the arrays |
 | lsbd | low-swing bitline driver: four two-high nMOS stacks, the pull-ups low-Vt from VDDWB | through the arrays |
 | equalizer | CMOS transmission gate between WBL and WBLN, gated by EQ and EQB | through the arrays |
-| write_driver | two tristate inverters, WDB onto WBL and WD onto WBLN, enabled by WE and WEB, with low-Vt 1.68/0.5 um pMOS | through the arrays |
+| write_driver | two tristate inverters, WDB onto WBL and WD onto WBLN, enabled by WE and WEB, with low-Vt 0.84/0.15 um nMOS and 1.68/0.5 um pMOS | through the arrays |
 | peer_logic | the full-swing peer's column logic: transmission gates that pass WD in the selected column and RDB in a half-selected one as D, inverters for CLEB, RDB, DB and the driver enable EN, every pMOS low-Vt | through the peers |
 | wbl_precharge | one low-Vt pMOS from VDDWB to each of WBL and WBLN, gated by WPREB, in the peer only | through the peers |
 | guard_ring | closed ring of p+ tap, li1 and met1 tied to VSS, sized to the array it encloses | through the arrays |
