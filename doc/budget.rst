@@ -827,6 +827,11 @@ Every row keeps its figure. Only read1_margin moved, by 0.16 mV with the coarser
      - 0 (ss_m40 vdd=0.9)
      - met
 
+CI run at revision 80783e5
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Revision 80783e5 adds the row peer_pattern_low_supply, one more run of peer_pattern at fs_m40 with 0.9 V, and draws the write driver's nMOS low-Vt (sizing report, Write driver pull-down). ``.ci/run`` on a clean clone of it, held to cores 0 and 1 with ``taskset -c 0,1``, CI=true and an empty HOME, took 4125 s of wall time and 131.5 core-minutes (7647.1 s user and 244.2 s system). It printed ``559 passed, 0 failed (1 listed misses)`` and ended ``SIGNOFF OPEN``, with the spec check at 3748 s for 11 of its 12 items and the faults check at 152 s. The machine was not idle. For most of the run its other six cores ran a second ``.ci/run`` and then the Monte Carlo runs of the sizing report, so this time may be longer than on an idle machine. The new run took 66 s in it. The run is 9 minutes over the 60 of the architecture and 11.5 core-minutes over the 120 of the budget.
+
 
 Projection
 ----------

@@ -246,7 +246,7 @@ The low-swing array writes and reads back every bit at all five points. The peer
 Both pattern benches at 0.9 V
 -----------------------------
 
-With the low-Vt pull-down in the write driver (sizing report, Write driver pull-down), both pattern benches were run at all 15 corners with 0.9 V on the capacitance extractions, with ``signoff sim signoff/local_array.toml pattern peer_pattern --corner tt_m40,tt_27,tt_125,ss_m40,ss_27,ss_125,ff_m40,ff_27,ff_125,sf_m40,sf_27,sf_125,fs_m40,fs_27,fs_125 --at vdd=0.9 -j 8`` on a tree that differs from revision 517d4b7 only in that mend, the peer_pattern_low_supply row and documents. The 30 runs took 5.4 minutes on the 8-core development machine.
+With the low-Vt pull-down in the write driver (sizing report, Write driver pull-down), both pattern benches were run at all 15 corners with 0.9 V on the capacitance extractions, with ``signoff sim signoff/local_array.toml pattern peer_pattern --corner tt_m40,tt_27,tt_125,ss_m40,ss_27,ss_125,ff_m40,ff_27,ff_125,sf_m40,sf_27,sf_125,fs_m40,fs_27,fs_125 --at vdd=0.9 -j 8`` on the working tree that was then committed as revision 80783e5, whose layouts, cells and benches it already held. The 30 runs took 5.4 minutes on the 8-core development machine.
 
 .. list-table::
    :header-rows: 1

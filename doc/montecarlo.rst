@@ -13,6 +13,8 @@ Method
 
 signoff draws every sample with a fixed seed. Sample n runs ngspice with ``.option seed=n``, so the 300 samples use the seeds 1 to 300, and samples 1 to 40 are exactly the samples of CI. The three corners use the same seeds. Each sample loads the ``_mm`` section of the kit's combined model library for its process (``tt_mm``, ``fs_mm`` or ``ff_mm``). That section sets MC_MM_SWITCH=1 and MC_PR_SWITCH=0, so every device takes its own local mismatch on top of the process corner, and no global process spread is added.
 
+A sample's draw for one device can depend on the other devices of the netlist. A change of device type in a netlist can therefore draw new mismatch for other devices under the same seed, and figures of two revisions are comparable only as statistics, not sample by sample (sizing report, Write driver pull-down).
+
 The report reads both figures of every sample from the output of the bench's post script. Sigma is the sample standard deviation (n - 1), which is also what signoff takes for its 3sigma statistic. The report checks each mean minus three sigma against the figure that signoff wrote for the same samples, and it stops on any difference, on a missing sample and on a figure it cannot read.
 
 Results

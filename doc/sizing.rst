@@ -304,6 +304,37 @@ At the other six points every variant writes every cell, with a written gap of a
 
 The drawn pull-down is two nfet_01v8_lvt 0.84/0.15 um, on each line. It gives the margin of the doubled standard stack at the same size, so the driver row keeps its height, the arrays keep their area and the bitlines carry no more junction. Off at ff_125, with 0.9 V across it, the low-Vt stack leaks 0.12 nA, against 0.014 nA for the standard one, which is small against the LSBD that holds a half-selected line. The driver is drawn with ``strip::devices`` of kind ``lvt`` in ``lib/write_driver.tcl``, and the nMOS lines of ``cells/write_driver.spice`` name nfet_01v8_lvt. Only ``write_driver.mag`` changed among the files that ``make`` writes into ``build/mag``, with the timestamps removed, and the five cells stay clean in DRC and match in LVS (``signoff run signoff/local_array.toml --only drawn``).
 
+With the low-Vt pull-down drawn, ``.ci/run`` on a clean clone of revision 80783e5 gave the same figure as on a clean clone of revision 4b96cd4 for every value of the rows hold_snm, write_margin, half_select, half_select_corners, pattern, peer_pattern, half_select_low_supply, the area rows and the bitcell's mismatch rows. The other rows moved as follows:
+
+- write_time is shorter at 29 of its 30 points, for example 14.826 ns to 14.739 ns at ss_m40 with 0.9 V and 1.599 ns to 0.855 ns at fs_125 with 0.9 V. At sf_m40 with 0.9 V it is still the lower bound 17.95 ns.
+- wbl_ratio is lower at 14 of the 15 corners, 0.4251 to 0.4207 at ff_125 and 0.4247 to 0.4173 at fs_125. At ss_m40 it rose from 0.244791 to 0.244846.
+- read_access is 5.7 ps longer at sf_27 (3.612 ns to 3.618 ns) and 2.0 ps longer at sf_125, and within 0.1 ps elsewhere. read1_margin at ff_125 went from 418.04 mV to 417.99 mV. The read bench at sf_27 gives the same 5.7 ps with ``reltol=1e-4``. With the enable-gated nMOS of both stacks made standard again in a copy of the run folder, 5.1 ps of it goes away, and with all four nMOS standard the access time is that of revision 4b96cd4 to the last digit. The path by which the driver's stacks, which are off in a read, slow it was not found.
+- half_select_sigma went from 0.0132 to 0.0228 at sf_m40 and from 0.0108 to 0.0168 at ss_m40, over the 40 samples of CI, against a limit of 0.25.
+
+The last change comes from the draws, not from the devices alone. In the kit's mismatch models a sample's draw for one device can depend on the other devices of the netlist. In a deck of two nfet_01v8 and one pfet_01v8, making the first nMOS low-Vt changed the current of the second nMOS under the same seed, so a sample of the array can draw new mismatch for the nMOS of its cells. ``signoff sim signoff/local_array.toml disturb --corner sf_m40 --samples 300`` on both revisions gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Revision
+     - Mean margin (mV)
+     - Sigma (mV)
+     - Sigma/mean
+     - Three least margins (mV)
+   * - 517d4b7, standard pull-down
+     - 946.2
+     - 14.0
+     - 0.0148
+     - 868.1, 869.8, 875.7
+   * - 80783e5, low-Vt pull-down
+     - 946.6
+     - 16.2
+     - 0.0171
+     - 819.5, 842.6, 857.1
+
+The means agree within 0.4 mV, and without the three least samples the sigmas are 11.9 mV and 12.1 mV. Both sets have six samples under 900 mV. The difference lies in the few least samples. The two least samples of revision 80783e5 (819.5 mV and 842.6 mV) gave 963.8 mV and 956.3 mV when their eight pull-down lines were made standard again in a copy of the run folder, and two of the three least of revision 517d4b7 (869.8 mV and 875.7 mV) gave 952.4 mV and 964.4 mV when theirs were made low-Vt. Each swap therefore redraws the sample, so a sample-by-sample comparison of the two designs was not possible, and a real widening of the tail by the low-Vt devices is not excluded by these runs.
+
 Column logic NOR pull-ups
 -------------------------
 
