@@ -163,6 +163,8 @@ The bench's second cycle half-selects the cell written in the first, so it also 
 
 At 1.0 V the written cell keeps more than 931 mV between its nodes at both points. At ss_m40 with 0.9 V the cell written with 0 comes within 65.2 mV of a flip and recovers, a near miss. Its new high node had passed half the supply only 14.96 ns after WWL rose, 3 ns before the next cycle began. At revision a38dd54, with the narrower NOR pull-ups, the same gap was 145.9 mV. At sf_m40 with 0.9 V neither write completes within its cycle, and the cell written with 0 crosses its partner by 338.1 mV while half-selected (323.5 mV at revision a38dd54), so the write-back takes it back to 1 and its new value is lost. This is the same limit as the write_time row at that point, the cell's own pull-up at -40 C and 0.9 V.
 
+With the low-Vt pull-down of the write driver (sizing report, Write driver pull-down), ``make study-written CORES=8`` at revision f120744 gives 126.7 mV for the cell written with 0 at ss_m40 with 0.9 V, still a near miss but twice the 65.2 mV above, and -338.2 mV at sf_m40 with 0.9 V, where neither write completes in its cycle. The six other gaps are within 5.5 mV of the table.
+
 Pattern benches of the 16x8 arrays
 -----------------------------------
 
