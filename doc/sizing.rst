@@ -300,7 +300,7 @@ A scratch script that is not part of the project read both figures from each run
      - -0.1
      - 11.5
 
-At the other six points every variant writes every cell, with a written gap of at least 363.9 mV. A DC operating point of the stack alone, both gates at 0.9 V and 0.45 V across it at -40 C, gives the same order: 2.6 uA for two nfet_01v8 0.84/0.15 um at fs, 9.3 uA for 1.68/0.15 um and 9.6 uA for nfet_01v8_lvt 0.84/0.15 um.
+At the other six points every variant writes every cell, with a written gap of at least 363.9 mV. A DC operating point of the stack alone, both gates at 0.9 V and 0.45 V across it at -40 C, gives the same order: at fs the stack of two nfet_01v8 1.68/0.15 um carries 9.3 uA, about as much as the low-Vt stack of the drawn size (peer page, Write drivers at fs_m40 with 0.9 V, has the currents of both 0.84/0.15 um stacks).
 
 The drawn pull-down is two nfet_01v8_lvt 0.84/0.15 um, on each line. It gives the margin of the doubled standard stack at the same size, so the driver row keeps its height, the arrays keep their area and the bitlines carry no more junction. Off at ff_125, with 0.9 V across it, the low-Vt stack leaks 0.12 nA, against 0.014 nA for the standard one, which is small against the LSBD that holds a half-selected line. The driver is drawn with ``strip::devices`` of kind ``lvt`` in ``lib/write_driver.tcl``, and the nMOS lines of ``cells/write_driver.spice`` name nfet_01v8_lvt. Only ``write_driver.mag`` changed among the files that ``make`` writes into ``build/mag``, with the timestamps removed, and the five cells stay clean in DRC and match in LVS (``signoff run signoff/local_array.toml --only drawn``).
 
@@ -311,7 +311,7 @@ With the low-Vt pull-down drawn, ``.ci/run`` on a clean clone of revision 80783e
 - read_access is 5.7 ps longer at sf_27 (3.612 ns to 3.618 ns) and 2.0 ps longer at sf_125, and within 0.1 ps elsewhere. read1_margin at ff_125 went from 418.04 mV to 417.99 mV. The read bench at sf_27 gives the same 5.7 ps with ``reltol=1e-4``. With the enable-gated nMOS of both stacks made standard again in a copy of the run folder, 5.1 ps of it goes away, and with all four nMOS standard the access time is that of revision 4b96cd4 to the last digit. The path by which the driver's stacks, which are off in a read, slow it was not found.
 - half_select_sigma went from 0.0132 to 0.0228 at sf_m40 and from 0.0108 to 0.0168 at ss_m40, over the 40 samples of CI, against a limit of 0.25.
 
-The last change comes from the draws, not from the devices alone. In the kit's mismatch models a sample's draw for one device can depend on the other devices of the netlist. In a deck of two nfet_01v8 and one pfet_01v8, making the first nMOS low-Vt changed the current of the second nMOS under the same seed, so a sample of the array can draw new mismatch for the nMOS of its cells. ``signoff sim signoff/local_array.toml disturb --corner sf_m40 --samples 300`` on both revisions gives:
+The last change is at least partly a change of draws. In the kit's mismatch models a sample's draw for one device can depend on the other devices of the netlist. In a deck of two nfet_01v8 and one pfet_01v8, making the first nMOS low-Vt changed the current of the second nMOS under the same seed, so a sample of the array can draw new mismatch for the nMOS of its cells. ``signoff sim signoff/local_array.toml disturb --corner sf_m40 --samples 300`` on both revisions gives:
 
 .. list-table::
    :header-rows: 1
