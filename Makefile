@@ -15,10 +15,12 @@ CELL_SOURCES := $(wildcard cells/*.spice)
 
 all: layout netlists
 
-# Draw every cell with the Magic procedures; one run writes every GDS file
-layout: build/gds/bitcell_tile.gds $(ARRAYS:%=build/gds/%.gds)
+# Draw every cell with the Magic procedures; one run writes every GDS file and the LEF abstracts
+LEFS := build/lef/local_array_16x2.lef build/lef/local_array_16x8.lef
 
-$(ARRAYS:%=build/gds/%.gds): build/gds/bitcell_tile.gds
+layout: build/gds/bitcell_tile.gds $(ARRAYS:%=build/gds/%.gds) $(LEFS)
+
+$(ARRAYS:%=build/gds/%.gds) $(LEFS): build/gds/bitcell_tile.gds
 
 build/gds/bitcell_tile.gds: $(LAYOUT_SOURCES)
 	@echo "== drawing the layouts in Magic (log in build/layout.log)"

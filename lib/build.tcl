@@ -132,5 +132,22 @@ foreach cell $signed {
     gds write [file join $folder gds $cell.gds]
     puts "wrote $folder/gds/$cell.gds"
 }
+
+# Write the LEF abstracts of the local arrays: pins, and obstructions over the rest of each
+# layer. Magic heads the file with NOWIREEXTENSIONATPIN, which LEF 5.6 made obsolete and which
+# OpenROAD warns about, so the line is dropped.
+file mkdir [file join $folder lef]
+foreach cell {local_array_16x2 local_array_16x8} {
+    load $cell
+    set path [file join $folder lef $cell.lef]
+    lef write $path -hide
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    set stream [open $path w]
+    puts -nonewline $stream [regsub -line {^\s*NOWIREEXTENSIONATPIN ON ;\n} $text ""]
+    close $stream
+    puts "wrote $path"
+}
 puts "LAYOUT DONE"
 quit -noprompt

@@ -120,6 +120,43 @@ proc local_array::peer_bitlines {origins width column layout array_top write_y} 
     draw::rect metal1 [expr {min($from, $to) - $half}] $low [expr {max($from, $to) + $half}] $high
 }
 
+# Bits NAME[0] to NAME[COUNT - 1]
+proc local_array::bus {name count} {
+    set bits {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend bits "$name\[$index\]"
+    }
+    return $bits
+}
+
+# Ports of an array in the order of its schematic, each with its class and use
+proc local_array::port_list {rows columns peer} {
+    set inputs [concat [local_array::bus WWL $rows] [local_array::bus RWL $rows] \
+        [local_array::bus CLE $columns] DRN [expr {$peer ? "WPREB" : "EQ"}] PREB RDE [local_array::bus WD $columns]]
+    set ports {}
+    foreach name $inputs {
+        lappend ports $name input signal
+    }
+    foreach name [local_array::bus GRBL $columns] {
+        lappend ports $name output signal
+    }
+    lappend ports VDDWB inout power VDD inout power VSS inout ground
+    return $ports
+}
+
+# Label port NAME of PORTS on a layer over a rectangle in um, numbered from 1 in the schematic's order
+proc local_array::pin {ports name layer x1 y1 x2 y2} {
+    set index 0
+    foreach {port class use} $ports {
+        incr index
+        if {$port eq $name} {
+            draw::pin $name $layer $x1 $y1 $x2 $y2 $index $class $use
+            return
+        }
+    }
+    error "$name is no port of the schematic"
+}
+
 # Draw NAME with ROWS rows and COLUMNS columns from the primitive cells in CELLS, with a
 # dummy column at each edge of the core when DUMMY_COLUMNS is set. SCHEME lsbd draws the
 # low-swing write-back periphery, and peer the full-swing one: the write driver on the array,
@@ -308,18 +345,19 @@ proc local_array::draw {name rows columns sizes layout cells {dummy_columns 0} {
     }
 
     # Ports
+    set ports [local_array::port_list $rows $columns $peer]
     set mark 0.05
-    draw::port VSS metal3 [expr {$left - $mark}] [expr {$top - 1.0}] [expr {$left + $mark}] [expr {$top - 0.9}]
-    draw::port VDD metal3 [expr {$right - $mark}] [expr {$top - 1.0}] [expr {$right + $mark}] [expr {$top - 0.9}]
+    local_array::pin $ports VSS metal3 [expr {$left - $mark}] [expr {$top - 1.0}] [expr {$left + $mark}] [expr {$top - 0.9}]
+    local_array::pin $ports VDD metal3 [expr {$right - $mark}] [expr {$top - 1.0}] [expr {$right + $mark}] [expr {$top - 0.9}]
     set vddwb_y [expr {$peer ? $pre_y : $write_y + $down_height}]
-    draw::port VDDWB metal2 0.05 [expr {$vddwb_y - $mark}] 0.15 [expr {$vddwb_y + $mark}]
+    local_array::pin $ports VDDWB metal2 0.05 [expr {$vddwb_y - $mark}] 0.15 [expr {$vddwb_y + $mark}]
     for {set row 0} {$row < $rows} {incr row} {
         set index [expr {$row + 1}]
         set y [expr {$array_y + $index * $pitch}]
         foreach port {WWL RWL} key {wwl_y rwl_y} {
             set local [dict get $frame $key]
             set at [expr {$index % 2 ? $y + $row_height - $local : $y + $local}]
-            draw::port "$port\[$row\]" metal2 0.05 [expr {$at - $mark}] 0.15 [expr {$at + $mark}]
+            local_array::pin $ports "$port\[$row\]" metal2 0.05 [expr {$at - $mark}] 0.15 [expr {$at + $mark}]
         }
     }
     set crossing [list \
@@ -335,15 +373,22 @@ proc local_array::draw {name rows columns sizes layout cells {dummy_columns 0} {
             DRN [expr {$logic_y + $h1 + $h2 + [lindex [dict get $logic r3 low_tracks] 0]}]
     }
     foreach {port y} $crossing {
-        draw::port $port metal2 0.05 [expr {$y - $mark}] 0.15 [expr {$y + $mark}]
+        local_array::pin $ports $port metal2 0.05 [expr {$y - $mark}] 0.15 [expr {$y + $mark}]
     }
     for {set column 0} {$column < $columns} {incr column} {
         foreach port {CLE WD} {
             set x [local_array::column_x $origins $width $column [column_logic::line $port]]
-            draw::port "$port\[$column\]" metal3 [expr {$x - $mark}] [expr {$top - 0.15}] [expr {$x + $mark}] [expr {$top - 0.05}]
+            local_array::pin $ports "$port\[$column\]" metal3 [expr {$x - $mark}] [expr {$top - 0.15}] [expr {$x + $mark}] [expr {$top - 0.05}]
         }
         set x [local_array::column_x $origins $width $column [local_read::grbl_line $layout]]
-        draw::port "GRBL\[$column\]" metal3 [expr {$x - $mark}] 0.05 [expr {$x + $mark}] 0.15
+        local_array::pin $ports "GRBL\[$column\]" metal3 [expr {$x - $mark}] 0.05 [expr {$x + $mark}] 0.15
+    }
+
+    # Check that every port of the schematic is drawn
+    foreach {port class use} $ports {
+        if {[catch {port $port index}]} {
+            error "port $port of the schematic is not drawn in $name"
+        }
     }
 
     # Label the storage nodes of every core cell on their li strips. The benches set them
@@ -356,7 +401,7 @@ proc local_array::draw {name rows columns sizes layout cells {dummy_columns 0} {
         for {set column 0} {$column < $columns} {incr column} {
             foreach {node key} {q q_x qb qb_x} {
                 set x [local_array::column_x $origins $width $column [dict get $layout $key]]
-                draw::port "$node${row}_$column" li [expr {$x - $mark}] [expr {$at - $mark}] [expr {$x + $mark}] [expr {$at + $mark}]
+                draw::label_net "$node${row}_$column" li [expr {$x - $mark}] [expr {$at - $mark}] [expr {$x + $mark}] [expr {$at + $mark}]
             }
         }
     }

@@ -68,12 +68,21 @@ proc draw::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Label a port on a layer over a rectangle in um
-proc draw::port {name layer x1 y1 x2 y2} {
+# Label a net on a layer over a rectangle in um
+proc draw::label_net {name layer x1 y1 x2 y2} {
     set scale [expr {1.0 / [rules::get grid]}]
     box values [expr {round($x1 * $scale)}] [expr {round($y1 * $scale)}] \
         [expr {round($x2 * $scale)}] [expr {round($y2 * $scale)}]
     label $name FreeSans 0.1 0 0 0 c $layer
+}
+
+# Label a port and make it a Magic port with its number, class (input, output or inout) and use
+# (signal, power or ground), which the LEF writer and the extraction take over
+proc draw::pin {name layer x1 y1 x2 y2 index class use} {
+    draw::label_net $name $layer $x1 $y1 $x2 $y2
+    port make $index
+    port class $class
+    port use $use
 }
 
 # Place a square cut of a contact type centred on (x, y)
