@@ -190,7 +190,7 @@ The three views agree on every bit. The runs on the RC extraction took 79 to 84 
 Ports
 -----
 
-Every port is labelled on metal in the top cell.
+Every port is a Magic port on metal in the top cell. The tiler numbers the ports from 1 in the order of the schematic's ``.subckt`` line and gives each its class (input, output, or bidirectional for a supply) and use (signal, power or ground), which the LEF writer takes over. ``tests/test_ports.tcl`` reads the built ``.mag`` of all four arrays and holds their ports to the schematics. The storage-node labels ``q<row>_<column>`` and ``qb<row>_<column>`` stay plain labels, so they are no pins of the abstract.
 
 .. list-table::
    :header-rows: 1
@@ -228,6 +228,32 @@ Every port is labelled on metal in the top cell.
      - supply
      - met3
      - the straps over the right and left edge taps
+
+LEF abstract
+------------
+
+``make`` writes the abstracts ``build/lef/local_array_16x8.lef`` and ``build/lef/local_array_16x2.lef`` with Magic's ``lef write -hide`` from the built layouts. Each is a macro of class BLOCK with the size of its layout and guard ring, a pin for every port of the table above with its direction and use, and obstructions over the rest of the nwell, li1, met1, met2 and met3. A pin is the piece of its net's metal at the label, on the edge that the table gives. Nothing is drawn on met4 or above, so the level above can route over the block there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Macro
+     - Size (um)
+     - Pins
+     - Origin (um)
+   * - local_array_16x8
+     - 42.10 by 110.43
+     - 63
+     - 0.61, 0.61
+   * - local_array_16x2
+     - 10.32 by 110.43
+     - 45
+     - 0.61, 0.61
+
+The origin lies 0.61 um inside the macro's lower left corner, because the guard ring and its implant reach that far beyond the frame. The figures are those of ``signoff run signoff/local_array.toml --only lef,rebuilt`` at revision 8561261.
+
+The committed copies in ``views/`` must equal the built ones (signoff's rebuilt check), and signoff's lef check judges them against the layouts. Magic heads the file with NOWIREEXTENSIONATPIN, which LEF 5.6 made obsolete and which OpenROAD warns about, so the build drops that line. ``tests/test_lef.tcl`` reads each abstract into OpenROAD after the kit's technology LEF (``sky130_fd_sc_hd__nom.tlef``) with ``tools/check_lef.tcl``, which fails on any warning or error that OpenROAD prints and on pins that differ from the schematic's ports in name, order, direction or use.
 
 Periphery rows
 --------------

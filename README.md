@@ -16,6 +16,8 @@ You need these on your PATH:
 | KLayout | the kit's DRC deck |
 | tclsh 8.6 with tcllib | the build scripts, tools and tests |
 | python3 with the `klayout` module | the area bench and the guard ring check (`$PYTHON_EXE` if it is set) |
+| OpenROAD | the read test of the LEF abstracts |
+| Icarus Verilog (`iverilog`, `vvp`) | the test of the behavioural model |
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification table |
 
 `PDK_ROOT` must name the folder that holds `sky130A`. The benches use its combined model library.
@@ -29,7 +31,7 @@ make
 make test
 ```
 
-`make` draws every layout into `build/mag/` and `build/gds/` and extracts the netlists of the bitcell tile, the two local arrays and the peer into `build/extracted/`, where the own tests simulate those of the tile, the 16x2 array and the peer. `make test` runs `make check-guard`, the own tests in `tests/` and then `signoff run signoff/local_array.toml`. `make check-guard` looks for a closed guard ring tied to VSS around every array (see the local array page). The own tests end with a line such as `84 passed, 0 failed`.
+`make` draws every layout into `build/mag/` and `build/gds/`, writes the LEF abstracts of the two local arrays into `build/lef/`, and extracts the netlists of the bitcell tile, the two local arrays and the peer into `build/extracted/`, where the own tests simulate those of the tile, the 16x2 array and the peer. `make test` runs `make check-guard`, the own tests in `tests/` and then `signoff run signoff/local_array.toml`. `make check-guard` looks for a closed guard ring tied to VSS around every array (see the local array page). The own tests end with a line such as `84 passed, 0 failed`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which holds a row for each cell, bench, fault or figure of the specification that is not built or not met yet. `make clean` removes `build/`.
 
@@ -51,8 +53,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | peer_logic | the full-swing peer's column logic: transmission gates that pass WD in the selected column and RDB in a half-selected one as D, inverters for CLEB, RDB, DB and the driver enable EN, every pMOS low-Vt | through the peers |
 | wbl_precharge | one low-Vt pMOS from VDDWB to each of WBL and WBLN, gated by WPREB, in the peer only | through the peers |
 | guard_ring | closed ring of p+ tap, li1 and met1 tied to VSS, sized to the array it encloses | through the arrays |
-| local_array_16x2 | 16 rows by 2 columns with dummy rows, the read path, the write periphery, the column logic and a guard ring | yes |
-| local_array_16x8 | the whole block: 16 rows by 8 columns, tiled by the same procedure with a dummy column at each edge and a middle tap strip | yes, on its capacitance extraction |
+| local_array_16x2 | 16 rows by 2 columns with dummy rows, the read path, the write periphery, the column logic and a guard ring, with a LEF abstract in `views/` | yes |
+| local_array_16x8 | the whole block: 16 rows by 8 columns, tiled by the same procedure with a dummy column at each edge and a middle tap strip, with a LEF abstract and a behavioural Verilog model in `views/` | yes, on its capacitance extraction |
 | peer_array_16x2 | the full-swing write-back peer of local_array_16x2: the same rows of bitcells and read path, the write driver on the array, the write bitline precharge and the peer logic | yes |
 | peer_array_16x8 | the whole peer: 16 rows by 8 columns, tiled with the options of local_array_16x8 | yes, on its capacitance extraction |
 
