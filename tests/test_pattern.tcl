@@ -97,7 +97,24 @@ foreach {bench scheme level} {pattern.sp lsbd 0 peer_pattern.sp peer "\{vdd\}"} 
     set deck [deck_text $bench]
     set order [lmap {match row} [regexp -all -inline -line {^vwwl(\d+) } $deck] {set row}]
     test::check "pattern: $bench writes the rows in the tool's order" \
-        [expr {$order eq $pattern::written_rows}] "deck writes rows $order, tool expects $pattern::written_rows"
+        [expr {$order eq [pattern::written_rows]}] "deck writes rows $order, tool expects [pattern::written_rows]"
+
+    # The array's wordlines come from the stimulus only in the addressed rows, and are tied low elsewhere
+    set nodes {}
+    if {[regexp {\nxdut ([^\n]*(?:\n\+[^\n]*)*)} $deck -> instance]} {
+        set nodes [regexp -all -inline {\S+} [string map {"\n+" " "} $instance]]
+    }
+    set read_rows [lmap cycle [pattern::reads] {lindex $cycle 0}]
+    set wrong {}
+    for {set row 0} {$row < $pattern::rows} {incr row} {
+        set wwl [expr {$row in [pattern::written_rows] ? "wwl$row" : "low"}]
+        set rwl [expr {$row in [pattern::written_rows] || $row in $read_rows ? "rwl$row" : "low"}]
+        if {[lindex $nodes $row] ne $wwl || [lindex $nodes [expr {$pattern::rows + $row}]] ne $rwl} {
+            lappend wrong $row
+        }
+    }
+    test::check "pattern: $bench drives the wordlines of the rows that the sequence addresses" \
+        [expr {[llength $nodes] && $wrong eq ""}] "[llength $nodes] nodes on xdut; rows $wrong"
 
     set wrong {}
     for {set row 0} {$row < $pattern::rows} {incr row} {
@@ -125,13 +142,16 @@ foreach {bench scheme level} {pattern.sp lsbd 0 peer_pattern.sp peer "\{vdd\}"} 
         [expr {$wrong eq ""}] "lines $wrong"
 
     set wrong {}
-    foreach row $pattern::written_rows column {0 1 2 3 4 5 6 7} {
-        set value [pattern::expected $row $column]
-        if {![regexp -line "^vwd$column wd$column 0 (\\S+)$" $deck -> written] || $written ne [expr {$value ? "\{vdd\}" : "0"}]} {
+    foreach cycle [dict get [pattern::sequence] cycles] {
+        if {[dict get $cycle kind] ne "write"} {
+            continue
+        }
+        set column [dict get $cycle column]
+        if {![regexp -line "^vwd$column wd$column 0 (\\S+)$" $deck -> written] || $written ne [expr {[dict get $cycle data] ? "\{vdd\}" : "0"}]} {
             lappend wrong $column
         }
     }
-    test::check "pattern: $bench writes the inverse of each start value" [expr {$wrong eq ""}] "columns $wrong"
+    test::check "pattern: $bench writes the data of the sequence" [expr {$wrong eq ""}] "columns $wrong"
 
     foreach {table names} [list pattern_read.txt [pattern::read_names] pattern_hold.txt [pattern::hold_names]] {
         set listed [deck_list $deck $table]

@@ -1,13 +1,12 @@
 # Pattern bench read-back errors and read time
 
 source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+source [file join [file dirname [file normalize [info script]]] pattern_sequence.tcl]
 
 namespace eval pattern {
-    variable rows 16
-    variable columns 8
-
-    # Row in which each column is written, column 0 first; the reads follow the same order
-    variable written_rows {0 1 2 3 5 6 7 8}
+    variable rows $pattern_sequence::rows
+    variable columns $pattern_sequence::columns
+    variable sequence_path [file join [file dirname [file dirname [file normalize [info script]]]] benches pattern_sequence.txt]
 }
 
 # Stop with a message about the input
@@ -15,19 +14,41 @@ proc pattern::fail {message} {
     return -code error -errorcode {INPUT PATTERN} $message
 }
 
-# Start value of a cell: a checkerboard
-proc pattern::start_value {row column} {
-    return [expr {($row + $column) % 2}]
+# Read the benches' sequence once
+proc pattern::sequence {} {
+    variable sequence_path
+    variable sequence
+    if {![info exists sequence]} {
+        set sequence [pattern_sequence::load $sequence_path]
+    }
+    return $sequence
 }
 
-# Value that a column must read back from a written row
-proc pattern::expected {row column} {
-    variable written_rows
-    set value [start_value $row $column]
-    if {[lindex $written_rows $column] == $row} {
-        set value [expr {1 - $value}]
+proc pattern::start_value {row column} {
+    return [pattern_sequence::start_value $row $column]
+}
+
+# Rows of the write cycles, in their order
+proc pattern::written_rows {} {
+    set rows {}
+    foreach cycle [dict get [sequence] cycles] {
+        if {[dict get $cycle kind] eq "write"} {
+            lappend rows [dict get $cycle row]
+        }
     }
-    return $value
+    return $rows
+}
+
+# Read cycles in their order; return a list of {row values}, the values that the columns of the
+# row must read back, column 0 first
+proc pattern::reads {} {
+    set reads {}
+    foreach cycle [dict get [sequence] cycles] values [pattern_sequence::replay [sequence]] {
+        if {[dict get $cycle kind] eq "read"} {
+            lappend reads [list [dict get $cycle row] $values]
+        }
+    }
+    return $reads
 }
 
 # Read a table and pick the named columns; return a dict of name to {times values}
@@ -112,10 +133,9 @@ proc pattern::read_pulse {path picked row half} {
 # Vectors of the read table, in the order that the deck writes them
 proc pattern::read_names {} {
     variable columns
-    variable written_rows
     set names [list v(vdd) v(rde)]
-    foreach row $written_rows {
-        lappend names v(rwl$row)
+    foreach cycle [reads] {
+        lappend names v(rwl[lindex $cycle 0])
     }
     for {set column 0} {$column < $columns} {incr column} {
         lappend names v(grbl$column)
@@ -140,18 +160,18 @@ proc pattern::hold_names {} {
     return $names
 }
 
-# Judge the eight reads; return {wrong read-times}
+# Judge the reads; return {wrong read-times}
 # A column reads 0 when its GRBL, precharged above half swing as RWL rises, is below half as
 # RWL falls, and 1 when it stays above. A GRBL already low as RWL rises reads wrong.
 proc pattern::judge_reads {path} {
     variable columns
-    variable written_rows
     set picked [columns_of $path [read_names]]
     set half [expr {[supply $path $picked] / 2.0}]
 
     set wrong 0
     set times {}
-    foreach row $written_rows {
+    foreach cycle [reads] {
+        lassign $cycle row expected
         lassign [read_pulse $path $picked $row $half] rise fall
         for {set column 0} {$column < $columns} {incr column} {
             set grbl [dict get $picked v(grbl$column)]
@@ -160,7 +180,7 @@ proc pattern::judge_reads {path} {
                 continue
             }
             set read [expr {[value_at $grbl $fall] > $half}]
-            if {$read != [expected $row $column]} {
+            if {$read != [lindex $expected $column]} {
                 incr wrong
             }
             if {!$read} {
@@ -183,7 +203,7 @@ proc pattern::judge_reads {path} {
 proc pattern::count_changed {path scheme} {
     variable rows
     variable columns
-    variable written_rows
+    set written_rows [written_rows]
     set picked [columns_of $path [hold_names]]
     set half [expr {[supply $path $picked] / 2.0}]
 

@@ -1,7 +1,16 @@
 # Pattern tool test cases
 
 set here [file dirname [file normalize [info script]]]
-set written_rows {0 1 2 3 5 6 7 8}
+set top [file dirname [file dirname [file dirname $here]]]
+source [file join $top tools pattern_sequence.tcl]
+
+# Take the written rows from the benches' sequence
+set written_rows {}
+foreach cycle [dict get [pattern_sequence::load [file join $top benches pattern_sequence.txt]] cycles] {
+    if {[dict get $cycle kind] eq "write"} {
+        lappend written_rows [dict get $cycle row]
+    }
+}
 
 # Cycle timing in ns, as in benches/pattern.sp
 set t0 1.0
@@ -14,7 +23,7 @@ set stop [expr {$t0 + 16 * $period}]
 set base_read 2.0
 
 proc start_value {row column} {
-    return [expr {($row + $column) % 2}]
+    return [pattern_sequence::start_value $row $column]
 }
 
 # Interpolate piecewise-linear knots {time value ...}, flat outside them
