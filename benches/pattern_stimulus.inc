@@ -1,6 +1,6 @@
-* Stimulus of the pattern benches, shared by pattern.sp and peer_pattern.sp: eight writes with
-* write-back and eight reads on a 16x8 array. Each deck adds the start of its write bitlines,
-* their equalizer or precharge, and its array.
+* Stimulus of the pattern benches, shared by pattern.sp and peer_pattern.sp
+* Written by tools/pattern_stimulus.tcl from benches/pattern_sequence.txt. Each deck adds the start
+* of its write bitlines, their equalizer or precharge, and its array.
 .param vdd=1.0
 
 * KLU solves the capacitance extraction of the array in about half the time of the default solver
