@@ -1,0 +1,106 @@
+// Pattern sequence testbench
+`timescale 1ns / 1ps
+
+module pattern_tb;
+    reg [15:0] WWL;
+    reg [15:0] RWL;
+    reg [7:0] CLE;
+    reg [7:0] WD;
+    reg DRN;
+    reg EQ;
+    reg PREB;
+    reg RDE;
+    wire [7:0] GRBL;
+    supply1 VDDWB;
+    supply1 VDD;
+    supply0 VSS;
+
+    local_array_16x8 dut (.WWL(WWL), .RWL(RWL), .CLE(CLE), .DRN(DRN), .EQ(EQ), .PREB(PREB), .RDE(RDE),
+        .WD(WD), .GRBL(GRBL), .VDDWB(VDDWB), .VDD(VDD), .VSS(VSS));
+
+    // GRBL precharge of the level above
+    pullup level_above [7:0] (GRBL);
+
+    // Start values, one line a row, column 0 first
+    reg [0:7] start [0:15];
+
+    reg [8 * 256:1] start_path;
+    reg [8 * 256:1] cycles_path;
+    integer cycles_file;
+    integer cycle;
+    integer kind;
+    integer row;
+    integer column;
+    integer data;
+    integer row_index;
+    integer column_index;
+    reg [7:0] before;
+
+    // Bits of a row or bus, column 0 first
+    function [7:0] columns_first;
+        input [7:0] bits;
+        integer i;
+        for (i = 0; i < 8; i = i + 1)
+            columns_first[7 - i] = bits[i];
+    endfunction
+
+    initial begin
+        if (!$value$plusargs("start=%s", start_path) || !$value$plusargs("cycles=%s", cycles_path)) begin
+            $display("error: want +start=PATH and +cycles=PATH");
+            $finish;
+        end
+        cycles_file = $fopen(cycles_path, "r");
+        if (cycles_file == 0) begin
+            $display("error: cannot open %0s", cycles_path);
+            $finish;
+        end
+        $readmemb(start_path, start);
+
+        // Idle with RBL precharged and the write bitlines floating
+        WWL = 0;
+        RWL = 0;
+        CLE = 0;
+        WD = 0;
+        DRN = 1;
+        EQ = 1;
+        PREB = 0;
+        RDE = 0;
+
+        // Set every cell, as the benches' .ic does
+        for (row_index = 0; row_index < 16; row_index = row_index + 1)
+            for (column_index = 0; column_index < 8; column_index = column_index + 1)
+                dut.q[8 * row_index + column_index] = start[row_index][column_index];
+        #1;
+
+        // Run one cycle a line: KIND ROW COLUMN DATA, KIND 1 for a write and 0 for a read
+        cycle = 0;
+        while ($fscanf(cycles_file, "%d %d %d %d\n", kind, row, column, data) == 4) begin
+            before = columns_first(dut.q[8 * row +: 8]);
+            PREB = 1;
+            EQ = 0;
+            RWL[row] = 1;
+            CLE = kind ? (8'b1 << column) : 8'b0;
+            if (kind)
+                WD[column] = data;
+            else
+                RDE = 1;
+            #20 if (kind) DRN = 0;
+            #2 if (kind) WWL[row] = 1;
+            #10 WWL = 0;
+            #2 DRN = 1;
+
+            // Sample just before RWL falls
+            #0.9 if (!kind) $display("read %0d %0d %b", cycle, row, columns_first(GRBL));
+            #0.1 RWL = 0;
+            PREB = 0;
+            RDE = 0;
+            #1 EQ = 1;
+            #4;
+            if (kind)
+                $display("write %0d %0d %0d %0d %b %b", cycle, row, column, data, before, columns_first(dut.q[8 * row +: 8]));
+            cycle = cycle + 1;
+        end
+        $display("done %0d", cycle);
+        $finish;
+    end
+endmodule
