@@ -155,7 +155,7 @@ local_array_16x8 is the block that you place. ``local_array::draw`` builds it wi
 Pattern bench
 -------------
 
-``benches/pattern.sp`` writes and reads the whole block in 16 cycles of the architecture's 40 ns write and read cycles, with every supply at the corner's VDD. Its stimulus is in ``benches/pattern_stimulus.inc``, which the peer_pattern bench of the whole peer includes too (peer page, Pattern on the whole peer):
+``benches/pattern.sp`` writes and reads the whole block in 16 cycles of the architecture's 40 ns write and read cycles, with every supply at the corner's VDD. Its stimulus is in ``benches/pattern_stimulus.inc``, which the peer_pattern bench of the whole peer includes too (peer page, Pattern on the whole peer). ``tools/pattern_stimulus.tcl`` writes that file from ``benches/pattern_sequence.txt``, which holds the start and one line for each cycle, and ``tools/pattern.tcl`` and the test of the behavioural model read the same file (Behavioural Verilog, below). The pattern is:
 
 - The start state is a checkerboard set by ``.ic`` without ``uic``: the cell in row r and column c stores (r + c) mod 2, and every WBL and WBLN starts at VSS. The storage nodes are the nets ``q<row>_<column>`` and ``qb<row>_<column>`` that the tiler labels in every core cell, so the deck reaches them as ``xdut.q4_0`` on the schematic and on the extraction alike. signoff voids a run whose ``.ic`` names a node that the netlist lacks. ngspice alone only warns of such an ``.ic`` and goes on where the value is a plain number, so the deck also writes every node that it sets into its table of storage nodes, and a probe of a missing node stops the run with an error.
 - Cycles 0 to 7 each write one column: column c in row c for c up to 3 and in row c + 1 from 4 on, so rows 0 to 3 and 5 to 8 are written and row 4 is not. CLE of that column is high for the cycle, and WD carries the inverse of the cell's start value: 1 into columns 0 to 3 and 0 into columns 4 to 7, so both data values are written. The other seven columns are half-selected and write their own data back through the LSBD, and they hold both values along the written row.
@@ -254,6 +254,46 @@ LEF abstract
 The origin lies 0.61 um inside the macro's lower left corner, because the guard ring and its implant reach that far beyond the frame. The figures are those of ``signoff run signoff/local_array.toml --only lef,rebuilt`` at revision 8561261.
 
 The committed copies in ``views/`` must equal the built ones (signoff's rebuilt check), and signoff's lef check judges them against the layouts. Magic heads the file with NOWIREEXTENSIONATPIN, which LEF 5.6 made obsolete and which OpenROAD warns about, so the build drops that line. ``tests/test_lef.tcl`` reads each abstract into OpenROAD after the kit's technology LEF (``sky130_fd_sc_hd__nom.tlef``) with ``tools/check_lef.tcl``, which fails on any warning or error that OpenROAD prints and on pins that differ from the schematic's ports in name, order, direction or use.
+
+Behavioural Verilog
+-------------------
+
+``views/local_array_16x8.v`` models the whole block at its ports, with zero delay, for simulating the level above. Its ports are those of the schematic, in the same order. The cells start undefined, and a testbench sets them through the model's register ``q`` (bit 8 times the row plus the column) where the benches would use ``.ic``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Inputs
+     - Model
+   * - PREB low
+     - RBL of every column is precharged
+   * - PREB high, RWL of one row high
+     - RBL falls in a column whose addressed cell stores 0 and otherwise keeps its level
+   * - RDE high
+     - GRBL is pulled low where RBL fell and left undriven (z) where it stayed high, for the level above to hold
+   * - RDE low
+     - GRBL is undriven (z)
+   * - DRN low
+     - the write bitlines are driven: with WD in the column whose CLE is high, and with the value read from the RWL row in every other column (the write-back)
+   * - DRN high
+     - the write bitlines float, and EQ joins them
+   * - WWL of one row high, DRN low
+     - the cells of that row take the values of their write bitlines
+
+The model gives x where the transistor array would write or read an undefined value:
+
+- two or more WWL high, x in every cell of those rows
+- WWL high while DRN is high, so that the cells see floating bitlines, x in that row
+- a write-back with no RWL or more than one RWL high, x in the half-selected cells of the written row
+- EQ high while DRN is low, which joins driven bitlines, x in the written row
+- a read stack on while PREB is low, x on that RBL
+- RDE high with no RWL or more than one RWL high, x on GRBL
+- x or z on an input, x wherever that input acts
+
+Two of these cases differ from the transistor array on purpose. With no RWL high, RBL stays precharged, so the array would leave GRBL high on a read and write 1 into the half-selected cells on a write. Neither is a cycle of the architecture, so the model gives x. With RWL on another row than WWL, the half-selected cells take the data of the RWL row, as they do in the array.
+
+``tests/test_verilog.tcl`` compiles the model with the testbenches in ``tests/cases/verilog/`` (``iverilog -g2005 -Wall``, and any warning fails) and holds its ports to the schematic. ``pattern_tb.v`` replays ``benches/pattern_sequence.txt`` with the architecture's 40 ns write and read cycles from the checkerboard, with a pull-up on each GRBL for the level above. Every read must give the values that ``tools/pattern.tcl`` expects, and after every write the written column must hold its data and the seven half-selected columns their own. A copy of the sequence with the data of the first write flipped, replayed on the model alone, must then fail that comparison at that bit and no other. ``hazard_tb.v`` runs each case of the list above, and a defined cycle beside several of them.
 
 Periphery rows
 --------------

@@ -282,7 +282,7 @@ The other arrays come out of the tiler unchanged. Every ``.mag`` file that ``mak
 Pattern on the whole peer
 -------------------------
 
-``benches/peer_pattern.sp`` runs the pattern of the pattern bench on peer_array_16x8 (local array page, Pattern bench): the same checkerboard start, the same eight written cells in rows 0 to 3 and 5 to 8, the same data, and the same eight unaddressed rows, 16 cycles of 40 ns. Both decks take their stimulus from ``benches/pattern_stimulus.inc``, so one change reaches both. Each deck adds only three things: the start of its write bitlines by ``.ic``, at VSS in the low-swing array and at VDD in the peer, where its precharge holds them while idle; the equalizer of the low-swing array or the peer's WPREB, low until 19 ns and again from 35 ns of every cycle; and its array. ``tests/test_pattern.tcl`` checks that each deck's own lines are no more than these.
+``benches/peer_pattern.sp`` runs the pattern of the pattern bench on peer_array_16x8 (local array page, Pattern bench): the same checkerboard start, the same eight written cells in rows 0 to 3 and 5 to 8, the same data, and the same eight unaddressed rows, 16 cycles of 40 ns. Both decks take their stimulus from ``benches/pattern_stimulus.inc``, which ``tools/pattern_stimulus.tcl`` writes from the sequence in ``benches/pattern_sequence.txt``, so one change reaches both. Each deck adds only three things: the start of its write bitlines by ``.ic``, at VSS in the low-swing array and at VDD in the peer, where its precharge holds them while idle; the equalizer of the low-swing array or the peer's WPREB, low until 19 ns and again from 35 ns of every cycle; and its array. ``tests/test_pattern.tcl`` checks that each deck's own lines are no more than these.
 
 ``tools/pattern.tcl RUN_DIR -scheme peer`` judges the peer's tables as it judges those of the low-swing array, except that every write bitline must start at VDD, not at VSS. Its test adds four cases for this: the peer's tables, the peer's tables with WBL5 starting at VSS, and the tables of each scheme judged as the other's, which must fail.
 

@@ -58,6 +58,13 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | peer_array_16x2 | the full-swing write-back peer of local_array_16x2: the same rows of bitcells and read path, the write driver on the array, the write bitline precharge and the peer logic | yes |
 | peer_array_16x8 | the whole peer: 16 rows by 8 columns, tiled with the options of local_array_16x8 | yes, on its capacitance extraction |
 
+The views of the block are kept in `views/`:
+
+| view | file | made by | checked by |
+|---|---|---|---|
+| LEF abstract | `views/local_array_16x8.lef`, `views/local_array_16x2.lef` | `make`, with Magic's `lef write -hide` | signoff's lef and rebuilt checks, and `tests/test_lef.tcl`, which reads each into OpenROAD |
+| behavioural Verilog | `views/local_array_16x8.v` | written by hand | `tests/test_verilog.tcl` in Icarus Verilog, on the pattern sequence and on cycles that leave a cell or GRBL undefined |
+
 The sizes of the drawn cells are set once in `lib/build.tcl` and equal those in `cells/*.spice`. `tools/array_netlist.tcl ROWS COLUMNS` writes the netlist of an array, with `-dummy-columns` for a dummy column at each edge and `-scheme peer` for the full-swing peer. `cells/local_array_16x2.spice`, `cells/local_array_16x8.spice` (`16 8 -dummy-columns`), `cells/peer_array_16x2.spice` (`16 2 -scheme peer`) and `cells/peer_array_16x8.spice` (`16 8 -dummy-columns -scheme peer`) are its output, which a test compares with the writer. The floorplan, ports and periphery of the array are described in `doc/local_array.rst`, and those of the peer in `doc/peer.rst`.
 
 | device | type | W/L (um) |
@@ -99,6 +106,8 @@ The half_select bench starts the extracted array from `.ic` on the storage nodes
 The write bench runs two write cycles of row 0 on the extraction of local_array_16x2 from the same `.ic` start. Column 0 is written with the inverse of its data while column 1 is half-selected, and then column 1 while column 0, holding its new value, is half-selected. `tools/write_time.tcl` prints write_ns, the slower write, each from WWL rising through half swing until the written cell's new high node passes half the supply, and wbl_fall_mv, the lower high write bitline of the selected columns as WWL falls. The write_time row of the configuration holds write_ns to the 10 ns WWL pulse at every corner at 1.0 V and 0.9 V. `doc/local_array.rst` gives its figures.
 
 The pattern bench starts every cell of local_array_16x8 from a checkerboard by `.ic`, writes columns 0 to 3 in rows 0 to 3 and columns 4 to 7 in rows 5 to 8 with the inverse of their start values, one column a cycle with write-back in the seven others, and reads the eight rows back through GRBL, 16 cycles of 40 ns. `tools/pattern.tcl` counts the bits read back wrong and the cells of the eight unaddressed rows whose storage nodes end away from their start values, and prints both as errors, with read_ns the slowest read. signoff extracts this array with capacitance only, because a run on its RC extraction takes far longer than the CI budget allows (see the CI budget page).
+
+The sequence of the pattern, its start and one line a cycle, is kept in `benches/pattern_sequence.txt`. `tools/pattern.tcl` takes the written rows and the values to read back from it, `tclsh tools/pattern_stimulus.tcl > benches/pattern_stimulus.inc` writes the benches' stimulus from it, and the test of the behavioural model replays it, so the three cannot drift apart. A test compares the committed stimulus with the writer's output.
 
 The peer_pattern bench runs the same pattern on peer_array_16x8, which signoff extracts in the same way. Both decks take their stimulus from `benches/pattern_stimulus.inc`, and add only the start of their write bitlines (VSS in the low-swing array, VDDWB in the peer), the equalizer or the peer's WPREB (low until 19 ns and again from 35 ns of every cycle), and the array. `tools/pattern.tcl RUN_DIR -scheme peer` judges the peer's tables.
 
