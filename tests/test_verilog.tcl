@@ -50,7 +50,7 @@ test::check "verilog: GRBL is an output, the supplies inout and the rest inputs"
 proc compile {name} {
     global model cases folder
     puts "compiling $model with $cases/$name.v"
-    lassign [test::run iverilog -g2005 -Wall -o $folder/$name.vvp $model $cases/$name.v] code output
+    lassign [test::run iverilog -g2005 -Wall -I $cases -o $folder/$name.vvp $model $cases/$name.v] code output
     test::check "verilog: $name.v compiles with the model without a warning" [expr {$code == 0 && $output eq ""}] "exit $code: $output"
 }
 compile pattern_tb

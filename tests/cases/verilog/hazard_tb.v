@@ -2,34 +2,11 @@
 `timescale 1ns / 1ps
 
 module hazard_tb;
-    reg [15:0] WWL;
-    reg [15:0] RWL;
-    reg [7:0] CLE;
-    reg [7:0] WD;
-    reg DRN;
-    reg EQ;
-    reg PREB;
-    reg RDE;
-    wire [7:0] GRBL;
-    supply1 VDDWB;
-    supply1 VDD;
-    supply0 VSS;
-
     // No pull-up on GRBL, so that an undriven GRBL shows as z
-    local_array_16x8 dut (.WWL(WWL), .RWL(RWL), .CLE(CLE), .DRN(DRN), .EQ(EQ), .PREB(PREB), .RDE(RDE),
-        .WD(WD), .GRBL(GRBL), .VDDWB(VDDWB), .VDD(VDD), .VSS(VSS));
+`include "array_under_test.vh"
 
-    reg [0:7] start [0:15];
-    reg [8 * 256:1] start_path;
     integer row;
     integer column;
-
-    function [7:0] columns_first;
-        input [7:0] bits;
-        integer i;
-        for (i = 0; i < 8; i = i + 1)
-            columns_first[7 - i] = bits[i];
-    endfunction
 
     // Set every cell to its start value and idle
     task restart;

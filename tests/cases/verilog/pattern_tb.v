@@ -2,29 +2,11 @@
 `timescale 1ns / 1ps
 
 module pattern_tb;
-    reg [15:0] WWL;
-    reg [15:0] RWL;
-    reg [7:0] CLE;
-    reg [7:0] WD;
-    reg DRN;
-    reg EQ;
-    reg PREB;
-    reg RDE;
-    wire [7:0] GRBL;
-    supply1 VDDWB;
-    supply1 VDD;
-    supply0 VSS;
-
-    local_array_16x8 dut (.WWL(WWL), .RWL(RWL), .CLE(CLE), .DRN(DRN), .EQ(EQ), .PREB(PREB), .RDE(RDE),
-        .WD(WD), .GRBL(GRBL), .VDDWB(VDDWB), .VDD(VDD), .VSS(VSS));
+`include "array_under_test.vh"
 
     // GRBL precharge of the level above
     pullup level_above [7:0] (GRBL);
 
-    // Start values, one line a row, column 0 first
-    reg [0:7] start [0:15];
-
-    reg [8 * 256:1] start_path;
     reg [8 * 256:1] cycles_path;
     integer cycles_file;
     integer cycle;
@@ -35,14 +17,6 @@ module pattern_tb;
     integer row_index;
     integer column_index;
     reg [7:0] before;
-
-    // Bits of a row or bus, column 0 first
-    function [7:0] columns_first;
-        input [7:0] bits;
-        integer i;
-        for (i = 0; i < 8; i = i + 1)
-            columns_first[7 - i] = bits[i];
-    endfunction
 
     initial begin
         if (!$value$plusargs("start=%s", start_path) || !$value$plusargs("cycles=%s", cycles_path)) begin
