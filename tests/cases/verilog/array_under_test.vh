@@ -26,3 +26,24 @@
         for (i = 0; i < 8; i = i + 1)
             columns_first[7 - i] = bits[i];
     endfunction
+
+    // Idle with RBL precharged and the write bitlines floating, and set every cell to its start
+    // value, as the benches' .ic does
+    integer start_row;
+    integer start_column;
+    task restart;
+        begin
+            WWL = 0;
+            RWL = 0;
+            CLE = 0;
+            WD = 0;
+            DRN = 1;
+            EQ = 1;
+            PREB = 0;
+            RDE = 0;
+            for (start_row = 0; start_row < 16; start_row = start_row + 1)
+                for (start_column = 0; start_column < 8; start_column = start_column + 1)
+                    dut.q[8 * start_row + start_column] = start[start_row][start_column];
+            #1;
+        end
+    endtask

@@ -5,27 +5,6 @@ module hazard_tb;
     // No pull-up on GRBL, so that an undriven GRBL shows as z
 `include "array_under_test.vh"
 
-    integer row;
-    integer column;
-
-    // Set every cell to its start value and idle
-    task restart;
-        begin
-            WWL = 0;
-            RWL = 0;
-            CLE = 0;
-            WD = 0;
-            DRN = 1;
-            EQ = 1;
-            PREB = 0;
-            RDE = 0;
-            for (row = 0; row < 16; row = row + 1)
-                for (column = 0; column < 8; column = column + 1)
-                    dut.q[8 * row + column] = start[row][column];
-            #5;
-        end
-    endtask
-
     // Write cycle with DRN and EQ at the given levels from 20 to 34 ns and from 0 to 36 ns
     task write_cycle;
         input [15:0] wwl;

@@ -14,8 +14,6 @@ module pattern_tb;
     integer row;
     integer column;
     integer data;
-    integer row_index;
-    integer column_index;
     reg [7:0] before;
 
     initial begin
@@ -30,21 +28,7 @@ module pattern_tb;
         end
         $readmemb(start_path, start);
 
-        // Idle with RBL precharged and the write bitlines floating
-        WWL = 0;
-        RWL = 0;
-        CLE = 0;
-        WD = 0;
-        DRN = 1;
-        EQ = 1;
-        PREB = 0;
-        RDE = 0;
-
-        // Set every cell, as the benches' .ic does
-        for (row_index = 0; row_index < 16; row_index = row_index + 1)
-            for (column_index = 0; column_index < 8; column_index = column_index + 1)
-                dut.q[8 * row_index + column_index] = start[row_index][column_index];
-        #1;
+        restart;
 
         // Run one cycle a line: KIND ROW COLUMN DATA, KIND 1 for a write and 0 for a read
         cycle = 0;
