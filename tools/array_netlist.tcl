@@ -1,12 +1,7 @@
 # Local array netlist
 
-proc bus {name count} {
-    set bits {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend bits "$name\[$index\]"
-    }
-    return $bits
-}
+# Take the port order from the tiler, so that the layout and the netlist share it
+source [file join [file dirname [file dirname [file normalize [info script]]]] lib local_array.tcl]
 
 # Dummy cells of one dummy column, from the bottom dummy row to the top one
 proc dummy_column {rows side} {
@@ -27,8 +22,7 @@ proc array_netlist {rows columns {dummy_columns 0} {scheme lsbd}} {
     }
     set peer [expr {$scheme eq "peer"}]
     set name [expr {$peer ? "peer_array" : "local_array"}]_${rows}x$columns
-    set ports [concat [bus WWL $rows] [bus RWL $rows] [bus CLE $columns] DRN \
-        [expr {$peer ? "WPREB" : "EQ"}] PREB RDE [bus WD $columns] [bus GRBL $columns] VDDWB VDD VSS]
+    set ports [lmap {port class use} [local_array::port_list $rows $columns $peer] {set port}]
     set command "tools/array_netlist.tcl $rows $columns[expr {$dummy_columns ? " -dummy-columns" : ""}]"
     if {$peer} {
         append command " -scheme peer"
