@@ -833,6 +833,15 @@ CI run at revision 80783e5
 Revision 80783e5 adds the row peer_pattern_low_supply, one more run of peer_pattern at fs_m40 with 0.9 V, and draws the write driver's nMOS low-Vt (sizing report, Write driver pull-down). ``.ci/run`` on a clean clone of it, held to cores 0 and 1 with ``taskset -c 0,1``, CI=true and an empty HOME, took 4125 s of wall time and 131.5 core-minutes (7647.1 s user and 244.2 s system). It printed ``559 passed, 0 failed (1 listed misses)`` and ended ``SIGNOFF OPEN``, with the spec check at 3748 s for 11 of its 12 items and the faults check at 152 s. The machine was not idle. For most of the run its other six cores ran a second ``.ci/run`` and then the Monte Carlo runs of the sizing report, so this time may be longer than on an idle machine. The new run took 66 s in it. The run is 9 minutes over the 60 of the architecture and 11.5 core-minutes over the 120 of the budget.
 
 
+CI run at revision aa7ed55
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Revision aa7ed55 adds the views of the local array. The layout run of ``make`` writes the LEF abstracts of local_array_16x2 and local_array_16x8, signoff's lef and rebuilt checks judge them, and five own tests join CI: ``tests/test_lef.tcl``, ``tests/test_ports.tcl``, ``tests/test_verilog.tcl``, ``tests/test_pattern_sequence.tcl`` and ``tests/test_pattern_stimulus.tcl``. No bench, row or extracted circuit changed. Each test file alone on one core (``taskset -c 7``, while other runs used other cores) took 4.5 s, 0.1 s, 0.5 s, 0.04 s and 0.15 s of wall time, most of it in the twelve OpenROAD runs of the LEF test. In the run below the lef check took 4 s and the rebuilt check under 1 s, so the views add about 10 s.
+
+``.ci/run`` on a clean clone of aa7ed55, held to cores 0 and 1 with ``taskset -c 0,1``, CI=true and an empty HOME, took 8602 s of wall time and 268.7 core-minutes (15853.3 s user and 267.5 s system). It printed ``678 passed, 0 failed (1 listed misses)`` and ended ``SIGNOFF OPEN``, with the spec check at 7672 s for 11 of its 12 items and the faults check at 278 s. For its first hour a second ``.ci/run`` ran on the other six cores. Summed as in the table at the top of this page, half_select took 177.4 core-minutes (17 s a run, median), energy 16.8, disturb 13.0, read 11.4, write 10.2, bitcell 9.3, peer_pattern 7.2 and pattern 6.0.
+
+That is about twice the run at revision 80783e5 (4125 s, 131.5 core-minutes) for the same benches on the same circuits, because the machine ran them slower. The nominal half_select deck at ss_m40 of the CI run at revision 8561261, alone on one core, took 13.7 s to 15.7 s (three runs), against 5.8 s to 8.3 s for the half_select deck of revision 649ed4a in the section on the VSS network above. The same deck with the extraction of revision 0bc1c9d in place of that of revision 8561261 took 14.5 s to 18.2 s in interleaved runs and gave the same readback_ns, 6.68968 ns, so the Magic ports did not slow the run. The run is 83 minutes over the 60 of the architecture and 149 core-minutes over the 120 of the budget on this machine.
+
 Projection
 ----------
 
