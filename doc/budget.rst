@@ -840,7 +840,7 @@ Revision aa7ed55 adds the views of the local array. The layout run of ``make`` w
 
 ``.ci/run`` on a clean clone of aa7ed55, held to cores 0 and 1 with ``taskset -c 0,1``, CI=true and an empty HOME, took 8602 s of wall time and 268.7 core-minutes (15853.3 s user and 267.5 s system). It printed ``678 passed, 0 failed (1 listed misses)`` and ended ``SIGNOFF OPEN``, with the spec check at 7672 s for 11 of its 12 items and the faults check at 278 s. For its first hour a second ``.ci/run`` ran on the other six cores. Summed as in the table at the top of this page, half_select took 177.4 core-minutes (17 s a run, median), energy 16.8, disturb 13.0, read 11.4, write 10.2, bitcell 9.3, peer_pattern 7.2 and pattern 6.0.
 
-That is about twice the run at revision 80783e5 (4125 s, 131.5 core-minutes) for the same benches on the same circuits, because the machine ran them slower. The nominal half_select deck at ss_m40 of the CI run at revision 8561261, alone on one core, took 13.7 s to 15.7 s (three runs), against 5.8 s to 8.3 s for the half_select deck of revision 649ed4a in the section on the VSS network above. The same deck with the extraction of revision 0bc1c9d in place of that of revision 8561261 took 14.5 s to 18.2 s in interleaved runs and gave the same readback_ns, 6.68968 ns, so the Magic ports did not slow the run. The run is 83 minutes over the 60 of the architecture and 149 core-minutes over the 120 of the budget on this machine.
+That is about twice the run at revision 80783e5 (4125 s, 131.5 core-minutes) for the same benches on the same circuits, because the machine ran them slower. The nominal half_select deck at ss_m40 of the CI run at revision 8561261, alone on one core, took 13.7 s to 15.7 s (three runs), against 5.8 s to 8.3 s for the half_select deck of revision 649ed4a on earlier days (VSS network of the RC extraction, and CI run at revision 2a1c14c, above). The same deck with the extraction of revision 0bc1c9d in place of that of revision 8561261 took 14.5 s to 18.2 s in interleaved runs and gave the same readback_ns, 6.68968 ns, so the Magic ports did not slow the run. The run is 83 minutes over the 60 of the architecture and 149 core-minutes over the 120 of the budget on this machine.
 
 Projection
 ----------
