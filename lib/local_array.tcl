@@ -146,6 +146,8 @@ proc local_array::port_list {rows columns peer} {
 
 # Label port NAME of PORTS on a layer over a rectangle in um, numbered from 1 in the schematic's order
 proc local_array::pin {ports name layer x1 y1 x2 y2} {
+    variable pinned
+    lappend pinned $name
     set index 0
     foreach {port class use} $ports {
         incr index
@@ -345,6 +347,7 @@ proc local_array::draw {name rows columns sizes layout cells {dummy_columns 0} {
     }
 
     # Ports
+    variable pinned {}
     set ports [local_array::port_list $rows $columns $peer]
     set mark 0.05
     local_array::pin $ports VSS metal3 [expr {$left - $mark}] [expr {$top - 1.0}] [expr {$left + $mark}] [expr {$top - 0.9}]
@@ -386,7 +389,7 @@ proc local_array::draw {name rows columns sizes layout cells {dummy_columns 0} {
 
     # Check that every port of the schematic is drawn
     foreach {port class use} $ports {
-        if {[catch {port $port index}]} {
+        if {$port ni $pinned} {
             error "port $port of the schematic is not drawn in $name"
         }
     }
