@@ -17,6 +17,7 @@ You need these on your PATH:
 | tclsh 8.6 with tcllib | the build scripts, tools and tests |
 | python3 with the `klayout` module | the area bench and the guard ring check (`$PYTHON_EXE` if it is set) |
 | OpenROAD | the read test of the LEF abstracts |
+| OpenSTA 3.1 (`sta`) and Yosys 0.69 | `tools/check_liberty.tcl LIB...`, which parses each Liberty view, reads it into both and compares it with the LEF abstract |
 | Icarus Verilog (`iverilog`, `vvp`) | the test of the behavioural model |
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification table |
 
