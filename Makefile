@@ -11,9 +11,9 @@ PYTHON_EXE ?= python3
 LAYOUT_SOURCES := $(wildcard lib/*.tcl)
 CELL_SOURCES := $(wildcard cells/*.spice)
 
-.PHONY: all layout netlists test tests signoff check-guard clean studies study-pullup study-pullup_array study-access study-lsbd study-supply study-crossings study-pattern-rc study-peer study-written mc
+.PHONY: all layout netlists views check-liberty test tests signoff check-guard clean studies study-pullup study-pullup_array study-access study-lsbd study-supply study-crossings study-pattern-rc study-peer study-written mc
 
-all: layout netlists
+all: layout netlists views
 
 # Draw every cell with the Magic procedures; one run writes every GDS file and the LEF abstracts
 LEFS := build/lef/local_array_16x2.lef build/lef/local_array_16x8.lef
@@ -52,6 +52,27 @@ build/extracted/peer_array_16x8.spice: build/gds/peer_array_16x8.gds $(CELL_SOUR
 	@echo "== extracting the 16x8 full-swing peer with signoff extract"
 	@signoff extract $(CONFIG) peer_array_16x8
 
+# Characterise the 16x8 array on its extraction into Liberty, one corner a job
+LIBERTY_CORNERS := tt_27 ss_m40 ff_125
+LIBS := $(LIBERTY_CORNERS:%=build/liberty/local_array_16x8_%.lib)
+VIEW_LIBS := $(LIBERTY_CORNERS:%=views/local_array_16x8_%.lib)
+LIBERTY_SOURCES := tools/liberty.tcl benches/liberty_read.sp benches/liberty_write.sp benches/liberty_pins.sp views/local_array_16x8.lef signoff/local_array.limits.toml
+LIBERTY_JOBS ?= 3
+
+views: netlists
+	@$(MAKE) --no-print-directory -j $(LIBERTY_JOBS) $(LIBS)
+
+$(LIBS): build/liberty/local_array_16x8_%.lib: build/extracted/local_array_16x8.spice $(LIBERTY_SOURCES)
+	@echo "== characterising local_array_16x8 at $* (log in build/liberty/$*.log)"
+	@mkdir -p build/liberty
+	@tclsh tools/liberty.tcl -corner $* -out build/liberty > build/liberty/$*.log 2>&1 || { cat build/liberty/$*.log; exit 1; }
+
+# Read the committed Liberty views in OpenSTA and Yosys, hold them to the LEF, and simulate one arc
+# and one setup again at every corner
+check-liberty: views
+	@echo "== Liberty check"
+	@tclsh tools/check_liberty.tcl $(VIEW_LIBS) && tclsh tools/liberty_fresh.tcl $(VIEW_LIBS)
+
 # Look for a closed guard ring, tied to VSS, around every array
 check-guard: layout
 	@echo "== guard ring check"
@@ -61,6 +82,7 @@ check-guard: layout
 test: all
 	@status=0; \
 	$(MAKE) --no-print-directory check-guard || status=1; \
+	$(MAKE) --no-print-directory check-liberty || status=1; \
 	echo "== own tests"; \
 	tclsh tests/run.tcl || status=1; \
 	echo "== signoff run $(CONFIG)"; \

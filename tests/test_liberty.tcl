@@ -1,0 +1,116 @@
+# Liberty characteriser tests
+
+source [file join [file dirname [file normalize [info script]]] testlib.tcl]
+cd $test::root
+source tools/liberty.tcl
+set folder build/test/liberty
+file delete -force $folder
+file mkdir $folder
+
+proc write_case {name text} {
+    global folder
+    set path [file join $folder $name]
+    set stream [open $path w]
+    puts -nonewline $stream $text
+    close $stream
+    return $path
+}
+
+# Read corners from the locked limits file
+puts "reading the corners of the specification"
+set corner [liberty::corner ss_m40]
+test::check "corner: ss_m40 is ss at 1.0 V and -40 C" \
+    [expr {[dict get $corner process] eq "ss" && [dict get $corner vdd] == 1.0 && [dict get $corner temp] == -40}] $corner
+set corner [liberty::corner ff_125]
+test::check "corner: ff_125 is ff at 125 C" \
+    [expr {[dict get $corner process] eq "ff" && [dict get $corner temp] == 125}] $corner
+test::refused corner LIBERTY "a corner the specification lacks" {liberty::corner nokit_27} "no corner nokit_27"
+test::refused corner LIBERTY "a missing limits file" {liberty::corner tt_27 $folder/none.toml} "no limits file"
+set path [write_case garbled.toml "\[\[corner\]\]\nname = \"tt_27\"\nprocess = \"tt\"\nvdd = one\ntemp = 27\n"]
+test::refused corner LIBERTY "a supply that is no number" {liberty::corner tt_27 $path} "vdd one, not a number"
+set path [write_case short.toml "\[\[corner\]\]\nname = \"tt_27\"\nprocess = \"tt\"\nvdd = 1.0\n\[\[spec\]\]\ntemp = 27\n"]
+test::refused corner LIBERTY "a corner without its temperature" {liberty::corner tt_27 $path} "has no temp"
+
+# Read the measures of a log
+puts "reading ngspice logs"
+set good "m_delay_w0_c0       =  6.157618e-09 targ=  6.740951e-09 trig=  5.833333e-10\nm_q_r0_c0 = 1.0e+00\nLIBERTY RUN DONE\n"
+set measures [liberty::measures_of [write_case good.log $good]]
+test::check "log: two measures read" [expr {[dict size $measures] == 2 && [dict get $measures m_delay_w0_c0] == 6.157618e-09}] $measures
+test::refused log LIBERTY "a missing log" {liberty::measures_of $folder/none.log} "no log"
+set path [write_case error.log "Error: measure  m_delay_w0_c0  trig(TARG) : out of interval\n$good"]
+test::refused log LIBERTY "a failed measure" {liberty::measures_of $path} "out of interval"
+set path [write_case cut.log "m_q_r0_c0 = 1.0e+00\n"]
+test::refused log LIBERTY "a run that stopped early" {liberty::measures_of $path} "did not reach its end"
+set path [write_case nan.log "m_q_r0_c0 = nan\nLIBERTY RUN DONE\n"]
+test::refused log LIBERTY "a measure that is no number" {liberty::measures_of $path} "not a number"
+test::refused log LIBERTY "a measure that the run lacks" {liberty::value $measures m_low_w0_c0} "m_low_w0_c0 is missing"
+
+# Precharge levels just either side of 2% under the supply
+puts "checking the precharge level"
+test::check "precharge: 0.981 V of 1.0 V passes" [expr {![catch {liberty::precharged GRBL 0.981 1.0}]}]
+test::refused precharge LIBERTY "0.979 V of 1.0 V" {liberty::precharged GRBL 0.979 1.0} "not precharged"
+test::refused precharge LIBERTY "a level that is no number" {liberty::precharged GRBL nan 1.0} "not precharged"
+
+# Outcomes of a write try just either side of half the supply between Q and QB
+puts "checking write outcomes"
+test::check "outcome: Q 0.76 V over QB 0.25 V writes a rising edge" [expr {[liberty::outcome 0.76 0.25 1.0 rise] eq "1"}]
+test::check "outcome: Q 0.74 V over QB 0.25 V is undecided" [expr {[liberty::outcome 0.74 0.25 1.0 rise] eq "u"}]
+test::check "outcome: Q 0.25 V under QB 0.76 V keeps a cell against a rising edge" [expr {[liberty::outcome 0.25 0.76 1.0 rise] eq "0"}]
+test::check "outcome: Q 0.25 V under QB 0.76 V writes a falling edge" [expr {[liberty::outcome 0.25 0.76 1.0 fall] eq "1"}]
+test::refused outcome LIBERTY "a level that is no number" {liberty::outcome x 0.2 1.0 rise} "not numbers"
+
+# Narrow the brackets with the tries in both orders
+puts "narrowing search brackets"
+set offsets {1 2 3 4 5 6 7 7.5}
+set outcomes {0 0 u 1 1 1 1 1}
+set forward [liberty::narrow {0 8 0 8} $offsets $outcomes]
+set backward [liberty::narrow {0 8 0 8} [lreverse $offsets] [lreverse $outcomes]]
+test::check "narrow: kept up to 2 ns, undecided at 3 ns and written from 4 ns" [expr {$forward eq {2 3 3 4}}] $forward
+test::check "narrow: the same with the tries in reverse order" [expr {$backward eq $forward}] $backward
+set stray [liberty::narrow {0 8 0 8} $offsets {0 1 0 0 1 1 1 1}]
+test::check "narrow: a write at 2 ns below a keep at 4 ns leaves the keep bracket at 1 ns to 2 ns" \
+    [expr {$stray eq {1 2 4 5}}] $stray
+test::check "next tries: eight in one shared bracket" [expr {[llength [liberty::next_tries {2 3 2 3}]] == 8}]
+set split [liberty::next_tries {2 3 3 4}]
+test::check "next tries: four in each of two brackets" \
+    [expr {[llength [lsearch -all -inline -regexp $split {^2\.}]] == 4 && [llength [lsearch -all -inline -regexp $split {^3\.}]] == 4}] $split
+
+# Sources and edges
+puts "writing sources"
+set edge [liberty::edge 2.0 0.6 0 1.0]
+test::check "edge: a 0.6 ns slew ramps over 1 ns about its middle" [expr {$edge eq {1.5 0 2.5 1.0}}] $edge
+test::refused pwl LIBERTY "a source that goes back in time" {liberty::pwl wd0 wd0 {0 0 2 1 1 0}} "goes back in time at 1 ns"
+
+# Read the LEF abstract
+puts "reading LEF abstracts"
+set view [liberty::lef_view views/local_array_16x8.lef]
+test::near "lef: area of local_array_16x8" [dict get $view area] [expr {42.1 * 110.43}] 0.001 " um2"
+set buses [liberty::buses [dict get $view pins]]
+test::check "lef: buses in port order with their widths" \
+    [expr {[lrange $buses 0 2] eq {{WWL 16} {RWL 16} {CLE 8}} && [lindex $buses 8] eq {GRBL 8}}] $buses
+test::refused lef LIBERTY "a missing LEF" {liberty::lef_view $folder/none.lef} "no LEF"
+set path [write_case nodirection.lef "MACRO x\n  SIZE 1.0 BY 2.0 ;\n  PIN A\n    USE SIGNAL ;\n  END A\nEND x\n"]
+test::refused lef LIBERTY "a pin without a direction" {liberty::lef_view $path} "pin A has no DIRECTION or USE"
+set path [write_case nosize.lef "MACRO x\n  PIN A\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n  END A\nEND x\n"]
+test::refused lef LIBERTY "a LEF without a size" {liberty::lef_view $path} "has no SIZE"
+test::refused buses LIBERTY "bus bits out of order" {liberty::buses {{A[0] input signal} {A[2] input signal}}} "bit 2 out of order"
+
+# Write a Liberty text from made-up figures and read it back in OpenSTA
+puts "writing a Liberty file from made-up figures"
+set figures [dict create \
+    read [dict create delay {{1 2 3} {2 3 4} {3 4 5}} transition {{0.5 1 2} {0.6 1.1 2.1} {0.7 1.2 2.2}}] \
+    pins [dict create WWL {0.03 0.029} RWL {0.013 0.013} CLE {0.01 0.011} WD {0.01 0.0095} DRN {0.085 0.085} \
+        EQ {0.043 0.043} PREB {0.021 0.022} RDE {0.017 0.017} leakage.VDD 0.7 leakage.VDDWB 0.06] \
+    write [dict create rise.setup {{2.1 2.2} {2.3 2.4}} rise.hold {{-2.0 -2.1} {-2.2 -2.3}} \
+        fall.setup {{4.1 4.2} {4.3 4.4}} fall.hold {{-4.0 -4.1} {-4.2 -4.3}} rounds 3]]
+set path [write_case made_up.lib [liberty::text [liberty::corner ss_m40] $figures views/local_array_16x8.lef "of a test"]]
+set text [test::text_of $path]
+test::check "text: area from the LEF" [regexp {area : 4649\.1030;} $text]
+test::check "text: leakage is the sum of both supplies" [regexp {cell_leakage_power : 0\.76;} $text]
+test::check "text: input capacitance is the mean of rise and fall" [regexp {bus \(WWL\) \{[^\}]*capacitance : 0\.0295;} $text]
+test::check "text: the slowest read is at the largest slew and load" [regexp {cell_fall \(read_delay\) \{\s*values \("1, 2, 3", \\\s*"2, 3, 4", \\\s*"3, 4, 5"\);} $text]
+set script [write_case sta.tcl "read_liberty $path\n"]
+lassign [test::run sta -no_init -exit $script] code output
+test::check "text: OpenSTA reads it without a warning" [expr {$code == 0 && ![regexp -nocase {warning|error} $output]}] $output
+
+test::finish

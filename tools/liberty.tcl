@@ -1,0 +1,807 @@
+# Liberty characterisation of the 16x8 local array
+
+namespace eval liberty {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable cell local_array_16x8
+    variable limits signoff/local_array.limits.toml
+    variable netlist build/extracted/local_array_16x8.spice
+    variable lef views/local_array_16x8.lef
+    variable corners {tt_27 ss_m40 ff_125}
+    variable rows 16
+    variable columns 8
+
+    # Table indices in ns and pF, with slews from 20% to 80% of the swing
+    variable read_slews {0.1 0.4 1.0}
+    variable read_loads {0.05 0.15 0.4}
+    variable wwl_slews {0.1 0.8}
+    variable wd_slews {0.1 0.8}
+
+    # Widest window of the WD edge before the WWL fall, and the resolution of the search in ns
+    variable setup_range {0.0 8.0}
+    variable resolution 0.02
+
+    # Longest time step of the search in ns. A 151 ns round at ss_m40 took 80 s with 0.5 ns and
+    # about 180 s with 0.1 ns, with the same outcome for every try.
+    variable search_step 0.5
+    variable most_rounds 5
+
+    # Pins whose capacitance is measured, each with the idle level of its bus
+    variable pin_idle {WWL 0 RWL 0 CLE 0 WD 0 DRN 1 EQ 1 PREB 0 RDE 0}
+}
+
+proc liberty::fail {message} {
+    return -code error -errorcode {LIBERTY} $message
+}
+
+# Read one corner of the locked specification; return a dict of process, vdd and temp
+proc liberty::corner {name {path ""}} {
+    variable root
+    variable limits
+    if {$path eq ""} {
+        set path [file join $root $limits]
+    }
+    if {![file exists $path]} {
+        fail "no limits file $path"
+    }
+    set stream [open $path]
+    set lines [split [read $stream] \n]
+    close $stream
+
+    # Collect the keys of each [[corner]] table up to the next table
+    set blocks {}
+    set inside 0
+    foreach line $lines {
+        set line [string trim $line]
+        if {[string index $line 0] eq "\["} {
+            if {$inside} {
+                lappend blocks $current
+            }
+            set inside [expr {$line eq "\[\[corner\]\]"}]
+            set current [dict create]
+        } elseif {$inside && [regexp {^(\w+)\s*=\s*"?([^"]*?)"?\s*$} $line -> key value]} {
+            dict set current $key $value
+        }
+    }
+    if {$inside} {
+        lappend blocks $current
+    }
+    foreach block $blocks {
+        if {![dict exists $block name] || [dict get $block name] ne $name} {
+            continue
+        }
+        set values [dict create name $name]
+        foreach key {process vdd temp} {
+            if {![dict exists $block $key]} {
+                fail "corner $name in $path has no $key"
+            }
+            dict set values $key [dict get $block $key]
+        }
+        foreach key {vdd temp} {
+            if {![is_number [dict get $values $key]]} {
+                fail "corner $name in $path has $key [dict get $values $key], not a number"
+            }
+        }
+        return $values
+    }
+    fail "no corner $name in $path"
+}
+
+# A finite number; Tcl also takes nan and inf as doubles
+proc liberty::is_number {value} {
+    return [expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}]
+}
+
+# Model lines of a corner, as signoff writes them for its own runs
+proc liberty::header {corner} {
+    set process [dict get $corner process]
+    set models [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set lines [list "* [dict get $corner name], [dict get $corner vdd] V, [dict get $corner temp] C"]
+    foreach name {MC_MM_SWITCH MC_PR_SWITCH} {
+        lappend lines ".param $name=0"
+    }
+    foreach name {corner_factor process_mc_factor mismatch_factor} {
+        lappend lines ".param $name=1"
+    }
+    foreach file [list parameters_fet_$process.spice parameters_res_nom.spice parameters_cap_nom.spice \
+            models_global.spice models_fet.spice models_bjt.spice models_diodes.spice \
+            models_resistors.spice models_capacitors.spice] {
+        lappend lines ".include $models/continuous/$file"
+    }
+    lappend lines ".include $models/corners/$process.spice" \
+        ".include $models/corners/$process/specialized_cells.spice" \
+        ".include $models/rescap/res_typical__cap_typical.spice" \
+        ".include $models/rescap/res_typical__cap_typical__lin.spice" \
+        ".temp [dict get $corner temp]"
+    return [join $lines \n]\n
+}
+
+proc liberty::write_file {path text} {
+    file mkdir [file dirname $path]
+    set stream [open $path w]
+    puts -nonewline $stream $text
+    close $stream
+}
+
+# Write a deck from a bench and its generated parts, run it in FOLDER and return its measures
+proc liberty::simulate {folder bench corner stimulus state measures} {
+    variable root
+    variable netlist
+    set netlist_path [file join $root $netlist]
+    if {![file exists $netlist_path]} {
+        fail "no extracted netlist $netlist_path; run make netlists"
+    }
+    file mkdir $folder
+    write_file [file join $folder .spiceinit] [join {
+        "set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10" "set ngbehavior=hsa"
+    } \n]\n
+    write_file [file join $folder header.inc] [header $corner]
+    write_file [file join $folder stimulus.inc] $stimulus
+    write_file [file join $folder state.inc] $state
+    write_file [file join $folder measures.inc] $measures
+    write_file [file join $folder run.sp] [join [list \
+        "* [file rootname [file tail $bench]] at [dict get $corner name]" \
+        ".include header.inc" ".include $netlist_path" ".include [file join $root $bench]" \
+        ".param vdd=[dict get $corner vdd]" ".end"] \n]\n
+
+    # Keep OpenMP to one thread as well, whatever the caller's environment says
+    set code [catch {exec sh -c {cd "$1" && exec env OMP_NUM_THREADS=1 ngspice -b run.sp > run.log 2>&1 < /dev/null} \
+        liberty $folder} problem]
+    set log [file join $folder run.log]
+    if {$code} {
+        fail "ngspice failed in $folder: [string range $problem 0 200]"
+    }
+    return [measures_of $log]
+}
+
+# Read the measures of a log; an ngspice error or a failed measure voids the run
+proc liberty::measures_of {path} {
+    if {![file exists $path]} {
+        fail "no log $path"
+    }
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|out of interval} $line]} {
+            fail "$path: [string trim $line]"
+        }
+    }
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^(m_\w+)\s+=\s+(\S+)} $line -> name value]} {
+            if {![is_number $value]} {
+                fail "$path: measure $name is $value, not a number"
+            }
+            dict set values $name $value
+        }
+    }
+    if {![regexp -line {^LIBERTY RUN DONE} $text]} {
+        fail "$path: the run did not reach its end"
+    }
+    return $values
+}
+
+proc liberty::value {measures name} {
+    if {![dict exists $measures $name]} {
+        fail "measure $name is missing"
+    }
+    return [dict get $measures $name]
+}
+
+# Piecewise-linear source from a list of time and level pairs in ns and V
+proc liberty::pwl {name node points} {
+    set line "v$name $node 0 pwl("
+    set previous -1
+    foreach {time level} $points {
+        if {$time <= $previous} {
+            fail "source $name goes back in time at $time ns"
+        }
+        set previous $time
+        append line [format " %.6gn %.6g" $time $level]
+    }
+    return "$line )"
+}
+
+# Edge of a ramp whose 50% point is at TIME, with SLEW from 20% to 80%
+proc liberty::edge {time slew from to} {
+    set full [expr {$slew / 0.6}]
+    return [list [expr {$time - $full / 2}] $from [expr {$time + $full / 2}] $to]
+}
+
+# Cell start state: ROW_VALUES maps a row to its value in every column, or to a list a column;
+# other rows hold a checkerboard, and every write bitline starts at VSS
+proc liberty::state {vdd row_values {bitlines 1}} {
+    variable rows
+    variable columns
+    set lines {}
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            if {[dict exists $row_values $row]} {
+                set values [dict get $row_values $row]
+                set value [lindex $values [expr {[llength $values] == 1 ? 0 : $column}]]
+            } else {
+                set value [expr {($row + $column) % 2}]
+            }
+            lappend lines [format ".ic v(xdut.q%d_%d)=%g v(xdut.qb%d_%d)=%g" \
+                $row $column [expr {$value * $vdd}] $row $column [expr {(1 - $value) * $vdd}]]
+        }
+    }
+    for {set column 0} {$column < $columns && $bitlines} {incr column} {
+        lappend lines ".ic v(xdut.wbl$column)=0 v(xdut.wbln$column)=0"
+    }
+    return [join $lines \n]\n
+}
+
+# Control section that runs the transient and prints its measures. STEP in ns also bounds the
+# time step, which ngspice otherwise keeps within its truncation error.
+proc liberty::control {stop lines {step 0.1}} {
+    return [join [list ".control" "set wr_singlescale" "tran ${step}n ${stop}n" {*}$lines \
+        {echo "LIBERTY RUN DONE"} ".endc"] \n]\n
+}
+
+# A line must start a read within 2% of the supply
+proc liberty::precharged {what level vdd} {
+    if {![is_number $level] || $level < 0.98 * $vdd} {
+        fail "$what starts at $level V, not precharged"
+    }
+}
+
+# Outcome of a write try: 1 where the cell took the value of a WD edge in DIRECTION, 0 where it
+# kept its own and u where Q and QB are still within half the supply of each other
+proc liberty::outcome {q qb vdd direction} {
+    if {![is_number $q] || ![is_number $qb]} {
+        fail "cell levels $q and $qb are not numbers"
+    }
+    if {abs($q - $qb) < 0.5 * $vdd} {
+        return u
+    }
+    return [expr {($q > $qb) == ($direction eq "rise")}]
+}
+
+# Read arcs: one window a slew, one column a load; return the delay and transition tables
+proc liberty::read_arcs {folder corner} {
+    variable read_slews
+    variable read_loads
+    set vdd [dict get $corner vdd]
+    set half [expr {$vdd / 2}]
+    set period 30.0
+    set rwl {0 0}
+    set controls {0 0}
+    set precharge [list 0 $vdd]
+    set lines {}
+    set window 0
+    foreach slew $read_slews {
+        set start [expr {$window * $period}]
+
+        # Release the precharges and enable GRBL, then raise RWL
+        set release [expr {$start + 3.0}]
+        set rise [expr {$start + 4.0 + $slew / 1.2}]
+        lappend controls {*}[edge $release 0.1 0 $vdd]
+        lappend precharge {*}[edge $release 0.1 $vdd 0]
+        lappend rwl {*}[edge $rise $slew 0 $vdd]
+
+        # Lower RWL and precharge again before the next window
+        set end [expr {$start + $period - 6.0}]
+        lappend rwl {*}[edge $end $slew $vdd 0]
+        lappend controls {*}[edge [expr {$end + 1.0}] 0.1 $vdd 0]
+        lappend precharge {*}[edge [expr {$end + 1.0}] 0.1 0 $vdd]
+
+        foreach load $read_loads column {0 1 2} {
+            set name w${window}_c$column
+            set from [format %.6gn $start]
+            lappend lines \
+                "meas tran m_start_$name find v(grbl$column) at=[format %.6gn [expr {$release - 0.1}]]" \
+                "meas tran m_rbl_$name find v(xdut.rbl$column) at=[format %.6gn [expr {$release - 0.1}]]" \
+                "meas tran m_delay_$name trig v(rwl0) val=$half td=$from rise=1 targ v(grbl$column) val=$half td=$from fall=1" \
+                "meas tran m_high_$name when v(grbl$column)=[expr {0.8 * $vdd}] td=$from fall=1" \
+                "meas tran m_low_$name when v(grbl$column)=[expr {0.2 * $vdd}] td=$from fall=1"
+        }
+        incr window
+    }
+    set stop [expr {$window * $period}]
+    set stimulus [join [list [pwl rwl rwl0 $rwl] [pwl preb preb $controls] [pwl rde rde $controls] \
+        [pwl gpre gpre $precharge] \
+        [format ".param load0=%gp load1=%gp load2=%gp" {*}$read_loads]] \n]\n
+    set rows_of [dict create]
+    for {set row 1} {$row < 16} {incr row} {
+        dict set rows_of $row 1
+    }
+    set state [state $vdd [dict merge $rows_of [dict create 0 {0 0 0 1 1 1 1 1}]]]
+    set measures [simulate $folder benches/liberty_read.sp $corner $stimulus $state [control $stop $lines]]
+
+    # Tables in ns, slews along the first index and loads along the second
+    set delay {}
+    set transition {}
+    set window 0
+    foreach slew $read_slews {
+        set delay_row {}
+        set transition_row {}
+        foreach load $read_loads column {0 1 2} {
+            set name w${window}_c$column
+            precharged "RBL of column $column in window $window" [value $measures m_rbl_$name] $vdd
+            precharged "GRBL of column $column in window $window" [value $measures m_start_$name] $vdd
+            lappend delay_row [expr {[value $measures m_delay_$name] * 1e9}]
+            lappend transition_row [expr {([value $measures m_low_$name] - [value $measures m_high_$name]) * 1e9}]
+        }
+        lappend delay $delay_row
+        lappend transition $transition_row
+        incr window
+    }
+    return [dict create delay $delay transition $transition]
+}
+
+# The write windows of one round: each is {direction wwl_slew wd_slew low high offsets}, with
+# the WD edge OFFSETS ns ahead of the WWL fall in columns 0 to 7
+proc liberty::write_round {folder corner windows} {
+    variable search_step
+    variable rows
+    variable columns
+    set vdd [dict get $corner vdd]
+    set half [expr {$vdd / 2}]
+    set wwl_points [dict create]
+    set wd_points [dict create]
+    for {set column 0} {$column < $columns} {incr column} {
+        dict set wd_points $column {0 0}
+    }
+    set row_values [dict create]
+    set lines {}
+    set start 0.0
+    set row 0
+    foreach window $windows {
+        lassign $window direction wwl_slew wd_slew low high offsets
+        set from [expr {$direction eq "rise" ? 0 : 1}]
+        dict set row_values $row $from
+
+        # Take WD to its start level, open the row, move WD at each column's time, close the row
+        set ready [expr {$start + 0.5}]
+        set open [expr {$start + 2.0}]
+        set fall [expr {$open + $wwl_slew / 1.2 + $high + 0.5}]
+        set end [expr {$fall + max(0.0, -$low) + 4.0}]
+        dict set wwl_points $row [list 0 0 {*}[edge $open $wwl_slew 0 $vdd] {*}[edge $fall $wwl_slew $vdd 0]]
+        foreach offset $offsets column [lsort -integer [dict keys $wd_points]] {
+            set points [dict get $wd_points $column]
+            set level [lindex $points end]
+            if {$level != $from * $vdd} {
+                lappend points {*}[edge $ready 0.1 $level [expr {$from * $vdd}]]
+            }
+            lappend points {*}[edge [expr {$fall - $offset}] $wd_slew [expr {$from * $vdd}] [expr {(1 - $from) * $vdd}]]
+            dict set wd_points $column $points
+            lappend lines "meas tran m_q_r${row}_c$column find v(xdut.q${row}_$column) at=[format %.6gn $end]" \
+                "meas tran m_qb_r${row}_c$column find v(xdut.qb${row}_$column) at=[format %.6gn $end]"
+        }
+        lappend lines "meas tran m_fall_r$row when v(wwl$row)=$half fall=1"
+        set start $end
+        incr row
+    }
+    if {$row > $rows} {
+        fail "$row write windows, more than the $rows rows"
+    }
+
+    set stimulus {}
+    for {set index 0} {$index < $rows} {incr index} {
+        if {[dict exists $wwl_points $index]} {
+            lappend stimulus [pwl wwl$index wwl$index [dict get $wwl_points $index]]
+        } else {
+            lappend stimulus "vwwl$index wwl$index 0 0"
+        }
+    }
+    dict for {column points} $wd_points {
+        lappend stimulus [pwl wd$column wd$column $points]
+    }
+    set measures [simulate $folder benches/liberty_write.sp $corner [join $stimulus \n]\n \
+        [state $vdd $row_values 0] [control [format %.6g [expr {$start + 0.5}]] $lines $search_step]]
+
+    # Each column kept, written or undecided
+    set results {}
+    set row 0
+    foreach window $windows {
+        lassign $window direction
+        set written {}
+        for {set column 0} {$column < $columns} {incr column} {
+            lappend written [outcome [value $measures m_q_r${row}_c$column] \
+                [value $measures m_qb_r${row}_c$column] $vdd $direction]
+        }
+        lappend results $written
+        incr row
+    }
+    return $results
+}
+
+# Narrow the two brackets of a search from one round. OUTCOMES hold 0 where the cell kept its
+# value, 1 where it took the new one and "u" where it was still undecided; the bracket {OLD NEXT}
+# ends at the latest edge that kept the value, and {LAST NEW} at the earliest that wrote.
+proc liberty::narrow {brackets offsets outcomes} {
+    lassign $brackets old next last new
+    foreach offset $offsets outcome $outcomes {
+        if {$outcome ne "0" && $offset < $next} {
+            set next $offset
+        }
+        if {$outcome ne "1" && $offset > $last} {
+            set last $offset
+        }
+    }
+    foreach offset $offsets outcome $outcomes {
+        if {$outcome eq "0" && $offset > $old && $offset < $next} {
+            set old $offset
+        }
+        if {$outcome eq "1" && $offset < $new && $offset > $last} {
+            set new $offset
+        }
+    }
+    return [list $old $next $last $new]
+}
+
+# Spread COUNT tries over an interval, ends excluded
+proc liberty::tries {low high count} {
+    set tries {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend tries [expr {$low + ($high - $low) * $index / ($count + 1.0)}]
+    }
+    return $tries
+}
+
+# Tries of the next round: eight in one bracket when both are the same, else four in each
+proc liberty::next_tries {brackets} {
+    variable columns
+    lassign $brackets old next last new
+    if {$old == $last && $next == $new} {
+        return [tries $old $new $columns]
+    }
+    set half [expr {$columns / 2}]
+    return [list {*}[tries $old $next $half] {*}[tries $last $new $half]]
+}
+
+# Search the WD edge times that keep and that write the cell, for each direction and grid point;
+# return a dict of direction.check to tables, related (WWL) slews along the first index
+proc liberty::constraints {folder corner} {
+    variable wwl_slews
+    variable wd_slews
+    variable setup_range
+    variable resolution
+    variable most_rounds
+    variable columns
+    lassign $setup_range low high
+    set searches {}
+    foreach direction {rise fall} {
+        foreach wwl_slew $wwl_slews {
+            foreach wd_slew $wd_slews {
+                lappend searches [list $direction $wwl_slew $wd_slew [list $low $high $low $high]]
+            }
+        }
+    }
+
+    # The first round tries both ends of the widest window, which must keep and write the cell
+    set round 0
+    while {1} {
+        set windows {}
+        foreach search $searches {
+            lassign $search direction wwl_slew wd_slew brackets
+            if {$round == 0} {
+                set offsets [list $low {*}[tries $low $high [expr {$columns - 2}]] $high]
+            } else {
+                set offsets [next_tries $brackets]
+            }
+            lappend windows [list $direction $wwl_slew $wd_slew [lindex $brackets 0] [lindex $brackets 3] $offsets]
+        }
+        set results [write_round [file join $folder round$round] $corner $windows]
+        set next {}
+        foreach search $searches window $windows outcomes $results {
+            lassign $search direction wwl_slew wd_slew brackets
+            if {$round == 0 && ([lindex $outcomes 0] ne "0" || [lindex $outcomes end] ne "1")} {
+                fail "the WD edge for $direction at WWL slew $wwl_slew ns and WD slew $wd_slew ns is outside $low ns to $high ns ($outcomes)"
+            }
+            lappend next [list $direction $wwl_slew $wd_slew [narrow $brackets [lindex $window 5] $outcomes]]
+        }
+        set searches $next
+        incr round
+        set widest 0
+        foreach search $searches {
+            lassign [lindex $search 3] old next last new
+            set widest [expr {max($widest, $next - $old, $new - $last)}]
+        }
+        if {$widest <= $resolution} {
+            break
+        }
+        if {$round >= $most_rounds} {
+            fail "the WD search is still $widest ns wide after $round rounds"
+        }
+    }
+
+    # Setup is the earliest edge that writes, hold the negative of the latest that keeps the value
+    set tables [dict create]
+    foreach search $searches {
+        lassign $search direction wwl_slew wd_slew brackets
+        lassign $brackets old next last new
+        dict lappend tables $direction.setup $new
+        dict lappend tables $direction.hold [expr {-$old}]
+    }
+    set result [dict create rounds $round]
+    set count [llength $wd_slews]
+    foreach key [dict keys $tables] {
+        set flat [dict get $tables $key]
+        set rows {}
+        for {set index 0} {$index < [llength $flat]} {incr index $count} {
+            lappend rows [lrange $flat $index [expr {$index + $count - 1}]]
+        }
+        dict set result $key $rows
+    }
+    return $result
+}
+
+# Pin capacitances and leakage: one ramp up and down a pin, in the order of PIN_IDLE
+proc liberty::pins {folder corner} {
+    variable pin_idle
+    set vdd [dict get $corner vdd]
+    set nodes {WWL wwl0 RWL rwl0 CLE cle0 WD wd0 DRN drn EQ eq PREB preb RDE rde}
+    set stimulus {}
+    set lines [list "meas tran m_vdd_current avg i(vvdd) from=1.5n to=2.5n" \
+        "meas tran m_vddwb_current avg i(vvddwb) from=1.5n to=2.5n"]
+    set time 3.0
+    foreach {pin idle} $pin_idle {
+        set node [dict get $nodes $pin]
+        set low [expr {$idle * $vdd}]
+        set high [expr {(1 - $idle) * $vdd}]
+        set first [edge [expr {$time + 0.2}] 0.1 $low $high]
+        set second [edge [expr {$time + 2.2}] 0.1 $high $low]
+        lappend stimulus [pwl [string tolower $pin] $node [list 0 $low {*}$first {*}$second]]
+        lappend lines "meas tran m_first_[string tolower $pin] integ i(v[string tolower $pin]) from=[format %.6gn $time] to=[format %.6gn [expr {$time + 2.0}]]" \
+            "meas tran m_second_[string tolower $pin] integ i(v[string tolower $pin]) from=[format %.6gn [expr {$time + 2.0}]] to=[format %.6gn [expr {$time + 4.0}]]"
+        set time [expr {$time + 4.0}]
+    }
+    set measures [simulate $folder benches/liberty_pins.sp $corner [join $stimulus \n]\n \
+        [state $vdd {}] [control [format %.6g $time] $lines]]
+
+    # Charge from the source over the swing, in pF; a source's current is negative while it charges its pin
+    set result [dict create]
+    foreach {pin idle} $pin_idle {
+        set first [expr {[value $measures m_first_[string tolower $pin]] / $vdd * 1e12}]
+        set second [expr {[value $measures m_second_[string tolower $pin]] / $vdd * 1e12}]
+        lassign [expr {$idle ? [list [expr {-$second}] $first] : [list [expr {-$first}] $second]}] rise fall
+        if {$rise <= 0 || $fall <= 0} {
+            fail "pin $pin draws no charge ($rise pF rising, $fall pF falling)"
+        }
+        dict set result $pin [list $rise $fall]
+    }
+
+    # Leakage in nW from each supply, with the cells in a checkerboard and the array idle
+    foreach {supply name} {VDD m_vdd_current VDDWB m_vddwb_current} {
+        dict set result leakage.$supply [expr {-[value $measures $name] * $vdd * 1e9}]
+    }
+    return $result
+}
+
+# Size and pins of the LEF abstract: a dict of area and pins, each pin {name direction use}
+proc liberty::lef_view {path} {
+    if {![file exists $path]} {
+        fail "no LEF $path"
+    }
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
+        fail "$path has no SIZE"
+    }
+    set pins {}
+    set name ""
+    foreach line [split $text \n] {
+        if {[regexp {^\s*PIN\s+(\S+)\s*$} $line -> name]} {
+            set direction ""
+            set use ""
+        } elseif {$name ne "" && [regexp {^\s*DIRECTION\s+(\w+)} $line -> word]} {
+            set direction [string tolower $word]
+        } elseif {$name ne "" && [regexp {^\s*USE\s+(\w+)} $line -> word]} {
+            set use [string tolower $word]
+        } elseif {$name ne "" && [regexp {^\s*END\s+(\S+)\s*$} $line -> ending] && $ending eq $name} {
+            if {$direction eq "" || $use eq ""} {
+                fail "$path: pin $name has no DIRECTION or USE"
+            }
+            lappend pins [list $name $direction $use]
+            set name ""
+        }
+    }
+    if {$pins eq {}} {
+        fail "$path has no pins"
+    }
+    return [dict create area [expr {$width * $height}] pins $pins]
+}
+
+# Group pin names into buses in the order of first appearance: {name width} each, width 0 for a pin
+proc liberty::buses {pins} {
+    set order {}
+    set widths [dict create]
+    foreach pin $pins {
+        set name [lindex $pin 0]
+        if {[regexp {^(\w+)\[(\d+)\]$} $name -> bus bit]} {
+            if {![dict exists $widths $bus]} {
+                lappend order $bus
+                dict set widths $bus 0
+            }
+            if {$bit != [dict get $widths $bus]} {
+                fail "bus $bus has bit $bit out of order"
+            }
+            dict incr widths $bus
+        } else {
+            lappend order $name
+            dict set widths $name 0
+        }
+    }
+    return [lmap name $order {list $name [dict get $widths $name]}]
+}
+
+proc liberty::numbers {values} {
+    return [join [lmap value $values {format %.5g $value}] ", "]
+}
+
+proc liberty::table {indent kind template table} {
+    set rows [lmap row $table {string cat \" [numbers $row] \"}]
+    return [list "$indent$kind ($template) \{" "$indent    values ([join $rows ", \\\n$indent        "]);" "$indent\}"]
+}
+
+# Liberty text of one corner from its figures
+proc liberty::text {corner figures lef_path made} {
+    variable cell
+    variable read_slews
+    variable read_loads
+    variable wwl_slews
+    variable wd_slews
+    set view [lef_view $lef_path]
+    set name [dict get $corner name]
+    set vdd [dict get $corner vdd]
+    set temp [dict get $corner temp]
+    set pins [dict get $view pins]
+    set directions [dict create]
+    foreach pin $pins {
+        lassign $pin pin_name direction use
+        regsub {\[\d+\]$} $pin_name {} base
+        dict set directions $base [list $direction $use]
+    }
+
+    set lines [list "/* Liberty of $cell at $name, written by tools/liberty.tcl from ngspice runs on the" \
+        "   extraction $made. Generated; do not edit. */" \
+        "library (${cell}_$name) \{" \
+        "    delay_model : table_lookup;" \
+        "    time_unit : \"1ns\";" \
+        "    voltage_unit : \"1V\";" \
+        "    current_unit : \"1uA\";" \
+        "    pulling_resistance_unit : \"1kohm\";" \
+        "    leakage_power_unit : \"1nW\";" \
+        "    capacitive_load_unit (1, pf);" \
+        "    nom_process : 1;" \
+        "    nom_voltage : $vdd;" \
+        "    nom_temperature : $temp;" \
+        "    operating_conditions ($name) \{" \
+        "        process : 1;" \
+        "        voltage : $vdd;" \
+        "        temperature : $temp;" \
+        "    \}" \
+        "    default_operating_conditions : $name;"]
+    foreach direction {rise fall} {
+        lappend lines "    input_threshold_pct_$direction : 50;" "    output_threshold_pct_$direction : 50;" \
+            "    slew_lower_threshold_pct_$direction : 20;" "    slew_upper_threshold_pct_$direction : 80;"
+    }
+    lappend lines "    slew_derate_from_library : 1;" \
+        "    voltage_map (VDD, $vdd);" "    voltage_map (VDDWB, $vdd);" "    voltage_map (VSS, 0);" \
+        "    lu_table_template (read_delay) \{" \
+        "        variable_1 : input_net_transition;" \
+        "        variable_2 : total_output_net_capacitance;" \
+        "        index_1 (\"[numbers $read_slews]\");" \
+        "        index_2 (\"[numbers $read_loads]\");" \
+        "    \}" \
+        "    lu_table_template (write_constraint) \{" \
+        "        variable_1 : related_pin_transition;" \
+        "        variable_2 : constrained_pin_transition;" \
+        "        index_1 (\"[numbers $wwl_slews]\");" \
+        "        index_2 (\"[numbers $wd_slews]\");" \
+        "    \}"
+    set buses [buses $pins]
+    foreach entry $buses {
+        lassign $entry bus width
+        if {$width} {
+            lappend lines "    type (${bus}_bus) \{" "        base_type : array;" "        data_type : bit;" \
+                "        bit_width : $width;" "        bit_from : [expr {$width - 1}];" "        bit_to : 0;" \
+                "        downto : true;" "    \}"
+        }
+    }
+
+    set leakage [expr {[dict get $figures pins leakage.VDD] + [dict get $figures pins leakage.VDDWB]}]
+    lappend lines "    cell ($cell) \{" \
+        "        area : [format %.4f [dict get $view area]];" \
+        "        is_macro_cell : true;" \
+        "        dont_use : true;" \
+        "        dont_touch : true;" \
+        "        cell_leakage_power : [format %.5g $leakage];"
+    foreach supply {VDD VDDWB} {
+        lappend lines "        leakage_power () \{" "            related_pg_pin : $supply;" \
+            "            value : [format %.5g [dict get $figures pins leakage.$supply]];" "        \}"
+    }
+    foreach entry $buses {
+        lassign $entry bus width
+        lassign [dict get $directions $bus] direction use
+        if {$use in {power ground}} {
+            set type [expr {$use eq "power" ? "primary_power" : "primary_ground"}]
+            lappend lines "        pg_pin ($bus) \{" "            voltage_name : $bus;" "            pg_type : $type;" "        \}"
+            continue
+        }
+        set indent "            "
+        if {$width} {
+            lappend lines "        bus ($bus) \{" "${indent}bus_type : ${bus}_bus;"
+        } else {
+            lappend lines "        pin ($bus) \{"
+        }
+        lappend lines "${indent}direction : $direction;" "${indent}related_power_pin : VDD;" "${indent}related_ground_pin : VSS;"
+        if {$direction eq "input"} {
+            lassign [dict get $figures pins $bus] rise fall
+            lappend lines "${indent}capacitance : [format %.5g [expr {($rise + $fall) / 2}]];" \
+                "${indent}rise_capacitance : [format %.5g $rise];" "${indent}fall_capacitance : [format %.5g $fall];"
+        }
+        if {$bus eq "GRBL"} {
+            lappend lines "${indent}driver_type : open_drain;" "${indent}timing () \{" \
+                "${indent}    related_bus_pins : \"RWL\";" "${indent}    timing_sense : negative_unate;" \
+                "${indent}    timing_type : combinational;" \
+                {*}[table "$indent    " cell_fall read_delay [dict get $figures read delay]] \
+                {*}[table "$indent    " fall_transition read_delay [dict get $figures read transition]] \
+                "${indent}\}"
+        }
+        if {$bus eq "WD"} {
+            foreach {check type} {setup setup_falling hold hold_falling} {
+                lappend lines "${indent}timing () \{" "${indent}    related_bus_pins : \"WWL\";" \
+                    "${indent}    timing_type : $type;" \
+                    {*}[table "$indent    " rise_constraint write_constraint [dict get $figures write rise.$check]] \
+                    {*}[table "$indent    " fall_constraint write_constraint [dict get $figures write fall.$check]] \
+                    "${indent}\}"
+            }
+        }
+        lappend lines "        \}"
+    }
+    lappend lines "    \}" "\}"
+    return [join $lines \n]\n
+}
+
+# Characterise one corner into OUT/local_array_16x8_CORNER.lib, with its runs under OUT/CORNER
+proc liberty::characterise {name out} {
+    variable root
+    variable cell
+    variable lef
+    variable netlist
+    set corner [corner $name]
+    set folder [file join $out $name]
+    file delete -force $folder
+    set made "$netlist at [dict get $corner vdd] V"
+    puts "liberty $name: read arcs"
+    flush stdout
+    set figures [dict create read [read_arcs [file join $folder read] $corner]]
+    puts "liberty $name: pin capacitance and leakage"
+    flush stdout
+    dict set figures pins [pins [file join $folder pins] $corner]
+    puts "liberty $name: setup and hold of WD to the WWL fall"
+    flush stdout
+    dict set figures write [constraints [file join $folder write] $corner]
+    set path [file join $out ${cell}_$name.lib]
+    write_file $path [text $corner $figures [file join $root $lef] $made]
+    puts "liberty $name: wrote $path after [dict get $figures write rounds] search rounds"
+    return $path
+}
+
+proc liberty::main {arguments} {
+    variable corners
+    set out build/liberty
+    set chosen $corners
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments option]
+        switch -- $option {
+            -out { set arguments [lassign $arguments out] }
+            -corner { set arguments [lassign $arguments chosen]; set chosen [split $chosen ,] }
+            default { fail "unknown option $option" }
+        }
+    }
+    foreach name $chosen {
+        characterise $name $out
+    }
+}
+
+if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch {liberty::main $::argv} problem]} {
+        puts stderr "liberty: $problem"
+        exit 1
+    }
+}

@@ -1,0 +1,175 @@
+# Second simulation of the Liberty views
+
+source [file join [file dirname [file normalize [info script]]] liberty.tcl]
+source [file join [file dirname [file normalize [info script]]] check_liberty.tcl]
+
+namespace eval fresh {
+    # Grid points of the arc and of the setup, by index position
+    variable arc_point {1 1}
+    variable setup_point {0 0}
+
+    # Agreement with the tables, as a share, and the least tolerance of a constraint in ns
+    variable share 0.05
+    variable least 0.01
+    variable leakage_share 0.10
+
+    # Idle levels of the measured pins, as the characterisation holds them
+    variable idle {wwl 0 rwl 0 cle 0 wd 0 drn 1 eq 1 preb 0 rde 0}
+}
+
+proc fresh::fail {message} {
+    return -code error -errorcode {FRESH} $message
+}
+
+# Relative error of GOT against the table's VALUE, which must not be zero
+proc fresh::error_of {value got} {
+    if {![liberty::is_number $value] || ![liberty::is_number $got] || $value == 0} {
+        fail "cannot compare $got with $value"
+    }
+    return [expr {abs($got - $value) / abs($value)}]
+}
+
+# Leakage from each supply in nW by an operating point of the idle array, with the checkerboard
+# of the characterisation set by .nodeset
+proc fresh::leakage {folder corner} {
+    variable idle
+    set vdd [dict get $corner vdd]
+    set stimulus {}
+    foreach {pin level} $idle {
+        set node [expr {$pin in {drn eq preb rde} ? $pin : "${pin}0"}]
+        lappend stimulus "v$pin $node 0 [expr {$level * $vdd}]"
+    }
+    set state [string map {.ic .nodeset} [liberty::state $vdd {}]]
+    set control [join [list .control op "let m_vdd = -i(vvdd) * $vdd * 1e9" "let m_vddwb = -i(vvddwb) * $vdd * 1e9" \
+        {echo "m_vdd = $&m_vdd"} {echo "m_vddwb = $&m_vddwb"} {echo "LIBERTY RUN DONE"} .endc] \n]\n
+    set measures [liberty::simulate $folder benches/liberty_pins.sp $corner [join $stimulus \n]\n $state $control]
+    return [list [liberty::value $measures m_vdd] [liberty::value $measures m_vddwb]]
+}
+
+# Leakage of one supply as the Liberty file gives it
+proc fresh::leakage_of {path supply} {
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    set pattern [string map [list SUPPLY $supply] {leakage_power \(\) \{\s*related_pg_pin : SUPPLY;\s*value : (\S+);}]
+    if {![regexp $pattern $text -> value]} {
+        fail "$path has no leakage of $supply"
+    }
+    return $value
+}
+
+# Delay and transition of RWL[15] to GRBL[7] at SLEW and LOAD, in ns
+proc fresh::arc {folder corner slew load} {
+    set vdd [dict get $corner vdd]
+    set half [expr {$vdd / 2}]
+    set rows {}
+    for {set row 0} {$row < 15} {incr row} {
+        dict set rows $row 1
+    }
+    dict set rows 15 {1 1 1 1 1 1 1 0}
+    set stimulus [join [list [liberty::pwl rwl rwl15 [list 0 0 {*}[liberty::edge [expr {1.0 + $slew}] $slew 0 $vdd]]] \
+        ".param load=${load}p"] \n]\n
+    set lines [list "meas tran m_delay trig v(rwl15) val=$half rise=1 targ v(grbl7) val=$half fall=1" \
+        "meas tran m_high when v(grbl7)=[expr {0.8 * $vdd}] fall=1" \
+        "meas tran m_low when v(grbl7)=[expr {0.2 * $vdd}] fall=1"]
+    set measures [liberty::simulate $folder benches/liberty_check_read.sp $corner $stimulus \
+        [liberty::state $vdd $rows] [liberty::control 30 $lines]]
+    return [list [expr {[liberty::value $measures m_delay] * 1e9}] \
+        [expr {([liberty::value $measures m_low] - [liberty::value $measures m_high]) * 1e9}]]
+}
+
+# Write 1 into cell (15, 7) with the WD[7] edge OFFSET ns ahead of the WWL[15] fall; return 1
+# where the cell took the value, 0 where it kept 0 and u where it was undecided
+proc fresh::write {folder corner wwl_slew wd_slew offset} {
+    set vdd [dict get $corner vdd]
+    set half [expr {$vdd / 2}]
+    set open 1.0
+    set fall [expr {$open + $wwl_slew / 1.2 + max($offset, 0.0) + 1.0}]
+    set end [expr {$fall + 4.0}]
+    set wd [list 0 0 {*}[liberty::edge [expr {$fall - $offset}] $wd_slew 0 $vdd]]
+    set wwl [list 0 0 {*}[liberty::edge $open $wwl_slew 0 $vdd] {*}[liberty::edge $fall $wwl_slew $vdd 0]]
+
+    # Row 15 holds a checkerboard with 0 in column 7, and each RBL starts at the level it reads
+    set row15 {0 1 0 1 0 1 0 0}
+    set state [liberty::state $vdd [dict create 15 $row15] 0]
+    foreach value $row15 column {0 1 2 3 4 5 6 7} {
+        append state ".ic v(xdut.rbl$column)=[expr {$value * $vdd}]\n"
+    }
+    set lines [list "meas tran m_q find v(xdut.q15_7) at=[format %.6gn $end]" \
+        "meas tran m_qb find v(xdut.qb15_7) at=[format %.6gn $end]" \
+        "meas tran m_fall when v(wwl15)=$half fall=1"]
+    set measures [liberty::simulate $folder benches/liberty_check_write.sp $corner \
+        [join [list [liberty::pwl wwl wwl15 $wwl] [liberty::pwl wd wd7 $wd]] \n]\n $state \
+        [liberty::control [format %.6g [expr {$end + 0.5}]] $lines]]
+    return [liberty::outcome [liberty::value $measures m_q] [liberty::value $measures m_qb] $vdd rise]
+}
+
+# Compare one Liberty file with fresh runs at its corner; return a list of {name ok message}
+proc fresh::compare {path folder} {
+    variable arc_point
+    variable setup_point
+    variable share
+    variable least
+    variable leakage_share
+    set library [check_liberty::parse $path]
+    if {![regexp {^local_array_16x8_(\w+)$} [dict get $library library] -> name]} {
+        fail "$path: library [dict get $library library] names no corner"
+    }
+    set corner [liberty::corner $name]
+    set results {}
+
+    # Arc at one grid point
+    lassign [check_liberty::table_at $library GRBL RWL combinational cell_fall {*}$arc_point] delay slew load
+    lassign [check_liberty::table_at $library GRBL RWL combinational fall_transition {*}$arc_point] transition
+    lassign [arc [file join $folder $name arc] $corner $slew $load] got_delay got_transition
+    foreach {what table got} [list delay $delay $got_delay transition $transition $got_transition] {
+        set error [error_of $table $got]
+        lappend results [list "$name RWL\[15\] to GRBL\[7\] $what" [expr {$error <= $share}] \
+            [format "%.4g ns in Liberty, %.4g ns in ngspice at %g ns and %g pF (%.1f%%)" $table $got $slew $load [expr {100 * $error}]]]
+    }
+
+    # Setup of a rising WD at one grid point: the cell is written just above it and not just below
+    lassign [check_liberty::table_at $library WD WWL setup_falling rise_constraint {*}$setup_point] setup wwl_slew wd_slew
+    set tolerance [expr {max($share * abs($setup), $least)}]
+    set above [write [file join $folder $name above] $corner $wwl_slew $wd_slew [expr {$setup + $tolerance}]]
+    set below [write [file join $folder $name below] $corner $wwl_slew $wd_slew [expr {$setup - $tolerance}]]
+    lappend results [list "$name WD\[7\] setup to WWL\[15\] falling" [expr {$above eq "1" && $below ne "1"}] \
+        [format "%.4g ns in Liberty; WD rising %.4g ns ahead gives %s and %.4g ns ahead gives %s (1 written, 0 kept, u undecided)" \
+            $setup [expr {$setup + $tolerance}] $above [expr {$setup - $tolerance}] $below]]
+
+    # Leakage of each supply by an operating point, against the transient average of the table
+    lassign [leakage [file join $folder $name leakage] $corner] vdd_leakage vddwb_leakage
+    foreach supply {VDD VDDWB} got [list $vdd_leakage $vddwb_leakage] {
+        set table [leakage_of $path $supply]
+        set error [error_of $table $got]
+        lappend results [list "$name leakage of $supply" [expr {$error <= $leakage_share}] \
+            [format "%.4g nW in Liberty, %.4g nW at the operating point (%.1f%%)" $table $got [expr {100 * $error}]]]
+    }
+    return $results
+}
+
+proc fresh::main {arguments} {
+    set folder build/liberty/fresh
+    set failed 0
+    if {$arguments eq {}} {
+        fail "no Liberty file given"
+    }
+    foreach path $arguments {
+        foreach result [compare $path $folder] {
+            lassign $result name ok message
+            puts "[expr {$ok ? "ok  " : "FAIL"}]  $name: $message"
+            if {!$ok} {
+                incr failed
+            }
+        }
+    }
+    return $failed
+}
+
+if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch {fresh::main $::argv} failed]} {
+        puts stderr "liberty_fresh: $failed"
+        exit 1
+    }
+    exit [expr {$failed > 0}]
+}
