@@ -11,7 +11,7 @@ PYTHON_EXE ?= python3
 LAYOUT_SOURCES := $(wildcard lib/*.tcl)
 CELL_SOURCES := $(wildcard cells/*.spice)
 
-.PHONY: all layout netlists views check-liberty test tests signoff check-guard clean studies study-pullup study-pullup_array study-access study-lsbd study-supply study-crossings study-pattern-rc study-peer study-written mc
+.PHONY: all layout netlists views check-liberty test tests signoff check-guard datasheet clean studies study-pullup study-pullup_array study-access study-lsbd study-supply study-crossings study-pattern-rc study-peer study-written mc
 
 all: layout netlists views
 
@@ -94,6 +94,15 @@ tests: all
 
 signoff: all
 	@signoff run $(CONFIG)
+
+# Draw the datasheet's pictures and write doc/datasheet.rst from the signoff run folder RUN. The
+# write-back picture runs the run's half_select deck at sf_m40 again, about 15 s on one core.
+RUN ?= build/signoff/local_array
+
+datasheet: layout
+	@echo "== datasheet pictures and doc/datasheet.rst from $(RUN)"
+	@PYTHON_EXE=$(PYTHON_EXE) tclsh tools/datasheet_pictures.tcl $(RUN)
+	@tclsh tools/datasheet.tcl $(RUN) doc/datasheet.rst
 
 # Studies run outside CI. The sweeps write their reports under doc/, and study-pattern-rc leaves
 # the table of signoff sim in build/study/pattern_rc/spec
