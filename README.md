@@ -15,7 +15,8 @@ You need these on your PATH:
 | ngspice 45 | the benches and own tests |
 | KLayout | the kit's DRC deck |
 | tclsh 8.6 with tcllib | the build scripts, tools and tests |
-| python3 with the `klayout` module | the area bench and the guard ring check (`$PYTHON_EXE` if it is set) |
+| python3 with the `klayout` module | the area bench, the guard ring check and the datasheet's floorplan (`$PYTHON_EXE` if it is set) |
+| gnuplot (`gnuplot-nox` on Debian) | the datasheet's plots |
 | OpenROAD | the read test of the LEF abstracts |
 | OpenSTA 3.1 (`sta`) and Yosys 0.69 | `tools/check_liberty.tcl LIB...`, which parses each Liberty view, reads it into both and compares it with the LEF abstract |
 | Icarus Verilog (`iverilog`, `vvp`) | the test of the behavioural model |
@@ -35,6 +36,10 @@ make test
 `make` draws every layout into `build/mag/` and `build/gds/`, writes the LEF abstracts of the two local arrays into `build/lef/`, and extracts the netlists of the bitcell tile, the two local arrays and the peer into `build/extracted/`, where the own tests simulate those of the tile, the 16x2 array and the peer. `make test` runs `make check-guard`, the own tests in `tests/` and then `signoff run signoff/local_array.toml`. `make check-guard` looks for a closed guard ring tied to VSS around every array (see the local array page). The own tests end with a line such as `84 passed, 0 failed`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which holds a row for each cell, bench, fault or figure of the specification that is not built or not met yet. `make clean` removes `build/`.
+
+## Datasheet
+
+`doc/datasheet.rst` is the datasheet of local_array_16x8, generated from the tables of a signoff run. After `make test` you can write it with `make datasheet RUN=build/signoff/local_array`, which draws the floorplan from `build/gds/local_array_16x8.gds`, plots the butterfly at the corner of the least hold SNM and the write-back cycle at sf_m40 into `doc/datasheet/`, and then runs `tclsh tools/datasheet.tcl RUN doc/datasheet.rst`. The write-back picture runs the run's own half_select deck at sf_m40 again with its nodes written out, and it stops unless that run prints the same flips, GRBL levels and readback_ns as the signoff run. The generator reads `spec/values.csv`, `spec/table.md` and `report.json` of the run, the pins of `views/local_array_16x8.lef`, the studies outside CI in `doc/datasheet/studies.txt` and the picture list that the plots leave in `doc/datasheet/pictures.txt`. It takes the revision from the checkout that holds the run folder and marks it where the run's record of its inputs differs from the committed files. For a run folder outside a checkout, `-revision REV` names the revision. It refuses a missing file, a missing column, a line it cannot parse and a Worst figure that is not the least of its row's values (for an at-least limit) or the greatest (for an at-most limit), and `tests/test_datasheet.tcl` holds it to the cases in `tests/cases/datasheet/`. The committed datasheet comes from the CI run at revision 5fa6ef0. Never edit it by hand, and regenerate it instead.
 
 ## Cells
 
