@@ -78,7 +78,8 @@ check-guard: layout
 	@echo "== guard ring check"
 	@$(PYTHON_EXE) tools/check_guard.py $(ARRAYS:%=build/gds/%.gds)
 
-# Run the guard ring check and the own tests, then the sign-off
+# Run the guard ring and Liberty checks and the own tests, then the sign-off, and write the
+# datasheet from the sign-off's values
 test: all
 	@status=0; \
 	$(MAKE) --no-print-directory check-guard || status=1; \
@@ -87,6 +88,8 @@ test: all
 	tclsh tests/run.tcl || status=1; \
 	echo "== signoff run $(CONFIG)"; \
 	signoff run $(CONFIG) || status=1; \
+	echo "== datasheet from this run's values (build/datasheet/datasheet.rst)"; \
+	tclsh tools/datasheet.tcl build/signoff/local_array build/datasheet/datasheet.rst || status=1; \
 	exit $$status
 
 tests: all

@@ -258,7 +258,7 @@ proc liberty::outcome {q qb vdd direction} {
     return [expr {($q > $qb) == ($direction eq "rise")}]
 }
 
-# Read arcs: one window a slew, one column a load; return the delay and transition tables
+# Read arcs: one window a slew, one of columns 1, 3 and 5 a load; return the delay and transition tables
 proc liberty::read_arcs {folder corner} {
     variable read_slews
     variable read_loads
@@ -286,7 +286,7 @@ proc liberty::read_arcs {folder corner} {
         lappend controls {*}[edge [expr {$end + 1.0}] 0.1 $vdd 0]
         lappend precharge {*}[edge [expr {$end + 1.0}] 0.1 0 $vdd]
 
-        foreach load $read_loads column {0 1 2} {
+        foreach load $read_loads column {1 3 5} {
             set name w${window}_c$column
             set from [format %.6gn $start]
             lappend lines \
@@ -306,7 +306,7 @@ proc liberty::read_arcs {folder corner} {
     for {set row 1} {$row < 16} {incr row} {
         dict set rows_of $row 1
     }
-    set state [state $vdd [dict merge $rows_of [dict create 0 {0 0 0 1 1 1 1 1}]]]
+    set state [state $vdd [dict merge $rows_of [dict create 0 {1 0 1 0 1 0 1 1}]]]
     set measures [simulate $folder benches/liberty_read.sp $corner $stimulus $state [control $stop $lines]]
 
     # Tables in ns, slews along the first index and loads along the second
@@ -316,7 +316,7 @@ proc liberty::read_arcs {folder corner} {
     foreach slew $read_slews {
         set delay_row {}
         set transition_row {}
-        foreach load $read_loads column {0 1 2} {
+        foreach load $read_loads column {1 3 5} {
             set name w${window}_c$column
             precharged "RBL of column $column in window $window" [value $measures m_rbl_$name] $vdd
             precharged "GRBL of column $column in window $window" [value $measures m_start_$name] $vdd
@@ -534,8 +534,7 @@ proc liberty::pins {folder corner} {
     set vdd [dict get $corner vdd]
     set nodes {WWL wwl0 RWL rwl0 CLE cle0 WD wd0 DRN drn EQ eq PREB preb RDE rde}
     set stimulus {}
-    set lines [list "meas tran m_vdd_current avg i(vvdd) from=1.5n to=2.5n" \
-        "meas tran m_vddwb_current avg i(vvddwb) from=1.5n to=2.5n"]
+    set lines {}
     set time 3.0
     foreach {pin idle} $pin_idle {
         set node [dict get $nodes $pin]
@@ -563,11 +562,29 @@ proc liberty::pins {folder corner} {
         dict set result $pin [list $rise $fall]
     }
 
-    # Leakage in nW from each supply, with the cells in a checkerboard and the array idle
-    foreach {supply name} {VDD m_vdd_current VDDWB m_vddwb_current} {
-        dict set result leakage.$supply [expr {-[value $measures $name] * $vdd * 1e9}]
-    }
+    lassign [leakage [file join [file dirname $folder] leakage] $corner] vdd_leakage vddwb_leakage
+    dict set result leakage.VDD $vdd_leakage
+    dict set result leakage.VDDWB $vddwb_leakage
     return $result
+}
+
+# Leakage from each supply in nW at the operating point of the idle array, with the checkerboard
+# set by .nodeset. A transient average from the start state would count the current that charges
+# the floating write bitlines, which idle near VDD and not at the VSS of the start state.
+proc liberty::leakage {folder corner} {
+    variable pin_idle
+    set vdd [dict get $corner vdd]
+    set nodes {WWL wwl0 RWL rwl0 CLE cle0 WD wd0 DRN drn EQ eq PREB preb RDE rde}
+    set stimulus {}
+    foreach {pin idle} $pin_idle {
+        lappend stimulus "v[string tolower $pin] [dict get $nodes $pin] 0 [expr {$idle * $vdd}]"
+    }
+    set state [string map {.ic .nodeset} [state $vdd {} 0]]
+    set control [join [list .control op "let m_vdd = -i(vvdd) * $vdd * 1e9" "let m_vddwb = -i(vvddwb) * $vdd * 1e9" \
+        "let m_wbl0 = v(xdut.wbl0)" {echo "m_vdd = $&m_vdd"} {echo "m_vddwb = $&m_vddwb"} {echo "m_wbl0 = $&m_wbl0"} \
+        {echo "LIBERTY RUN DONE"} .endc] \n]\n
+    set measures [simulate $folder benches/liberty_pins.sp $corner [join $stimulus \n]\n $state $control]
+    return [list [value $measures m_vdd] [value $measures m_vddwb] [value $measures m_wbl0]]
 }
 
 # Size and pins of the LEF abstract: a dict of area and pins, each pin {name direction use}

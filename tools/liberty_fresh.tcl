@@ -29,8 +29,8 @@ proc fresh::error_of {value got} {
     return [expr {abs($got - $value) / abs($value)}]
 }
 
-# Leakage from each supply in nW by an operating point of the idle array, with the checkerboard
-# of the characterisation set by .nodeset
+# Leakage from each supply in nW as a transient average of the idle array, started by .ic on the
+# cells alone, so that the first operating point settles the write bitlines where they idle
 proc fresh::leakage {folder corner} {
     variable idle
     set vdd [dict get $corner vdd]
@@ -39,11 +39,10 @@ proc fresh::leakage {folder corner} {
         set node [expr {$pin in {drn eq preb rde} ? $pin : "${pin}0"}]
         lappend stimulus "v$pin $node 0 [expr {$level * $vdd}]"
     }
-    set state [string map {.ic .nodeset} [liberty::state $vdd {}]]
-    set control [join [list .control op "let m_vdd = -i(vvdd) * $vdd * 1e9" "let m_vddwb = -i(vvddwb) * $vdd * 1e9" \
-        {echo "m_vdd = $&m_vdd"} {echo "m_vddwb = $&m_vddwb"} {echo "LIBERTY RUN DONE"} .endc] \n]\n
-    set measures [liberty::simulate $folder benches/liberty_pins.sp $corner [join $stimulus \n]\n $state $control]
-    return [list [liberty::value $measures m_vdd] [liberty::value $measures m_vddwb]]
+    set lines [list "meas tran m_vdd avg i(vvdd) from=1.5n to=2.5n" "meas tran m_vddwb avg i(vvddwb) from=1.5n to=2.5n"]
+    set measures [liberty::simulate $folder benches/liberty_pins.sp $corner [join $stimulus \n]\n \
+        [liberty::state $vdd {} 0] [liberty::control 3 $lines]]
+    return [lmap name {m_vdd m_vddwb} {expr {-[liberty::value $measures $name] * $vdd * 1e9}}]
 }
 
 # Leakage of one supply as the Liberty file gives it
@@ -137,13 +136,13 @@ proc fresh::compare {path folder} {
         [format "%.4g ns in Liberty; WD rising %.4g ns ahead gives %s and %.4g ns ahead gives %s (1 written, 0 kept, u undecided)" \
             $setup [expr {$setup + $tolerance}] $above [expr {$setup - $tolerance}] $below]]
 
-    # Leakage of each supply by an operating point, against the transient average of the table
+    # Leakage of each supply by a transient average, against the operating point of the table
     lassign [leakage [file join $folder $name leakage] $corner] vdd_leakage vddwb_leakage
     foreach supply {VDD VDDWB} got [list $vdd_leakage $vddwb_leakage] {
         set table [leakage_of $path $supply]
         set error [error_of $table $got]
         lappend results [list "$name leakage of $supply" [expr {$error <= $leakage_share}] \
-            [format "%.4g nW in Liberty, %.4g nW at the operating point (%.1f%%)" $table $got [expr {100 * $error}]]]
+            [format "%.4g nW in Liberty, %.4g nW in a transient average (%.1f%%)" $table $got [expr {100 * $error}]]]
     }
     return $results
 }
