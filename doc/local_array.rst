@@ -295,6 +295,92 @@ Two of these cases differ from the transistor array on purpose. With no RWL high
 
 ``tests/test_verilog.tcl`` compiles the model with the testbenches in ``tests/cases/verilog/`` (``iverilog -g2005 -Wall``, and any warning fails) and holds its ports to the schematic. ``pattern_tb.v`` replays ``benches/pattern_sequence.txt`` with the architecture's 40 ns write and read cycles from the checkerboard, with a pull-up on each GRBL for the level above. Every read must give the values that ``tools/pattern.tcl`` expects, and after every write the written column must hold its data and the seven half-selected columns their own. A copy of the sequence with the data of the first write flipped, replayed on the model alone, must then fail that comparison at that bit and no other. ``hazard_tb.v`` runs each case of the list above, and a defined cycle beside several of them.
 
+Liberty views
+-------------
+
+``make`` characterises local_array_16x8 into ``build/liberty/local_array_16x8_CORNER.lib`` at tt_27, ss_m40 and ff_125 with 1.0 V, one corner a job (``tools/liberty.tcl``). Every run simulates the netlist that ``signoff extract`` writes, ``build/extracted/local_array_16x8.spice``, with capacitance only as the pattern bench sees it, under the kit's combined models and the start-up settings of signoff's own runs. The committed copies in ``views/`` must equal the built ones (signoff's rebuilt check). Each file holds one macro cell with the area, pins, bus order and directions of the LEF abstract, and VDD, VDDWB and VSS as power pins. Delays are taken from 50% to 50% of the swing and slews from 20% to 80%, with straight input ramps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 46 32
+
+   * - Group
+     - Contents
+     - Deck
+   * - RWL to GRBL
+     - cell_fall and fall_transition, negative unate, from every RWL bit to every GRBL bit (``related_bus_pins``), over RWL slews of 0.1, 0.4 and 1.0 ns and GRBL loads of 0.05, 0.15 and 0.4 pF
+     - ``benches/liberty_read.sp``
+   * - WD to WWL falling
+     - setup_falling and hold_falling, rise and fall constraints, over WWL slews of 0.1 and 0.8 ns and WD slews of 0.1 and 0.8 ns
+     - ``benches/liberty_write.sp``
+   * - input capacitance
+     - rise, fall and their mean, by charge over swing, for bit 0 of each bus and for each single pin
+     - ``benches/liberty_pins.sp``
+   * - leakage
+     - each supply at the operating point of the idle array, with the cells in a checkerboard
+     - ``benches/liberty_pins.sp``
+
+GRBL is declared open drain. The block only pulls it low, and the level above precharges it, so it has no rise arc.
+
+The read deck stores 0 in row 0 of columns 1, 3 and 5 and 1 in every other cell, and puts one load of the table on each of those three GRBLs. Three windows, one for each RWL slew, release the precharges, assert RDE and raise RWL[0]. A switch with no capacitance precharges each GRBL between windows, so that the load is exactly the table's. The columns between the loaded ones read 1 and stay still. A first version loaded the adjacent columns 0 to 2 and read 3.3% to 3.7% faster than the second simulation below, because neighbours that fall together couple less.
+
+The write deck selects every column, enables the drivers and turns the equalizer off. Each window opens one of rows 0 to 7 for one edge direction and grid point, and each of the eight columns moves its WD at its own time before the common WWL fall. Four nanoseconds after the fall, a cell counts as written, as kept, or as undecided where Q and QB are still within half the supply of each other. Setup is the earliest edge after which every try wrote, and hold is the negative of the latest edge before which every try kept the cell. A WD edge near the WWL fall either writes the cell or does not, so both come from the same tries, and setup plus hold is the width of the band of undecided or mixed outcomes. The first round spreads the tries over 0 ns to 8 ns before the fall, and each later round spreads them over what is left, until both brackets are 20 ps wide or less. That took three rounds at ff_125 and four at tt_27 and ss_m40. The search bounds the time step at 0.5 ns, against 0.1 ns in the other decks. The last round of ss_m40, rerun with 0.1 ns, changed the outcome of 4 of its 64 tries. Every try of that round lies inside the brackets left by the round before, so the step moves a figure by less than those brackets.
+
+.. list-table:: Figures of the views made by ``make views`` at revision 6db4620
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt_27
+     - ss_m40
+     - ff_125
+   * - RWL to GRBL delay, 0.1 ns and 0.05 pF (ns)
+     - 2.618
+     - 4.462
+     - 1.832
+   * - RWL to GRBL delay, 1.0 ns and 0.4 pF (ns)
+     - 7.157
+     - 11.06
+     - 5.276
+   * - GRBL fall transition, 0.15 pF (ns)
+     - 2.32
+     - 3.41
+     - 1.81
+   * - setup of WD rising, 0.1 ns and 0.1 ns (ns)
+     - 1.189
+     - 1.884
+     - 0.889
+   * - setup of WD falling, 0.1 ns and 0.1 ns (ns)
+     - 1.778
+     - 4.800
+     - 1.143
+   * - hold of WD falling, 0.1 ns and 0.1 ns (ns)
+     - -1.595
+     - -4.169
+     - -1.086
+   * - WWL, RWL and DRN capacitance (fF)
+     - 29.6, 13.0, 97.4
+     - 29.5, 13.0, 85.1
+     - 29.3, 13.0, 113.2
+   * - leakage of VDD and VDDWB (nW)
+     - 316.3 and 0.42
+     - 1.08 and 0.056
+     - 33506 and 20.1
+
+Writing 0 is the slow direction, because the weak pull-up must raise QB. At ss_m40 the falling WD leaves a band of 0.6 ns in which cells are still undecided 4 ns after WWL falls, the same slow pull-up as in the write_time row. Leakage grows about 31,000 times from ss_m40 to ff_125.
+
+At the operating point of the idle array the floating write bitlines sit at 0.98 V at tt_27, 1.00 V at ff_125 and 0.10 V at ss_m40. The half_select, disturb and pattern benches start them at VSS at every corner, as the architecture gives the level of floating lines after a long idle. That start holds at ss_m40 only. The leakage of VDDWB is therefore taken at the operating point. A transient average from a start at VSS counted the current that charges the bitlines, 1454 nW against 20 nW at ff_125.
+
+``make check-liberty``, part of ``make test``, judges the committed views. ``tools/check_liberty.tcl`` parses each file strictly, reads it into OpenSTA 3.1 and Yosys, and fails on any warning from either. OpenSTA must also report the path from RWL[15] to GRBL[7] and the setup and hold checks of WD[7] against the fall of WWL[15], which shows that the bus arcs reach every bit. The pins and area must agree with the LEF abstract. ``tools/liberty_fresh.tcl`` then simulates one point of each kind again at every corner, in decks of its own with a 0.1 ns time step:
+
+- the delay and transition from RWL[15] to GRBL[7] at 0.4 ns and 0.15 pF, which must agree within 5% (``benches/liberty_check_read.sp``, column 7 alone)
+- the setup of a rising WD[7] to the fall of WWL[15] at 0.1 ns and 0.1 ns, in a write cycle of column 7 alone with the seven other columns half-selected and writing back (``benches/liberty_check_write.sp``). The cell must be written with the edge 5% (at least 10 ps) earlier than the view's setup and must not be written with it as much later.
+- the leakage of each supply, as a transient average started by ``.ic`` on the cells alone, which must agree within 10%
+
+With the views of revision 6db4620, ``tclsh tools/liberty_fresh.tcl`` found that the delays agreed within 0.8% and the transitions within 0.1%, every setup held, and the leakage agreed within 1.4%. ``tests/test_liberty_views.tcl`` holds the WWL capacitance of each view within 25% of a hand calculation: the wiring capacitance of WWL[0] in the extraction, 15.5 fF, plus the oxide of its 16 access gates (0.84 um by 0.15 um, with the 4.148 nm oxide of the kit's nfet_01v8), 16.8 fF. The views give 29.3 fF to 29.6 fF against 32.3 fF.
+
+The views leave out the RDE to GRBL arc, the constraints of CLE, DRN and EQ, a minimum WWL pulse width, and internal power. The arcs are characterised on RWL[0] with GRBL[1], GRBL[3] and GRBL[5], and on rows 0 to 7 for the constraints, and the same tables are given to every pair of bits. The capacitance of bit 0 of a bus is given to every bit. signoff's models checks are not run, for the reasons in the pending row gadtiles:view:liberty_models.
+
 Periphery rows
 --------------
 

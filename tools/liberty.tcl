@@ -21,7 +21,7 @@ namespace eval liberty {
     variable resolution 0.02
 
     # Longest time step of the search in ns. A 151 ns round at ss_m40 took 80 s with 0.5 ns and
-    # about 180 s with 0.1 ns, with the same outcome for every try.
+    # about 180 s with 0.1 ns. Only tries inside the brackets still being narrowed changed outcome.
     variable search_step 0.5
     variable most_rounds 5
 
