@@ -94,7 +94,7 @@ proc pictures::main {arguments} {
         "the deck and extracted netlist of ``spec/half_select/$write_back_corner`` of $made, run again with the nodes written out and giving the run's flips and readback_ns"]
 
     # List the pictures for the datasheet
-    set lines [list "# Pictures of the datasheet, written by tools/datasheet_pictures.tcl $run; do not edit" \
+    set lines [list "# Pictures of the datasheet, written by tools/datasheet_pictures.tcl [datasheet::shown $run]; do not edit" \
         "# picture | FILE | CAPTION | SCRIPT | SOURCE"]
     foreach entry $entries {
         lappend lines "picture | [join $entry { | }]"

@@ -568,22 +568,28 @@ proc liberty::pins {folder corner} {
     return $result
 }
 
+# Sources that hold the measured pins of the pin deck at their idle levels
+proc liberty::idle_sources {vdd} {
+    variable pin_idle
+    set nodes {WWL wwl0 RWL rwl0 CLE cle0 WD wd0 DRN drn EQ eq PREB preb RDE rde}
+    set lines {}
+    foreach {pin idle} $pin_idle {
+        lappend lines "v[string tolower $pin] [dict get $nodes $pin] 0 [expr {$idle * $vdd}]"
+    }
+    return [join $lines \n]\n
+}
+
 # Leakage from each supply in nW at the operating point of the idle array, with the checkerboard
 # set by .nodeset. A transient average from the start state would count the current that charges
 # the floating write bitlines, which idle near VDD and not at the VSS of the start state.
 proc liberty::leakage {folder corner} {
-    variable pin_idle
     set vdd [dict get $corner vdd]
-    set nodes {WWL wwl0 RWL rwl0 CLE cle0 WD wd0 DRN drn EQ eq PREB preb RDE rde}
-    set stimulus {}
-    foreach {pin idle} $pin_idle {
-        lappend stimulus "v[string tolower $pin] [dict get $nodes $pin] 0 [expr {$idle * $vdd}]"
-    }
+    set stimulus [idle_sources $vdd]
     set state [string map {.ic .nodeset} [state $vdd {} 0]]
     set control [join [list .control op "let m_vdd = -i(vvdd) * $vdd * 1e9" "let m_vddwb = -i(vvddwb) * $vdd * 1e9" \
         "let m_wbl0 = v(xdut.wbl0)" {echo "m_vdd = $&m_vdd"} {echo "m_vddwb = $&m_vddwb"} {echo "m_wbl0 = $&m_wbl0"} \
         {echo "LIBERTY RUN DONE"} .endc] \n]\n
-    set measures [simulate $folder benches/liberty_pins.sp $corner [join $stimulus \n]\n $state $control]
+    set measures [simulate $folder benches/liberty_pins.sp $corner $stimulus $state $control]
     return [list [value $measures m_vdd] [value $measures m_vddwb] [value $measures m_wbl0]]
 }
 

@@ -12,9 +12,6 @@ namespace eval fresh {
     variable share 0.05
     variable least 0.01
     variable leakage_share 0.10
-
-    # Idle levels of the measured pins, as the characterisation holds them
-    variable idle {wwl 0 rwl 0 cle 0 wd 0 drn 1 eq 1 preb 0 rde 0}
 }
 
 proc fresh::fail {message} {
@@ -32,15 +29,9 @@ proc fresh::error_of {value got} {
 # Leakage from each supply in nW as a transient average of the idle array, started by .ic on the
 # cells alone, so that the first operating point settles the write bitlines where they idle
 proc fresh::leakage {folder corner} {
-    variable idle
     set vdd [dict get $corner vdd]
-    set stimulus {}
-    foreach {pin level} $idle {
-        set node [expr {$pin in {drn eq preb rde} ? $pin : "${pin}0"}]
-        lappend stimulus "v$pin $node 0 [expr {$level * $vdd}]"
-    }
     set lines [list "meas tran m_vdd avg i(vvdd) from=1.5n to=2.5n" "meas tran m_vddwb avg i(vvddwb) from=1.5n to=2.5n"]
-    set measures [liberty::simulate $folder benches/liberty_pins.sp $corner [join $stimulus \n]\n \
+    set measures [liberty::simulate $folder benches/liberty_pins.sp $corner [liberty::idle_sources $vdd] \
         [liberty::state $vdd {} 0] [liberty::control 3 $lines]]
     return [lmap name {m_vdd m_vddwb} {expr {-[liberty::value $measures $name] * $vdd * 1e9}}]
 }
