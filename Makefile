@@ -69,9 +69,16 @@ $(LIBS): build/liberty/local_array_16x8_%.lib: build/extracted/local_array_16x8.
 
 # Read the committed Liberty views in OpenSTA and Yosys, hold them to the LEF, and simulate one arc
 # and one setup again at every corner
+FRESH := $(LIBERTY_CORNERS:%=fresh-%)
+.PHONY: $(FRESH)
+
 check-liberty: views
 	@echo "== Liberty check"
-	@tclsh tools/check_liberty.tcl $(VIEW_LIBS) && tclsh tools/liberty_fresh.tcl $(VIEW_LIBS)
+	@tclsh tools/check_liberty.tcl $(VIEW_LIBS)
+	@$(MAKE) --no-print-directory -j $(LIBERTY_JOBS) $(FRESH)
+
+$(FRESH): fresh-%:
+	@tclsh tools/liberty_fresh.tcl views/local_array_16x8_$*.lib
 
 # Look for a closed guard ring, tied to VSS, around every array
 check-guard: layout

@@ -43,6 +43,8 @@ set path [write_case cut.log "m_q_r0_c0 = 1.0e+00\n"]
 test::refused log LIBERTY "a run that stopped early" {liberty::measures_of $path} "did not reach its end"
 set path [write_case nan.log "m_q_r0_c0 = nan\nLIBERTY RUN DONE\n"]
 test::refused log LIBERTY "a measure that is no number" {liberty::measures_of $path} "not a number"
+set path [write_case missing_node.log "Warning : IC on non-existent node - xdut.q0_9, ignored\n$good"]
+test::refused log LIBERTY "a start state on a node the netlist lacks" {liberty::measures_of $path} "non-existent node"
 test::refused log LIBERTY "a measure that the run lacks" {liberty::value $measures m_low_w0_c0} "m_low_w0_c0 is missing"
 
 # Precharge levels just either side of 2% under the supply
@@ -58,6 +60,13 @@ test::check "outcome: Q 0.74 V over QB 0.25 V is undecided" [expr {[liberty::out
 test::check "outcome: Q 0.25 V under QB 0.76 V keeps a cell against a rising edge" [expr {[liberty::outcome 0.25 0.76 1.0 rise] eq "0"}]
 test::check "outcome: Q 0.25 V under QB 0.76 V writes a falling edge" [expr {[liberty::outcome 0.25 0.76 1.0 fall] eq "1"}]
 test::refused outcome LIBERTY "a level that is no number" {liberty::outcome x 0.2 1.0 rise} "not numbers"
+
+# WWL fall times just either side of 1 ps from the intended one
+puts "checking WWL fall times"
+test::check "fall: 0.9 ps late passes" [expr {![catch {liberty::check_fall 0 20.0 20.0009e-9}]}]
+test::refused fall LIBERTY "1.1 ps late" {liberty::check_fall 0 20.0 20.0011e-9} "not at 20.0 ns"
+test::refused fall LIBERTY "1.1 ps early" {liberty::check_fall 0 20.0 19.9989e-9} "not at 20.0 ns"
+test::refused fall LIBERTY "a fall time that is no number" {liberty::check_fall 0 20.0 nan} "not at 20.0 ns"
 
 # Narrow the brackets with the tries in both orders
 puts "narrowing search brackets"

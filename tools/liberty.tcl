@@ -25,6 +25,9 @@ namespace eval liberty {
     variable search_step 0.5
     variable most_rounds 5
 
+    # Time after the WWL fall at which a write try is judged, in ns
+    variable decision 4.0
+
     # Pins whose capacitance is measured, each with the idle level of its bus
     variable pin_idle {WWL 0 RWL 0 CLE 0 WD 0 DRN 1 EQ 1 PREB 0 RDE 0}
 }
@@ -153,7 +156,8 @@ proc liberty::simulate {folder bench corner stimulus state measures} {
     return [measures_of $log]
 }
 
-# Read the measures of a log; an ngspice error or a failed measure voids the run
+# Read the measures of a log; an ngspice error, a failed measure or an .ic that names a node the
+# netlist lacks voids the run, since ngspice only warns of the last and leaves the cell unset
 proc liberty::measures_of {path} {
     if {![file exists $path]} {
         fail "no log $path"
@@ -162,7 +166,7 @@ proc liberty::measures_of {path} {
     set text [read $stream]
     close $stream
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|out of interval} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|out of interval|non-existent node} $line]} {
             fail "$path: [string trim $line]"
         }
     }
@@ -197,7 +201,7 @@ proc liberty::pwl {name node points} {
             fail "source $name goes back in time at $time ns"
         }
         set previous $time
-        append line [format " %.6gn %.6g" $time $level]
+        append line [format " %.9gn %.9g" $time $level]
     }
     return "$line )"
 }
@@ -330,10 +334,11 @@ proc liberty::read_arcs {folder corner} {
     return [dict create delay $delay transition $transition]
 }
 
-# The write windows of one round: each is {direction wwl_slew wd_slew low high offsets}, with
+# The write windows of one round: each is {direction wwl_slew wd_slew high offsets}, with
 # the WD edge OFFSETS ns ahead of the WWL fall in columns 0 to 7
 proc liberty::write_round {folder corner windows} {
     variable search_step
+    variable decision
     variable rows
     variable columns
     set vdd [dict get $corner vdd]
@@ -344,11 +349,12 @@ proc liberty::write_round {folder corner windows} {
         dict set wd_points $column {0 0}
     }
     set row_values [dict create]
+    set falls [dict create]
     set lines {}
     set start 0.0
     set row 0
     foreach window $windows {
-        lassign $window direction wwl_slew wd_slew low high offsets
+        lassign $window direction wwl_slew wd_slew high offsets
         set from [expr {$direction eq "rise" ? 0 : 1}]
         dict set row_values $row $from
 
@@ -356,7 +362,8 @@ proc liberty::write_round {folder corner windows} {
         set ready [expr {$start + 0.5}]
         set open [expr {$start + 2.0}]
         set fall [expr {$open + $wwl_slew / 1.2 + $high + 0.5}]
-        set end [expr {$fall + max(0.0, -$low) + 4.0}]
+        set end [expr {$fall + $decision}]
+        dict set falls $row $fall
         dict set wwl_points $row [list 0 0 {*}[edge $open $wwl_slew 0 $vdd] {*}[edge $fall $wwl_slew $vdd 0]]
         foreach offset $offsets column [lsort -integer [dict keys $wd_points]] {
             set points [dict get $wd_points $column]
@@ -396,6 +403,7 @@ proc liberty::write_round {folder corner windows} {
     set row 0
     foreach window $windows {
         lassign $window direction
+        check_fall $row [dict get $falls $row] [value $measures m_fall_r$row]
         set written {}
         for {set column 0} {$column < $columns} {incr column} {
             lappend written [outcome [value $measures m_q_r${row}_c$column] \
@@ -405,6 +413,13 @@ proc liberty::write_round {folder corner windows} {
         incr row
     }
     return $results
+}
+
+# The WWL of a window must cross half the supply within 1 ps of the time its source was given
+proc liberty::check_fall {row intended measured} {
+    if {![is_number $measured] || abs($measured * 1e9 - $intended) > 0.001} {
+        fail "WWL\[$row\] falls through half the supply at $measured s, not at $intended ns"
+    }
 }
 
 # Narrow the two brackets of a search from one round. OUTCOMES hold 0 where the cell kept its
@@ -481,7 +496,7 @@ proc liberty::constraints {folder corner} {
             } else {
                 set offsets [next_tries $brackets]
             }
-            lappend windows [list $direction $wwl_slew $wd_slew [lindex $brackets 0] [lindex $brackets 3] $offsets]
+            lappend windows [list $direction $wwl_slew $wd_slew [lindex $brackets 3] $offsets]
         }
         set results [write_round [file join $folder round$round] $corner $windows]
         set next {}
@@ -490,7 +505,7 @@ proc liberty::constraints {folder corner} {
             if {$round == 0 && ([lindex $outcomes 0] ne "0" || [lindex $outcomes end] ne "1")} {
                 fail "the WD edge for $direction at WWL slew $wwl_slew ns and WD slew $wd_slew ns is outside $low ns to $high ns ($outcomes)"
             }
-            lappend next [list $direction $wwl_slew $wd_slew [narrow $brackets [lindex $window 5] $outcomes]]
+            lappend next [list $direction $wwl_slew $wd_slew [narrow $brackets [lindex $window 4] $outcomes]]
         }
         set searches $next
         incr round

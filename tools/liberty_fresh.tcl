@@ -75,7 +75,7 @@ proc fresh::write {folder corner wwl_slew wd_slew offset} {
     set half [expr {$vdd / 2}]
     set open 1.0
     set fall [expr {$open + $wwl_slew / 1.2 + max($offset, 0.0) + 1.0}]
-    set end [expr {$fall + 4.0}]
+    set end [expr {$fall + $liberty::decision}]
     set wd [list 0 0 {*}[liberty::edge [expr {$fall - $offset}] $wd_slew 0 $vdd]]
     set wwl [list 0 0 {*}[liberty::edge $open $wwl_slew 0 $vdd] {*}[liberty::edge $fall $wwl_slew $vdd 0]]
 

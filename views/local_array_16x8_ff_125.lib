@@ -102,7 +102,7 @@ library (local_array_16x8_ff_125) {
             related_ground_pin : VSS;
             capacitance : 0.029348;
             rise_capacitance : 0.028902;
-            fall_capacitance : 0.029794;
+            fall_capacitance : 0.029795;
         }
         bus (RWL) {
             bus_type : RWL_bus;
@@ -127,24 +127,24 @@ library (local_array_16x8_ff_125) {
             related_power_pin : VDD;
             related_ground_pin : VSS;
             capacitance : 0.11316;
-            rise_capacitance : 0.11356;
-            fall_capacitance : 0.11275;
+            rise_capacitance : 0.11357;
+            fall_capacitance : 0.11276;
         }
         pin (EQ) {
             direction : input;
             related_power_pin : VDD;
             related_ground_pin : VSS;
-            capacitance : 0.046752;
+            capacitance : 0.046753;
             rise_capacitance : 0.046675;
-            fall_capacitance : 0.046829;
+            fall_capacitance : 0.046832;
         }
         pin (PREB) {
             direction : input;
             related_power_pin : VDD;
             related_ground_pin : VSS;
-            capacitance : 0.028493;
-            rise_capacitance : 0.028049;
-            fall_capacitance : 0.028936;
+            capacitance : 0.028563;
+            rise_capacitance : 0.028051;
+            fall_capacitance : 0.029075;
         }
         pin (RDE) {
             direction : input;
@@ -161,7 +161,7 @@ library (local_array_16x8_ff_125) {
             related_ground_pin : VSS;
             capacitance : 0.009951;
             rise_capacitance : 0.0099342;
-            fall_capacitance : 0.0099678;
+            fall_capacitance : 0.0099677;
             timing () {
                 related_bus_pins : "WWL";
                 timing_type : setup_falling;
@@ -199,7 +199,7 @@ library (local_array_16x8_ff_125) {
                 timing_type : combinational;
                 cell_fall (read_delay) {
                     values ("1.8317, 2.7292, 4.8718", \
-                        "1.9633, 2.8609, 5.0032", \
+                        "1.9632, 2.8609, 5.0032", \
                         "2.2371, 3.1344, 5.2764");
                 }
                 fall_transition (read_delay) {

@@ -100,9 +100,9 @@ library (local_array_16x8_ss_m40) {
             direction : input;
             related_power_pin : VDD;
             related_ground_pin : VSS;
-            capacitance : 0.029491;
-            rise_capacitance : 0.029929;
-            fall_capacitance : 0.029053;
+            capacitance : 0.029492;
+            rise_capacitance : 0.02993;
+            fall_capacitance : 0.029054;
         }
         bus (RWL) {
             bus_type : RWL_bus;
@@ -118,33 +118,33 @@ library (local_array_16x8_ss_m40) {
             direction : input;
             related_power_pin : VDD;
             related_ground_pin : VSS;
-            capacitance : 0.010541;
+            capacitance : 0.010558;
             rise_capacitance : 0.01041;
-            fall_capacitance : 0.010672;
+            fall_capacitance : 0.010705;
         }
         pin (DRN) {
             direction : input;
             related_power_pin : VDD;
             related_ground_pin : VSS;
-            capacitance : 0.085129;
-            rise_capacitance : 0.084854;
-            fall_capacitance : 0.085405;
+            capacitance : 0.085135;
+            rise_capacitance : 0.08486;
+            fall_capacitance : 0.085411;
         }
         pin (EQ) {
             direction : input;
             related_power_pin : VDD;
             related_ground_pin : VSS;
-            capacitance : 0.043169;
-            rise_capacitance : 0.043279;
-            fall_capacitance : 0.043059;
+            capacitance : 0.043172;
+            rise_capacitance : 0.043283;
+            fall_capacitance : 0.043061;
         }
         pin (PREB) {
             direction : input;
             related_power_pin : VDD;
             related_ground_pin : VSS;
-            capacitance : 0.021425;
-            rise_capacitance : 0.020961;
-            fall_capacitance : 0.021889;
+            capacitance : 0.021511;
+            rise_capacitance : 0.020963;
+            fall_capacitance : 0.02206;
         }
         pin (RDE) {
             direction : input;
@@ -170,7 +170,7 @@ library (local_array_16x8_ss_m40) {
                         "2.2949, 2.4178");
                 }
                 fall_constraint (write_constraint) {
-                    values ("4.8, 4.573", \
+                    values ("4.7634, 4.573", \
                         "4.573, 4.8305");
                 }
             }
@@ -200,7 +200,7 @@ library (local_array_16x8_ss_m40) {
                 cell_fall (read_delay) {
                     values ("4.4618, 6.2479, 10.493", \
                         "4.6447, 6.4314, 10.676", \
-                        "5.0231, 6.8099, 11.055");
+                        "5.0231, 6.8098, 11.055");
                 }
                 fall_transition (read_delay) {
                     values ("1.2723, 3.4072, 8.7663", \

@@ -102,7 +102,7 @@ library (local_array_16x8_tt_27) {
             related_ground_pin : VSS;
             capacitance : 0.029593;
             rise_capacitance : 0.030022;
-            fall_capacitance : 0.029164;
+            fall_capacitance : 0.029165;
         }
         bus (RWL) {
             bus_type : RWL_bus;
@@ -120,31 +120,31 @@ library (local_array_16x8_tt_27) {
             related_ground_pin : VSS;
             capacitance : 0.012613;
             rise_capacitance : 0.012491;
-            fall_capacitance : 0.012734;
+            fall_capacitance : 0.012735;
         }
         pin (DRN) {
             direction : input;
             related_power_pin : VDD;
             related_ground_pin : VSS;
-            capacitance : 0.09744;
+            capacitance : 0.097441;
             rise_capacitance : 0.096982;
-            fall_capacitance : 0.097897;
+            fall_capacitance : 0.0979;
         }
         pin (EQ) {
             direction : input;
             related_power_pin : VDD;
             related_ground_pin : VSS;
-            capacitance : 0.044954;
-            rise_capacitance : 0.044959;
-            fall_capacitance : 0.044948;
+            capacitance : 0.044956;
+            rise_capacitance : 0.044961;
+            fall_capacitance : 0.04495;
         }
         pin (PREB) {
             direction : input;
             related_power_pin : VDD;
             related_ground_pin : VSS;
-            capacitance : 0.024728;
-            rise_capacitance : 0.024291;
-            fall_capacitance : 0.025166;
+            capacitance : 0.024781;
+            rise_capacitance : 0.024292;
+            fall_capacitance : 0.025271;
         }
         pin (RDE) {
             direction : input;
@@ -159,18 +159,18 @@ library (local_array_16x8_tt_27) {
             direction : input;
             related_power_pin : VDD;
             related_ground_pin : VSS;
-            capacitance : 0.009792;
-            rise_capacitance : 0.0098218;
-            fall_capacitance : 0.0097623;
+            capacitance : 0.0098053;
+            rise_capacitance : 0.0098492;
+            fall_capacitance : 0.0097613;
             timing () {
                 related_bus_pins : "WWL";
                 timing_type : setup_falling;
                 rise_constraint (write_constraint) {
                     values ("1.1886, 1.3984", \
-                        "1.5289, 1.8201");
+                        "1.5289, 1.8229");
                 }
                 fall_constraint (write_constraint) {
-                    values ("1.7778, 1.9302", \
+                    values ("1.7778, 1.9098", \
                         "2.0317, 2.4409");
                 }
             }
@@ -200,7 +200,7 @@ library (local_array_16x8_tt_27) {
                 cell_fall (read_delay) {
                     values ("2.6176, 3.8106, 6.665", \
                         "2.7785, 3.9721, 6.8268", \
-                        "3.1083, 4.3019, 7.1565");
+                        "3.1082, 4.3019, 7.1565");
                 }
                 fall_transition (read_delay) {
                     values ("0.89181, 2.3207, 6.0083", \
