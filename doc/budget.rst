@@ -842,8 +842,8 @@ Revision aa7ed55 adds the views of the local array. The layout run of ``make`` w
 
 That is about twice the run at revision 80783e5 (4125 s, 131.5 core-minutes) for the same benches on the same circuits, because the machine ran them slower. The nominal half_select deck at ss_m40 of the CI run at revision 8561261, alone on one core, took 13.7 s to 15.7 s (three runs), against 5.8 s to 8.3 s for the half_select deck of revision 649ed4a on earlier days (VSS network of the RC extraction, and CI run at revision 2a1c14c, above). The same deck with the extraction of revision 0bc1c9d in place of that of revision 8561261 took 14.5 s to 18.2 s in interleaved runs and gave the same readback_ns, 6.68968 ns, so the Magic ports did not slow the run. The run is 83 minutes over the 60 of the architecture and 149 core-minutes over the 120 of the budget on this machine.
 
-Liberty views (revision 6db4620)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Liberty views (revisions 6db4620 and acbee6c)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The architecture's budget has no line for the Liberty views, which ``make`` now characterises on the capacitance extraction of local_array_16x8 and ``make check-liberty`` simulates again. One characterisation run at ss_m40 was timed first, with ``taskset -c 5 tclsh`` on one core and one ngspice thread while two other jobs used other cores. A transient of the 16x8 extraction costs 9 s to load and 15 s to 30 s for the operating point that ``.ic`` holds, whatever its length, so each deck puts several measurements into one run. With a 0.1 ns time step throughout, one round of the write search (eight windows, 151 ns) took about 180 s. Bounding the search's time step at 0.5 ns instead brought a round to 53 s to 80 s. The first round gave the same outcome for every try with either step, and the last round for 60 of its 64 tries (local array page, Liberty views).
 
@@ -867,7 +867,7 @@ The architecture's budget has no line for the Liberty views, which ``make`` now 
      - 375.8 s, 6.3 core-minutes
      -
 
-The grid was chosen from these times: a 3 by 3 table for the read arc, which costs one run whatever its size, and 2 by 2 for the constraints, which cost a round for each eight windows. The leakage run at the operating point came later and adds about 20 s a corner. ``make views`` at revision 6db4620 made all three corners in 430 s of wall time on three cores and 19.3 core-minutes (1128.4 s user and 28.8 s system), with other jobs on the machine. ``tclsh tools/liberty_fresh.tcl`` took 88 s, 89 s and 81 s for tt_27, ss_m40 and ff_125, each alone on one core, 4.3 core-minutes in all, and ``tools/check_liberty.tcl`` a few seconds. The views therefore add about 24 core-minutes to a CI run, and on two cores about 10 minutes of wall time for the characterisation and about 2 minutes for the second simulation, whose three jobs each share the two cores.
+The grid was chosen from these times: a 3 by 3 table for the read arc, which costs one run whatever its size, and 2 by 2 for the constraints, which cost a round for each eight windows. The leakage run at the operating point came later and adds about 20 s a corner. ``make views`` at revision 6db4620 made all three corners in 430 s of wall time on three cores and 19.3 core-minutes (1128.4 s user and 28.8 s system), with other jobs on the machine, and at revision acbee6c in 358 s and 16.9 core-minutes (985.8 s user and 28.2 s system) on six cores. ``tclsh tools/liberty_fresh.tcl`` took 88 s, 89 s and 81 s for tt_27, ss_m40 and ff_125, each alone on one core, 4.3 core-minutes in all, and ``make check-liberty`` with its three corners side by side took 82 s of wall time and 3.8 core-minutes. The views therefore add about 21 to 24 core-minutes to a CI run, and on two cores about 10 minutes of wall time for the characterisation and about 2 minutes for the second simulation, whose three jobs each share the two cores.
 
 A configuration of kind models was tried once (pending row gadtiles:view:liberty_models). Its logic check alone ran 1794 s on one core at ss_m40 without finishing.
 

@@ -326,7 +326,7 @@ The read deck stores 0 in row 0 of columns 1, 3 and 5 and 1 in every other cell,
 
 The write deck selects every column, enables the drivers and turns the equalizer off. Each window opens one of rows 0 to 7 for one edge direction and grid point, and each of the eight columns moves its WD at its own time before the common WWL fall. Four nanoseconds after the fall, a cell counts as written, as kept, or as undecided where Q and QB are still within half the supply of each other. Setup is the earliest edge after which every try wrote, and hold is the negative of the latest edge before which every try kept the cell. A WD edge near the WWL fall either writes the cell or does not, so both come from the same tries, and setup plus hold is the width of the band of undecided or mixed outcomes. The first round spreads the tries over 0 ns to 8 ns before the fall, and each later round spreads them over what is left, until both brackets are 20 ps wide or less. That took three rounds at ff_125 and four at tt_27 and ss_m40. The search bounds the time step at 0.5 ns, against 0.1 ns in the other decks. The last round of ss_m40, rerun with 0.1 ns, changed the outcome of 4 of its 64 tries. Every try of that round lies inside the brackets left by the round before, so the step moves a figure by less than those brackets.
 
-.. list-table:: Figures of the views made by ``make views`` at revision 6db4620
+.. list-table:: Figures of the views made by ``make views`` at revision acbee6c
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -352,7 +352,7 @@ The write deck selects every column, enables the drivers and turns the equalizer
      - 0.889
    * - setup of WD falling, 0.1 ns and 0.1 ns (ns)
      - 1.778
-     - 4.800
+     - 4.763
      - 1.143
    * - hold of WD falling, 0.1 ns and 0.1 ns (ns)
      - -1.595
@@ -367,7 +367,7 @@ The write deck selects every column, enables the drivers and turns the equalizer
      - 1.08 and 0.056
      - 33506 and 20.1
 
-Writing 0 is the slow direction, because the weak pull-up must raise QB. At ss_m40 the falling WD leaves a band of 0.6 ns in which cells are still undecided 4 ns after WWL falls, the same slow pull-up as in the write_time row. Leakage grows about 31,000 times from ss_m40 to ff_125.
+Writing 0 takes longer than writing 1 at every corner. At ss_m40 setup plus hold, the band in which tries were undecided or mixed 4 ns after WWL fell, is up to 0.7 ns wide, against 0.06 ns at most at ff_125. That fits the slow regeneration of the cell at -40 C that limits the write_time row. Leakage grows about 31,000 times from ss_m40 to ff_125.
 
 At the operating point of the idle array the floating write bitlines sit at 0.98 V at tt_27, 1.00 V at ff_125 and 0.10 V at ss_m40. The half_select, disturb and pattern benches start them at VSS at every corner, as the architecture gives the level of floating lines after a long idle. That start holds at ss_m40 only. The leakage of VDDWB is therefore taken at the operating point. A transient average from a start at VSS counted the current that charges the bitlines, 1454 nW against 20 nW at ff_125.
 
@@ -377,7 +377,7 @@ At the operating point of the idle array the floating write bitlines sit at 0.98
 - the setup of a rising WD[7] to the fall of WWL[15] at 0.1 ns and 0.1 ns, in a write cycle of column 7 alone with the seven other columns half-selected and writing back (``benches/liberty_check_write.sp``). The cell must be written with the edge 5% (at least 10 ps) earlier than the view's setup and must not be written with it as much later.
 - the leakage of each supply, as a transient average started by ``.ic`` on the cells alone, which must agree within 10%
 
-With the views of revision 6db4620, ``tclsh tools/liberty_fresh.tcl`` found that the delays agreed within 0.8% and the transitions within 0.1%, every setup held, and the leakage agreed within 1.4%. ``tests/test_liberty_views.tcl`` holds the WWL capacitance of each view within 25% of a hand calculation: the wiring capacitance of WWL[0] in the extraction, 15.5 fF, plus the oxide of its 16 access gates (0.84 um by 0.15 um, with the 4.148 nm oxide of the kit's nfet_01v8), 16.8 fF. The views give 29.3 fF to 29.6 fF against 32.3 fF.
+With the views of revision acbee6c, ``make check-liberty`` found that the delays agreed within 0.8% and the transitions within 0.1%, every setup held, and the leakage agreed within 1.4%. ``tests/test_liberty_views.tcl`` holds the WWL capacitance of each view within 25% of a hand calculation: the wiring capacitance of WWL[0] in the extraction, 15.5 fF, plus the oxide of its 16 access gates (0.84 um by 0.15 um, with the 4.148 nm oxide of the kit's nfet_01v8), 16.8 fF. The views give 29.3 fF to 29.6 fF against 32.3 fF.
 
 The views leave out the RDE to GRBL arc, the constraints of CLE, DRN and EQ, a minimum WWL pulse width, and internal power. The arcs are characterised on RWL[0] with GRBL[1], GRBL[3] and GRBL[5], and on rows 0 to 7 for the constraints, and the same tables are given to every pair of bits. The capacitance of bit 0 of a bus is given to every bit. signoff's models checks are not run, for the reasons in the pending row gadtiles:view:liberty_models.
 
