@@ -867,7 +867,7 @@ The architecture's budget has no line for the Liberty views, which ``make`` now 
      - 375.8 s, 6.3 core-minutes
      -
 
-The grid was chosen from these times: a 3 by 3 table for the read arc, which costs one run whatever its size, and 2 by 2 for the constraints, which cost a round for each eight windows. The leakage run at the operating point came later and adds about 20 s a corner. ``make views`` at revision 6db4620 made all three corners in 430 s of wall time on three cores and 19.3 core-minutes (1128.4 s user and 28.8 s system), with other jobs on the machine, and at revision acbee6c in 358 s and 16.9 core-minutes (985.8 s user and 28.2 s system) on six cores. ``tclsh tools/liberty_fresh.tcl`` took 88 s, 89 s and 81 s for tt_27, ss_m40 and ff_125, each alone on one core, 4.3 core-minutes in all, and ``make check-liberty`` with its three corners side by side took 82 s of wall time and 3.8 core-minutes. The views therefore add about 21 to 24 core-minutes to a CI run, and on two cores about 10 minutes of wall time for the characterisation and about 2 minutes for the second simulation, whose three jobs each share the two cores.
+The grid was chosen from these times: a 3 by 3 table for the read arc, which costs one run whatever its size, and 2 by 2 for the constraints, which cost a round for each eight windows. The leakage run at the operating point came later and adds about 20 s a corner. ``make views`` at revision 6db4620 made all three corners in 430 s of wall time on three cores and 19.3 core-minutes (1128.4 s user and 28.8 s system), with other jobs on the machine, and at revision acbee6c in 358 s and 16.9 core-minutes (985.8 s user and 28.2 s system) on six cores. ``tclsh tools/liberty_fresh.tcl`` took 88 s, 89 s and 81 s for tt_27, ss_m40 and ff_125, each alone on one core, 4.3 core-minutes in all, and ``make check-liberty`` with its three corners side by side took 82 s of wall time and 3.8 core-minutes. The views therefore add about 21 to 24 core-minutes to a CI run, and on two cores about 10 minutes of wall time for the characterisation and about 2 minutes for the second simulation, whose three jobs each share the two cores. Against the 120 core-minutes of the budget, that is a fifth of the whole, and it comes on top of a run that was already 149 core-minutes over on this machine (CI run at revision aa7ed55), so CI stays over both its limits. The characterisation cannot be left out of CI, because ``make`` builds every view and signoff's rebuilt check compares the committed views with the built ones. A smaller constraint grid is the one saving left there, since no corner may be dropped.
 
 A configuration of kind models was tried once (pending row gadtiles:view:liberty_models). Its logic check alone ran 1794 s on one core at ss_m40 without finishing.
 
