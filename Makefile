@@ -11,7 +11,7 @@ PYTHON_EXE ?= python3
 LAYOUT_SOURCES := $(wildcard lib/*.tcl)
 CELL_SOURCES := $(wildcard cells/*.spice)
 
-.PHONY: all layout netlists views check-liberty test tests signoff check-guard datasheet clean studies study-pullup study-pullup_array study-access study-lsbd study-supply study-crossings study-pattern-rc study-peer study-written mc
+.PHONY: all layout netlists views check-liberty test tests signoff check-guard datasheet clean studies study-pullup study-pullup_array study-access study-lsbd study-supply study-crossings study-pattern-rc study-peer study-written study-liberty-columns mc
 
 all: layout netlists views
 
@@ -116,7 +116,7 @@ datasheet: layout
 
 # Studies run outside CI. The sweeps write their reports under doc/, and study-pattern-rc leaves
 # the table of signoff sim in build/study/pattern_rc/spec
-studies: study-pullup study-pullup_array study-access study-lsbd study-supply study-crossings study-pattern-rc study-peer study-written
+studies: study-pullup study-pullup_array study-access study-lsbd study-supply study-crossings study-pattern-rc study-peer study-written study-liberty-columns
 
 # Cores for mc, study-supply and study-crossings
 CORES ?= 4
@@ -161,6 +161,20 @@ study-peer: all
 study-written: all
 	@echo "== write bench at ss_m40 and sf_m40 with 1.0 V and 0.9 V, column 0 written with 1 and with 0"
 	@signoff sim signoff/local_array.toml write --corner ss_m40,sf_m40 --at vdd=1.0,0.9 --at data0=0,1 -j $(CORES) --out build/study/written
+
+# Every column of row 15 written at the setups of the committed views, with the other cells of the
+# row at zero, at the new value and in a checkerboard; one corner a job
+COLUMN_STUDIES := $(LIBERTY_CORNERS:%=study-liberty-columns-%)
+.PHONY: $(COLUMN_STUDIES)
+
+study-liberty-columns: netlists
+	@echo "== every column written at the setups of the Liberty views"
+	@$(MAKE) --no-print-directory -j $(LIBERTY_JOBS) $(COLUMN_STUDIES)
+
+$(COLUMN_STUDIES): study-liberty-columns-%:
+	@mkdir -p build/study
+	@tclsh tools/liberty_columns.tcl views/local_array_16x8_$*.lib > build/study/liberty_columns_$*.txt 2>&1 || { cat build/study/liberty_columns_$*.txt; exit 1; }
+	@sed -n '/writes complete/,$$p' build/study/liberty_columns_$*.txt
 
 # Run the mismatch corners with more samples than CI takes
 mc: all

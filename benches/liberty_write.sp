@@ -1,4 +1,4 @@
-* Liberty setup and hold of WD to the fall of WWL on the 16x8 array
+* Liberty setup and hold of WD to the fall of WWL on the 16x8 array, in the block's write cycle
 .param vdd=1.0
 
 * KLU solves the capacitance extraction of the array in about half the time of the default solver
@@ -10,16 +10,18 @@ vvddwb vddwb 0 {vdd}
 vlow low 0 0
 vhigh high 0 {vdd}
 
-* Each window opens one row, and each column tries its own WD time against that row's WWL fall
+* The WWL pulse of the written row, the WD edge of the selected column, and CLE high in that
+* column alone; each try alters the two pulses
 .include stimulus.inc
 
-* Start state of every cell and write bitline
+* The written row and the RBLs that read it, with the other rows in a checkerboard
 .include state.inc
 
-* Every column selected, drivers enabled and the equalizer off for the whole run; no read
-xdut wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ low low low low low low low low low low low low low low low low
-+ high high high high high high high high low low low low
+* A write cycle of one column: RWL[15] reads the row, so that the seven other columns write back
+* their own data, with DRN and EQ low and the RBL precharge off from the start
+xdut low low low low low low low low low low low low low low low wwl15
++ low low low low low low low low low low low low low low low high
++ cle0 cle1 cle2 cle3 cle4 cle5 cle6 cle7 low low high low
 + wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 grbl0 grbl1 grbl2 grbl3 grbl4 grbl5 grbl6 grbl7
 + vddwb vdd 0 local_array_16x8
 

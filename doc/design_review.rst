@@ -141,3 +141,21 @@ Cases from the CI budget
      - medium
      - None in the drawing so far. A run's time goes mostly into factoring a matrix whose fill-in comes from the resistive VSS and VDD networks between device terminals, and the drawing changes tried saved at most 6% of it (CI budget page, VSS network of the RC extraction). The read bench's fine sweep steps 10 mV, and ``tests/test_energy.tcl`` no longer repeats the spec check's ss_m40 run.
      - The two-core CI run on the CI budget page, with the half_select line summed from its run folders.
+
+Cases from the Liberty views
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - L1
+     - Setups from eight WD edges moving together were up to 5% short, and dummy latches stayed metastable in the leakage run.
+     - medium
+     - One column writes per try, and dummy latches start at the rails.
+     - ``make check-liberty``

@@ -53,13 +53,42 @@ test::check "precharge: 0.981 V of 1.0 V passes" [expr {![catch {liberty::precha
 test::refused precharge LIBERTY "0.979 V of 1.0 V" {liberty::precharged GRBL 0.979 1.0} "not precharged"
 test::refused precharge LIBERTY "a level that is no number" {liberty::precharged GRBL nan 1.0} "not precharged"
 
-# Outcomes of a write try just either side of half the supply between Q and QB
+# Outcomes of a write try just either side of half the supply between Q and QB, and of the rail
+# band of the low node
 puts "checking write outcomes"
-test::check "outcome: Q 0.76 V over QB 0.25 V writes a rising edge" [expr {[liberty::outcome 0.76 0.25 1.0 rise] eq "1"}]
-test::check "outcome: Q 0.74 V over QB 0.25 V is undecided" [expr {[liberty::outcome 0.74 0.25 1.0 rise] eq "u"}]
-test::check "outcome: Q 0.25 V under QB 0.76 V keeps a cell against a rising edge" [expr {[liberty::outcome 0.25 0.76 1.0 rise] eq "0"}]
-test::check "outcome: Q 0.25 V under QB 0.76 V writes a falling edge" [expr {[liberty::outcome 0.25 0.76 1.0 fall] eq "1"}]
+test::check "outcome: Q 0.76 V over QB 0.09 V writes a rising edge" [expr {[liberty::outcome 0.76 0.09 1.0 rise] eq "1"}]
+test::check "outcome: Q 0.58 V over QB 0.09 V is neither" [expr {[liberty::outcome 0.58 0.09 1.0 rise] eq "u"}]
+test::check "outcome: Q 0.76 V over QB 0.11 V is neither" [expr {[liberty::outcome 0.76 0.11 1.0 rise] eq "u"}]
+test::check "outcome: Q 0.09 V under QB 0.76 V keeps a cell against a rising edge" [expr {[liberty::outcome 0.09 0.76 1.0 rise] eq "0"}]
+test::check "outcome: Q 0.11 V under QB 0.76 V is neither" [expr {[liberty::outcome 0.11 0.76 1.0 rise] eq "u"}]
+test::check "outcome: Q 0.09 V under QB 0.76 V writes a falling edge" [expr {[liberty::outcome 0.09 0.76 1.0 fall] eq "1"}]
+test::check "outcome: Q 0.76 V over QB 0.09 V keeps a cell against a falling edge" [expr {[liberty::outcome 0.76 0.09 1.0 fall] eq "0"}]
 test::refused outcome LIBERTY "a level that is no number" {liberty::outcome x 0.2 1.0 rise} "not numbers"
+
+# Spare latches of a netlist: the test input has one, beside a storage cell, a chain, a wide latch
+# and a low-Vt latch
+puts "finding spare latches"
+set pairs [liberty::spare_latches tests/cases/liberty/latches.spice]
+test::check "spares: one latch, net_a and net_b" [expr {$pairs eq {{net_a net_b}}}] $pairs
+test::refused spares LIBERTY "a missing netlist" {liberty::spare_latches $folder/none.spice} "no extracted netlist"
+set saved $liberty::netlist
+set liberty::netlist [write_case nolatch.spice "X1 a b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25\n"]
+test::refused spares LIBERTY "a netlist without spare latches" {liberty::spares} "no spare latches"
+set liberty::netlist tests/cases/liberty/latches.spice
+set state [liberty::state 1.0 {} 0]
+test::check "state: the spare latch starts at the rails" [regexp {\.ic v\(xdut\.net_a\)=1 v\(xdut\.net_b\)=0} $state]
+set liberty::netlist $saved
+unset liberty::spare_pairs
+
+# Write tries that cannot be run
+puts "refusing write tries"
+set corner [liberty::corner tt_27]
+test::refused tries LIBERTY "a direction that is neither" {liberty::write_tries $folder/none $corner up {{0.1 0.1 1.0}}} "neither rise nor fall"
+set liberty::others diagonal
+test::refused tries LIBERTY "a row pattern that is neither" {liberty::write_tries $folder/none $corner rise {{0.1 0.1 1.0}}} "none of new, zero and checkerboard"
+set liberty::others zero
+test::refused tries LIBERTY "no tries" {liberty::write_tries $folder/none $corner rise {}} "no write tries"
+test::refused tries LIBERTY "a try that is not three numbers" {liberty::write_tries $folder/none $corner rise {{0.1 x 1.0}}} "not three numbers"
 
 # WWL fall times just either side of 1 ps from the intended one
 puts "checking WWL fall times"
@@ -79,10 +108,69 @@ test::check "narrow: the same with the tries in reverse order" [expr {$backward 
 set stray [liberty::narrow {0 8 0 8} $offsets {0 1 0 0 1 1 1 1}]
 test::check "narrow: a write at 2 ns below a keep at 4 ns leaves the keep bracket at 1 ns to 2 ns" \
     [expr {$stray eq {1 2 4 5}}] $stray
-test::check "next tries: eight in one shared bracket" [expr {[llength [liberty::next_tries {2 3 2 3}]] == 8}]
-set split [liberty::next_tries {2 3 3 4}]
-test::check "next tries: four in each of two brackets" \
-    [expr {[llength [lsearch -all -inline -regexp $split {^2\.}]] == 4 && [llength [lsearch -all -inline -regexp $split {^3\.}]] == 4}] $split
+
+# Halve the brackets on the grid of the tries
+puts "halving search brackets"
+set tries [liberty::bisect {2 3 2 3}]
+test::check "bisect: one try in one shared bracket" [expr {$tries eq {2.5}}] $tries
+set tries [liberty::bisect {2 3 3 4}]
+test::check "bisect: one try in each of two brackets" [expr {$tries eq {2.5 3.5}}] $tries
+set tries [liberty::bisect {1.0 1.021 1.0 1.021}]
+test::check "bisect: a bracket 21 ps wide takes a try on the 1 ps grid" [expr {$tries eq {1.01}}] $tries
+set tries [liberty::bisect {1.0 1.02 1.0 1.02}]
+test::check "bisect: a bracket 20 ps wide is closed" [expr {$tries eq {}}] $tries
+set tries [liberty::bisect {1.0 1.02 1.5 2.0}]
+test::check "bisect: a closed keep bracket beside an open write bracket" [expr {$tries eq {1.75}}] $tries
+
+# The search on a model of the cell in place of ngspice: each search writes from its own edge
+# time on, keeps below it less a band of undecided outcomes, and counts its runs
+namespace eval model {
+    variable edges
+    variable bands
+    variable runs 0
+}
+proc model::run {folder corner direction tries} {
+    variable edges
+    variable bands
+    variable runs
+    incr runs
+    set outcomes {}
+    foreach try $tries {
+        lassign $try wwl_slew wd_slew offset
+        set edge [dict get $edges $direction,$wwl_slew,$wd_slew]
+        set band [dict get $bands $direction]
+        lappend outcomes [expr {$offset >= $edge ? 1 : ($offset > $edge - $band ? "u" : 0)}]
+    }
+    return $outcomes
+}
+puts "searching a model of the cell"
+set model::edges [dict create rise,0.1,0.1 0.917 rise,0.1,0.8 1.2 rise,0.8,0.1 0.7 rise,0.8,0.8 1.05 \
+    fall,0.1,0.1 4.761 fall,0.1,0.8 5.3 fall,0.8,0.1 4.0 fall,0.8,0.8 4.9]
+set model::bands {rise 0 fall 0.3}
+set result [liberty::constraints $folder/model $corner model::run]
+set setups [dict get $result rise.setup]
+set holds [dict get $result fall.hold]
+test::check "model: setups of a rising WD lie 20 ps to 40 ps above each edge, in both slew orders" \
+    [expr {[llength $setups] == 2 && [lindex $setups 0 0] >= 0.937 && [lindex $setups 0 0] <= 0.957
+        && [lindex $setups 0 1] >= 1.22 && [lindex $setups 0 1] <= 1.24
+        && [lindex $setups 1 0] >= 0.72 && [lindex $setups 1 0] <= 0.74}] $setups
+test::check "model: hold of a falling WD is the latest keep less the margin, below the undecided band" \
+    [expr {-[lindex $holds 0 0] <= 4.441 && -[lindex $holds 0 0] >= 4.421}] $holds
+test::check "model: setup of a falling WD 20 ps to 40 ps above 4.761 ns" \
+    [expr {[lindex [dict get $result fall.setup] 0 0] >= 4.781 && [lindex [dict get $result fall.setup] 0 0] <= 4.801}] \
+    [dict get $result fall.setup]
+test::check "model: every setup is on the 1 ps grid" \
+    [expr {[lsearch -not -regexp [concat {*}$setups] {^\d+(\.\d{1,3})?$}] < 0}] $setups
+test::check "model: two runs a round, one a direction" \
+    [expr {$model::runs == 2 * [dict get $result rounds]}] "$model::runs runs in [dict get $result rounds] rounds"
+dict set model::edges rise,0.8,0.8 8.5
+test::refused model LIBERTY "an edge beyond the widest window" {liberty::constraints $folder/model $corner model::run} "outside 0.0 ns to 8.0 ns"
+dict set model::edges rise,0.8,0.8 0.005
+test::refused model LIBERTY "an edge below the widest window" {liberty::constraints $folder/model $corner model::run} "outside 0.0 ns to 8.0 ns"
+dict set model::edges rise,0.8,0.8 1.05
+set liberty::most_rounds 5
+test::refused model LIBERTY "a search that does not close within its rounds" {liberty::constraints $folder/model $corner model::run} "still open after 5 rounds"
+set liberty::most_rounds 12
 
 # Sources and edges
 puts "writing sources"

@@ -2,7 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] testlib.tcl]
 cd $test::root
-source tools/liberty_fresh.tcl
+source tools/liberty_columns.tcl
 set folder build/test/liberty_views
 file delete -force $folder
 file mkdir $folder
@@ -17,6 +17,27 @@ test::check "error: 5.1% under a table value" [expr {[fresh::error_of 2.0 1.898]
 test::check "error: 5.1% under a negative table value" [expr {[fresh::error_of -2.0 -1.898] > $fresh::share}]
 test::refused error FRESH "a table value of zero" {fresh::error_of 0 1.0} "cannot compare"
 test::refused error FRESH "a simulated value that is no number" {fresh::error_of 1.0 nan} "cannot compare"
+
+# Judge a setup from the write at the view's value and the write with the edge later
+puts "judging setups"
+test::check "setup: written at the value and kept later passes" [fresh::setup_verdict 1 0]
+test::check "setup: written at the value and neither later passes" [fresh::setup_verdict 1 u]
+test::check "setup: neither at the value fails" [expr {![fresh::setup_verdict u 0]}]
+test::check "setup: kept at the value fails" [expr {![fresh::setup_verdict 0 0]}]
+test::check "setup: written at the value and later too fails" [expr {![fresh::setup_verdict 1 1]}]
+test::refused setup FRESH "an outcome that is none of 0, 1 and u" {fresh::setup_verdict 1 x} "none of 0, 1 and u"
+
+# Pick the writes of a column study that did not complete
+puts "reading column studies"
+set rows {{new rise 0 1.2 1} {new rise 1 1.2 u} {checkerboard fall 5 1.9 0} {checkerboard fall 6 1.9 1}}
+set misses [columns::misses $rows]
+test::check "columns: an undecided and a kept write are misses, in study order" \
+    [expr {[lmap row $misses {lindex $row 2}] eq {1 5}}] $misses
+set misses [columns::misses [lreverse $rows]]
+test::check "columns: the same misses with the rows reversed" [expr {[lmap row $misses {lindex $row 2}] eq {5 1}}] $misses
+test::refused columns COLUMNS "a row without its outcome" {columns::misses {{new rise 0 1.2}}} "is not"
+test::refused columns COLUMNS "an outcome that is none of 0, 1 and u" {columns::misses {{new rise 0 1.2 x}}} "is not"
+test::refused columns COLUMNS "no Liberty file at all" {columns::main {}} "no Liberty file given"
 
 # Read leakage from a Liberty file
 set path [file join $folder no_leakage.lib]

@@ -16,17 +16,29 @@ namespace eval liberty {
     variable wwl_slews {0.1 0.8}
     variable wd_slews {0.1 0.8}
 
-    # Widest window of the WD edge before the WWL fall, and the resolution of the search in ns
+    # Widest window of the WD edge before the WWL fall, the resolution of the search in ns, and
+    # the grid in ns to which every try is rounded, fine enough that the Liberty text prints it
+    # exactly
     variable setup_range {0.0 8.0}
     variable resolution 0.02
+    variable grid 0.001
 
-    # Longest time step of the search in ns. A 151 ns round at ss_m40 took 80 s with 0.5 ns and
-    # about 180 s with 0.1 ns. Only tries inside the brackets still being narrowed changed outcome.
-    variable search_step 0.5
-    variable most_rounds 5
+    # Margin added to every setup and hold, for the spread over columns and row patterns. The
+    # cells and patterns tried wrote within 10 ps of the searched cell.
+    variable margin 0.02
+    variable most_rounds 12
 
-    # Time after the WWL fall at which a write try is judged, in ns
+    # The cell that the constraints write, in a write cycle of its column, and the data in the
+    # rest of its row: "zero", "new" (the value written) or "checkerboard". Column 6 with zero
+    # on either side needed the longest setup of the cells and patterns tried in both directions.
+    variable write_row 15
+    variable write_column 6
+    variable others zero
+
+    # Time after the WWL fall at which a write try is judged, in ns, and the band above VSS, as a
+    # share of the supply, in which the low node of a complete write or keep must lie
     variable decision 4.0
+    variable rail_band 0.1
 
     # Pins whose capacitance is measured, each with the idle level of its bus
     variable pin_idle {WWL 0 RWL 0 CLE 0 WD 0 DRN 1 EQ 1 PREB 0 RDE 0}
@@ -212,8 +224,61 @@ proc liberty::edge {time slew from to} {
     return [list [expr {$time - $full / 2}] $from [expr {$time + $full / 2}] $to]
 }
 
+# Latches outside the 128 storage cells, those of the dummy cells: pairs of nodes that drive each
+# other through a pull-up of the bit cell's size. Each pair is {node node}, in sorted order.
+proc liberty::spare_latches {path} {
+    if {![file exists $path]} {
+        fail "no extracted netlist $path; run make netlists"
+    }
+    set stream [open $path]
+    set text [read $stream]
+    close $stream
+    set drives [dict create]
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {![string match X* [lindex $fields 0]] || [lindex $fields 5] ne "sky130_fd_pr__pfet_01v8"} {
+            continue
+        }
+        if {"w=0.42" ni $fields || "l=0.25" ni $fields} {
+            continue
+        }
+        lassign $fields - drain gate source
+        if {$source eq "VDD" && $drain ne "VDD"} {
+            dict lappend drives $gate $drain
+        } elseif {$drain eq "VDD" && $source ne "VDD"} {
+            dict lappend drives $gate $source
+        }
+    }
+    set pairs {}
+    dict for {gate outputs} $drives {
+        foreach output $outputs {
+            if {[dict exists $drives $output] && $gate in [dict get $drives $output] && $gate < $output
+                    && ![regexp {^qb?\d+_\d+$} $gate]} {
+                lappend pairs [list $gate $output]
+            }
+        }
+    }
+    return [lsort -unique $pairs]
+}
+
+# Spare latches of the extraction, found once a process
+proc liberty::spares {} {
+    variable root
+    variable netlist
+    variable spare_pairs
+    if {![info exists spare_pairs]} {
+        set pairs [spare_latches [file join $root $netlist]]
+        if {$pairs eq {}} {
+            fail "no spare latches in $netlist, which has dummy cells"
+        }
+        set spare_pairs $pairs
+    }
+    return $spare_pairs
+}
+
 # Cell start state: ROW_VALUES maps a row to its value in every column, or to a list a column;
-# other rows hold a checkerboard, and every write bitline starts at VSS
+# other rows hold a checkerboard, every spare latch sits at the rails with its first node high,
+# and with BITLINES every write bitline starts at VSS
 proc liberty::state {vdd row_values {bitlines 1}} {
     variable rows
     variable columns
@@ -229,6 +294,9 @@ proc liberty::state {vdd row_values {bitlines 1}} {
             lappend lines [format ".ic v(xdut.q%d_%d)=%g v(xdut.qb%d_%d)=%g" \
                 $row $column [expr {$value * $vdd}] $row $column [expr {(1 - $value) * $vdd}]]
         }
+    }
+    foreach pair [spares] {
+        lappend lines [format ".ic v(xdut.%s)=%g v(xdut.%s)=0" [lindex $pair 0] $vdd [lindex $pair 1]]
     }
     for {set column 0} {$column < $columns && $bitlines} {incr column} {
         lappend lines ".ic v(xdut.wbl$column)=0 v(xdut.wbln$column)=0"
@@ -250,13 +318,15 @@ proc liberty::precharged {what level vdd} {
     }
 }
 
-# Outcome of a write try: 1 where the cell took the value of a WD edge in DIRECTION, 0 where it
-# kept its own and u where Q and QB are still within half the supply of each other
+# Outcome of a write try: 1 where the cell holds the value of a WD edge in DIRECTION, 0 where it
+# holds its own, each with Q and QB at least half the supply apart and the low node within the
+# rail band of VSS, and u for anything else, a write still under way included
 proc liberty::outcome {q qb vdd direction} {
+    variable rail_band
     if {![is_number $q] || ![is_number $qb]} {
         fail "cell levels $q and $qb are not numbers"
     }
-    if {abs($q - $qb) < 0.5 * $vdd} {
+    if {abs($q - $qb) < 0.5 * $vdd || min($q, $qb) > $rail_band * $vdd} {
         return u
     }
     return [expr {($q > $qb) == ($direction eq "rise")}]
@@ -334,97 +404,108 @@ proc liberty::read_arcs {folder corner} {
     return [dict create delay $delay transition $transition]
 }
 
-# The write windows of one round: each is {direction wwl_slew wd_slew high offsets}, with
-# the WD edge OFFSETS ns ahead of the WWL fall in columns 0 to 7
-proc liberty::write_round {folder corner windows} {
-    variable search_step
+# Write tries in the block's write cycle, one ngspice run for all of them: row WRITE_ROW is read
+# with column WRITE_COLUMN selected and the seven other columns half-selected and writing back
+# the row pattern OTHERS, and each try starts again from the operating point. TRIES hold {wwl_slew wd_slew offset}, the
+# WD edge OFFSET ns ahead of the WWL fall. Return the outcome of each try (see outcome).
+proc liberty::write_tries {folder corner direction tries} {
     variable decision
-    variable rows
+    variable write_row
+    variable write_column
+    variable others
     variable columns
+    if {$direction ni {rise fall}} {
+        fail "direction $direction is neither rise nor fall"
+    }
+    if {$others ni {new zero checkerboard}} {
+        fail "row pattern $others is none of new, zero and checkerboard"
+    }
+    if {$tries eq {}} {
+        fail "no write tries"
+    }
     set vdd [dict get $corner vdd]
     set half [expr {$vdd / 2}]
-    set wwl_points [dict create]
-    set wd_points [dict create]
-    for {set column 0} {$column < $columns} {incr column} {
-        dict set wd_points $column {0 0}
-    }
-    set row_values [dict create]
-    set falls [dict create]
+    set from [expr {$direction eq "rise" ? 0 : 1}]
+    set to [expr {1 - $from}]
+
+    # Open the row, move WD 1 ns after it is open, close the row OFFSET ns after that
     set lines {}
-    set start 0.0
-    set row 0
-    foreach window $windows {
-        lassign $window direction wwl_slew wd_slew high offsets
-        set from [expr {$direction eq "rise" ? 0 : 1}]
-        dict set row_values $row $from
-
-        # Take WD to its start level, open the row, move WD at each column's time, close the row
-        set ready [expr {$start + 0.5}]
-        set open [expr {$start + 2.0}]
-        set fall [expr {$open + $wwl_slew / 1.2 + $high + 0.5}]
-        set end [expr {$fall + $decision}]
-        dict set falls $row $fall
-        dict set wwl_points $row [list 0 0 {*}[edge $open $wwl_slew 0 $vdd] {*}[edge $fall $wwl_slew $vdd 0]]
-        foreach offset $offsets column [lsort -integer [dict keys $wd_points]] {
-            set points [dict get $wd_points $column]
-            set level [lindex $points end]
-            if {$level != $from * $vdd} {
-                lappend points {*}[edge $ready 0.1 $level [expr {$from * $vdd}]]
-            }
-            lappend points {*}[edge [expr {$fall - $offset}] $wd_slew [expr {$from * $vdd}] [expr {(1 - $from) * $vdd}]]
-            dict set wd_points $column $points
-            lappend lines "meas tran m_q_r${row}_c$column find v(xdut.q${row}_$column) at=[format %.6gn $end]" \
-                "meas tran m_qb_r${row}_c$column find v(xdut.qb${row}_$column) at=[format %.6gn $end]"
-        }
-        lappend lines "meas tran m_fall_r$row when v(wwl$row)=$half fall=1"
-        set start $end
-        incr row
-    }
-    if {$row > $rows} {
-        fail "$row write windows, more than the $rows rows"
-    }
-
     set stimulus {}
-    for {set index 0} {$index < $rows} {incr index} {
-        if {[dict exists $wwl_points $index]} {
-            lappend stimulus [pwl wwl$index wwl$index [dict get $wwl_points $index]]
-        } else {
-            lappend stimulus "vwwl$index wwl$index 0 0"
+    set index 0
+    set falls {}
+    foreach try $tries {
+        lassign $try wwl_slew wd_slew offset
+        foreach value [list $wwl_slew $wd_slew $offset] {
+            if {![is_number $value]} {
+                fail "write try $try is not three numbers"
+            }
+        }
+        set open 1.0
+        set fall [expr {$open + $wwl_slew / 1.2 + max($offset, 0.0) + 1.0}]
+        set end [expr {$fall + $decision}]
+        set wwl [list 0 0 {*}[edge $open $wwl_slew 0 $vdd] {*}[edge $fall $wwl_slew $vdd 0]]
+        set wd [list 0 [expr {$from * $vdd}] {*}[edge [expr {$fall - $offset}] $wd_slew \
+            [expr {$from * $vdd}] [expr {$to * $vdd}]]]
+        if {$index == 0} {
+            lappend stimulus [pwl wwl wwl$write_row $wwl] [pwl wd wd$write_column $wd]
+        }
+        lappend lines "alter @vwwl\[pwl\] = \[ [vector $wwl] \]" "alter @vwd\[pwl\] = \[ [vector $wd] \]" \
+            "tran 0.1n [format %.9gn [expr {$end + 0.1}]]" \
+            "meas tran m_q_t$index find v(xdut.q${write_row}_$write_column) at=[format %.9gn $end]" \
+            "meas tran m_qb_t$index find v(xdut.qb${write_row}_$write_column) at=[format %.9gn $end]" \
+            "meas tran m_fall_t$index when v(wwl$write_row)=$half fall=1"
+        lappend falls $fall
+        incr index
+    }
+    for {set column 0} {$column < $columns} {incr column} {
+        lappend stimulus "vcle$column cle$column 0 [expr {$column == $write_column ? $vdd : 0}]"
+        if {$column != $write_column} {
+            lappend stimulus "vwd$column wd$column 0 0"
         }
     }
-    dict for {column points} $wd_points {
-        lappend stimulus [pwl wd$column wd$column $points]
-    }
-    set measures [simulate $folder benches/liberty_write.sp $corner [join $stimulus \n]\n \
-        [state $vdd $row_values 0] [control [format %.6g [expr {$start + 0.5}]] $lines $search_step]]
 
-    # Each column kept, written or undecided
-    set results {}
-    set row 0
-    foreach window $windows {
-        lassign $window direction
-        check_fall $row [dict get $falls $row] [value $measures m_fall_r$row]
-        set written {}
-        for {set column 0} {$column < $columns} {incr column} {
-            lappend written [outcome [value $measures m_q_r${row}_c$column] \
-                [value $measures m_qb_r${row}_c$column] $vdd $direction]
+    # The written cell holds the old value and each RBL the level that it reads from the row
+    set row_data {}
+    for {set column 0} {$column < $columns} {incr column} {
+        if {$column == $write_column} {
+            lappend row_data $from
+        } elseif {$others eq "new"} {
+            lappend row_data $to
+        } elseif {$others eq "zero"} {
+            lappend row_data 0
+        } else {
+            lappend row_data [expr {$column % 2}]
         }
-        lappend results $written
-        incr row
     }
-    return $results
+    set state [state $vdd [dict create $write_row $row_data] 0]
+    foreach value $row_data column [lsort -integer [lsearch -all $row_data *]] {
+        append state ".ic v(xdut.rbl$column)=[expr {$value * $vdd}]\n"
+    }
+    set control [join [list .control "set wr_singlescale" {*}$lines {echo "LIBERTY RUN DONE"} .endc] \n]\n
+    set measures [simulate $folder benches/liberty_write.sp $corner [join $stimulus \n]\n $state $control]
+    set outcomes {}
+    foreach fall $falls index [lsearch -all $falls *] {
+        check_fall $write_row $fall [value $measures m_fall_t$index]
+        lappend outcomes [outcome [value $measures m_q_t$index] [value $measures m_qb_t$index] $vdd $direction]
+    }
+    return $outcomes
 }
 
-# The WWL of a window must cross half the supply within 1 ps of the time its source was given
+# Points of a source as the vector that ngspice's alter takes
+proc liberty::vector {points} {
+    return [join [lmap {time level} $points {format "%.9gn %.9g" $time $level}] " "]
+}
+
+# The WWL of a try must cross half the supply within 1 ps of the time its source was given
 proc liberty::check_fall {row intended measured} {
     if {![is_number $measured] || abs($measured * 1e9 - $intended) > 0.001} {
         fail "WWL\[$row\] falls through half the supply at $measured s, not at $intended ns"
     }
 }
 
-# Narrow the two brackets of a search from one round. OUTCOMES hold 0 where the cell kept its
-# value, 1 where it took the new one and "u" where it was still undecided; the bracket {OLD NEXT}
-# ends at the latest edge that kept the value, and {LAST NEW} at the earliest that wrote.
+# Narrow the two brackets of a search from its tries. OUTCOMES hold 0 where the cell kept its
+# value, 1 where it took the new one and "u" where it did neither; the bracket {OLD NEXT} ends at
+# the latest edge that kept the value, and {LAST NEW} at the earliest that wrote.
 proc liberty::narrow {brackets offsets outcomes} {
     lassign $brackets old next last new
     foreach offset $offsets outcome $outcomes {
@@ -446,35 +527,36 @@ proc liberty::narrow {brackets offsets outcomes} {
     return [list $old $next $last $new]
 }
 
-# Spread COUNT tries over an interval, ends excluded
-proc liberty::tries {low high count} {
+# Round a time to the grid of the tries
+proc liberty::on_grid {time} {
+    variable grid
+    return [format %.9g [expr {round($time / $grid) * $grid}]]
+}
+
+# Tries of the next round of a search: the middle of each bracket still wider than the
+# resolution, one try where both brackets are the same
+proc liberty::bisect {brackets} {
+    variable resolution
+    lassign $brackets old next last new
     set tries {}
-    for {set index 1} {$index <= $count} {incr index} {
-        lappend tries [expr {$low + ($high - $low) * $index / ($count + 1.0)}]
+    foreach {low high} [list $old $next $last $new] {
+        set middle [on_grid [expr {($low + $high) / 2.0}]]
+        if {$high - $low > $resolution + 1e-9 && $middle > $low && $middle < $high && $middle ni $tries} {
+            lappend tries $middle
+        }
     }
     return $tries
 }
 
-# Tries of the next round: eight in one bracket when both are the same, else four in each
-proc liberty::next_tries {brackets} {
-    variable columns
-    lassign $brackets old next last new
-    if {$old == $last && $next == $new} {
-        return [tries $old $new $columns]
-    }
-    set half [expr {$columns / 2}]
-    return [list {*}[tries $old $next $half] {*}[tries $last $new $half]]
-}
-
-# Search the WD edge times that keep and that write the cell, for each direction and grid point;
-# return a dict of direction.check to tables, related (WWL) slews along the first index
-proc liberty::constraints {folder corner} {
+# Search the WD edge times that keep and that write the cell, for each direction and grid point,
+# by halving both brackets of every search in each round; return a dict of direction.check to
+# tables, related (WWL) slews along the first index, and the number of rounds and tries. RUN
+# takes a folder, corner, direction and tries, and returns their outcomes (write_tries).
+proc liberty::constraints {folder corner {run liberty::write_tries}} {
     variable wwl_slews
     variable wd_slews
     variable setup_range
-    variable resolution
     variable most_rounds
-    variable columns
     lassign $setup_range low high
     set searches {}
     foreach direction {rise fall} {
@@ -485,58 +567,73 @@ proc liberty::constraints {folder corner} {
         }
     }
 
-    # The first round tries both ends of the widest window, which must keep and write the cell
+    # Halve the widest window first; an edge that keeps it or writes it whole lies outside it
     set round 0
+    set count 0
     while {1} {
-        set windows {}
+        set offsets {}
+        set batches [dict create rise {} fall {}]
         foreach search $searches {
             lassign $search direction wwl_slew wd_slew brackets
-            if {$round == 0} {
-                set offsets [list $low {*}[tries $low $high [expr {$columns - 2}]] $high]
-            } else {
-                set offsets [next_tries $brackets]
+            set tries [bisect $brackets]
+            lappend offsets $tries
+            foreach offset $tries {
+                dict lappend batches $direction [list $wwl_slew $wd_slew $offset]
             }
-            lappend windows [list $direction $wwl_slew $wd_slew [lindex $brackets 3] $offsets]
         }
-        set results [write_round [file join $folder round$round] $corner $windows]
-        set next {}
-        foreach search $searches window $windows outcomes $results {
-            lassign $search direction wwl_slew wd_slew brackets
-            if {$round == 0 && ([lindex $outcomes 0] ne "0" || [lindex $outcomes end] ne "1")} {
-                fail "the WD edge for $direction at WWL slew $wwl_slew ns and WD slew $wd_slew ns is outside $low ns to $high ns ($outcomes)"
+        set results [dict create]
+        foreach direction {rise fall} {
+            set batch [dict get $batches $direction]
+            if {$batch ne {}} {
+                dict set results $direction [$run [file join $folder round${round}_$direction] $corner $direction $batch]
+                incr count [llength $batch]
             }
-            lappend next [list $direction $wwl_slew $wd_slew [narrow $brackets [lindex $window 4] $outcomes]]
+        }
+        set next {}
+        set taken [dict create rise 0 fall 0]
+        foreach search $searches tries $offsets {
+            lassign $search direction wwl_slew wd_slew brackets
+            set first [dict get $taken $direction]
+            set outcomes [lrange [dict get $results $direction] $first [expr {$first + [llength $tries] - 1}]]
+            dict incr taken $direction [llength $tries]
+            lappend next [list $direction $wwl_slew $wd_slew [narrow $brackets $tries $outcomes]]
         }
         set searches $next
         incr round
-        set widest 0
+        set open 0
         foreach search $searches {
-            lassign [lindex $search 3] old next last new
-            set widest [expr {max($widest, $next - $old, $new - $last)}]
+            if {[bisect [lindex $search 3]] ne {}} {
+                set open 1
+            }
         }
-        if {$widest <= $resolution} {
+        if {!$open} {
             break
         }
         if {$round >= $most_rounds} {
-            fail "the WD search is still $widest ns wide after $round rounds"
+            fail "the WD search is still open after $round rounds"
         }
     }
 
-    # Setup is the earliest edge that writes, hold the negative of the latest that keeps the value
+    # Setup is the earliest edge that writes, hold the negative of the latest that keeps the
+    # value, each with the margin
+    variable margin
     set tables [dict create]
     foreach search $searches {
         lassign $search direction wwl_slew wd_slew brackets
         lassign $brackets old next last new
-        dict lappend tables $direction.setup $new
-        dict lappend tables $direction.hold [expr {-$old}]
+        if {$old <= $low || $new >= $high} {
+            fail "the WD edge for $direction at WWL slew $wwl_slew ns and WD slew $wd_slew ns is outside $low ns to $high ns (kept up to $old ns, written from $new ns)"
+        }
+        dict lappend tables $direction.setup [on_grid [expr {$new + $margin}]]
+        dict lappend tables $direction.hold [on_grid [expr {$margin - $old}]]
     }
-    set result [dict create rounds $round]
-    set count [llength $wd_slews]
+    set result [dict create rounds $round tries $count]
+    set width [llength $wd_slews]
     foreach key [dict keys $tables] {
         set flat [dict get $tables $key]
         set rows {}
-        for {set index 0} {$index < [llength $flat]} {incr index $count} {
-            lappend rows [lrange $flat $index [expr {$index + $count - 1}]]
+        for {set index 0} {$index < [llength $flat]} {incr index $width} {
+            lappend rows [lrange $flat $index [expr {$index + $width - 1}]]
         }
         dict set result $key $rows
     }
@@ -816,7 +913,7 @@ proc liberty::characterise {name out} {
     dict set figures write [constraints [file join $folder write] $corner]
     set path [file join $out ${cell}_$name.lib]
     write_file $path [text $corner $figures [file join $root $lef] $made]
-    puts "liberty $name: wrote $path after [dict get $figures write rounds] search rounds"
+    puts "liberty $name: wrote $path after [dict get $figures write rounds] search rounds of [dict get $figures write tries] write tries"
     return $path
 }
 

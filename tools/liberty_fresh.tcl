@@ -27,7 +27,8 @@ proc fresh::error_of {value got} {
 }
 
 # Leakage from each supply in nW as a transient average of the idle array, started by .ic on the
-# cells alone, so that the first operating point settles the write bitlines where they idle
+# cells and the spare latches alone, so that the first operating point settles the write bitlines
+# where they idle
 proc fresh::leakage {folder corner} {
     set vdd [dict get $corner vdd]
     set lines [list "meas tran m_vdd avg i(vvdd) from=1.5n to=2.5n" "meas tran m_vddwb avg i(vvddwb) from=1.5n to=2.5n"]
@@ -68,30 +69,22 @@ proc fresh::arc {folder corner slew load} {
         [expr {([liberty::value $measures m_low] - [liberty::value $measures m_high]) * 1e9}]]
 }
 
-# Write 1 into cell (15, 7) with the WD[7] edge OFFSET ns ahead of the WWL[15] fall; return 1
-# where the cell took the value, 0 where it kept 0 and u where it was undecided
-proc fresh::write {folder corner wwl_slew wd_slew offset} {
-    set vdd [dict get $corner vdd]
-    set half [expr {$vdd / 2}]
-    set open 1.0
-    set fall [expr {$open + $wwl_slew / 1.2 + max($offset, 0.0) + 1.0}]
-    set end [expr {$fall + $liberty::decision}]
-    set wd [list 0 0 {*}[liberty::edge [expr {$fall - $offset}] $wd_slew 0 $vdd]]
-    set wwl [list 0 0 {*}[liberty::edge $open $wwl_slew 0 $vdd] {*}[liberty::edge $fall $wwl_slew $vdd 0]]
+# Write the characterised cell in the block's write cycle with its WD edge in DIRECTION OFFSET ns
+# ahead of the WWL fall, in a run of its own; return 1 where the cell took the new value, 0 where
+# it kept the old one and u for anything else (liberty::outcome)
+proc fresh::write {folder corner direction wwl_slew wd_slew offset} {
+    return [lindex [liberty::write_tries $folder $corner $direction [list [list $wwl_slew $wd_slew $offset]]] 0]
+}
 
-    # Row 15 holds a checkerboard with 0 in column 7, and each RBL starts at the level it reads
-    set row15 {0 1 0 1 0 1 0 0}
-    set state [liberty::state $vdd [dict create 15 $row15] 0]
-    foreach value $row15 column {0 1 2 3 4 5 6 7} {
-        append state ".ic v(xdut.rbl$column)=[expr {$value * $vdd}]\n"
+# Verdict on a setup: the write must complete with the edge exactly at the view's value, and must
+# not complete with it the tolerance later
+proc fresh::setup_verdict {at later} {
+    foreach outcome [list $at $later] {
+        if {$outcome ni {0 1 u}} {
+            fail "write outcome $outcome is none of 0, 1 and u"
+        }
     }
-    set lines [list "meas tran m_q find v(xdut.q15_7) at=[format %.6gn $end]" \
-        "meas tran m_qb find v(xdut.qb15_7) at=[format %.6gn $end]" \
-        "meas tran m_fall when v(wwl15)=$half fall=1"]
-    set measures [liberty::simulate $folder benches/liberty_check_write.sp $corner \
-        [join [list [liberty::pwl wwl wwl15 $wwl] [liberty::pwl wd wd7 $wd]] \n]\n $state \
-        [liberty::control [format %.6g [expr {$end + 0.5}]] $lines]]
-    return [liberty::outcome [liberty::value $measures m_q] [liberty::value $measures m_qb] $vdd rise]
+    return [expr {$at eq "1" && $later ne "1"}]
 }
 
 # Compare one Liberty file with fresh runs at its corner; return a list of {name ok message}
@@ -118,14 +111,20 @@ proc fresh::compare {path folder} {
             [format "%.4g ns in Liberty, %.4g ns in ngspice at %g ns and %g pF (%.1f%%)" $table $got $slew $load [expr {100 * $error}]]]
     }
 
-    # Setup of a rising WD at one grid point: the cell is written just above it and not just below
-    lassign [check_liberty::table_at $library WD WWL setup_falling rise_constraint {*}$setup_point] setup wwl_slew wd_slew
-    set tolerance [expr {max($share * abs($setup), $least)}]
-    set above [write [file join $folder $name above] $corner $wwl_slew $wd_slew [expr {$setup + $tolerance}]]
-    set below [write [file join $folder $name below] $corner $wwl_slew $wd_slew [expr {$setup - $tolerance}]]
-    lappend results [list "$name WD\[7\] setup to WWL\[15\] falling" [expr {$above eq "1" && $below ne "1"}] \
-        [format "%.4g ns in Liberty; WD rising %.4g ns ahead gives %s and %.4g ns ahead gives %s (1 written, 0 kept, u undecided)" \
-            $setup [expr {$setup + $tolerance}] $above [expr {$setup - $tolerance}] $below]]
+    # Setup of each WD direction at one grid point: the write completes with the edge at the
+    # view's value and does not with it the tolerance closer to the WWL fall
+    foreach direction {rise fall} word {rising falling} {
+        lassign [check_liberty::table_at $library WD WWL setup_falling ${direction}_constraint {*}$setup_point] \
+            setup wwl_slew wd_slew
+        set tolerance [expr {max($share * abs($setup), $least)}]
+        set later [expr {$setup - $tolerance}]
+        set at_value [write [file join $folder $name $direction at] $corner $direction $wwl_slew $wd_slew $setup]
+        set at_later [write [file join $folder $name $direction later] $corner $direction $wwl_slew $wd_slew $later]
+        lappend results [list "$name WD\[$liberty::write_column\] $word setup to WWL\[$liberty::write_row\] falling" \
+            [setup_verdict $at_value $at_later] \
+            [format "%.5g ns in Liberty at %g ns and %g ns; WD %s %.5g ns ahead gives %s and %.5g ns ahead gives %s (1 written, 0 kept, u neither)" \
+                $setup $wwl_slew $wd_slew $word $setup $at_value $later $at_later]]
+    }
 
     # Leakage of each supply by a transient average, against the operating point of the table
     lassign [leakage [file join $folder $name leakage] $corner] vdd_leakage vddwb_leakage

@@ -86,14 +86,14 @@ library (local_array_16x8_ff_125) {
         is_macro_cell : true;
         dont_use : true;
         dont_touch : true;
-        cell_leakage_power : 33526;
+        cell_leakage_power : 19384;
         leakage_power () {
             related_pg_pin : VDD;
-            value : 33506;
+            value : 19364;
         }
         leakage_power () {
             related_pg_pin : VDDWB;
-            value : 20.081;
+            value : 20.627;
         }
         bus (WWL) {
             bus_type : WWL_bus;
@@ -102,25 +102,25 @@ library (local_array_16x8_ff_125) {
             related_ground_pin : VSS;
             capacitance : 0.029348;
             rise_capacitance : 0.028902;
-            fall_capacitance : 0.029795;
+            fall_capacitance : 0.029794;
         }
         bus (RWL) {
             bus_type : RWL_bus;
             direction : input;
             related_power_pin : VDD;
             related_ground_pin : VSS;
-            capacitance : 0.013015;
-            rise_capacitance : 0.012865;
-            fall_capacitance : 0.013165;
+            capacitance : 0.013017;
+            rise_capacitance : 0.01287;
+            fall_capacitance : 0.013164;
         }
         bus (CLE) {
             bus_type : CLE_bus;
             direction : input;
             related_power_pin : VDD;
             related_ground_pin : VSS;
-            capacitance : 0.01518;
+            capacitance : 0.015231;
             rise_capacitance : 0.015129;
-            fall_capacitance : 0.015231;
+            fall_capacitance : 0.015332;
         }
         pin (DRN) {
             direction : input;
@@ -135,7 +135,7 @@ library (local_array_16x8_ff_125) {
             related_power_pin : VDD;
             related_ground_pin : VSS;
             capacitance : 0.046753;
-            rise_capacitance : 0.046675;
+            rise_capacitance : 0.046674;
             fall_capacitance : 0.046832;
         }
         pin (PREB) {
@@ -159,31 +159,31 @@ library (local_array_16x8_ff_125) {
             direction : input;
             related_power_pin : VDD;
             related_ground_pin : VSS;
-            capacitance : 0.009951;
-            rise_capacitance : 0.0099342;
-            fall_capacitance : 0.0099677;
+            capacitance : 0.0099508;
+            rise_capacitance : 0.0099341;
+            fall_capacitance : 0.0099674;
             timing () {
                 related_bus_pins : "WWL";
                 timing_type : setup_falling;
                 rise_constraint (write_constraint) {
-                    values ("0.88889, 1.157", \
-                        "1.284, 1.5661");
+                    values ("0.943, 1.27", \
+                        "1.38, 1.708");
                 }
                 fall_constraint (write_constraint) {
-                    values ("1.1429, 1.2981", \
-                        "1.5238, 1.806");
+                    values ("1.224, 1.505", \
+                        "1.66, 1.958");
                 }
             }
             timing () {
                 related_bus_pins : "WWL";
                 timing_type : hold_falling;
                 rise_constraint (write_constraint) {
-                    values ("-0.87478, -1.1429", \
-                        "-1.2698, -1.552");
+                    values ("-0.887, -1.215", \
+                        "-1.324, -1.636");
                 }
                 fall_constraint (write_constraint) {
-                    values ("-1.0864, -1.284", \
-                        "-1.4674, -1.7919");
+                    values ("-1.168, -1.449", \
+                        "-1.605, -1.902");
                 }
             }
         }
@@ -198,14 +198,14 @@ library (local_array_16x8_ff_125) {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_fall (read_delay) {
-                    values ("1.8317, 2.7292, 4.8718", \
-                        "1.9632, 2.8609, 5.0032", \
+                    values ("1.8318, 2.7292, 4.8718", \
+                        "1.9633, 2.8609, 5.0032", \
                         "2.2371, 3.1344, 5.2764");
                 }
                 fall_transition (read_delay) {
-                    values ("0.71015, 1.8129, 4.6923", \
-                        "0.71126, 1.8132, 4.6921", \
-                        "0.70951, 1.8125, 4.6922");
+                    values ("0.71016, 1.8129, 4.6923", \
+                        "0.71128, 1.8132, 4.6921", \
+                        "0.70953, 1.8125, 4.6922");
                 }
             }
         }

@@ -86,10 +86,10 @@ library (local_array_16x8_ss_m40) {
         is_macro_cell : true;
         dont_use : true;
         dont_touch : true;
-        cell_leakage_power : 1.1391;
+        cell_leakage_power : 0.81672;
         leakage_power () {
             related_pg_pin : VDD;
-            value : 1.0829;
+            value : 0.76055;
         }
         leakage_power () {
             related_pg_pin : VDDWB;
@@ -118,9 +118,9 @@ library (local_array_16x8_ss_m40) {
             direction : input;
             related_power_pin : VDD;
             related_ground_pin : VSS;
-            capacitance : 0.010558;
+            capacitance : 0.010541;
             rise_capacitance : 0.01041;
-            fall_capacitance : 0.010705;
+            fall_capacitance : 0.010672;
         }
         pin (DRN) {
             direction : input;
@@ -166,24 +166,24 @@ library (local_array_16x8_ss_m40) {
                 related_bus_pins : "WWL";
                 timing_type : setup_falling;
                 rise_constraint (write_constraint) {
-                    values ("1.8844, 2.2949", \
-                        "2.2949, 2.4178");
+                    values ("1.958, 2.411", \
+                        "2.427, 2.879");
                 }
                 fall_constraint (write_constraint) {
-                    values ("4.7634, 4.573", \
-                        "4.573, 4.8305");
+                    values ("4.88, 5.395", \
+                        "5.38, 5.88");
                 }
             }
             timing () {
                 related_bus_pins : "WWL";
                 timing_type : hold_falling;
                 rise_constraint (write_constraint) {
-                    values ("-1.5797, -1.6", \
-                        "-1.8286, -2.2857");
+                    values ("-1.62, -2.059", \
+                        "-2.074, -2.512");
                 }
                 fall_constraint (write_constraint) {
-                    values ("-4.1691, -4.5714", \
-                        "-4.5714, -4.6984");
+                    values ("-4.495, -5.011", \
+                        "-5.011, -5.495");
                 }
             }
         }
@@ -198,12 +198,12 @@ library (local_array_16x8_ss_m40) {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_fall (read_delay) {
-                    values ("4.4618, 6.2479, 10.493", \
-                        "4.6447, 6.4314, 10.676", \
+                    values ("4.4617, 6.2479, 10.493", \
+                        "4.6446, 6.4314, 10.676", \
                         "5.0231, 6.8098, 11.055");
                 }
                 fall_transition (read_delay) {
-                    values ("1.2723, 3.4072, 8.7663", \
+                    values ("1.2723, 3.4071, 8.7663", \
                         "1.2736, 3.4073, 8.7663", \
                         "1.2735, 3.4075, 8.7663");
                 }

@@ -86,10 +86,10 @@ library (local_array_16x8_tt_27) {
         is_macro_cell : true;
         dont_use : true;
         dont_touch : true;
-        cell_leakage_power : 316.73;
+        cell_leakage_power : 77.993;
         leakage_power () {
             related_pg_pin : VDD;
-            value : 316.3;
+            value : 77.571;
         }
         leakage_power () {
             related_pg_pin : VDDWB;
@@ -110,8 +110,8 @@ library (local_array_16x8_tt_27) {
             related_power_pin : VDD;
             related_ground_pin : VSS;
             capacitance : 0.013017;
-            rise_capacitance : 0.012883;
-            fall_capacitance : 0.01315;
+            rise_capacitance : 0.012884;
+            fall_capacitance : 0.013151;
         }
         bus (CLE) {
             bus_type : CLE_bus;
@@ -160,30 +160,30 @@ library (local_array_16x8_tt_27) {
             related_power_pin : VDD;
             related_ground_pin : VSS;
             capacitance : 0.0098053;
-            rise_capacitance : 0.0098492;
+            rise_capacitance : 0.0098493;
             fall_capacitance : 0.0097613;
             timing () {
                 related_bus_pins : "WWL";
                 timing_type : setup_falling;
                 rise_constraint (write_constraint) {
-                    values ("1.1886, 1.3984", \
-                        "1.5289, 1.8229");
+                    values ("1.239, 1.63", \
+                        "1.676, 2.068");
                 }
                 fall_constraint (write_constraint) {
-                    values ("1.7778, 1.9098", \
-                        "2.0317, 2.4409");
+                    values ("1.88, 2.302", \
+                        "2.333, 2.754");
                 }
             }
             timing () {
                 related_bus_pins : "WWL";
                 timing_type : hold_falling;
                 rise_constraint (write_constraint) {
-                    values ("-1.1154, -1.3968", \
-                        "-1.4527, -1.7919");
+                    values ("-1.136, -1.511", \
+                        "-1.59, -1.965");
                 }
                 fall_constraint (write_constraint) {
-                    values ("-1.5949, -1.8235", \
-                        "-1.9781, -2.4268");
+                    values ("-1.745, -2.168", \
+                        "-2.214, -2.637");
                 }
             }
         }
@@ -198,14 +198,14 @@ library (local_array_16x8_tt_27) {
                 timing_sense : negative_unate;
                 timing_type : combinational;
                 cell_fall (read_delay) {
-                    values ("2.6176, 3.8106, 6.665", \
+                    values ("2.6176, 3.8106, 6.6651", \
                         "2.7785, 3.9721, 6.8268", \
-                        "3.1082, 4.3019, 7.1565");
+                        "3.1083, 4.3019, 7.1565");
                 }
                 fall_transition (read_delay) {
                     values ("0.89181, 2.3207, 6.0083", \
-                        "0.89324, 2.3211, 6.0084", \
-                        "0.89194, 2.3217, 6.0083");
+                        "0.89325, 2.3211, 6.0084", \
+                        "0.89194, 2.3217, 6.0082");
                 }
             }
         }
