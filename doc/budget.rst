@@ -869,6 +869,38 @@ The architecture's budget has no line for the Liberty views, which ``make`` now 
 
 The grid was chosen from these times: a 3 by 3 table for the read arc, which costs one run whatever its size, and 2 by 2 for the constraints, which cost a round for each eight windows. The leakage run at the operating point came later and adds about 20 s a corner. ``make views`` at revision 6db4620 made all three corners in 430 s of wall time on three cores and 19.3 core-minutes (1128.4 s user and 28.8 s system), with other jobs on the machine, and at revision acbee6c in 358 s and 16.9 core-minutes (985.8 s user and 28.2 s system) on six cores. ``tclsh tools/liberty_fresh.tcl`` took 88 s, 89 s and 81 s for tt_27, ss_m40 and ff_125, each alone on one core, 4.3 core-minutes in all, and ``make check-liberty`` with its three corners side by side took 82 s of wall time and 3.8 core-minutes. The views therefore add about 21 to 24 core-minutes to a CI run, and on two cores about 10 minutes of wall time for the characterisation and about 2 minutes for the second simulation, whose three jobs each share the two cores. Against the 120 core-minutes of the budget, that is a fifth of the whole, and it comes on top of a run that was already 149 core-minutes over on this machine (CI run at revision aa7ed55), so CI stays over both its limits. The characterisation cannot be left out of CI, because ``make`` builds every view and signoff's rebuilt check compares the committed views with the built ones. A smaller constraint grid is the one saving left there, since no corner may be dropped.
 
+Write search in the block's write cycle (revision fc38680)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Since revision fc38680 the write search writes one cell in the block's write cycle, and every try starts again from the operating point (local array page, Liberty views). Its cost therefore grows with the number of tries. In a copy of the second simulation's write deck of revision 73f4004 at ff_125, alone on one core with ``rusage time``, ngspice loaded the extraction in about 4.5 s, solved the operating point in 0.4 s and ran the transient at about 0.9 s a nanosecond, with the same time per nanosecond for a time step of 0.1 ns and of 0.5 ns. A try lasts 6.2 ns plus its offset. The tries of a round for one direction share a run, with ``alter`` setting the sources of each, so the extraction is loaded twice a round. The three corners were characterised side by side with ``/usr/bin/time tclsh tools/liberty.tcl -corner CORNER`` in the working tree of revision fc38680, on the 8-core development machine while three runs of ``tools/liberty_columns.tcl`` ran beside them.
+
+.. list-table:: Characterisation at revision fc38680
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Write tries
+     - Wall time
+     - User time
+   * - tt_27
+     - 98
+     - 1043.8 s
+     - 1022.0 s
+   * - ss_m40
+     - 104
+     - 1194.9 s
+     - 1172.3 s
+   * - ff_125
+     - 72
+     - 822.0 s
+     - 795.7 s
+   * - total
+     - 274
+     -
+     - 2990.0 s, 49.8 core-minutes
+
+That is 33 core-minutes more than the 16.9 of revision acbee6c. A search takes 9 rounds to close a window of 8 ns to 20 ps, and at tt_27 and ss_m40 most searches need a second try a round, because the band of edges that neither write nor keep the cell is wider than 20 ps there. ``make check-liberty`` now writes the cell four times a corner in place of two. On two cores the characterisation takes about 25 minutes of wall time, against about 10 before, in a CI run that is already over both its limits. No corner, grid point or limit can be dropped, so the saving left is a cheaper try. Of its 6.2 ns, 4 ns are the decision time after the WWL fall, which sets what the views mean.
+
 A configuration of kind models was tried once (pending row gadtiles:view:liberty_models). Its logic check alone ran 1794 s on one core at ss_m40 without finishing.
 
 Projection

@@ -317,16 +317,18 @@ Liberty views
      - rise, fall and their mean, by charge over swing, for bit 0 of each bus and for each single pin
      - ``benches/liberty_pins.sp``
    * - leakage
-     - each supply at the operating point of the idle array, with the cells in a checkerboard
+     - each supply at the operating point of the idle array, with the cells in a checkerboard and every dummy cell's latch at the rails
      - ``benches/liberty_pins.sp``
 
 GRBL is declared open drain. The block only pulls it low, and the level above precharges it, so it has no rise arc.
 
 The read deck stores 0 in row 0 of columns 1, 3 and 5 and 1 in every other cell, and puts one load of the table on each of those three GRBLs. Three windows, one for each RWL slew, release the precharges, assert RDE and raise RWL[0]. A switch with no capacitance precharges each GRBL between windows, so that the load is exactly the table's. The columns between the loaded ones read 1 and stay still. A first version loaded the adjacent columns 0 to 2 and read 3.3% to 3.7% faster than the second simulation below, because neighbours that fall together couple less.
 
-The write deck selects every column, enables the drivers and turns the equalizer off. Each window opens one of rows 0 to 7 for one edge direction and grid point, and each of the eight columns moves its WD at its own time before the common WWL fall. Four nanoseconds after the fall, a cell counts as written, as kept, or as undecided where Q and QB are still within half the supply of each other. Setup is the earliest edge after which every try wrote, and hold is the negative of the latest edge before which every try kept the cell. A WD edge near the WWL fall either writes the cell or does not, so both come from the same tries, and setup plus hold is the width of the band of undecided or mixed outcomes. The first round spreads the tries over 0 ns to 8 ns before the fall, and each later round spreads them over what is left, until both brackets are 20 ps wide or less. That took three rounds at ff_125 and four at tt_27 and ss_m40. The search bounds the time step at 0.5 ns, against 0.1 ns in the other decks. The last round of ss_m40, rerun with 0.1 ns, changed the outcome of 4 of its 64 tries. Every try of that round lies inside the brackets left by the round before, so the step moves a figure by less than those brackets.
+The write deck runs the block's write cycle of column 6. RWL[15] reads row 15, so that the seven other columns are half-selected and write their own data back, with DRN and EQ low and the RBL precharge off. CLE[6] is high and WD[6] waits at the old value. Only column 6 moves its WD, as in the block, because write bitlines that swing together with their neighbours couple less and write sooner. Each try starts from the operating point of this cycle, with the old value in cell (15, 6), 0 in the seven other cells of row 15, every other row in a checkerboard, every dummy cell's latch at the rails and each RBL at the level it reads. Of the cells and row patterns tried, a cell with a column on either side that writes back 0 needed the longest setup in both directions, so column 6 is taken rather than an edge column or one beside the middle tap strip (see the column study below). WWL[15] rises at 1 ns and is high for 1 ns before WD[6] moves, the try's offset ahead of the WWL fall. Four nanoseconds after the fall, the cell counts as written where Q and QB are at least half the supply apart in the new sense with the low node within 10% of the supply of VSS, as kept where the same holds in the old sense, and as neither otherwise. A write still under way at that time is therefore not complete.
 
-.. list-table:: Figures of the views made by ``make views`` at revision acbee6c
+The search halves both brackets of each direction and grid point in every round, on a 1 ps grid, from 0 ns to 8 ns before the fall until every bracket is 20 ps wide or less. Setup is the earliest edge that wrote and hold is the negative of the latest edge that kept the cell, each with a margin of 20 ps added, so setup plus hold less 40 ps is the width of the band of edges that did neither. The margin covers the spread over columns and row patterns, since the cells and patterns tried below wrote within 10 ps of cell (15, 6). One ngspice run holds the tries of a round for one direction, and ``alter`` sets the two sources of each try before its own operating point and transient.
+
+.. list-table:: Figures of the views made by ``tools/liberty.tcl`` at revision fc38680
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -347,39 +349,41 @@ The write deck selects every column, enables the drivers and turns the equalizer
      - 3.41
      - 1.81
    * - setup of WD rising, 0.1 ns and 0.1 ns (ns)
-     - 1.189
-     - 1.884
-     - 0.889
+     - 1.239
+     - 1.958
+     - 0.943
    * - setup of WD falling, 0.1 ns and 0.1 ns (ns)
-     - 1.778
-     - 4.763
-     - 1.143
+     - 1.88
+     - 4.88
+     - 1.224
    * - hold of WD falling, 0.1 ns and 0.1 ns (ns)
-     - -1.595
-     - -4.169
-     - -1.086
+     - -1.745
+     - -4.495
+     - -1.168
    * - WWL, RWL and DRN capacitance (fF)
      - 29.6, 13.0, 97.4
      - 29.5, 13.0, 85.1
      - 29.3, 13.0, 113.2
    * - leakage of VDD and VDDWB (nW)
-     - 316.3 and 0.42
-     - 1.08 and 0.056
-     - 33506 and 20.1
+     - 77.57 and 0.42
+     - 0.761 and 0.056
+     - 19364 and 20.6
 
-Writing 0 takes longer than writing 1 at every corner. At ss_m40 setup plus hold, the band in which tries were undecided or mixed 4 ns after WWL fell, is up to 0.7 ns wide, against 0.06 ns at most at ff_125. That fits the slow regeneration of the cell at -40 C that limits the write_time row. Leakage grows about 31,000 times from ss_m40 to ff_125.
+Writing 0 takes longer than writing 1 at every corner. At ss_m40 the band of edges that neither wrote nor kept the cell 4 ns after WWL fell is 0.30 ns to 0.35 ns wide, against 20 ps or less, the resolution of the search, at ff_125. That fits the slow regeneration of the cell at -40 C that limits the write_time row. The leakage of VDD grows about 25,000 times from ss_m40 to ff_125.
 
 At the operating point of the idle array the floating write bitlines sit at 0.98 V at tt_27, 1.00 V at ff_125 and 0.10 V at ss_m40. The half_select, disturb and pattern benches start them at VSS at every corner, as the architecture gives the level of floating lines after a long idle. That start holds at ss_m40 only. The leakage of VDDWB is therefore taken at the operating point. A transient average from a start at VSS counted the current that charges the bitlines, 1454 nW against 20 nW at ff_125.
 
-``make check-liberty``, part of ``make test``, judges the committed views. ``tools/check_liberty.tcl`` parses each file strictly, reads it into OpenSTA 3.1 and Yosys, and fails on any warning from either. OpenSTA must also report the path from RWL[15] to GRBL[7] and the setup and hold checks of WD[7] against the fall of WWL[15], which shows that the bus arcs reach every bit. The pins and area must agree with the LEF abstract. ``tools/liberty_fresh.tcl`` then simulates one point of each kind again at every corner, in decks of its own with a 0.1 ns time step:
+``make check-liberty``, part of ``make test``, judges the committed views. ``tools/check_liberty.tcl`` parses each file strictly, reads it into OpenSTA 3.1 and Yosys, and fails on any warning from either. OpenSTA must also report the path from RWL[15] to GRBL[7] and the setup and hold checks of WD[7] against the fall of WWL[15], which shows that the bus arcs reach every bit. The pins and area must agree with the LEF abstract. ``tools/liberty_fresh.tcl`` then simulates one point of each kind again at every corner, with a 0.1 ns time step:
 
 - the delay and transition from RWL[15] to GRBL[7] at 0.4 ns and 0.15 pF, which must agree within 5% (``benches/liberty_check_read.sp``, column 7 alone)
-- the setup of a rising WD[7] to the fall of WWL[15] at 0.1 ns and 0.1 ns, in a write cycle of column 7 alone with the seven other columns half-selected and writing back (``benches/liberty_check_write.sp``). The cell must be written with the edge 5% (at least 10 ps) earlier than the view's setup and must not be written with it as much later.
-- the leakage of each supply, as a transient average started by ``.ic`` on the cells alone, which must agree within 10%
+- the setup of a rising and of a falling WD[6] to the fall of WWL[15] at 0.1 ns and 0.1 ns, each in a run of its own of the write deck. The write of cell (15, 6) must complete with the edge exactly at the view's setup, and must not complete with it 5% (at least 10 ps) closer to the fall.
+- the leakage of each supply, as a transient average started by ``.ic`` on the cells and the dummy cells' latches alone, which must agree within 10%
 
-With the views of revision acbee6c, ``make check-liberty`` found that the delays agreed within 0.8% and the transitions within 0.1%, every setup held, and the leakage agreed within 1.4%. ``tests/test_liberty_views.tcl`` holds the WWL capacitance of each view within 25% of a hand calculation: the wiring capacitance of WWL[0] in the extraction, 15.5 fF, plus the oxide of its 16 access gates (0.84 um by 0.15 um, with the 4.148 nm oxide of the kit's nfet_01v8), 16.8 fF. The views give 29.3 fF to 29.6 fF against 32.3 fF.
+With the views of revision fc38680, ``tools/liberty_fresh.tcl`` found that the delays agreed within 0.8% and the transitions within 0.1%, every write at a view's setup completed and none completed 5% closer to the fall, and the leakage agreed within 2.8%, the largest gap being VDD at ss_m40. ``tests/test_liberty_views.tcl`` holds the WWL capacitance of each view within 25% of a hand calculation: the wiring capacitance of WWL[0] in the extraction, 15.5 fF, plus the oxide of its 16 access gates (0.84 um by 0.15 um, with the 4.148 nm oxide of the kit's nfet_01v8), 16.8 fF. The views give 29.3 fF to 29.6 fF against 32.3 fF.
 
-The views leave out the RDE to GRBL arc, the constraints of CLE, DRN and EQ, a minimum WWL pulse width, and internal power. The arcs are characterised on RWL[0] with GRBL[1], GRBL[3] and GRBL[5], and on rows 0 to 7 for the constraints, and the same tables are given to every pair of bits. The capacitance of bit 0 of a bus is given to every bit. signoff's models checks are not run, for the reasons in the pending row gadtiles:view:liberty_models.
+The written cell and the row pattern were chosen with ``liberty::write_tries`` in the working tree of revision fc38680, trying edges in steps of 10 ps. At ff_125 with a falling WD, cells (15, 1) and (15, 5) with the row in a checkerboard, and cells (15, 1) and (15, 6) with 0 in the rest of the row, kept their value at 1.19 ns and wrote from 1.20 ns, while cell (15, 7) with 0 in the rest of the row and cell (15, 6) with 1 there wrote at 1.19 ns. At ss_m40 with a rising WD, cells (15, 1), (15, 5) and (15, 6) with 0 in the rest of the row and cells (15, 1) and (15, 5) in a checkerboard were not complete at 1.93 ns and wrote from 1.94 ns, while cell (15, 6) with 1 in the rest of the row wrote at 1.93 ns. ``make study-liberty-columns`` then writes every column of row 15 at the setups of the first table entry of the committed views, with the rest of the row at 0, at the new value and in a checkerboard, 48 writes a corner. With the views of revision fc38680, all 48 writes completed at each of tt_27, ss_m40 and ff_125. That run took copies of the views whose first table entries equal those of revision fc38680, so the same 144 writes were simulated.
+
+The views leave out the RDE to GRBL arc, the constraints of CLE, DRN and EQ, a minimum WWL pulse width, and internal power. The arcs are characterised on RWL[0] with GRBL[1], GRBL[3] and GRBL[5], and the constraints on cell (15, 6), and the same tables are given to every pair of bits. The capacitance of bit 0 of a bus is given to every bit. signoff's models checks are not run, for the reasons in the pending row gadtiles:view:liberty_models.
 
 Periphery rows
 --------------
