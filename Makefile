@@ -67,8 +67,8 @@ $(LIBS): build/liberty/local_array_16x8_%.lib: build/extracted/local_array_16x8.
 	@mkdir -p build/liberty
 	@tclsh tools/liberty.tcl -corner $* -out build/liberty > build/liberty/$*.log 2>&1 || { cat build/liberty/$*.log; exit 1; }
 
-# Read the committed Liberty views in OpenSTA and Yosys, hold them to the LEF, and simulate one arc
-# and one setup again at every corner
+# Read the committed Liberty views in OpenSTA and Yosys, hold them to the LEF, and simulate one arc,
+# the setup of each WD direction and the leakage again at every corner
 FRESH := $(LIBERTY_CORNERS:%=fresh-%)
 .PHONY: $(FRESH)
 

@@ -901,6 +901,8 @@ Since revision fc38680 the write search writes one cell in the block's write cyc
 
 That is 33 core-minutes more than the 16.9 of revision acbee6c. A search takes 9 rounds to close a window of 8 ns to 20 ps, and at tt_27 and ss_m40 most searches need a second try a round, because the band of edges that neither write nor keep the cell is wider than 20 ps there. ``make check-liberty`` now writes the cell four times a corner in place of two. On two cores the characterisation takes about 25 minutes of wall time, against about 10 before, in a CI run that is already over both its limits. No corner, grid point or limit can be dropped, so the saving left is a cheaper try. Of its 6.2 ns, 4 ns are the decision time after the WWL fall, which sets what the views mean.
 
+``.ci/run`` on a clean clone of revision 2afaafb, held to cores 2 to 7 with ``taskset -c 2-7``, CI=true and an empty HOME, with nothing else running on the machine, took 3221 s of wall time and 205.4 core-minutes (11977.8 s user and 348.2 s system). The characterisation ran from 00:45:01 to 01:07:28 of that run, 22.5 minutes for its slowest corner, ss_m40. It printed ``839 passed, 0 failed (1 listed misses)`` and ended ``SIGNOFF OPEN`` on the same two open items as before (spec write_time and faults lsbd_pullup_shrunk), with the spec check at 1405 s and the faults check at 153 s.
+
 A configuration of kind models was tried once (pending row gadtiles:view:liberty_models). Its logic check alone ran 1794 s on one core at ss_m40 without finishing.
 
 Projection

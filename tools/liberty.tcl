@@ -406,8 +406,9 @@ proc liberty::read_arcs {folder corner} {
 
 # Write tries in the block's write cycle, one ngspice run for all of them: row WRITE_ROW is read
 # with column WRITE_COLUMN selected and the seven other columns half-selected and writing back
-# the row pattern OTHERS, and each try starts again from the operating point. TRIES hold {wwl_slew wd_slew offset}, the
-# WD edge OFFSET ns ahead of the WWL fall. Return the outcome of each try (see outcome).
+# the row pattern OTHERS, and each try starts again from the operating point. TRIES hold
+# {wwl_slew wd_slew offset}, the WD edge OFFSET ns ahead of the WWL fall. Return the outcome of
+# each try (see outcome).
 proc liberty::write_tries {folder corner direction tries} {
     variable decision
     variable write_row
