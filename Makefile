@@ -68,7 +68,7 @@ $(LIBS): build/liberty/local_array_16x8_%.lib: build/extracted/local_array_16x8.
 	@tclsh tools/liberty.tcl -corner $* -out build/liberty > build/liberty/$*.log 2>&1 || { cat build/liberty/$*.log; exit 1; }
 
 # Read the committed Liberty views in OpenSTA and Yosys, hold them to the LEF, and simulate one arc,
-# the setup of each WD direction and the leakage again at every corner
+# the setup and hold of each WD direction and the leakage again at every corner
 FRESH := $(LIBERTY_CORNERS:%=fresh-%)
 .PHONY: $(FRESH)
 
@@ -162,19 +162,20 @@ study-written: all
 	@echo "== write bench at ss_m40 and sf_m40 with 1.0 V and 0.9 V, column 0 written with 1 and with 0"
 	@signoff sim signoff/local_array.toml write --corner ss_m40,sf_m40 --at vdd=1.0,0.9 --at data0=0,1 -j $(CORES) --out build/study/written
 
-# Every column of row 15 written at the setups of the committed views, with the other cells of the
-# row at zero, at the new value and in a checkerboard; one corner a job
+# Every column of row 15 written at the setups of the committed views, and every column of rows 0
+# and 15 at their holds, with the other cells of the row at zero, at the value of the WD edge and
+# in a checkerboard; one corner a job
 COLUMN_STUDIES := $(LIBERTY_CORNERS:%=study-liberty-columns-%)
 .PHONY: $(COLUMN_STUDIES)
 
 study-liberty-columns: netlists
-	@echo "== every column written at the setups of the Liberty views"
+	@echo "== every column written at the setups and holds of the Liberty views"
 	@$(MAKE) --no-print-directory -j $(LIBERTY_JOBS) $(COLUMN_STUDIES)
 
 $(COLUMN_STUDIES): study-liberty-columns-%:
 	@mkdir -p build/study
 	@tclsh tools/liberty_columns.tcl views/local_array_16x8_$*.lib > build/study/liberty_columns_$*.txt 2>&1 || { cat build/study/liberty_columns_$*.txt; exit 1; }
-	@sed -n '/writes complete/,$$p' build/study/liberty_columns_$*.txt
+	@sed -n '/setup and hold need/,$$p' build/study/liberty_columns_$*.txt
 
 # Run the mismatch corners with more samples than CI takes
 mc: all

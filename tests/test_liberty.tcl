@@ -83,12 +83,18 @@ unset liberty::spare_pairs
 # Write tries that cannot be run
 puts "refusing write tries"
 set corner [liberty::corner tt_27]
-test::refused tries LIBERTY "a direction that is neither" {liberty::write_tries $folder/none $corner up {{0.1 0.1 1.0}}} "neither rise nor fall"
-set liberty::others diagonal
-test::refused tries LIBERTY "a row pattern that is neither" {liberty::write_tries $folder/none $corner rise {{0.1 0.1 1.0}}} "none of new, zero and checkerboard"
-set liberty::others zero
-test::refused tries LIBERTY "no tries" {liberty::write_tries $folder/none $corner rise {}} "no write tries"
-test::refused tries LIBERTY "a try that is not three numbers" {liberty::write_tries $folder/none $corner rise {{0.1 x 1.0}}} "not three numbers"
+test::refused tries LIBERTY "a check that is neither" {liberty::write_tries $folder/none $corner recovery rise {{0.1 0.1 1.0}}} "neither setup nor hold"
+test::refused tries LIBERTY "a direction that is neither" {liberty::write_tries $folder/none $corner setup up {{0.1 0.1 1.0}}} "neither rise nor fall"
+set saved $liberty::cells
+dict set liberty::cells hold {15 6 diagonal}
+test::refused tries LIBERTY "a row pattern that is neither" {liberty::write_tries $folder/none $corner hold rise {{0.1 0.1 1.0}}} "none of new, zero and checkerboard"
+dict set liberty::cells hold {16 6 zero}
+test::refused tries LIBERTY "a row just past the last" {liberty::write_tries $folder/none $corner hold rise {{0.1 0.1 1.0}}} "(16, 6) is not in the array"
+dict set liberty::cells setup {15 8 zero}
+test::refused tries LIBERTY "a column just past the last" {liberty::write_tries $folder/none $corner setup rise {{0.1 0.1 1.0}}} "(15, 8) is not in the array"
+set liberty::cells $saved
+test::refused tries LIBERTY "no tries" {liberty::write_tries $folder/none $corner setup rise {}} "no write tries"
+test::refused tries LIBERTY "a try that is not three numbers" {liberty::write_tries $folder/none $corner setup rise {{0.1 x 1.0}}} "not three numbers"
 
 # WWL fall times just either side of 1 ps from the intended one
 puts "checking WWL fall times"
@@ -129,7 +135,7 @@ namespace eval model {
     variable bands
     variable runs 0
 }
-proc model::run {folder corner direction tries} {
+proc model::run {folder corner check direction tries} {
     variable edges
     variable bands
     variable runs

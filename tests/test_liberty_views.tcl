@@ -27,16 +27,27 @@ test::check "setup: kept at the value fails" [expr {![fresh::setup_verdict 0 0]}
 test::check "setup: written at the value and later too fails" [expr {![fresh::setup_verdict 1 1]}]
 test::refused setup FRESH "an outcome that is none of 0, 1 and u" {fresh::setup_verdict 1 x} "none of 0, 1 and u"
 
-# Pick the writes of a column study that did not complete
+# Judge a hold from the write at the view's value and the write with the edge earlier
+puts "judging holds"
+test::check "hold: kept at the value and overwritten earlier passes" [fresh::hold_verdict 0 1]
+test::check "hold: kept at the value and neither earlier passes" [fresh::hold_verdict 0 u]
+test::check "hold: overwritten at the value fails" [expr {![fresh::hold_verdict 1 1]}]
+test::check "hold: neither at the value fails" [expr {![fresh::hold_verdict u 1]}]
+test::check "hold: kept at the value and earlier too fails" [expr {![fresh::hold_verdict 0 0]}]
+test::refused hold FRESH "an outcome that is none of 0, 1 and u" {fresh::hold_verdict x 1} "none of 0, 1 and u"
+
+# Pick the writes of a column study that did not do what the view needs
 puts "reading column studies"
-set rows {{new rise 0 1.2 1} {new rise 1 1.2 u} {checkerboard fall 5 1.9 0} {checkerboard fall 6 1.9 1}}
+set rows {{setup new rise 15 0 1.2 1} {setup new rise 15 1 1.2 u} {hold zero fall 0 5 -1.9 1} {hold zero fall 0 6 -1.9 0}
+    {setup zero fall 15 2 1.9 0} {hold new rise 15 3 -1.1 u}}
 set misses [columns::misses $rows]
-test::check "columns: an undecided and a kept write are misses, in study order" \
-    [expr {[lmap row $misses {lindex $row 2}] eq {1 5}}] $misses
+test::check "columns: an undecided or kept setup and an undecided or overwritten hold are misses, in study order" \
+    [expr {[lmap row $misses {lindex $row 4}] eq {1 5 2 3}}] $misses
 set misses [columns::misses [lreverse $rows]]
-test::check "columns: the same misses with the rows reversed" [expr {[lmap row $misses {lindex $row 2}] eq {5 1}}] $misses
-test::refused columns COLUMNS "a row without its outcome" {columns::misses {{new rise 0 1.2}}} "is not"
-test::refused columns COLUMNS "an outcome that is none of 0, 1 and u" {columns::misses {{new rise 0 1.2 x}}} "is not"
+test::check "columns: the same misses with the rows reversed" [expr {[lmap row $misses {lindex $row 4}] eq {3 2 5 1}}] $misses
+test::refused columns COLUMNS "a row without its outcome" {columns::misses {{setup new rise 15 0 1.2}}} "is not"
+test::refused columns COLUMNS "an outcome that is none of 0, 1 and u" {columns::misses {{setup new rise 15 0 1.2 x}}} "is not"
+test::refused columns COLUMNS "a check that is neither setup nor hold" {columns::misses {{recovery new rise 15 0 1.2 1}}} "is not"
 test::refused columns COLUMNS "no Liberty file at all" {columns::main {}} "no Liberty file given"
 
 # Read leakage from a Liberty file

@@ -28,12 +28,15 @@ namespace eval liberty {
     variable margin 0.02
     variable most_rounds 12
 
-    # The cell that the constraints write, in a write cycle of its column, and the data in the
-    # rest of its row: "zero", "new" (the value written) or "checkerboard". Column 6 with zero
-    # on either side needed the longest setup of the cells and patterns tried in both directions.
-    variable write_row 15
-    variable write_column 6
-    variable others zero
+    # The cell that each check writes, as {row column others}, in a write cycle of its column,
+    # with the data in the rest of its row: "zero", "new" (the value of the WD edge) or
+    # "checkerboard". Cell (15, 6) with zero on either side needed the longest setup of the cells
+    # and patterns tried in both directions.
+    variable cells {setup {15 6 zero} hold {15 6 zero}}
+
+    # Time in ns for which WWL is fully open before WD moves in a hold try, in which the cell is
+    # first written with the opposite value in the same pulse
+    variable hold_lead 10.0
 
     # Time after the WWL fall at which a write try is judged, in ns, and the band above VSS, as a
     # share of the supply, in which the low node of a complete write or keep must lie
@@ -404,19 +407,30 @@ proc liberty::read_arcs {folder corner} {
     return [dict create delay $delay transition $transition]
 }
 
-# Write tries in the block's write cycle, one ngspice run for all of them: row WRITE_ROW is read
-# with column WRITE_COLUMN selected and the seven other columns half-selected and writing back
-# the row pattern OTHERS, and each try starts again from the operating point. TRIES hold
-# {wwl_slew wd_slew offset}, the WD edge OFFSET ns ahead of the WWL fall. Return the outcome of
-# each try (see outcome).
-proc liberty::write_tries {folder corner direction tries} {
+# Write tries in the block's write cycle, one ngspice run for all of them: the row of the cell of
+# CHECK (setup or hold, see cells) is read with its column selected and the seven other columns
+# half-selected and writing back their row pattern, and each try starts again from the operating
+# point. TRIES hold {wwl_slew wd_slew offset}, the WD edge in DIRECTION OFFSET ns ahead of the
+# WWL fall. A setup try starts with the cell at the old value of the edge, and WD moves 1 ns after
+# WWL is fully open. A hold try starts with the cell at the new value and WD at the old one, so the
+# cell is written with the old value in the same pulse, and WD moves HOLD_LEAD ns after WWL is
+# fully open. Return the outcome of each try (see outcome).
+proc liberty::write_tries {folder corner check direction tries} {
     variable decision
-    variable write_row
-    variable write_column
-    variable others
+    variable cells
+    variable hold_lead
+    variable rows
     variable columns
+    if {$check ni {setup hold}} {
+        fail "check $check is neither setup nor hold"
+    }
     if {$direction ni {rise fall}} {
         fail "direction $direction is neither rise nor fall"
+    }
+    lassign [dict get $cells $check] write_row write_column others
+    if {![string is integer -strict $write_row] || $write_row < 0 || $write_row >= $rows
+            || ![string is integer -strict $write_column] || $write_column < 0 || $write_column >= $columns} {
+        fail "the $check cell ($write_row, $write_column) is not in the array"
     }
     if {$others ni {new zero checkerboard}} {
         fail "row pattern $others is none of new, zero and checkerboard"
@@ -428,8 +442,10 @@ proc liberty::write_tries {folder corner direction tries} {
     set half [expr {$vdd / 2}]
     set from [expr {$direction eq "rise" ? 0 : 1}]
     set to [expr {1 - $from}]
+    set lead [expr {$check eq "setup" ? 1.0 : $hold_lead}]
+    set start [expr {$check eq "setup" ? $from : $to}]
 
-    # Open the row, move WD 1 ns after it is open, close the row OFFSET ns after that
+    # Open the row, move WD LEAD ns after it is fully open, close the row OFFSET ns after that
     set lines {}
     set stimulus {}
     set index 0
@@ -442,7 +458,7 @@ proc liberty::write_tries {folder corner direction tries} {
             }
         }
         set open 1.0
-        set fall [expr {$open + $wwl_slew / 1.2 + max($offset, 0.0) + 1.0}]
+        set fall [expr {$open + $wwl_slew / 1.2 + max($offset, 0.0) + $lead}]
         set end [expr {$fall + $decision}]
         set wwl [list 0 0 {*}[edge $open $wwl_slew 0 $vdd] {*}[edge $fall $wwl_slew $vdd 0]]
         set wd [list 0 [expr {$from * $vdd}] {*}[edge [expr {$fall - $offset}] $wd_slew \
@@ -458,6 +474,12 @@ proc liberty::write_tries {folder corner direction tries} {
         lappend falls $fall
         incr index
     }
+    for {set row 0} {$row < $rows} {incr row} {
+        if {$row != $write_row} {
+            lappend stimulus "vwwl$row wwl$row 0 0"
+        }
+        lappend stimulus "vrwl$row rwl$row 0 [expr {$row == $write_row ? $vdd : 0}]"
+    }
     for {set column 0} {$column < $columns} {incr column} {
         lappend stimulus "vcle$column cle$column 0 [expr {$column == $write_column ? $vdd : 0}]"
         if {$column != $write_column} {
@@ -465,11 +487,11 @@ proc liberty::write_tries {folder corner direction tries} {
         }
     }
 
-    # The written cell holds the old value and each RBL the level that it reads from the row
+    # The written cell holds its start value and each RBL the level that it reads from the row
     set row_data {}
     for {set column 0} {$column < $columns} {incr column} {
         if {$column == $write_column} {
-            lappend row_data $from
+            lappend row_data $start
         } elseif {$others eq "new"} {
             lappend row_data $to
         } elseif {$others eq "zero"} {
@@ -552,7 +574,7 @@ proc liberty::bisect {brackets} {
 # Search the WD edge times that keep and that write the cell, for each direction and grid point,
 # by halving both brackets of every search in each round; return a dict of direction.check to
 # tables, related (WWL) slews along the first index, and the number of rounds and tries. RUN
-# takes a folder, corner, direction and tries, and returns their outcomes (write_tries).
+# takes a folder, corner, check, direction and tries, and returns their outcomes (write_tries).
 proc liberty::constraints {folder corner {run liberty::write_tries}} {
     variable wwl_slews
     variable wd_slews
@@ -586,7 +608,7 @@ proc liberty::constraints {folder corner {run liberty::write_tries}} {
         foreach direction {rise fall} {
             set batch [dict get $batches $direction]
             if {$batch ne {}} {
-                dict set results $direction [$run [file join $folder round${round}_$direction] $corner $direction $batch]
+                dict set results $direction [$run [file join $folder round${round}_$direction] $corner setup $direction $batch]
                 incr count [llength $batch]
             }
         }

@@ -1,52 +1,63 @@
-# Column study of the Liberty setups
+# Column study of the Liberty setups and holds
 
 source [file join [file dirname [file normalize [info script]]] liberty_fresh.tcl]
 
-namespace eval columns {}
+namespace eval columns {
+    # Rows whose every column is written at the view's setup and at its hold
+    variable rows {setup {15} hold {0 15}}
+}
 
 proc columns::fail {message} {
     return -code error -errorcode {COLUMNS} $message
 }
 
-# Write every column at the view's setups of the first table entry, with the other cells of the
-# row at zero, at the new value and in a checkerboard; return rows of {pattern direction column
-# setup outcome}
+# Write every column of the study's rows at the view's setups and holds of the first table entry,
+# with the other cells of the row at zero, at the value of the WD edge and in a checkerboard;
+# return rows of {check pattern direction row column value outcome}
 proc columns::study {path folder} {
+    variable rows
     set library [check_liberty::parse $path]
     if {![regexp {^local_array_16x8_(\w+)$} [dict get $library library] -> name]} {
         fail "$path: library [dict get $library library] names no corner"
     }
     set corner [liberty::corner $name]
-    set saved [list $liberty::write_column $liberty::others]
-    set rows {}
-    foreach direction {rise fall} {
-        lassign [check_liberty::table_at $library WD WWL setup_falling ${direction}_constraint 0 0] \
-            setup wwl_slew wd_slew
-        foreach pattern {zero new checkerboard} {
-            for {set column 0} {$column < $liberty::columns} {incr column} {
-                set liberty::write_column $column
-                set liberty::others $pattern
-                set outcome [fresh::write [file join $folder $name $pattern $direction c$column] $corner \
-                    $direction $wwl_slew $wd_slew $setup]
-                puts [format "%s %-12s %-4s column %d at %.5g ns: %s" $name $pattern $direction $column $setup $outcome]
-                flush stdout
-                lappend rows [list $pattern $direction $column $setup $outcome]
+    set saved $liberty::cells
+    set results {}
+    foreach check {setup hold} {
+        foreach direction {rise fall} {
+            lassign [check_liberty::table_at $library WD WWL ${check}_falling ${direction}_constraint 0 0] \
+                value wwl_slew wd_slew
+            set offset [expr {$check eq "setup" ? $value : -$value}]
+            foreach row [dict get $rows $check] {
+                foreach pattern {zero new checkerboard} {
+                    for {set column 0} {$column < $liberty::columns} {incr column} {
+                        dict set liberty::cells $check [list $row $column $pattern]
+                        set outcome [fresh::write [file join $folder $name $check $pattern $direction r${row}_c$column] \
+                            $corner $check $direction $wwl_slew $wd_slew $offset]
+                        puts [format "%s %-5s %-12s %-4s row %2d column %d at %.5g ns: %s" \
+                            $name $check $pattern $direction $row $column $value $outcome]
+                        flush stdout
+                        lappend results [list $check $pattern $direction $row $column $value $outcome]
+                    }
+                }
             }
         }
     }
-    lassign $saved liberty::write_column liberty::others
-    return $rows
+    set liberty::cells $saved
+    return $results
 }
 
-# Rows of a study whose write did not complete
-proc columns::misses {rows} {
+# Rows of a study that failed: a setup whose write did not complete, or a hold whose cell did not
+# keep the value written in the pulse
+proc columns::misses {results} {
     set misses {}
-    foreach row $rows {
-        if {[llength $row] != 5 || [lindex $row 4] ni {0 1 u}} {
-            fail "study row $row is not {pattern direction column setup outcome}"
+    foreach result $results {
+        if {[llength $result] != 7 || [lindex $result 0] ni {setup hold} || [lindex $result 6] ni {0 1 u}} {
+            fail "study row $result is not {check pattern direction row column value outcome}"
         }
-        if {[lindex $row 4] ne "1"} {
-            lappend misses $row
+        set wanted [expr {[lindex $result 0] eq "setup" ? 1 : 0}]
+        if {[lindex $result 6] ne $wanted} {
+            lappend misses $result
         }
     }
     return $misses
@@ -57,12 +68,12 @@ proc columns::main {arguments} {
         fail "no Liberty file given"
     }
     foreach path $arguments {
-        set rows [study $path build/study/liberty_columns]
-        set misses [misses $rows]
-        puts "$path: [expr {[llength $rows] - [llength $misses]}] of [llength $rows] writes complete at the view's setup"
+        set results [study $path build/study/liberty_columns]
+        set misses [misses $results]
+        puts "$path: [expr {[llength $results] - [llength $misses]}] of [llength $results] writes as the view's setup and hold need"
         foreach miss $misses {
-            lassign $miss pattern direction column setup outcome
-            puts "  not complete: $pattern, $direction, column $column, $setup ns ($outcome)"
+            lassign $miss check pattern direction row column value outcome
+            puts "  $check not met: $pattern, $direction, row $row, column $column, $value ns ($outcome)"
         }
     }
 }

@@ -4,9 +4,9 @@ source [file join [file dirname [file normalize [info script]]] liberty.tcl]
 source [file join [file dirname [file normalize [info script]]] check_liberty.tcl]
 
 namespace eval fresh {
-    # Grid points of the arc and of the setup, by index position
+    # Grid points of the arc and of the setup and hold, by index position
     variable arc_point {1 1}
-    variable setup_point {0 0}
+    variable constraint_point {0 0}
 
     # Agreement with the tables, as a share, and the least tolerance of a constraint in ns
     variable share 0.05
@@ -69,11 +69,11 @@ proc fresh::arc {folder corner slew load} {
         [expr {([liberty::value $measures m_low] - [liberty::value $measures m_high]) * 1e9}]]
 }
 
-# Write the characterised cell in the block's write cycle with its WD edge in DIRECTION OFFSET ns
-# ahead of the WWL fall, in a run of its own; return 1 where the cell took the new value, 0 where
-# it kept the old one and u for anything else (liberty::outcome)
-proc fresh::write {folder corner direction wwl_slew wd_slew offset} {
-    return [lindex [liberty::write_tries $folder $corner $direction [list [list $wwl_slew $wd_slew $offset]]] 0]
+# Write the cell of CHECK (setup or hold) in the block's write cycle with its WD edge in DIRECTION
+# OFFSET ns ahead of the WWL fall, in a run of its own; return 1 where the cell holds the value of
+# the edge, 0 where it holds the other value and u for anything else (liberty::outcome)
+proc fresh::write {folder corner check direction wwl_slew wd_slew offset} {
+    return [lindex [liberty::write_tries $folder $corner $check $direction [list [list $wwl_slew $wd_slew $offset]]] 0]
 }
 
 # Verdict on a setup: the write must complete with the edge exactly at the view's value, and must
@@ -87,10 +87,21 @@ proc fresh::setup_verdict {at later} {
     return [expr {$at eq "1" && $later ne "1"}]
 }
 
+# Verdict on a hold: the value written in the pulse must be kept with the WD edge exactly at the
+# view's value, and must not be kept with it the tolerance earlier
+proc fresh::hold_verdict {at earlier} {
+    foreach outcome [list $at $earlier] {
+        if {$outcome ni {0 1 u}} {
+            fail "write outcome $outcome is none of 0, 1 and u"
+        }
+    }
+    return [expr {$at eq "0" && $earlier ne "0"}]
+}
+
 # Compare one Liberty file with fresh runs at its corner; return a list of {name ok message}
 proc fresh::compare {path folder} {
     variable arc_point
-    variable setup_point
+    variable constraint_point
     variable share
     variable least
     variable leakage_share
@@ -113,17 +124,35 @@ proc fresh::compare {path folder} {
 
     # Setup of each WD direction at one grid point: the write completes with the edge at the
     # view's value and does not with it the tolerance closer to the WWL fall
+    lassign [dict get $liberty::cells setup] row column
     foreach direction {rise fall} word {rising falling} {
-        lassign [check_liberty::table_at $library WD WWL setup_falling ${direction}_constraint {*}$setup_point] \
+        lassign [check_liberty::table_at $library WD WWL setup_falling ${direction}_constraint {*}$constraint_point] \
             setup wwl_slew wd_slew
         set tolerance [expr {max($share * abs($setup), $least)}]
         set later [expr {$setup - $tolerance}]
-        set at_value [write [file join $folder $name $direction at] $corner $direction $wwl_slew $wd_slew $setup]
-        set at_later [write [file join $folder $name $direction later] $corner $direction $wwl_slew $wd_slew $later]
-        lappend results [list "$name WD\[$liberty::write_column\] $word setup to WWL\[$liberty::write_row\] falling" \
+        set at_value [write [file join $folder $name $direction at] $corner setup $direction $wwl_slew $wd_slew $setup]
+        set at_later [write [file join $folder $name $direction later] $corner setup $direction $wwl_slew $wd_slew $later]
+        lappend results [list "$name WD\[$column\] $word setup to WWL\[$row\] falling" \
             [setup_verdict $at_value $at_later] \
             [format "%.5g ns in Liberty at %g ns and %g ns; WD %s %.5g ns ahead gives %s and %.5g ns ahead gives %s (1 written, 0 kept, u neither)" \
                 $setup $wwl_slew $wd_slew $word $setup $at_value $later $at_later]]
+    }
+
+    # Hold of each WD direction at the same grid point: the cell starts with the value of the edge
+    # and is written with the other value in the same pulse, which it must keep with the edge at
+    # the view's value, and must not keep with it the tolerance further ahead of the WWL fall
+    lassign [dict get $liberty::cells hold] row column
+    foreach direction {rise fall} word {rising falling} {
+        lassign [check_liberty::table_at $library WD WWL hold_falling ${direction}_constraint {*}$constraint_point] \
+            hold wwl_slew wd_slew
+        set tolerance [expr {max($share * abs($hold), $least)}]
+        set earlier [expr {$tolerance - $hold}]
+        set at_value [write [file join $folder $name hold_$direction at] $corner hold $direction $wwl_slew $wd_slew [expr {-$hold}]]
+        set at_earlier [write [file join $folder $name hold_$direction earlier] $corner hold $direction $wwl_slew $wd_slew $earlier]
+        lappend results [list "$name WD\[$column\] $word hold to WWL\[$row\] falling" \
+            [hold_verdict $at_value $at_earlier] \
+            [format "%.5g ns in Liberty at %g ns and %g ns; WD %s %.5g ns ahead gives %s and %.5g ns ahead gives %s (0 kept, 1 overwritten, u neither)" \
+                $hold $wwl_slew $wd_slew $word [expr {-$hold}] $at_value $earlier $at_earlier]]
     }
 
     # Leakage of each supply by a transient average, against the operating point of the table
