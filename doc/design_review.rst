@@ -159,3 +159,8 @@ Cases from the Liberty views
      - medium
      - One column writes per try, and dummy latches start at the rails.
      - ``make check-liberty``
+   * - L2
+     - Holds came from cells that already held the value, so a WD change at the view's hold overwrote a value just written.
+     - medium
+     - Hold tries write the value earlier in the same pulse.
+     - ``make check-liberty``

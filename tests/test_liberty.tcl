@@ -94,6 +94,8 @@ dict set liberty::cells setup {15 8 zero}
 test::refused tries LIBERTY "a column just past the last" {liberty::write_tries $folder/none $corner setup rise {{0.1 0.1 1.0}}} "(15, 8) is not in the array"
 set liberty::cells $saved
 test::refused tries LIBERTY "no tries" {liberty::write_tries $folder/none $corner setup rise {}} "no write tries"
+test::refused tries LIBERTY "a hold edge 8.668 ns ahead with 0.8 ns slews, just before WWL is fully open" \
+    {liberty::write_tries $folder/none $corner hold rise {{0.8 0.8 8.668}}} "starts before WWL is fully open"
 test::refused tries LIBERTY "a try that is not three numbers" {liberty::write_tries $folder/none $corner setup rise {{0.1 x 1.0}}} "not three numbers"
 
 # WWL fall times just either side of 1 ps from the intended one
@@ -107,29 +109,33 @@ test::refused fall LIBERTY "a fall time that is no number" {liberty::check_fall 
 puts "narrowing search brackets"
 set offsets {1 2 3 4 5 6 7 7.5}
 set outcomes {0 0 u 1 1 1 1 1}
-set forward [liberty::narrow {0 8 0 8} $offsets $outcomes]
-set backward [liberty::narrow {0 8 0 8} [lreverse $offsets] [lreverse $outcomes]]
-test::check "narrow: kept up to 2 ns, undecided at 3 ns and written from 4 ns" [expr {$forward eq {2 3 3 4}}] $forward
-test::check "narrow: the same with the tries in reverse order" [expr {$backward eq $forward}] $backward
-set stray [liberty::narrow {0 8 0 8} $offsets {0 1 0 0 1 1 1 1}]
-test::check "narrow: a write at 2 ns below a keep at 4 ns leaves the keep bracket at 1 ns to 2 ns" \
-    [expr {$stray eq {1 2 4 5}}] $stray
+foreach check {setup hold} want {{3 4} {2 3}} {
+    set forward [liberty::narrow $check {0 8} $offsets $outcomes]
+    set backward [liberty::narrow $check {0 8} [lreverse $offsets] [lreverse $outcomes]]
+    test::check "narrow: $check bracket $want of a keep at 2 ns, u at 3 ns and writes from 4 ns" [expr {$forward eq $want}] $forward
+    test::check "narrow: the same $check bracket with the tries in reverse order" [expr {$backward eq $forward}] $backward
+}
+set stray [liberty::narrow hold {0 8} $offsets {0 1 0 0 1 1 1 1}]
+test::check "narrow: a write at 2 ns below a keep at 4 ns leaves the hold bracket at 1 ns to 2 ns" \
+    [expr {$stray eq {1 2}}] $stray
+set stray [liberty::narrow setup {0 8} $offsets {0 1 0 0 1 1 1 1}]
+test::check "narrow: the same tries leave the setup bracket at 4 ns to 5 ns" [expr {$stray eq {4 5}}] $stray
+set kept [liberty::narrow setup {0 8} {2 6} {0 0}]
+test::check "narrow: keeps only raise the low end of a setup bracket" [expr {$kept eq {6 8}}] $kept
+test::refused narrow LIBERTY "a check that is neither" {liberty::narrow recovery {0 8} {1} {0}} "neither setup nor hold"
 
 # Halve the brackets on the grid of the tries
 puts "halving search brackets"
-set tries [liberty::bisect {2 3 2 3}]
-test::check "bisect: one try in one shared bracket" [expr {$tries eq {2.5}}] $tries
-set tries [liberty::bisect {2 3 3 4}]
-test::check "bisect: one try in each of two brackets" [expr {$tries eq {2.5 3.5}}] $tries
-set tries [liberty::bisect {1.0 1.021 1.0 1.021}]
+set tries [liberty::bisect {2 3}]
+test::check "bisect: one try in the middle" [expr {$tries eq {2.5}}] $tries
+set tries [liberty::bisect {1.0 1.021}]
 test::check "bisect: a bracket 21 ps wide takes a try on the 1 ps grid" [expr {$tries eq {1.01}}] $tries
-set tries [liberty::bisect {1.0 1.02 1.0 1.02}]
+set tries [liberty::bisect {1.0 1.02}]
 test::check "bisect: a bracket 20 ps wide is closed" [expr {$tries eq {}}] $tries
-set tries [liberty::bisect {1.0 1.02 1.5 2.0}]
-test::check "bisect: a closed keep bracket beside an open write bracket" [expr {$tries eq {1.75}}] $tries
 
 # The search on a model of the cell in place of ngspice: each search writes from its own edge
-# time on, keeps below it less a band of undecided outcomes, and counts its runs
+# time on, keeps below it less a band of undecided outcomes, and counts its runs. A hold try
+# overwrites the value just written from an earlier edge than a setup try writes.
 namespace eval model {
     variable edges
     variable bands
@@ -143,15 +149,19 @@ proc model::run {folder corner check direction tries} {
     set outcomes {}
     foreach try $tries {
         lassign $try wwl_slew wd_slew offset
-        set edge [dict get $edges $direction,$wwl_slew,$wd_slew]
+        set edge [dict get $edges $check,$direction,$wwl_slew,$wd_slew]
         set band [dict get $bands $direction]
         lappend outcomes [expr {$offset >= $edge ? 1 : ($offset > $edge - $band ? "u" : 0)}]
     }
     return $outcomes
 }
 puts "searching a model of the cell"
-set model::edges [dict create rise,0.1,0.1 0.917 rise,0.1,0.8 1.2 rise,0.8,0.1 0.7 rise,0.8,0.8 1.05 \
-    fall,0.1,0.1 4.761 fall,0.1,0.8 5.3 fall,0.8,0.1 4.0 fall,0.8,0.8 4.9]
+set model::edges [dict create]
+foreach {key edge} {rise,0.1,0.1 0.917 rise,0.1,0.8 1.2 rise,0.8,0.1 0.7 rise,0.8,0.8 1.05 \
+        fall,0.1,0.1 4.761 fall,0.1,0.8 5.3 fall,0.8,0.1 4.0 fall,0.8,0.8 4.9} {
+    dict set model::edges setup,$key $edge
+    dict set model::edges hold,$key [expr {$edge - 0.3}]
+}
 set model::bands {rise 0 fall 0.3}
 set result [liberty::constraints $folder/model $corner model::run]
 set setups [dict get $result rise.setup]
@@ -160,20 +170,28 @@ test::check "model: setups of a rising WD lie 20 ps to 40 ps above each edge, in
     [expr {[llength $setups] == 2 && [lindex $setups 0 0] >= 0.937 && [lindex $setups 0 0] <= 0.957
         && [lindex $setups 0 1] >= 1.22 && [lindex $setups 0 1] <= 1.24
         && [lindex $setups 1 0] >= 0.72 && [lindex $setups 1 0] <= 0.74}] $setups
-test::check "model: hold of a falling WD is the latest keep less the margin, below the undecided band" \
-    [expr {-[lindex $holds 0 0] <= 4.441 && -[lindex $holds 0 0] >= 4.421}] $holds
+test::check "model: hold of a falling WD is the latest keep of the hold tries less the margin, below the undecided band" \
+    [expr {-[lindex $holds 0 0] <= 4.141 && -[lindex $holds 0 0] >= 4.121}] $holds
+test::check "model: hold of a rising WD 20 ps to 40 ps above the negative of its hold edge, 0.617 ns" \
+    [expr {[lindex [dict get $result rise.hold] 0 0] >= -0.597 && [lindex [dict get $result rise.hold] 0 0] <= -0.577}] \
+    [dict get $result rise.hold]
 test::check "model: setup of a falling WD 20 ps to 40 ps above 4.761 ns" \
     [expr {[lindex [dict get $result fall.setup] 0 0] >= 4.781 && [lindex [dict get $result fall.setup] 0 0] <= 4.801}] \
     [dict get $result fall.setup]
-test::check "model: every setup is on the 1 ps grid" \
-    [expr {[lsearch -not -regexp [concat {*}$setups] {^\d+(\.\d{1,3})?$}] < 0}] $setups
-test::check "model: two runs a round, one a direction" \
-    [expr {$model::runs == 2 * [dict get $result rounds]}] "$model::runs runs in [dict get $result rounds] rounds"
-dict set model::edges rise,0.8,0.8 8.5
-test::refused model LIBERTY "an edge beyond the widest window" {liberty::constraints $folder/model $corner model::run} "outside 0.0 ns to 8.0 ns"
-dict set model::edges rise,0.8,0.8 0.005
-test::refused model LIBERTY "an edge below the widest window" {liberty::constraints $folder/model $corner model::run} "outside 0.0 ns to 8.0 ns"
-dict set model::edges rise,0.8,0.8 1.05
+test::check "model: every setup and hold is on the 1 ps grid" \
+    [expr {[lsearch -not -regexp [concat {*}$setups {*}$holds] {^-?\d+(\.\d{1,3})?$}] < 0}] [concat $setups $holds]
+test::check "model: four runs a round, one for each check and direction" \
+    [expr {$model::runs == 4 * [dict get $result rounds]}] "$model::runs runs in [dict get $result rounds] rounds"
+dict set model::edges setup,rise,0.8,0.8 8.5
+test::refused model LIBERTY "a setup edge beyond the widest window" {liberty::constraints $folder/model $corner model::run} "setup edge for rise at WWL slew 0.8 ns and WD slew 0.8 ns is outside 0.0 ns to 8.0 ns"
+dict set model::edges setup,rise,0.8,0.8 0.005
+test::refused model LIBERTY "a setup edge below the widest window" {liberty::constraints $folder/model $corner model::run} "outside 0.0 ns to 8.0 ns"
+dict set model::edges setup,rise,0.8,0.8 1.05
+dict set model::edges hold,fall,0.1,0.8 8.5
+test::refused model LIBERTY "a hold edge beyond the widest window" {liberty::constraints $folder/model $corner model::run} "hold edge for fall at WWL slew 0.1 ns and WD slew 0.8 ns is outside 0.0 ns to 8.0 ns"
+dict set model::edges hold,fall,0.1,0.8 0.005
+test::refused model LIBERTY "a hold edge below the widest window" {liberty::constraints $folder/model $corner model::run} "kept the value up to 0.0 ns"
+dict set model::edges hold,fall,0.1,0.8 5.0
 set liberty::most_rounds 5
 test::refused model LIBERTY "a search that does not close within its rounds" {liberty::constraints $folder/model $corner model::run} "still open after 5 rounds"
 set liberty::most_rounds 12

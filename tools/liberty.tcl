@@ -30,13 +30,15 @@ namespace eval liberty {
 
     # The cell that each check writes, as {row column others}, in a write cycle of its column,
     # with the data in the rest of its row: "zero", "new" (the value of the WD edge) or
-    # "checkerboard". Cell (15, 6) with zero on either side needed the longest setup of the cells
-    # and patterns tried in both directions.
-    variable cells {setup {15 6 zero} hold {15 6 zero}}
+    # "checkerboard". Of the cells and patterns tried, cell (15, 6) with zero on either side
+    # needed the longest setup in both directions, and cell (15, 4), beside the middle tap strip,
+    # with the row in a checkerboard, lost a value just written to the WD edge closest to the WWL
+    # fall, or to one within 2 ps of it.
+    variable cells {setup {15 6 zero} hold {15 4 checkerboard}}
 
-    # Time in ns for which WWL is fully open before WD moves in a hold try, in which the cell is
-    # first written with the opposite value in the same pulse
-    variable hold_lead 10.0
+    # WWL pulse of a hold try in ns, from half swing to half swing: the architecture's pulse,
+    # in which the cell is first written with the other value before WD moves
+    variable hold_pulse 10.0
 
     # Time after the WWL fall at which a write try is judged, in ns, and the band above VSS, as a
     # share of the supply, in which the low node of a complete write or keep must lie
@@ -413,12 +415,12 @@ proc liberty::read_arcs {folder corner} {
 # point. TRIES hold {wwl_slew wd_slew offset}, the WD edge in DIRECTION OFFSET ns ahead of the
 # WWL fall. A setup try starts with the cell at the old value of the edge, and WD moves 1 ns after
 # WWL is fully open. A hold try starts with the cell at the new value and WD at the old one, so the
-# cell is written with the old value in the same pulse, and WD moves HOLD_LEAD ns after WWL is
-# fully open. Return the outcome of each try (see outcome).
+# cell is written with the old value in the same pulse, and WWL is high for HOLD_PULSE ns. Return
+# the outcome of each try (see outcome).
 proc liberty::write_tries {folder corner check direction tries} {
     variable decision
     variable cells
-    variable hold_lead
+    variable hold_pulse
     variable rows
     variable columns
     if {$check ni {setup hold}} {
@@ -442,10 +444,10 @@ proc liberty::write_tries {folder corner check direction tries} {
     set half [expr {$vdd / 2}]
     set from [expr {$direction eq "rise" ? 0 : 1}]
     set to [expr {1 - $from}]
-    set lead [expr {$check eq "setup" ? 1.0 : $hold_lead}]
     set start [expr {$check eq "setup" ? $from : $to}]
 
-    # Open the row, move WD LEAD ns after it is fully open, close the row OFFSET ns after that
+    # Open the row and close it OFFSET ns after WD moves: a setup try moves WD 1 ns after the row
+    # is fully open, and a hold try closes the row HOLD_PULSE ns after it opens
     set lines {}
     set stimulus {}
     set index 0
@@ -458,7 +460,14 @@ proc liberty::write_tries {folder corner check direction tries} {
             }
         }
         set open 1.0
-        set fall [expr {$open + $wwl_slew / 1.2 + max($offset, 0.0) + $lead}]
+        if {$check eq "setup"} {
+            set fall [expr {$open + $wwl_slew / 1.2 + max($offset, 0.0) + 1.0}]
+        } else {
+            set fall [expr {$open + $hold_pulse}]
+            if {$offset + $wd_slew / 1.2 > $hold_pulse - $wwl_slew / 1.2} {
+                fail "a hold try's WD edge $offset ns ahead of the WWL fall starts before WWL is fully open"
+            }
+        }
         set end [expr {$fall + $decision}]
         set wwl [list 0 0 {*}[edge $open $wwl_slew 0 $vdd] {*}[edge $fall $wwl_slew $vdd 0]]
         set wd [list 0 [expr {$from * $vdd}] {*}[edge [expr {$fall - $offset}] $wd_slew \
@@ -526,28 +535,40 @@ proc liberty::check_fall {row intended measured} {
     }
 }
 
-# Narrow the two brackets of a search from its tries. OUTCOMES hold 0 where the cell kept its
-# value, 1 where it took the new one and "u" where it did neither; the bracket {OLD NEXT} ends at
-# the latest edge that kept the value, and {LAST NEW} at the earliest that wrote.
-proc liberty::narrow {brackets offsets outcomes} {
-    lassign $brackets old next last new
-    foreach offset $offsets outcome $outcomes {
-        if {$outcome ne "0" && $offset < $next} {
-            set next $offset
+# Narrow the bracket {LOW HIGH} of a search from its tries. OUTCOMES hold 0 where the cell kept
+# the value that it held before the WD edge, 1 where it took the edge's value and "u" where it did
+# neither. A setup bracket runs from the latest edge that did not write to the earliest later edge
+# that wrote, and a hold bracket from the latest edge that kept the value to the earliest later
+# edge that did not.
+proc liberty::narrow {check bracket offsets outcomes} {
+    lassign $bracket low high
+    if {$check ni {setup hold}} {
+        fail "check $check is neither setup nor hold"
+    }
+    if {$check eq "setup"} {
+        foreach offset $offsets outcome $outcomes {
+            if {$outcome ne "1" && $offset > $low} {
+                set low $offset
+            }
         }
-        if {$outcome ne "1" && $offset > $last} {
-            set last $offset
+        foreach offset $offsets outcome $outcomes {
+            if {$outcome eq "1" && $offset > $low && $offset < $high} {
+                set high $offset
+            }
+        }
+    } else {
+        foreach offset $offsets outcome $outcomes {
+            if {$outcome ne "0" && $offset < $high} {
+                set high $offset
+            }
+        }
+        foreach offset $offsets outcome $outcomes {
+            if {$outcome eq "0" && $offset > $low && $offset < $high} {
+                set low $offset
+            }
         }
     }
-    foreach offset $offsets outcome $outcomes {
-        if {$outcome eq "0" && $offset > $old && $offset < $next} {
-            set old $offset
-        }
-        if {$outcome eq "1" && $offset < $new && $offset > $last} {
-            set new $offset
-        }
-    }
-    return [list $old $next $last $new]
+    return [list $low $high]
 }
 
 # Round a time to the grid of the tries
@@ -556,25 +577,23 @@ proc liberty::on_grid {time} {
     return [format %.9g [expr {round($time / $grid) * $grid}]]
 }
 
-# Tries of the next round of a search: the middle of each bracket still wider than the
-# resolution, one try where both brackets are the same
-proc liberty::bisect {brackets} {
+# Try of the next round of a search: the middle of its bracket while that is wider than the
+# resolution, or none
+proc liberty::bisect {bracket} {
     variable resolution
-    lassign $brackets old next last new
-    set tries {}
-    foreach {low high} [list $old $next $last $new] {
-        set middle [on_grid [expr {($low + $high) / 2.0}]]
-        if {$high - $low > $resolution + 1e-9 && $middle > $low && $middle < $high && $middle ni $tries} {
-            lappend tries $middle
-        }
+    lassign $bracket low high
+    set middle [on_grid [expr {($low + $high) / 2.0}]]
+    if {$high - $low > $resolution + 1e-9 && $middle > $low && $middle < $high} {
+        return [list $middle]
     }
-    return $tries
+    return {}
 }
 
-# Search the WD edge times that keep and that write the cell, for each direction and grid point,
-# by halving both brackets of every search in each round; return a dict of direction.check to
-# tables, related (WWL) slews along the first index, and the number of rounds and tries. RUN
-# takes a folder, corner, check, direction and tries, and returns their outcomes (write_tries).
+# Search the WD edge times that write the cell (setup tries) and that keep the value just written
+# (hold tries), for each direction and grid point, by halving the bracket of every search in each
+# round; return a dict of direction.check to tables, related (WWL) slews along the first index, and
+# the number of rounds and tries. RUN takes a folder, corner, check, direction and tries, and
+# returns their outcomes (write_tries).
 proc liberty::constraints {folder corner {run liberty::write_tries}} {
     variable wwl_slews
     variable wd_slews
@@ -582,73 +601,82 @@ proc liberty::constraints {folder corner {run liberty::write_tries}} {
     variable most_rounds
     lassign $setup_range low high
     set searches {}
-    foreach direction {rise fall} {
-        foreach wwl_slew $wwl_slews {
-            foreach wd_slew $wd_slews {
-                lappend searches [list $direction $wwl_slew $wd_slew [list $low $high $low $high]]
+    foreach check {setup hold} {
+        foreach direction {rise fall} {
+            foreach wwl_slew $wwl_slews {
+                foreach wd_slew $wd_slews {
+                    lappend searches [list $check $direction $wwl_slew $wd_slew [list $low $high]]
+                }
             }
         }
     }
 
-    # Halve the widest window first; an edge that keeps it or writes it whole lies outside it
+    # Halve the widest window first; an edge that keeps it or writes it whole lies outside it.
+    # The tries of one check and direction share a run.
     set round 0
     set count 0
+    set kinds {setup.rise setup.fall hold.rise hold.fall}
     while {1} {
         set offsets {}
-        set batches [dict create rise {} fall {}]
+        set batches [dict create]
         foreach search $searches {
-            lassign $search direction wwl_slew wd_slew brackets
-            set tries [bisect $brackets]
+            lassign $search check direction wwl_slew wd_slew bracket
+            set tries [bisect $bracket]
             lappend offsets $tries
             foreach offset $tries {
-                dict lappend batches $direction [list $wwl_slew $wd_slew $offset]
+                dict lappend batches $check.$direction [list $wwl_slew $wd_slew $offset]
             }
         }
-        set results [dict create]
-        foreach direction {rise fall} {
-            set batch [dict get $batches $direction]
-            if {$batch ne {}} {
-                dict set results $direction [$run [file join $folder round${round}_$direction] $corner setup $direction $batch]
-                incr count [llength $batch]
-            }
-        }
-        set next {}
-        set taken [dict create rise 0 fall 0]
-        foreach search $searches tries $offsets {
-            lassign $search direction wwl_slew wd_slew brackets
-            set first [dict get $taken $direction]
-            set outcomes [lrange [dict get $results $direction] $first [expr {$first + [llength $tries] - 1}]]
-            dict incr taken $direction [llength $tries]
-            lappend next [list $direction $wwl_slew $wd_slew [narrow $brackets $tries $outcomes]]
-        }
-        set searches $next
-        incr round
-        set open 0
-        foreach search $searches {
-            if {[bisect [lindex $search 3]] ne {}} {
-                set open 1
-            }
-        }
-        if {!$open} {
+        if {[dict size $batches] == 0} {
             break
         }
         if {$round >= $most_rounds} {
             fail "the WD search is still open after $round rounds"
         }
+        set results [dict create]
+        foreach kind $kinds {
+            if {[dict exists $batches $kind]} {
+                set batch [dict get $batches $kind]
+                lassign [split $kind .] check direction
+                dict set results $kind [$run [file join $folder round${round}_${check}_$direction] $corner $check $direction $batch]
+                incr count [llength $batch]
+            }
+        }
+        set next {}
+        set taken [dict create]
+        foreach search $searches tries $offsets {
+            lassign $search check direction wwl_slew wd_slew bracket
+            if {$tries eq {}} {
+                lappend next $search
+                continue
+            }
+            set kind $check.$direction
+            dict incr taken $kind 0
+            set first [dict get $taken $kind]
+            set outcomes [lrange [dict get $results $kind] $first [expr {$first + [llength $tries] - 1}]]
+            dict incr taken $kind [llength $tries]
+            lappend next [list $check $direction $wwl_slew $wd_slew [narrow $check $bracket $tries $outcomes]]
+        }
+        set searches $next
+        incr round
     }
 
     # Setup is the earliest edge that writes, hold the negative of the latest that keeps the
-    # value, each with the margin
+    # value just written, each with the margin
     variable margin
     set tables [dict create]
     foreach search $searches {
-        lassign $search direction wwl_slew wd_slew brackets
-        lassign $brackets old next last new
-        if {$old <= $low || $new >= $high} {
-            fail "the WD edge for $direction at WWL slew $wwl_slew ns and WD slew $wd_slew ns is outside $low ns to $high ns (kept up to $old ns, written from $new ns)"
+        lassign $search check direction wwl_slew wd_slew bracket
+        lassign $bracket first last
+        if {$first <= $low || $last >= $high} {
+            set words [expr {$check eq "setup" ? {did not write up to %s ns and wrote from %s ns} : {kept the value up to %s ns and did not from %s ns}}]
+            fail "the WD $check edge for $direction at WWL slew $wwl_slew ns and WD slew $wd_slew ns is outside $low ns to $high ns (it [format $words $first $last])"
         }
-        dict lappend tables $direction.setup [on_grid [expr {$new + $margin}]]
-        dict lappend tables $direction.hold [on_grid [expr {$margin - $old}]]
+        if {$check eq "setup"} {
+            dict lappend tables $direction.setup [on_grid [expr {$last + $margin}]]
+        } else {
+            dict lappend tables $direction.hold [on_grid [expr {$margin - $first}]]
+        }
     }
     set result [dict create rounds $round tries $count]
     set width [llength $wd_slews]

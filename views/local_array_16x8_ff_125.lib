@@ -178,12 +178,12 @@ library (local_array_16x8_ff_125) {
                 related_bus_pins : "WWL";
                 timing_type : hold_falling;
                 rise_constraint (write_constraint) {
-                    values ("-0.887, -1.215", \
-                        "-1.324, -1.636");
+                    values ("-0.871, -1.199", \
+                        "-1.309, -1.636");
                 }
                 fall_constraint (write_constraint) {
-                    values ("-1.168, -1.449", \
-                        "-1.605, -1.902");
+                    values ("-1.09, -1.37", \
+                        "-1.527, -1.809");
                 }
             }
         }

@@ -178,12 +178,12 @@ library (local_array_16x8_ss_m40) {
                 related_bus_pins : "WWL";
                 timing_type : hold_falling;
                 rise_constraint (write_constraint) {
-                    values ("-1.62, -2.059", \
-                        "-2.074, -2.512");
+                    values ("-1.449, -1.886", \
+                        "-1.934, -2.371");
                 }
                 fall_constraint (write_constraint) {
-                    values ("-4.495, -5.011", \
-                        "-5.011, -5.495");
+                    values ("-4.184, -4.668", \
+                        "-4.511, -4.965");
                 }
             }
         }

@@ -178,12 +178,12 @@ library (local_array_16x8_tt_27) {
                 related_bus_pins : "WWL";
                 timing_type : hold_falling;
                 rise_constraint (write_constraint) {
-                    values ("-1.136, -1.511", \
-                        "-1.59, -1.965");
+                    values ("-1.105, -1.48", \
+                        "-1.559, -1.934");
                 }
                 fall_constraint (write_constraint) {
-                    values ("-1.745, -2.168", \
-                        "-2.214, -2.637");
+                    values ("-1.652, -2.074", \
+                        "-2.121, -2.543");
                 }
             }
         }

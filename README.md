@@ -70,7 +70,7 @@ The views of the block are kept in `views/`:
 |---|---|---|---|
 | LEF abstract | `views/local_array_16x8.lef`, `views/local_array_16x2.lef` | `make`, with Magic's `lef write -hide` | signoff's lef and rebuilt checks, and `tests/test_lef.tcl`, which reads each into OpenROAD |
 | behavioural Verilog | `views/local_array_16x8.v` | written by hand | `tests/test_verilog.tcl` in Icarus Verilog, on the pattern sequence and on cycles that leave a cell or GRBL undefined |
-| Liberty | `views/local_array_16x8_tt_27.lib`, `views/local_array_16x8_ss_m40.lib`, `views/local_array_16x8_ff_125.lib` | `make`, with `tools/liberty.tcl` on the extraction | signoff's rebuilt check, and `make check-liberty`, which reads each into OpenSTA and Yosys, holds it to the LEF and simulates one arc, the setup of each WD direction and the leakage again (see the local array page) |
+| Liberty | `views/local_array_16x8_tt_27.lib`, `views/local_array_16x8_ss_m40.lib`, `views/local_array_16x8_ff_125.lib` | `make`, with `tools/liberty.tcl` on the extraction | signoff's rebuilt check, and `make check-liberty`, which reads each into OpenSTA and Yosys, holds it to the LEF and simulates one arc, the setup and hold of each WD direction and the leakage again (see the local array page) |
 
 The sizes of the drawn cells are set once in `lib/build.tcl` and equal those in `cells/*.spice`. `tools/array_netlist.tcl ROWS COLUMNS` writes the netlist of an array, with `-dummy-columns` for a dummy column at each edge and `-scheme peer` for the full-swing peer. `cells/local_array_16x2.spice`, `cells/local_array_16x8.spice` (`16 8 -dummy-columns`), `cells/peer_array_16x2.spice` (`16 2 -scheme peer`) and `cells/peer_array_16x8.spice` (`16 8 -dummy-columns -scheme peer`) are its output, which a test compares with the writer. The floorplan, ports and periphery of the array are described in `doc/local_array.rst`, and those of the peer in `doc/peer.rst`.
 
