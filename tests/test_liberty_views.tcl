@@ -18,23 +18,24 @@ test::check "error: 5.1% under a negative table value" [expr {[fresh::error_of -
 test::refused error FRESH "a table value of zero" {fresh::error_of 0 1.0} "cannot compare"
 test::refused error FRESH "a simulated value that is no number" {fresh::error_of 1.0 nan} "cannot compare"
 
-# Judge a setup from the write at the view's value and the write with the edge later
+# Judge a setup from the write at the view's value and the write with the edge closer to the fall
 puts "judging setups"
-test::check "setup: written at the value and kept later passes" [fresh::setup_verdict 1 0]
-test::check "setup: written at the value and neither later passes" [fresh::setup_verdict 1 u]
-test::check "setup: neither at the value fails" [expr {![fresh::setup_verdict u 0]}]
-test::check "setup: kept at the value fails" [expr {![fresh::setup_verdict 0 0]}]
-test::check "setup: written at the value and later too fails" [expr {![fresh::setup_verdict 1 1]}]
-test::refused setup FRESH "an outcome that is none of 0, 1 and u" {fresh::setup_verdict 1 x} "none of 0, 1 and u"
+test::check "setup: written at the value and kept closer passes" [fresh::verdict setup 1 0]
+test::check "setup: written at the value and neither closer passes" [fresh::verdict setup 1 u]
+test::check "setup: neither at the value fails" [expr {![fresh::verdict setup u 0]}]
+test::check "setup: kept at the value fails" [expr {![fresh::verdict setup 0 0]}]
+test::check "setup: written at the value and closer too fails" [expr {![fresh::verdict setup 1 1]}]
+test::refused setup FRESH "an outcome that is none of 0, 1 and u" {fresh::verdict setup 1 x} "none of 0, 1 and u"
 
-# Judge a hold from the write at the view's value and the write with the edge earlier
+# Judge a hold from the write at the view's value and the write with the edge further ahead
 puts "judging holds"
-test::check "hold: kept at the value and overwritten earlier passes" [fresh::hold_verdict 0 1]
-test::check "hold: kept at the value and neither earlier passes" [fresh::hold_verdict 0 u]
-test::check "hold: overwritten at the value fails" [expr {![fresh::hold_verdict 1 1]}]
-test::check "hold: neither at the value fails" [expr {![fresh::hold_verdict u 1]}]
-test::check "hold: kept at the value and earlier too fails" [expr {![fresh::hold_verdict 0 0]}]
-test::refused hold FRESH "an outcome that is none of 0, 1 and u" {fresh::hold_verdict x 1} "none of 0, 1 and u"
+test::check "hold: kept at the value and overwritten further ahead passes" [fresh::verdict hold 0 1]
+test::check "hold: kept at the value and neither further ahead passes" [fresh::verdict hold 0 u]
+test::check "hold: overwritten at the value fails" [expr {![fresh::verdict hold 1 1]}]
+test::check "hold: neither at the value fails" [expr {![fresh::verdict hold u 1]}]
+test::check "hold: kept at the value and further ahead too fails" [expr {![fresh::verdict hold 0 0]}]
+test::refused hold FRESH "an outcome that is none of 0, 1 and u" {fresh::verdict hold x 1} "none of 0, 1 and u"
+test::refused hold FRESH "a check that is neither setup nor hold" {fresh::verdict recovery 0 1} "neither setup nor hold"
 
 # Pick the writes of a column study that did not do what the view needs
 puts "reading column studies"

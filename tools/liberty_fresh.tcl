@@ -76,26 +76,21 @@ proc fresh::write {folder corner check direction wwl_slew wd_slew offset} {
     return [lindex [liberty::write_tries $folder $corner $check $direction [list [list $wwl_slew $wd_slew $offset]]] 0]
 }
 
-# Verdict on a setup: the write must complete with the edge exactly at the view's value, and must
-# not complete with it the tolerance later
-proc fresh::setup_verdict {at later} {
-    foreach outcome [list $at $later] {
+# Verdict on a setup or a hold from the outcome with the WD edge exactly at the view's value and
+# the outcome with it the tolerance beyond: a setup must write the cell at the value and not with
+# the edge closer to the WWL fall, and a hold must keep the value just written at the value and not
+# with the edge further ahead of the fall
+proc fresh::verdict {check at beyond} {
+    if {$check ni {setup hold}} {
+        fail "check $check is neither setup nor hold"
+    }
+    foreach outcome [list $at $beyond] {
         if {$outcome ni {0 1 u}} {
             fail "write outcome $outcome is none of 0, 1 and u"
         }
     }
-    return [expr {$at eq "1" && $later ne "1"}]
-}
-
-# Verdict on a hold: the value written in the pulse must be kept with the WD edge exactly at the
-# view's value, and must not be kept with it the tolerance earlier
-proc fresh::hold_verdict {at earlier} {
-    foreach outcome [list $at $earlier] {
-        if {$outcome ni {0 1 u}} {
-            fail "write outcome $outcome is none of 0, 1 and u"
-        }
-    }
-    return [expr {$at eq "0" && $earlier ne "0"}]
+    set wanted [expr {$check eq "setup" ? 1 : 0}]
+    return [expr {$at eq $wanted && $beyond ne $wanted}]
 }
 
 # Compare one Liberty file with fresh runs at its corner; return a list of {name ok message}
@@ -122,37 +117,26 @@ proc fresh::compare {path folder} {
             [format "%.4g ns in Liberty, %.4g ns in ngspice at %g ns and %g pF (%.1f%%)" $table $got $slew $load [expr {100 * $error}]]]
     }
 
-    # Setup of each WD direction at one grid point: the write completes with the edge at the
-    # view's value and does not with it the tolerance closer to the WWL fall
-    lassign [dict get $liberty::cells setup] row column
-    foreach direction {rise fall} word {rising falling} {
-        lassign [check_liberty::table_at $library WD WWL setup_falling ${direction}_constraint {*}$constraint_point] \
-            setup wwl_slew wd_slew
-        set tolerance [expr {max($share * abs($setup), $least)}]
-        set later [expr {$setup - $tolerance}]
-        set at_value [write [file join $folder $name $direction at] $corner setup $direction $wwl_slew $wd_slew $setup]
-        set at_later [write [file join $folder $name $direction later] $corner setup $direction $wwl_slew $wd_slew $later]
-        lappend results [list "$name WD\[$column\] $word setup to WWL\[$row\] falling" \
-            [setup_verdict $at_value $at_later] \
-            [format "%.5g ns in Liberty at %g ns and %g ns; WD %s %.5g ns ahead gives %s and %.5g ns ahead gives %s (1 written, 0 kept, u neither)" \
-                $setup $wwl_slew $wd_slew $word $setup $at_value $later $at_later]]
-    }
-
-    # Hold of each WD direction at the same grid point: the cell starts with the value of the edge
-    # and is written with the other value in the same pulse, which it must keep with the edge at
-    # the view's value, and must not keep with it the tolerance further ahead of the WWL fall
-    lassign [dict get $liberty::cells hold] row column
-    foreach direction {rise fall} word {rising falling} {
-        lassign [check_liberty::table_at $library WD WWL hold_falling ${direction}_constraint {*}$constraint_point] \
-            hold wwl_slew wd_slew
-        set tolerance [expr {max($share * abs($hold), $least)}]
-        set earlier [expr {$tolerance - $hold}]
-        set at_value [write [file join $folder $name hold_$direction at] $corner hold $direction $wwl_slew $wd_slew [expr {-$hold}]]
-        set at_earlier [write [file join $folder $name hold_$direction earlier] $corner hold $direction $wwl_slew $wd_slew $earlier]
-        lappend results [list "$name WD\[$column\] $word hold to WWL\[$row\] falling" \
-            [hold_verdict $at_value $at_earlier] \
-            [format "%.5g ns in Liberty at %g ns and %g ns; WD %s %.5g ns ahead gives %s and %.5g ns ahead gives %s (0 kept, 1 overwritten, u neither)" \
-                $hold $wwl_slew $wd_slew $word [expr {-$hold}] $at_value $earlier $at_earlier]]
+    # Setup and hold of each WD direction at one grid point. A setup try writes its cell from the
+    # old value; the tolerance beyond its setup is closer to the WWL fall. A hold try starts its cell
+    # with the value of the edge and writes the other value in the same pulse; the tolerance beyond
+    # its hold is further ahead of the fall.
+    foreach check {setup hold} sense {-1 1} legend {{1 written, 0 kept, u neither} {0 kept, 1 overwritten, u neither}} {
+        lassign [dict get $liberty::cells $check] row column
+        foreach direction {rise fall} word {rising falling} {
+            lassign [check_liberty::table_at $library WD WWL ${check}_falling ${direction}_constraint {*}$constraint_point] \
+                value wwl_slew wd_slew
+            set offset [expr {$check eq "setup" ? $value : -$value}]
+            set beyond [expr {$offset + $sense * max($share * abs($value), $least)}]
+            set outcomes {}
+            foreach edge [list $offset $beyond] part {at beyond} {
+                lappend outcomes [write [file join $folder $name $check $direction $part] $corner $check $direction \
+                    $wwl_slew $wd_slew $edge]
+            }
+            lappend results [list "$name WD\[$column\] $word $check to WWL\[$row\] falling" [verdict $check {*}$outcomes] \
+                [format "%.5g ns in Liberty at %g ns and %g ns; WD %s %.5g ns ahead gives %s and %.5g ns ahead gives %s (%s)" \
+                    $value $wwl_slew $wd_slew $word $offset [lindex $outcomes 0] $beyond [lindex $outcomes 1] $legend]]
+        }
     }
 
     # Leakage of each supply by a transient average, against the operating point of the table
