@@ -903,6 +903,38 @@ That is 33 core-minutes more than the 16.9 of revision acbee6c. A search takes 9
 
 ``.ci/run`` on a clean clone of revision 2afaafb, held to cores 2 to 7 with ``taskset -c 2-7``, CI=true and an empty HOME, with nothing else running on the machine, took 3221 s of wall time and 205.4 core-minutes (11977.8 s user and 348.2 s system). The characterisation ran from 00:45:01 to 01:07:28 of that run, 22.5 minutes for its slowest corner, ss_m40. It printed ``839 passed, 0 failed (1 listed misses)`` and ended ``SIGNOFF OPEN`` on the same two open items as before (spec write_time and faults lsbd_pullup_shrunk), with the spec check at 1405 s and the faults check at 153 s.
 
+Hold tries (revision 9381b0a)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Since revision 9381b0a the hold is searched on tries of its own, in which the cell is written in the same 10 ns WWL pulse before WD moves (local array page, Liberty views). Each corner therefore runs two searches for each direction and grid point, 144 tries in 9 rounds, and four ngspice runs a round in place of two. A hold try lasts 15 ns whatever its offset. In the runs below, a run of four setup tries took 48 s to 75 s and a run of four hold tries 57 s to 77 s at ff_125. The three corners were characterised side by side with ``/usr/bin/time tclsh tools/liberty.tcl -corner CORNER`` in the working tree of revision 9381b0a, on the 8-core development machine, with three runs of ``tools/liberty_fresh.tcl`` beside them for about 4 minutes.
+
+.. list-table:: Characterisation at revision 9381b0a
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Write tries
+     - Wall time
+     - User time
+   * - tt_27
+     - 144
+     - 2538.7 s
+     - 2491.9 s
+   * - ss_m40
+     - 144
+     - 2609.3 s
+     - 2560.2 s
+   * - ff_125
+     - 144
+     - 2342.8 s
+     - 2293.8 s
+   * - total
+     - 432
+     -
+     - 7345.9 s, 122.4 core-minutes
+
+That is 72.6 core-minutes more than the 49.8 of revision fc38680. ``tools/liberty_fresh.tcl`` now writes the cell eight times a corner in place of four, and took 183 s to 195 s of wall time a corner, three side by side, against 81 s to 89 s alone before. On two cores the characterisation alone would take about an hour of wall time, in a CI run that is already over both its limits.
+
 A configuration of kind models was tried once (pending row gadtiles:view:liberty_models). Its logic check alone ran 1794 s on one core at ss_m40 without finishing.
 
 Projection

@@ -324,11 +324,14 @@ GRBL is declared open drain. The block only pulls it low, and the level above pr
 
 The read deck stores 0 in row 0 of columns 1, 3 and 5 and 1 in every other cell, and puts one load of the table on each of those three GRBLs. Three windows, one for each RWL slew, release the precharges, assert RDE and raise RWL[0]. A switch with no capacitance precharges each GRBL between windows, so that the load is exactly the table's. The columns between the loaded ones read 1 and stay still. A first version loaded the adjacent columns 0 to 2 and read 3.3% to 3.7% faster than the second simulation below, because neighbours that fall together couple less.
 
-The write deck runs the block's write cycle of column 6. RWL[15] reads row 15, so that the seven other columns are half-selected and write their own data back, with DRN and EQ low and the RBL precharge off. CLE[6] is high and WD[6] waits at the old value. Only column 6 moves its WD, as in the block, because write bitlines that swing together with their neighbours couple less and write sooner. Each try starts from the operating point of this cycle, with the old value in cell (15, 6), 0 in the seven other cells of row 15, every other row in a checkerboard, every dummy cell's latch at the rails and each RBL at the level it reads. Of the cells and row patterns tried, a cell with a column on either side that writes back 0 needed the longest setup in both directions, so column 6 is taken rather than an edge column or one beside the middle tap strip (see the column study below). WWL[15] rises at 1 ns and is high for 1 ns before WD[6] moves, the try's offset ahead of the WWL fall. Four nanoseconds after the fall, the cell counts as written where Q and QB are at least half the supply apart in the new sense with the low node within 10% of the supply of VSS, as kept where the same holds in the old sense, and as neither otherwise. A write still under way at that time is therefore not complete.
+The write deck runs the block's write cycle of one column. The RWL of the written row reads it, so that the seven other columns are half-selected and write their own data back, with DRN and EQ low and the RBL precharge off. CLE of the written column is high, and only its WD moves, as in the block, because write bitlines that swing together with their neighbours couple less and write sooner. Each try starts from the operating point of this cycle, with the rest of the written row in its pattern, every other row in a checkerboard, every dummy cell's latch at the rails and each RBL at the level that it reads. Four nanoseconds after the WWL fall, the cell counts as holding a value where Q and QB are at least half the supply apart in that sense, with the low node within 10% of the supply of VSS, and as holding neither otherwise. A write still under way at that time is therefore not complete. The tries of the two checks differ in their cell, start and pulse:
 
-The search halves both brackets of each direction and grid point in every round, on a 1 ps grid, from 0 ns to 8 ns before the fall until every bracket is 20 ps wide or less. Setup is the earliest edge that wrote and hold is the negative of the latest edge that kept the cell, each with a margin of 20 ps added, so setup plus hold less 40 ps is the width of the band of edges that did neither. The margin covers the spread over columns and row patterns, since the cells and patterns tried below wrote within 10 ps of cell (15, 6). One ngspice run holds the tries of a round for one direction, and ``alter`` sets the two sources of each try before its own operating point and transient.
+- A setup try writes cell (15, 6), with 0 in the rest of row 15. The cell starts with the old value, and WD[6] waits at it. WWL[15] rises at 1 ns and is high for 1 ns before WD[6] moves, the try's offset ahead of the WWL fall. Of the cells and row patterns tried, a cell with a column on either side that writes back 0 needed the longest setup in both directions, so column 6 is taken rather than an edge column or one beside the middle tap strip.
+- A hold try writes cell (15, 4), with row 15 in a checkerboard. The cell starts with the value of the WD edge, with its RBL at the level that this value reads, while WD[4] carries the other value. WWL[15] is high for 10 ns, the architecture's pulse, so the cell is first written with WD's value in the same pulse, and WD[4] moves the try's offset ahead of the fall. A cell just written, whose RBL still sits at the level of the earlier value, loses the value to edges closer to the fall than a cell that held it before the pulse. So does a write that has had less time to settle, which is why the pulse is fixed and not the time before WD moves. Of the cells and row patterns tried, cell (15, 4), beside the middle tap strip, with the row in a checkerboard, lost a value just written to the edge closest to the fall, or to one within 1.3 ps of it (see the cell study below).
 
-.. list-table:: Figures of the views made by ``tools/liberty.tcl`` at revision fc38680
+The search halves the bracket of each check, direction and grid point in every round, on a 1 ps grid, from 0 ns to 8 ns before the fall, until every bracket is 20 ps wide or less. A setup bracket runs from the latest edge that did not write to the earliest later edge that wrote. A hold bracket runs from the latest edge that kept the value just written to the earliest later edge that did not. Setup is the earliest edge that wrote, and hold is the negative of the latest edge that kept the value, each with a margin of 20 ps added. The margin covers the spread over cells and row patterns: the cells and patterns tried wrote within 10 ps of cell (15, 6), and none lost a value just written to an edge more than 1.3 ps closer to the fall than cell (15, 4) did. One ngspice run holds the tries of a round for one check and direction, and ``alter`` sets the two sources of each try before its own operating point and transient.
+
+.. list-table:: Figures of the views made by ``tools/liberty.tcl`` at revision 9381b0a
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -356,10 +359,14 @@ The search halves both brackets of each direction and grid point in every round,
      - 1.88
      - 4.88
      - 1.224
+   * - hold of WD rising, 0.1 ns and 0.1 ns (ns)
+     - -1.105
+     - -1.449
+     - -0.871
    * - hold of WD falling, 0.1 ns and 0.1 ns (ns)
-     - -1.745
-     - -4.495
-     - -1.168
+     - -1.652
+     - -4.184
+     - -1.09
    * - WWL, RWL and DRN capacitance (fF)
      - 29.6, 13.0, 97.4
      - 29.5, 13.0, 85.1
@@ -369,7 +376,7 @@ The search halves both brackets of each direction and grid point in every round,
      - 0.761 and 0.056
      - 19364 and 20.6
 
-Writing 0 takes longer than writing 1 at every corner. At ss_m40 the band of edges that neither wrote nor kept the cell 4 ns after WWL fell is 0.30 ns to 0.35 ns wide, against 20 ps or less, the resolution of the search, at ff_125. That fits the slow regeneration of the cell at -40 C that limits the write_time row. The leakage of VDD grows about 25,000 times from ss_m40 to ff_125.
+Writing 0 takes longer than writing 1 at every corner. For a falling WD at 0.1 ns and 0.1 ns, the setup and the negative of the hold are 0.70 ns apart at ss_m40, against 0.13 ns at ff_125. An edge between them neither surely writes a cell that held the old value nor surely keeps a value just written. That fits the slow regeneration of the cell at -40 C that limits the write_time row. The leakage of VDD grows about 25,000 times from ss_m40 to ff_125.
 
 At the operating point of the idle array the floating write bitlines sit at 0.98 V at tt_27, 1.00 V at ff_125 and 0.10 V at ss_m40. The half_select, disturb and pattern benches start them at VSS at every corner, as the architecture gives the level of floating lines after a long idle. That start holds at ss_m40 only. The leakage of VDDWB is therefore taken at the operating point. A transient average from a start at VSS counted the current that charges the bitlines, 1454 nW against 20 nW at ff_125.
 
@@ -377,13 +384,22 @@ At the operating point of the idle array the floating write bitlines sit at 0.98
 
 - the delay and transition from RWL[15] to GRBL[7] at 0.4 ns and 0.15 pF, which must agree within 5% (``benches/liberty_check_read.sp``, column 7 alone)
 - the setup of a rising and of a falling WD[6] to the fall of WWL[15] at 0.1 ns and 0.1 ns, each in a run of its own of the write deck. The write of cell (15, 6) must complete with the edge exactly at the view's setup, and must not complete with it 5% (at least 10 ps) closer to the fall.
+- the hold of a rising and of a falling WD[4] at the same point, each as a hold try in a run of its own. Cell (15, 4) must keep the value written in the pulse with the edge exactly at the view's hold, and must not keep it with the edge 5% (at least 10 ps) further ahead of the fall.
 - the leakage of each supply, as a transient average started by ``.ic`` on the cells and the dummy cells' latches alone, which must agree within 10%
 
-With the views of revision fc38680, ``tools/liberty_fresh.tcl`` found that the delays agreed within 0.8% and the transitions within 0.1%, every write at a view's setup completed and none completed 5% closer to the fall, and the leakage agreed within 2.8%, the largest gap being VDD at ss_m40. ``tests/test_liberty_views.tcl`` holds the WWL capacitance of each view within 25% of a hand calculation: the wiring capacitance of WWL[0] in the extraction, 15.5 fF, plus the oxide of its 16 access gates (0.84 um by 0.15 um, with the 4.148 nm oxide of the kit's nfet_01v8), 16.8 fF. The views give 29.3 fF to 29.6 fF against 32.3 fF.
+With the views of revision 9381b0a, ``tools/liberty_fresh.tcl`` found that the delays agreed within 0.8% and the transitions within 0.1%. Every write at a view's setup completed, and none completed 5% closer to the fall. Every value just written was kept at a view's hold, and none was kept 5% further ahead: at ff_125 the cell took the new value, and at tt_27 and ss_m40 it held neither value. The leakage agreed within 2.8%, the largest gap being VDD at ss_m40. ``tests/test_liberty_views.tcl`` holds the WWL capacitance of each view within 25% of a hand calculation: the wiring capacitance of WWL[0] in the extraction, 15.5 fF, plus the oxide of its 16 access gates (0.84 um by 0.15 um, with the 4.148 nm oxide of the kit's nfet_01v8), 16.8 fF. The views give 29.3 fF to 29.6 fF against 32.3 fF.
 
-The written cell and the row pattern were chosen with ``liberty::write_tries`` in the working tree of revision fc38680, trying edges in steps of 10 ps. At ff_125 with a falling WD, cells (15, 1) and (15, 5) with the row in a checkerboard, and cells (15, 1) and (15, 6) with 0 in the rest of the row, kept their value at 1.19 ns and wrote from 1.20 ns, while cell (15, 7) with 0 in the rest of the row and cell (15, 6) with 1 there wrote at 1.19 ns. At ss_m40 with a rising WD, cells (15, 1), (15, 5) and (15, 6) with 0 in the rest of the row and cells (15, 1) and (15, 5) in a checkerboard were not complete at 1.93 ns and wrote from 1.94 ns, while cell (15, 6) with 1 in the rest of the row wrote at 1.93 ns. ``make study-liberty-columns`` then writes every column of row 15 at the setups of the first table entry of the committed views, with the rest of the row at 0, at the new value and in a checkerboard, 48 writes a corner. With the views of revision fc38680, all 48 writes completed at each of tt_27, ss_m40 and ff_125. That run took copies of the views whose first table entries equal those of revision fc38680, so the same 144 writes were simulated.
+The setup cell and its row pattern were chosen with ``liberty::write_tries`` in the working tree of revision fc38680, trying edges in steps of 10 ps. At ff_125 with a falling WD, cells (15, 1) and (15, 5) with the row in a checkerboard, and cells (15, 1) and (15, 6) with 0 in the rest of the row, kept their value at 1.19 ns and wrote from 1.20 ns, while cell (15, 7) with 0 in the rest of the row and cell (15, 6) with 1 there wrote at 1.19 ns. At ss_m40 with a rising WD, cells (15, 1), (15, 5) and (15, 6) with 0 in the rest of the row and cells (15, 1) and (15, 5) in a checkerboard were not complete at 1.93 ns and wrote from 1.94 ns, while cell (15, 6) with 1 in the rest of the row wrote at 1.93 ns.
 
-The views leave out the RDE to GRBL arc, the constraints of CLE, DRN and EQ, a minimum WWL pulse width, and internal power. The arcs are characterised on RWL[0] with GRBL[1], GRBL[3] and GRBL[5], and the constraints on cell (15, 6), and the same tables are given to every pair of bits. The capacitance of bit 0 of a bus is given to every bit. signoff's models checks are not run, for the reasons in the pending row gadtiles:view:liberty_models.
+The hold cell and its row pattern were chosen by bisecting the latest edge that kept a value just written, at 0.1 ns and 0.1 ns and to about 1.3 ps, with the hold tries of ``liberty::write_tries`` in the working tree of revision 9381b0a. Ninety-four cells and patterns were compared. At ff_125 they were every column of rows 0 and 15 with the rest of the row at 0 and in a checkerboard for a falling WD, and every column of row 0 in the three patterns and columns 3 and 4 of row 15 for a rising WD. At tt_27 and ss_m40 they were columns 3, 4 and 6, with columns 3 and 4 of row 15 in every pattern. The columns on either side of the middle tap strip, 3 and 4, lost the value soonest at every corner and in both directions:
+
+- At ff_125 with a falling WD, cell (15, 4) in a checkerboard kept the value up to 1.116 ns ahead of the fall, columns 3 and 4 otherwise up to 1.119 ns, the edge columns and columns 2 and 6 in a checkerboard up to 1.139 ns to 1.143 ns, and the other cells up to 1.160 ns. Rows 0 and 15 agreed within 1.3 ps.
+- With a falling WD, cell (15, 4) in a checkerboard kept the value closest to the fall of all cells tried at each corner: 1.116 ns, 1.676 ns and 4.206 ns ahead at ff_125, tt_27 and ss_m40. Cell (15, 6) with 0 in the rest of the row, the setup cell, kept it against edges 44 ps, 61 ps and 105 ps further ahead.
+- With a rising WD the cells tried spread over 5 ps at ff_125 (0.899 ns to 0.904 ns), 4 ps at tt_27 and 9 ps at ss_m40, and cell (15, 4) in a checkerboard kept the value within 1.3 ps of the closest to the fall.
+
+``make study-liberty-columns`` then writes every column of row 15 at the setups of the first table entry of the committed views, and every column of rows 0 and 15 at their holds, each with the rest of the row at 0, at the value of the WD edge and in a checkerboard, 144 writes a corner. With the views of revision 9381b0a, every write at a setup completed and every value just written was kept at a hold, at each of tt_27, ss_m40 and ff_125 (432 writes, 7444.8 s of user time with the three corners side by side).
+
+The views leave out the RDE to GRBL arc, the constraints of CLE, DRN and EQ, a minimum WWL pulse width, and internal power. The arcs are characterised on RWL[0] with GRBL[1], GRBL[3] and GRBL[5], the setups on cell (15, 6) and the holds on cell (15, 4), and the same tables are given to every pair of bits. The holds are taken with WWL high for the architecture's 10 ns. A shorter pulse gives a value just written less time to settle, so it is lost to edges closer to the fall than the views give. The capacitance of bit 0 of a bus is given to every bit. signoff's models checks are not run, for the reasons in the pending row gadtiles:view:liberty_models.
 
 Periphery rows
 --------------

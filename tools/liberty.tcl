@@ -33,7 +33,7 @@ namespace eval liberty {
     # "checkerboard". Of the cells and patterns tried, cell (15, 6) with zero on either side
     # needed the longest setup in both directions, and cell (15, 4), beside the middle tap strip,
     # with the row in a checkerboard, lost a value just written to the WD edge closest to the WWL
-    # fall, or to one within 2 ps of it.
+    # fall, or to one within 1.3 ps of it.
     variable cells {setup {15 6 zero} hold {15 4 checkerboard}}
 
     # WWL pulse of a hold try in ns, from half swing to half swing: the architecture's pulse,
